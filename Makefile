@@ -1,0 +1,47 @@
+# =============================================================================
+#  Makefile : icvara cell library, build and test
+# =============================================================================
+
+PYTHON  ?= python3
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS   := icvara_inv_1 icvara_tap_1 icvara_endcap_1
+RECIPES := $(wildcard icvara/*.py icvara/recipes/*.py)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all cells views test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+cells: $(GDS)
+
+# Magic scripts from the recipes
+build/magic/%.tcl: cells/%.cdl $(RECIPES)
+	$(PYTHON) -m icvara.build --out build/magic $*
+
+# GDS and LEF from Magic in batch
+build/gds/%.gds: build/magic/%.tcl
+	@mkdir -p build/gds build/lef build/log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/$*.magic.log 2>&1 \
+	  || { tail -n 20 build/log/$*.magic.log; exit 1; }
+	@test -s $@ && test -s build/lef/$*.lef \
+	  || { echo "magic wrote no GDS or LEF for $*"; tail -n 20 build/log/$*.magic.log; exit 1; }
+
+# committed views from a fresh build
+views: cells
+	cp $(CELLS:%=build/magic/%.tcl) magic/
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+	signoff run signoff/icvara.toml
+
+test: cells pytest signoff
+
+clean:
+	rm -rf build

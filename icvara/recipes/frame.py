@@ -1,0 +1,53 @@
+# =============================================================================
+#  frame.py : rails, wells and bias rails common to every cell
+# =============================================================================
+
+from ..magic import CellScript
+from ..template import TEMPLATE
+
+
+def frame(cell, generator, title, sites, template=TEMPLATE, psd_band=True,
+          lef_class="CORE"):
+    t = template
+    width = t.width(sites)
+    height = t.height
+    script = CellScript(cell=cell, generator=generator, title=title, width=width,
+                        height=height, lef_class=lef_class, site=t.site)
+
+    # supply rails
+    script.group("supply rails")
+    rail = t.rail_width / 2
+    for y, name, use in ((0.0, "VSS", "ground"), (t.mid, "VDD", "power"),
+                         (height, "VSS", "ground")):
+        script.rect("m1", 0, y - rail, width, y + rail)
+        script.pin(name, "m1", 0, y - rail, width, y + rail, "inout", use)
+
+    # wells: NWell band on VBP, p-well halves on VBN, nBuLay under all
+    script.group("wells")
+    low, high = t.nwell_band
+    script.rect("dnwell", -t.nbulay_overhang_x, -t.nbulay_overhang_y,
+                width + t.nbulay_overhang_x, height + t.nbulay_overhang_y)
+    script.rect("nwell", -t.nwell_overhang, low, width + t.nwell_overhang, high)
+    script.rect("pwell", 0, 0, width, low)
+    script.rect("pwell", 0, high, width, height)
+    if psd_band:
+        script.hint("PSD", 0, t.psd_band[0], width, t.psd_band[1])
+
+    script.group("well labels")
+    tag = 0.20
+    centre = width / 2
+    vbp_y = (t.mid + high) / 2
+    script.pin("VBP", "nwell", centre - tag / 2, vbp_y - tag / 2, centre + tag / 2,
+               vbp_y + tag / 2, "inout", "power")
+    vbn_y = (t.nmos_row[1] + low) / 2
+    for y in (vbn_y, t.mirror(vbn_y)):
+        script.text("VBN", "pwell", centre - tag / 2, y - tag / 2, centre + tag / 2, y + tag / 2)
+
+    # bias rails on Metal2
+    script.group("bias rails")
+    half = t.bias_rail_width / 2
+    for name, use, rails in (("VBN", "ground", t.vbn_rails), ("VBP", "power", t.vbp_rails)):
+        for y in rails:
+            script.rect("m2", 0, y - half, width, y + half)
+            script.pin(name, "m2", 0, y - half, width, y + half, "inout", use)
+    return script
