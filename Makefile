@@ -38,10 +38,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
-	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+	@echo "== signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending
 	signoff run signoff/icvara.toml
 
-test: cells pytest signoff
+# the README's test command: a fresh build, the own tests, then signoff whole
+test:
+	@for step in "-B cells" pytest signoff; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || exit 1; \
+	  echo "== make $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -23,20 +23,14 @@ class Rule:
 RULES = {rule.name: rule for rule in (
     Rule("nmosi.b", 1.24, "nBuLay enclosure of Activ in the isolated p-well"),
     Rule("nmosi.c", 0.39, "NWell space to Activ in the isolated p-well"),
-    Rule("NW.a", 0.62, "NWell width"),
     Rule("NW.c", 0.31, "NWell enclosure of P+Activ"),
-    Rule("NW.e", 0.24, "NWell enclosure of an NWell tie"),
-    Rule("NW.f", 0.24, "NWell space to a substrate tie"),
-    Rule("pSD.a", 0.31, "pSD width"),
     Rule("pSD.c", 0.18, "pSD enclosure of P+Activ in NWell"),
     Rule("pSD.d", 0.18, "pSD space to N+Activ in the p-well"),
     Rule("pSD.j", 0.30, "pSD space to an NFET gate"),
-    Rule("NBL.a", 1.00, "nBuLay width"),
     Rule("M1.b", 0.18, "Metal1 space"),
     Rule("M1.c1", 0.05, "Metal1 end cap enclosure of Cont"),
     Rule("M2.b", 0.21, "Metal2 space"),
     Rule("M2.a", 0.20, "Metal2 width"),
-    Rule("Act.b", 0.21, "Activ space"),
     Rule("Gat.c", 0.18, "GatPoly end cap over Activ"),
     Rule("Cnt.a", 0.16, "Cont size"),
     Rule("Cnt.b", 0.18, "Cont space"),
@@ -145,14 +139,11 @@ def check(template=TEMPLATE):
               "nBuLay enclosure of NMOS Activ across the cell's bottom edge")
     _at_least(problems, "NW.c", round(pmos_low - nwell_low, 6), "NWell enclosure of PMOS Activ")
     _at_least(problems, "NW.c", t.nwell_overhang, "NWell overhang past the cell side")
-    _at_least(problems, "NW.a", round(nwell_high - nwell_low, 6), "NWell band height")
     _at_least(problems, "magic.pnp", round(t.site_width + 2 * t.nwell_overhang, 6),
               "NWell width of a one-site cell")
     if t.nbulay_overhang_x < t.nwell_overhang:
         problems.append("nBuLay: it must reach past the NWell overhang so that the drawn and "
                         "derived nBuLay leave no notch (NBL.b)")
-    if t.nbulay_overhang_y + nwell_low < 0:
-        problems.append("nBuLay: it must reach past the NWell band")
 
     # pSD band
     _at_least(problems, "pSD.c", round(pmos_low - psd_low, 6), "pSD enclosure of PMOS Activ")

@@ -2,8 +2,8 @@
 #  frame.py : rails, wells and bias rails common to every cell
 # =============================================================================
 
-from ..magic import CellScript
-from ..template import TEMPLATE
+from ..magic import CellScript, LayoutError
+from ..template import RULES, TEMPLATE
 
 
 def frame(cell, generator, title, sites, template=TEMPLATE, psd_band=True,
@@ -51,3 +51,17 @@ def frame(cell, generator, title, sites, template=TEMPLATE, psd_band=True,
             script.rect("m2", 0, y - half, width, y + half)
             script.pin(name, "m2", 0, y - half, width, y + half, "inout", use)
     return script
+
+
+def contact_strip(span):
+    """Contact area in span holding the most cuts, centred, with Metal1 end caps."""
+    cont = RULES["Cnt.a"].value
+    pitch = cont + RULES["Cnt.b"].value
+    cap = RULES["M1.c1"].value
+    cuts = int((span[1] - span[0] - 2 * cap + RULES["Cnt.b"].value) / pitch + 1e-9)
+    if cuts < 1:
+        raise LayoutError(f"no contact fits between {span[0]} and {span[1]} um")
+    length = cuts * pitch - RULES["Cnt.b"].value + 2 * cap
+    centre = round((span[0] + span[1]) / 2 / 0.005) * 0.005
+    low = round(centre - length / 2, 3)
+    return low, round(low + length, 3)

@@ -4,7 +4,7 @@
 
 from ..magic import LayoutError
 from ..template import RULES, TEMPLATE
-from .frame import frame
+from .frame import contact_strip, frame
 
 CELL = "icvara_inv_1"
 TITLE = "biased inverter, one NMOS and one PMOS"
@@ -17,20 +17,6 @@ def _device(schematic, model):
     if len(found) != 1:
         raise LayoutError(f"{CELL}: the schematic needs one {model}, it has {len(found)}")
     return found[0]
-
-
-def strip(span):
-    """Contact area in span holding the most cuts, centred, with Metal1 end caps."""
-    cont = RULES["Cnt.a"].value
-    pitch = cont + RULES["Cnt.b"].value
-    cap = RULES["M1.c1"].value
-    cuts = int((span[1] - span[0] - 2 * cap + RULES["Cnt.b"].value) / pitch + 1e-9)
-    if cuts < 1:
-        raise LayoutError(f"{CELL}: no contact fits between {span[0]} and {span[1]} um")
-    length = cuts * pitch - RULES["Cnt.b"].value + 2 * cap
-    centre = round((span[0] + span[1]) / 2 / 0.005) * 0.005
-    low = round(centre - length / 2, 3)
-    return low, round(low + length, 3)
 
 
 def draw(schematic, template=TEMPLATE):
@@ -82,10 +68,10 @@ def draw(schematic, template=TEMPLATE):
     rail = t.rail_width / 2
     n_span = (n_act[0] + cont_enc, n_act[1] - cont_enc)
     p_span = (p_act[0] + cont_enc, p_act[1] - cont_enc)
-    n_source = strip(n_span)
-    p_source = strip(p_span)
-    n_drain = strip(n_span)
-    p_drain = strip((p_span[0], min(p_span[1], t.mid - rail - gap_m1)))
+    n_source = contact_strip(n_span)
+    p_source = contact_strip(p_span)
+    n_drain = contact_strip(n_span)
+    p_drain = contact_strip((p_span[0], min(p_span[1], t.mid - rail - gap_m1)))
 
     script.group("metal1")
     script.rect("m1", source[0], 0, source[1], n_source[1])

@@ -1,0 +1,5 @@
+* a MOSFET line that lost its bulk net
+.SUBCKT icvara_inv_1 A Y VDD VSS VBP VBN
+*.PININFO A:I Y:O VDD:B VSS:B VBP:B VBN:B
+MN0 Y A VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+.ENDS
