@@ -12,6 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all cells views test pytest signoff clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: cells
 
