@@ -1,0 +1,262 @@
+.. ============================================================================
+..  design_review.rst : review findings, their fixes and their tests
+.. ============================================================================
+
+=============================
+icvara Design Review Findings
+=============================
+
+1 Findings
+==========
+
+The design review of the architecture reported eleven findings, DR-1 to DR-11,
+against the loop, the well bias, the cell template and the budgets. Each came
+with a failing case, and the architecture carries a fix for each.
+
+The library holds the cell template and three drawn cells (icvara_inv_1,
+icvara_tap_1 and icvara_endcap_1). ``signoff run signoff/icvara.toml`` passes
+drc, abutment, lvs, pex, lef, original, rebuilt, logic, lock, goals and faults
+on them. Liberty, arcs, routed and the spec rows are open in signoff/pending.
+Two findings are covered by that run today. The others concern parts that are
+not built yet, and their rows name the release that builds the part and the
+test planned for it.
+
+The releases build the following parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Release
+     - Parts
+   * - 1
+     - Biased inverters, NAND2, tap, Vbb slice, well study, characterisation,
+       bias and junction benches
+   * - 2
+     - NOR2, delay line slice, comparator, register, fill, closed-loop block
+       and lock benches
+   * - 3
+     - Monitor ring, finer ladder
+
+The findings, their fixes and the test or run for each are listed below. The
+severity is the one the design review gives.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 7 24 8 24 17 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Test or run
+   * - DR-1
+     - Code step at tt and 27 C with the whole block in one island. Each bias
+       net carries about 2.6 pF of p-well to nBuLay junction, so 3.7 kohm
+       gives 9.6 ns against 8 to 12 ns to the next launch and sample.
+     - high
+     - The delay line gets a feedback island with its own slices, and the main
+       island a second set on the same taps. Segments are 350 ohm and switches
+       600 ohm, so 1.5 pF settles to a quarter step in 5.3 ns.
+     - Not built yet. Vbb slice in release 1, islands and block in release 2.
+     - Loop bench with the isolbox capacitance added, and the measured bias
+       net capacitance of the release-2 islands.
+   * - DR-2
+     - The release-2 count. The line has 264 MOSFETs and twelve
+       register-style bits add 40 to 50 each, about 850 to 950 against 700.
+       An ss run of 300 ns takes 9 to 10 minutes against 8.
+     - high
+     - Clock generator of two bits and three gates, runs of 200 ns from reset
+       at both corners, and budgets of 1000 MOSFETs counted from the CDL and
+       10 minutes a run on the CI machine.
+     - Not built yet (block, release 2).
+     - MOSFET count of the block CDL in the project's tests, and the run time
+       printed by each lock run.
+   * - DR-3
+     - The exchanged UP and DN fault re-runs the whole lock row, twelve runs
+       of about 8 minutes. The 16-corner delay tables alone take about 42
+       core-minutes.
+     - high
+     - CI runs tt at -40 and 125 C and ss at 125 C, and the fault a one-point
+       row at tt and 27 C, five lock runs in all. Each characterisation table
+       runs in one ngspice process.
+     - Not built yet. Characterisation in release 1, lock benches in
+       release 2.
+     - Timing of each stage in the CI log, measured at every release.
+   * - DR-4
+     - ss at -40 C. A window of one slice (3.0 to 3.1 %) is narrower than two
+       code steps (3.2 to 3.4 %).
+     - medium
+     - A moves to the middle tap of slice N-1, a window of six stages (about
+       4.5 %). The window must exceed one step plus the unsettled share of a
+       step, and the zero-bias drift over temperature must exceed one step.
+     - Not built yet (delay line, comparator and lock benches, release 2).
+     - Lock bench, which must show the code held for the last three updates of
+       each run, and the Icarus loop test with the measured step and lag.
+   * - DR-5
+     - A step of VDD/30 puts code 7 at 0.308 V at 1.32 V, at or over the
+       specification's limit of 1 nA/um at 125 C. The earlier figure counted
+       n-well current over PMOS width only.
+     - medium
+     - The figure is the sum of both well currents over the summed drawn
+       width, at 125 C and the highest supply of the corner set. The step is
+       VDD/33.
+     - The step of VDD/33 is in the corner bias of signoff/icvara.toml. The
+       junction bench is not built yet (release 1).
+     - Junction bench (spec row junction_limit) at tt and 1.20 V in CI, and at
+       ff and 1.32 V in make sweep.
+   * - DR-6
+     - At ff the zero-bias drift (9.9 %) exceeds the whole bias range, so code
+       7 at 125 C (17.32 ps) is still slower than code 0 at -40 C (17.25 ps).
+       The n-well-only fallback at tt leaves a band of 0.16 %, below one step.
+     - high
+     - Code 0 must be too slow only at 27 and 125 C. Each corner's fext is set
+       from the extracted line with a band check, and ff is recorded as out of
+       range. The fallback adds reverse n-well bias from a pin above VDD
+       (VBIAS_HI). Case ff_lock_band in section 2 reopens the ff result.
+     - Not built yet (line-only band check and register, release 2).
+     - Line-only band check per corner, and register tests with UP held at
+       code 7 and DN held at code 0.
+   * - DR-7
+     - The tap cell has no MOSFET and signoff treats ntap1 and ptap1 as wires.
+       An ntap moved from the VBP rails to VDD still gives four port nets that
+       match the schematic.
+     - medium
+     - icvara_tap_1 labels its NWell VBP and its p-wells VBN, so a moved tie
+       shorts two ports.
+     - Built.
+     - [[fault]] tap_ntap_to_vdd in signoff/icvara.toml. In ``signoff run
+       signoff/icvara.toml`` it fails lvs of icvara_tap_1 with the ports VDD
+       and VBP shorted.
+   * - DR-8
+     - Yosys's Liberty reader ignores pg_pins and the kit's Verilog has no
+       supply ports, so hierarchy -check rejects VSS on sg13g2_buf_1. signoff
+       takes only SPICE or CDL schematics.
+     - medium
+     - Supply and bias connections are placed under USE_POWER_PINS, and a
+       writer of the project's turns that view into the block CDL.
+     - The cell models carry their supply and bias ports under USE_POWER_PINS.
+       Block netlist and writer not built yet (release 2).
+     - Tests of the writer, and lvs of the routed block.
+   * - DR-9
+     - signoff abuts every CoreSite cell with kit cells, whose ties and N+
+       come within 0.31 um of their edges and whose NWell runs 0.24 um past
+       them. A wellcap on CoreSite breaks NBL.d, NBL.e, NBL.f and NW.b1 unless
+       the ring is pulled back far enough to open it.
+     - medium
+     - The wellcap has a single-height site of its own (icvara_sh) and abuts
+       only island cells. Corner cells close the corners, and the floorplan
+       halo keeps the kit distances.
+     - Ring cells not drawn yet (well study, release 1). The site LEF declares
+       only icvara_dh so far.
+     - Island test array with the kit's DRC and KLayout LVS (release 1), and
+       drc of the routed block (release 2).
+   * - DR-10
+     - The probe's closed-ring layout matched a one-device schematic, so the
+       extracted netlist holds no junction between VBN and VBP. A loop bench
+       would settle faster than silicon.
+     - low
+     - Every bench that simulates an island adds the kit's isolbox
+       subcircuit, sized to its p-well area and perimeter.
+     - Not built yet. Vbb slice bench in release 1, loop bench in release 2.
+     - Loop bench and Vbb slice bench.
+   * - DR-11
+     - A contacted gate needs about 0.98 um, more than two sites, so
+       icvara_inv_1 is three sites and twice sg13g2_inv_1, against a budget of
+       1.5.
+     - low
+     - Cells that use one half are budgeted at 2.0 times the kit, cells that
+       use both halves at 1.3 times.
+     - Built for icvara_inv_1. The two-half cells come with releases 1 and 2.
+     - [[goal]] icvara_inv_1_area_ratio in ``signoff run
+       signoff/icvara.toml``. Three sites of 10.886 um2 give 10.886 / 5.4432 =
+       2.0 against 2.0.
+
+2 Cases from the second review
+==============================
+
+The second review of the architecture raised two more cases after the fixes
+above. Both concern parts that are not built yet, and each has a plan:case row
+in signoff/pending.
+
+The cases are listed below.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 11 26 8 22 15 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Test or run
+   * - shared_ladder_taps
+     - With 20 pF of user logic on the main island's VBP, both islands' 600 ohm
+       switches sit on the same tap (1.9 kohm source). The feedback net first
+       moves only about 24 % of a code step and then follows the main net's
+       time constant of tens of ns. At the sample 12 ns later it has moved far
+       less than the 96 % the architecture assumes.
+     - high
+     - To be evaluated when the block is built. A ladder of the main island's
+       own, so the islands share only the code, with its 104 uA added to the
+       budget, and a limit on the main island's bias capacitance.
+     - Not built yet (Vbb generator in release 1, block in release 2). Listed
+       as plan:case:shared_ladder_taps.
+     - The one-tap RC deck of section 3 shows the case. The loop bench with a
+       20 pF main island must cover it once the block exists.
+   * - ff_lock_band
+     - With 33 slices A is at stage 126 and C at stage 132. At 17.32 ps a
+       stage (code 7, 125 C) and 17.25 ps (code 0, -40 C) the band runs from
+       126 x 17.32 = 2182 ps to 132 x 17.25 = 2277 ps, so a period near
+       2.23 ns locks at both temperature extremes. The architecture compared
+       single-stage delays only.
+     - medium
+     - Compute the band with the real stage counts to A and C, and choose each
+       corner's fext inside it. A corner is out of range only when its band is
+       empty.
+     - Not built yet (line-only band check, release 2). Listed as
+       plan:case:ff_lock_band.
+     - Line-only band check per corner, with ff in make sweep.
+
+3 Shared ladder taps
+====================
+
+benches/review/shared_ladder_taps.sp models one code step as a 1 V step
+behind the 1.9 kohm Thevenin resistance of tap 7, with a 600 ohm switch to the
+feedback net (1.5 pF) and another to the main net (20 pF). A second copy holds
+the feedback net alone on its tap. The figures below come from
+``ngspice -b benches/review/shared_ladder_taps.sp`` (ngspice 45, one thread).
+
+.. list-table:: Feedback net after one code step
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Shared tap
+     - Own tap
+   * - Share of the step at 2 ns
+     - 18 %
+     - not measured
+   * - Share of the step at 12 ns
+     - 37 %
+     - 96 %
+   * - Time to 96 % of the step
+     - 156 ns
+     - 12.1 ns
+
+The case therefore holds for the architecture as written. The feedback net
+needs about thirteen times the sampling interval to settle, so the comparator
+judges a step that has barely acted. The main net itself reaches 20 % of the
+step at 12 ns.
+
+4 Open point found while entering the review
+============================================
+
+The architecture budgets the bias settling against the 12 ns from the
+register edge (clk2) to the next sample. The line is launched by the rising
+edge of clk0, 8 ns after that register edge at tt, and its delay is set by the
+bias while it propagates. The safer reference is the 8 ns to the launch,
+against which 5.3 ns to a quarter step still fits. The point is listed as
+plan:case:settling_reference and must be checked by the lock bench.

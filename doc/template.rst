@@ -1,0 +1,182 @@
+.. ============================================================================
+..  template.rst : double-height cell template datasheet
+.. ============================================================================
+
+===========================
+icvara Cell Template
+===========================
+
+1 Geometry
+==========
+
+Every icvara cell spans two rows of the SG13G2 standard-cell pitch (3.78 um)
+on its own site, icvara_dh, 0.48 by 7.56 um, declared in lef/icvara_site.lef.
+Both outer rails carry VSS and are shared with the rows above and below, and
+VDD runs in the middle. The PMOS devices sit in one NWell band around the VDD
+rail, which is tied to VBP, and the NMOS devices in the two p-well halves,
+which lie over nBuLay and are tied to VBN. The values below are held in
+icvara/template.py, which every layout recipe imports, and are checked against
+the kit rules named beside them whenever a recipe runs. All values are in um.
+
+.. list-table:: Template values
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Item
+     - Value
+     - Rule that fixes it
+   * - Site
+     - 0.48 by 7.56, SYMMETRY X Y
+     - width a whole number of sites
+   * - VSS rails, Metal1
+     - 0.44 wide, centred on y = 0 and 7.56
+     - shared with the neighbouring rows
+   * - VDD rail, Metal1
+     - 0.44 wide, centred on y = 3.78
+     -
+   * - NWell band
+     - y = 1.53 to 6.03, 0.92 past each side
+     - nmosi.c, Magic's PNP recognition (section 4)
+   * - pSD band
+     - y = 1.60 to 5.96, full cell width
+     - pSD.c, pSD.d, pSD.j
+   * - nBuLay
+     - whole cell, 1.00 past each side, 0.84 past top and bottom
+     - nmosi.b, NBL.b
+   * - NMOS row
+     - y = 0.40 to 1.14 and 6.42 to 7.16
+     - W up to 0.74
+   * - PMOS row
+     - y = 2.40 to 3.52 and 4.04 to 5.16
+     - W up to 1.12, NW.c
+   * - NMOS Activ to NWell
+     - 0.39
+     - nmosi.c (0.39)
+   * - VBN rails, Metal2
+     - 0.20 wide, centred on y = 1.26 and 6.30
+     - M2.a, M2.b
+   * - VBP rails, Metal2
+     - 0.20 wide, centred on y = 2.94 and 4.62
+     - M2.a, M2.b
+   * - Well labels
+     - VBP on NWell.pin (31/2), VBN on Substrate.text (40/25) in each p-well
+       half
+     - section 4
+   * - Signal pins
+     - Metal1, centred on the 0.48 site grid in x
+     -
+
+The bias rails repeat with the 7.56 um row pitch and sit 1.68 um apart. The set
+is mirror-symmetric about y = 3.78, so a cell flipped about the x axis puts
+VBP on VBP and VBN on VBN. No bias rail comes within M2.b (0.21 um) of the
+Metal2 landing of a Via1 on a supply rail. Vertical Metal2 inside a cell is
+used only between the rails, and signal routes cross them on Metal3.
+
+2 Cells
+=======
+
+The cells below are drawn on the template. Areas are the figures of
+``signoff run signoff/icvara.toml`` (figure CELL.area_um2).
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+   :widths: 22 10 14 14 40
+
+   * - Cell
+     - Sites
+     - Size
+     - Area, um2
+     - Contents
+   * - icvara_inv_1
+     - 3
+     - 1.44 x 7.56
+     - 10.886
+     - NMOS 0.74/0.13 on VBN, PMOS 1.12/0.13 on VBP, lower half only
+   * - icvara_tap_1
+     - 2
+     - 0.96 x 7.56
+     - 7.258
+     - ntap1 in each NWell half to both VBP rails, p-tap in each p-well half
+       to both VBN rails
+   * - icvara_endcap_1
+     - 1
+     - 0.48 x 7.56
+     - 3.629
+     - wells, nBuLay and rails only, LEF CLASS ENDCAP PRE
+
+In a logic cell the wells are not tied. Its NWell band carries a VBP label and
+each p-well half a VBN label, and each bias rail carries its own label, so VBP
+and VBN are ports in several labelled pieces that the tap cell joins. The tap
+cell labels its wells the same way, so a tap whose ntap1 is tied anywhere but
+the VBP rails shorts two ports and fails lvs.
+
+3 Tap Policy
+============
+
+The tap policy is fixed for every row of an island and is given below.
+
+.. list-table:: Tap policy
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Item
+     - Value
+     - Kit rule or recommendation
+   * - Greatest distance between taps in a row
+     - 13.44 um (28 sites)
+     - LU.a and LU.b, 20 um
+   * - Greatest distance from a device to a tap
+     - 6.72 um
+     -
+   * - p-well area per p-tap, worst case
+     - 41 um2 (13.44 by 3.06)
+     - one contact per 50 um2 of isolated p-well (SG13G2 Layout Rules,
+       section 6.5, note 4)
+   * - Ties in icvara_tap_1
+     - two ntap1 and two p-taps, 0.30 by 0.42
+     -
+   * - Row ends
+     - icvara_endcap_1
+     - nmosi.b at the end taps
+
+A p-well stripe between two abutted rows is 3.06 um tall, from the NWell band
+of one row to that of the next. The worst case counts one p-tap for each tap
+position, although the taps of both rows feed the stripe.
+
+4 Changes for the Magic-Drawn Cells
+===================================
+
+The layouts are written by Magic 8.3 from the scripts that the recipes
+generate, so a few template items are drawn in the form that Magic's IHP
+technology gives. None of them moves a template value.
+
+- nBuLay is drawn on Magic's dnwell layer. Magic also writes nBuLay under any
+  NWell that holds an ntap1, which in icvara_tap_1 lies inside the drawn
+  nBuLay.
+- Magic generates pSD only around P+ diffusion. The pSD band and the pSD
+  around the p-taps are therefore given as mask hints (the MASKHINTS_PSD
+  property), which Magic adds to its pSD output.
+- The pSD around a p-tap runs across the whole tap cell and 0.15 um above and
+  below the tie. Two tap cells then abut without a pSD gap (pSD.b), and the
+  area meets pSD.k (0.25 um2).
+- icvara_tap_1 is two sites wide. A one-site tap abutted with another put the
+  ties 0.18 um apart, under Act.b (0.21 um).
+- Each contact strip holds the most cuts that leave the Metal1 end cap of
+  M1.c1 (0.05 um), because Magic fills a contact area with cuts and the area
+  itself is the Metal1 around them. The drain strip of the PMOS stops M1.b
+  (0.18 um) short of the VDD rail, so it holds two cuts where the source strip
+  holds three.
+- Magic writes the VBP well label on NWell.pin (31/2) as a port and the VBN
+  labels on Substrate.text (40/25). It writes no NWell.text (31/25), which the
+  kit's KLayout LVS deck reads. The Magic extraction that signoff runs reads
+  31/2. Whether the kit's deck needs 31/25 on an island, where the NWell
+  already joins VBP through the tap's ntap1, is left to the well study and
+  listed in signoff/pending as plan:template:nwell_text.
+- Magic writes Substrate drawing (40/0) over each p-tap. The kit's KLayout
+  LVS deck uses that layer, together with a ptap1 label, to mark ptap1
+  devices.
+
+The magic.pnp limit of icvara/template.py records a behaviour of Magic's IHP
+GDS reader, not a kit rule: P+ diffusion inside NWell over nBuLay narrower
+than 2.28 um is read as the emitter of a vertical PNP. The NWell overhang of
+0.92 um keeps even a one-site cell at 2.32 um.

@@ -1,0 +1,60 @@
+# icvara
+
+icvara is a library of well-biased double-height standard cells for the IHP
+SG13G2 process, built for a speed-adaptive threshold-voltage (SA-Vt) loop
+after the Hitachi paper "A Delay Distribution Squeezing Scheme with
+Speed-Adaptive Threshold-Voltage CMOS (SA-Vt CMOS) for Low Voltage LSIs". Every
+PMOS sits in an n-well tied to VBP and every NMOS in an isolated p-well tied to
+VBN, so a bias generator can hold the cells' delay constant from -40 to
+125 C.
+
+## Use
+
+Two commands, from the project's root:
+
+| Command     | What it does |
+|-------------|--------------|
+| `make`      | builds the library: the Magic scripts from the Python recipes, then GDS and LEF from Magic in batch, under build/ |
+| `make test` | the tests: a fresh build, the own tests (pytest), then `signoff run signoff/icvara.toml` whole |
+
+`make views` copies the freshly written Magic scripts and LEF files over the
+committed ones in magic/ and lef/. CI runs `.ci/run`, which installs what the
+project needs and calls `make test`.
+
+## Sign-off
+
+The library is signed off by `signoff`, a sign-off command that this project
+needs and does not contain. Its configuration is signoff/icvara.toml, which
+includes the locked specification limits in signoff/icvara.limits.toml. Only a
+last line of `SIGNOFF PASS` is signed off. Until then the verdict is
+`SIGNOFF OPEN` at best, and every open item stands with its reason in
+signoff/pending, which `make test` prints. No release is cut while that list
+holds a row.
+
+## Tools
+
+The project uses the tools below, as installed on the build machine.
+
+| Purpose | Tool |
+|---------|------|
+| Recipes and tests | Python 3.11, pytest |
+| Layout, GDS, LEF | Magic 8.3 (8.3.629) with the kit's ihp-sg13g2 technology |
+| Sign-off | `signoff`, which runs the kit's KLayout DRC, Magic extraction, netgen and ngspice 45 |
+| Process kit | IHP SG13G2 0.3.0 under `$PDK_ROOT/ihp-sg13g2` |
+
+Every tool that the plan names for this stage is served on the machine, so no
+substitute is in use.
+
+## Layout of the repository
+
+| Path | Contents |
+|------|----------|
+| icvara/template.py | the double-height template and its rule check |
+| icvara/recipes/ | one layout recipe a cell |
+| cells/ | hand-written CDL schematics and Verilog models |
+| magic/ | Magic scripts written by the recipes (generated, committed) |
+| lef/ | site LEF and the LEF that Magic writes (generated, committed) |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | pytest tests, own cases in tests/cases, planted faults in tests/faults |
+| benches/ | SPICE benches |
+| doc/ | template datasheet and the design review table |
