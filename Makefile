@@ -29,6 +29,7 @@ build/gds/%.gds: build/magic/%.tcl
 	  || { tail -n 20 build/log/$*.magic.log; exit 1; }
 	@test -s $@ && test -s build/lef/$*.lef \
 	  || { echo "magic wrote no GDS or LEF for $*"; tail -n 20 build/log/$*.magic.log; exit 1; }
+	@sed -i '1i # $*.lef : written by Magic from magic/$*.tcl (make views)' build/lef/$*.lef
 
 # committed views from a fresh build
 views: cells

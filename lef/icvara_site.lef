@@ -1,3 +1,6 @@
+# ============================================================================
+#  icvara_site.lef : double-height site of the icvara cells
+# ============================================================================
 VERSION 5.7 ;
   BUSBITCHARS "[]" ;
   DIVIDERCHAR "/" ;

@@ -82,3 +82,21 @@ def test_writer_refuses_bad_shapes():
     script.pin("A", "m1", 0, 0, 0.2, 0.2, "input", "signal")
     with pytest.raises(LayoutError, match="drawn as output signal and as input signal"):
         script.pin("A", "m1", 0, 0.4, 0.2, 0.6, "output", "signal")
+
+
+def _pdc_strips(text):
+    return [tuple(float(v) for v in line.split()[2:]) for line in text.splitlines()
+            if line.startswith("rect pdc")]
+
+
+# the PMOS drain strip stops at whichever is lower: the row's contact span or
+# M1.b below the VDD rail
+def test_drain_strip_stops_below_vdd_rail():
+    source, drain = _pdc_strips(build.script("icvara_inv_1", ROOT / "cells"))
+    assert drain[3] <= 3.56 - 0.18 < source[3]
+
+
+def test_drain_strip_stops_in_a_lower_row():
+    low_row = replace(TEMPLATE, pmos_row=(2.20, 3.32))
+    source, drain = _pdc_strips(build.script("icvara_inv_1", ROOT / "cells", low_row))
+    assert drain[1] == source[1] and drain[3] == source[3] <= 3.32 - 0.07
