@@ -3,7 +3,7 @@
 # =============================================================================
 
 from ..magic import CellScript, LayoutError
-from ..template import RULES, TEMPLATE
+from ..template import GRID, RULES, TEMPLATE
 
 
 def frame(cell, generator, title, sites, template=TEMPLATE, psd_band=True,
@@ -62,6 +62,6 @@ def contact_strip(span):
     if cuts < 1:
         raise LayoutError(f"no contact fits between {span[0]} and {span[1]} um")
     length = cuts * pitch - RULES["Cnt.b"].value + 2 * cap
-    centre = round((span[0] + span[1]) / 2 / 0.005) * 0.005
+    centre = round((span[0] + span[1]) / 2 / GRID) * GRID
     low = round(centre - length / 2, 3)
     return low, round(low + length, 3)
