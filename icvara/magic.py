@@ -111,11 +111,13 @@ class CellScript:
         body = []
         for title, lines in self.groups:
             body += ["", f"# {title}"]
-            widths = [max(len(words[i]) for words in lines if len(words) > i)
-                      for i in range(max(len(words) for words in lines))]
             for words in lines:
-                cells = [w.rjust(widths[i]) if w[0].isdigit() or w[0] == "-" else w.ljust(widths[i])
-                         for i, w in enumerate(words)]
+                alike = [other for other in lines if other[0] == words[0]]
+                cells = []
+                for i, word in enumerate(words):
+                    width = max(len(other[i]) for other in alike)
+                    numeric = word[0].isdigit() or word[0] == "-"
+                    cells.append(word.rjust(width) if numeric else word.ljust(max(width, 4)))
                 body.append(" ".join(cells).rstrip())
 
         tail = [

@@ -32,12 +32,12 @@ property LEFsite     "icvara_dh"
 property LEFsymmetry "X Y"
 
 # supply rails
-rect m1  0.000 -0.220  0.480 0.220
-pin  VSS m1     0.000 -0.220 0.480 0.220 inout ground
-rect m1  0.000  3.560  0.480 4.000
-pin  VDD m1     0.000  3.560 0.480 4.000 inout power
-rect m1  0.000  7.340  0.480 7.780
-pin  VSS m1     0.000  7.340 0.480 7.780 inout ground
+rect m1   0.000 -0.220 0.480 0.220
+pin  VSS  m1   0.000 -0.220 0.480 0.220 inout ground
+rect m1   0.000  3.560 0.480 4.000
+pin  VDD  m1   0.000  3.560 0.480 4.000 inout power
+rect m1   0.000  7.340 0.480 7.780
+pin  VSS  m1   0.000  7.340 0.480 7.780 inout ground
 
 # wells
 rect dnwell -1.000 -0.840 1.480 8.400
@@ -46,19 +46,19 @@ rect pwell   0.000  0.000 0.480 1.530
 rect pwell   0.000  6.030 0.480 7.560
 
 # well labels
-pin  VBP nwell 0.140 4.805 0.340 5.005 inout power
-text VBN pwell 0.140 1.235 0.340 1.435
-text VBN pwell 0.140 6.125 0.340 6.325
+pin  VBP  nwell 0.140 4.805 0.340 5.005 inout power
+text VBN  pwell 0.140 1.235 0.340 1.435
+text VBN  pwell 0.140 6.125 0.340 6.325
 
 # bias rails
-rect m2  0.000 1.160 0.480 1.360
-pin  VBN m2    0.000 1.160 0.480 1.360 inout ground
-rect m2  0.000 6.200 0.480 6.400
-pin  VBN m2    0.000 6.200 0.480 6.400 inout ground
-rect m2  0.000 2.840 0.480 3.040
-pin  VBP m2    0.000 2.840 0.480 3.040 inout power
-rect m2  0.000 4.520 0.480 4.720
-pin  VBP m2    0.000 4.520 0.480 4.720 inout power
+rect m2   0.000 1.160 0.480 1.360
+pin  VBN  m2   0.000 1.160 0.480 1.360 inout ground
+rect m2   0.000 6.200 0.480 6.400
+pin  VBN  m2   0.000 6.200 0.480 6.400 inout ground
+rect m2   0.000 2.840 0.480 3.040
+pin  VBP  m2   0.000 2.840 0.480 3.040 inout power
+rect m2   0.000 4.520 0.480 4.720
+pin  VBP  m2   0.000 4.520 0.480 4.720 inout power
 
 # views
 select top cell

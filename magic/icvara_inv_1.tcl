@@ -33,12 +33,12 @@ property LEFsymmetry "X Y"
 property MASKHINTS_PSD "0.000 1.600 1.440 5.960"
 
 # supply rails
-rect m1  0.000 -0.220  1.440 0.220
-pin  VSS m1     0.000 -0.220 1.440 0.220 inout ground
-rect m1  0.000  3.560  1.440 4.000
-pin  VDD m1     0.000  3.560 1.440 4.000 inout power
-rect m1  0.000  7.340  1.440 7.780
-pin  VSS m1     0.000  7.340 1.440 7.780 inout ground
+rect m1   0.000 -0.220 1.440 0.220
+pin  VSS  m1   0.000 -0.220 1.440 0.220 inout ground
+rect m1   0.000  3.560 1.440 4.000
+pin  VDD  m1   0.000  3.560 1.440 4.000 inout power
+rect m1   0.000  7.340 1.440 7.780
+pin  VSS  m1   0.000  7.340 1.440 7.780 inout ground
 
 # wells
 rect dnwell -1.000 -0.840 2.440 8.400
@@ -47,19 +47,19 @@ rect pwell   0.000  0.000 1.440 1.530
 rect pwell   0.000  6.030 1.440 7.560
 
 # well labels
-pin  VBP nwell 0.620 4.805 0.820 5.005 inout power
-text VBN pwell 0.620 1.235 0.820 1.435
-text VBN pwell 0.620 6.125 0.820 6.325
+pin  VBP  nwell 0.620 4.805 0.820 5.005 inout power
+text VBN  pwell 0.620 1.235 0.820 1.435
+text VBN  pwell 0.620 6.125 0.820 6.325
 
 # bias rails
-rect m2  0.000 1.160 1.440 1.360
-pin  VBN m2    0.000 1.160 1.440 1.360 inout ground
-rect m2  0.000 6.200 1.440 6.400
-pin  VBN m2    0.000 6.200 1.440 6.400 inout ground
-rect m2  0.000 2.840 1.440 3.040
-pin  VBP m2    0.000 2.840 1.440 3.040 inout power
-rect m2  0.000 4.520 1.440 4.720
-pin  VBP m2    0.000 4.520 1.440 4.720 inout power
+rect m2   0.000 1.160 1.440 1.360
+pin  VBN  m2   0.000 1.160 1.440 1.360 inout ground
+rect m2   0.000 6.200 1.440 6.400
+pin  VBN  m2   0.000 6.200 1.440 6.400 inout ground
+rect m2   0.000 2.840 1.440 3.040
+pin  VBP  m2   0.000 2.840 1.440 3.040 inout power
+rect m2   0.000 4.520 1.440 4.720
+pin  VBP  m2   0.000 4.520 1.440 4.720 inout power
 
 # devices
 rect ndiff 0.300 0.400 1.110 1.140
@@ -68,21 +68,21 @@ rect poly  0.640 0.220 0.770 3.700
 rect poly  0.330 1.620 0.770 1.920
 
 # metal1
-rect m1 0.370 0.000 0.530 1.070
-rect m1 0.370 2.490 0.530 3.780
-rect m1 0.855 0.470 1.065 3.225
-rect m1 0.300 1.640 0.660 1.900
+rect m1   0.370 0.000 0.530 1.070
+rect m1   0.370 2.490 0.530 3.780
+rect m1   0.855 0.470 1.065 3.225
+rect m1   0.300 1.640 0.660 1.900
 
 # contacts
-rect ndc 0.370 0.470 0.530 1.070
-rect ndc 0.880 0.470 1.040 1.070
-rect pdc 0.370 2.490 0.530 3.430
-rect pdc 0.880 2.625 1.040 3.225
-rect pc  0.400 1.690 0.560 1.850
+rect ndc  0.370 0.470 0.530 1.070
+rect ndc  0.880 0.470 1.040 1.070
+rect pdc  0.370 2.490 0.530 3.430
+rect pdc  0.880 2.625 1.040 3.225
+rect pc   0.400 1.690 0.560 1.850
 
 # signal pins
-pin A m1 0.300 1.640 0.660 1.900 input  signal
-pin Y m1 0.855 0.470 1.065 3.225 output signal
+pin  A    m1   0.300 1.640 0.660 1.900 input  signal
+pin  Y    m1   0.855 0.470 1.065 3.225 output signal
 
 # views
 select top cell

@@ -33,12 +33,12 @@ property LEFsymmetry "X Y"
 property MASKHINTS_PSD "0.000 0.250 0.960 0.970 0.000 6.590 0.960 7.310"
 
 # supply rails
-rect m1  0.000 -0.220  0.960 0.220
-pin  VSS m1     0.000 -0.220 0.960 0.220 inout ground
-rect m1  0.000  3.560  0.960 4.000
-pin  VDD m1     0.000  3.560 0.960 4.000 inout power
-rect m1  0.000  7.340  0.960 7.780
-pin  VSS m1     0.000  7.340 0.960 7.780 inout ground
+rect m1   0.000 -0.220 0.960 0.220
+pin  VSS  m1   0.000 -0.220 0.960 0.220 inout ground
+rect m1   0.000  3.560 0.960 4.000
+pin  VDD  m1   0.000  3.560 0.960 4.000 inout power
+rect m1   0.000  7.340 0.960 7.780
+pin  VSS  m1   0.000  7.340 0.960 7.780 inout ground
 
 # wells
 rect dnwell -1.000 -0.840 1.960 8.400
@@ -47,19 +47,19 @@ rect pwell   0.000  0.000 0.960 1.530
 rect pwell   0.000  6.030 0.960 7.560
 
 # well labels
-pin  VBP nwell 0.380 4.805 0.580 5.005 inout power
-text VBN pwell 0.380 1.235 0.580 1.435
-text VBN pwell 0.380 6.125 0.580 6.325
+pin  VBP  nwell 0.380 4.805 0.580 5.005 inout power
+text VBN  pwell 0.380 1.235 0.580 1.435
+text VBN  pwell 0.380 6.125 0.580 6.325
 
 # bias rails
-rect m2  0.000 1.160 0.960 1.360
-pin  VBN m2    0.000 1.160 0.960 1.360 inout ground
-rect m2  0.000 6.200 0.960 6.400
-pin  VBN m2    0.000 6.200 0.960 6.400 inout ground
-rect m2  0.000 2.840 0.960 3.040
-pin  VBP m2    0.000 2.840 0.960 3.040 inout power
-rect m2  0.000 4.520 0.960 4.720
-pin  VBP m2    0.000 4.520 0.960 4.720 inout power
+rect m2   0.000 1.160 0.960 1.360
+pin  VBN  m2   0.000 1.160 0.960 1.360 inout ground
+rect m2   0.000 6.200 0.960 6.400
+pin  VBN  m2   0.000 6.200 0.960 6.400 inout ground
+rect m2   0.000 2.840 0.960 3.040
+pin  VBP  m2   0.000 2.840 0.960 3.040 inout power
+rect m2   0.000 4.520 0.960 4.720
+pin  VBP  m2   0.000 4.520 0.960 4.720 inout power
 
 # ntap1 to the VBP rails
 rect ntap  0.330 2.400 0.630 2.820
