@@ -111,11 +111,14 @@ class CellScript:
         body = []
         for title, lines in self.groups:
             body += ["", f"# {title}"]
+            widths = {}
             for words in lines:
-                alike = [other for other in lines if other[0] == words[0]]
+                known = widths.setdefault(words[0], [0] * len(words))
+                widths[words[0]] = [max(w, len(word)) for w, word in zip(known, words)]
+            for words in lines:
                 cells = []
                 for i, word in enumerate(words):
-                    width = max(len(other[i]) for other in alike)
+                    width = widths[words[0]][i]
                     numeric = word[0].isdigit() or word[0] == "-"
                     cells.append(word.rjust(width) if numeric else word.ljust(max(width, 4)))
                 body.append(" ".join(cells).rstrip())
