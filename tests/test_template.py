@@ -30,7 +30,8 @@ PAST_A_RULE = [
     ("grid",      {"nwell_overhang": 0.9215}),
 ]
 
-# the same values one grid step back on the legal side
+# legal values at or near the same limits; some limits cannot be reached
+# alone, because a stricter rule binds first (pSD.j behind nmosi.c)
 AT_A_RULE = [
     {"nwell_band": (1.53, 6.03)},
     {"nbulay_overhang_y": 0.84},
