@@ -5,10 +5,13 @@
 PYTHON  ?= python3
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS   := icvara_inv_1 icvara_tap_1 icvara_endcap_1
-RECIPES := $(wildcard icvara/*.py icvara/recipes/*.py)
+CELLS   := icvara_inv_1 icvara_tap_1 icvara_endcap_1 icvara_wellcap_1 icvara_corner_1
+ARRAYS  := icvara_island_array
+LIBRARY := $(CELLS) $(ARRAYS)
+RECIPES := icvara/build.py icvara/cdl.py icvara/magic.py icvara/template.py \
+           $(wildcard icvara/recipes/*.py)
 
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(LIBRARY:%=build/gds/%.gds)
 
 .PHONY: all cells views test pytest signoff clean
 .DELETE_ON_ERROR:
@@ -31,10 +34,13 @@ build/gds/%.gds: build/magic/%.tcl
 	  || { echo "magic wrote no GDS or LEF for $*"; tail -n 20 build/log/$*.magic.log; exit 1; }
 	@sed -i '1i # $*.lef : written by Magic from magic/$*.tcl (make views)' build/lef/$*.lef
 
+# arrays read the built GDS of their cells
+$(ARRAYS:%=build/gds/%.gds): $(CELLS:%=build/gds/%.gds)
+
 # committed views from a fresh build
 views: cells
-	cp $(CELLS:%=build/magic/%.tcl) magic/
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LIBRARY:%=build/magic/%.tcl) magic/
+	cp $(LIBRARY:%=build/lef/%.lef) lef/
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -72,6 +72,54 @@ VBP on VBP and VBN on VBN. No bias rail comes within M2.b (0.21 um) of the
 Metal2 landing of a Via1 on a supply rail. Vertical Metal2 inside a cell is
 used only between the rails, and signal routes cross them on Metal3.
 
+1.1 Island Ring
+---------------
+
+An island is closed by a ring of NWell over nBuLay, 1.00 um wide, around its
+p-well. The endcaps carry the ring on the row ends, and two rows of
+single-height ring cells carry it along the top and bottom edges. These rows
+use their own site, icvara_sh, 0.48 by 3.78 um, declared in
+lef/icvara_site.lef. The ring values below are held in icvara/template.py and
+checked with the other template values. All values are in um.
+
+.. list-table:: Island ring values
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Item
+     - Value
+     - Rule that fixes it
+   * - Ring width, NWell and nBuLay flush
+     - 1.00
+     - nmosi.d (0.62), NBL.a (1.00) for the wellcap's nBuLay
+   * - Endcap ring
+     - x = -1.00 to 0, full cell height, on the outer side
+     - nmosi.c across the endcap (0.48 to the first Activ)
+   * - Wellcap ring
+     - y = 0 to 1.00 above the VSS edge
+     - nmosi.c (0.39) to NMOS Activ at 0.40 across the row edge
+   * - Wellcap NWell past each side
+     - 0.07
+     - NW.a (0.62) for a lone one-site cell
+   * - Wellcap nBuLay past each side
+     - 0.26
+     - NBL.a (1.00) for a lone one-site cell
+   * - Corner ring
+     - on to x = -1.00, flush with the endcap ring
+     -
+   * - Wellcap row height left outside the ring
+     - 2.78
+     - NW.b1 (1.80) and NBL.d (2.20) to the NWell of a kit row, which
+       reaches 0.24 past its cell edge; NBL.e (1.00) to its N+ Activ, 0.31
+       inside its edge
+
+A wellcap row has VSS on the island edge, shared with the island's outer VSS
+rail, and VDD on its outer edge, so it lines up with the kit's rows and their
+followpins. The kit distances above let a kit row abut a wellcap row on its
+VDD edge. The overhangs of the wellcap are the least that a lone cell needs,
+so a wellcap row is closed only when every site holds a wellcap or a corner.
+A missing wellcap leaves a gap of 0.34 um in the ring.
+
 2 Cells
 =======
 
@@ -102,7 +150,42 @@ The cells below are drawn on the template. Areas are the figures of
      - 1
      - 0.48 x 7.56
      - 3.629
-     - wells, nBuLay and rails only, LEF CLASS ENDCAP PRE
+     - wells, nBuLay, rails and the island ring on its outer side, LEF
+       CLASS ENDCAP PRE
+   * - icvara_wellcap_1
+     - 1 (icvara_sh)
+     - 0.48 x 3.78
+     - 1.814
+     - island ring along the top and bottom rows, VSS and VDD rails
+   * - icvara_corner_1
+     - 1 (icvara_sh)
+     - 0.48 x 3.78
+     - 1.814
+     - island ring corner, the wellcap ring carried on to the outer edge,
+       LEF CLASS ENDCAP TOPLEFT
+
+The ring cells are placed only around an island, as below. The endcap and
+corner are drawn for the left end and are flipped (MY) at the right end.
+
+.. list-table:: Ring cell placement
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - Left end, inner sites, right end
+     - Orientation
+   * - Ring row below the island
+     - corner, wellcaps, corner
+     - MX, MX, R180
+   * - Island double rows
+     - endcap, tap, cells, tap, endcap
+     - the row's R0 or MX, MY or R180 at the right end
+   * - Ring row above the island
+     - corner, wellcaps, corner
+     - R0, R0, MY
+
+A ring cell never sits beside a logic cell or a tap in a row, because its
+ring reaches its side.
 
 In a logic cell the wells are not tied. Its NWell band carries a VBP label and
 each p-well half a VBN label, and each bias rail carries its own label, so VBP
@@ -137,7 +220,7 @@ The tap policy is fixed for every row of an island and is given below.
      -
    * - Row ends
      - icvara_endcap_1
-     - nmosi.b at the end taps
+     - nmosi.b at the end taps, nmosi.c to the ring
 
 A p-well stripe between two abutted rows is 3.06 um tall, from the NWell band
 of one row to that of the next. The worst case counts one p-tap for each tap
@@ -169,9 +252,12 @@ technology gives. None of them moves a template value.
 - Magic writes the VBP well label on NWell.pin (31/2) as a port and the VBN
   labels on Substrate.text (40/25). It writes no NWell.text (31/25), which the
   kit's KLayout LVS deck reads. The Magic extraction that signoff runs reads
-  31/2. Whether the kit's deck needs 31/25 on an island, where the NWell
-  already joins VBP through the tap's ntap1, is left to the well study and
-  listed in signoff/pending as plan:template:nwell_text.
+  31/2. On an island the kit's deck does not need 31/25, because the NWell
+  joins VBP through each tap's ntap1 and the labelled Metal2 rails. In the
+  well study every PMOS body of the island array came out on VBP.
+- Magic loses the MASKHINTS_PSD property when it saves a cell to .mag and
+  reads it back. The island array therefore reads its cells from their built
+  GDS with ``gds readonly true``, which writes each cell back unchanged.
 - Magic writes Substrate drawing (40/0) over each p-tap. The kit's KLayout
   LVS deck uses that layer, together with a ptap1 label, to mark ptap1
   devices.

@@ -41,13 +41,15 @@ def value(text, where):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
-def _logical_lines(text):
+def logical_lines(text, source="<cdl>", error=None):
+    """(line number, text) pairs with '+' continuations joined."""
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("+"):
             if not lines:
-                raise CdlError(f"line {number}: continuation with nothing to continue")
+                raise (error or CdlError)(f"{source}:{number}: continuation with nothing "
+                                          f"to continue")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
             lines.append((number, line))
@@ -58,7 +60,7 @@ def parse(text, source="<cdl>"):
     """Return every subcircuit of a CDL text, by name."""
     subckts = {}
     current = None
-    for number, line in _logical_lines(text):
+    for number, line in logical_lines(text, source):
         where = f"{source}:{number}"
         upper = line.upper()
         if not line or (line.startswith("*") and not upper.startswith("*.PININFO")):

@@ -11,6 +11,9 @@ from .template import GRID
 PIN_USES = {"signal", "power", "ground"}
 PIN_CLASSES = {"input", "output", "inout"}
 
+# DEF orientation to Magic's getcell orientation
+ORIENTATIONS = {"R0": "0", "MY": "h", "MX": "v", "R180": "180"}
+
 PROCEDURES = """\
 proc rect {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
@@ -53,6 +56,8 @@ class CellScript:
     lef_class: str = "CORE"
     site: str = "icvara_dh"
     symmetry: str = "X Y"
+    boundary: bool = True
+    sources: list = field(default_factory=list)
     mask_hints: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
     ports: dict = field(default_factory=dict)
@@ -81,6 +86,17 @@ class CellScript:
     def text(self, name, layer, x1, y1, x2, y2):
         self._line("text", name, layer, _um(x1), _um(y1), _um(x2), _um(y2))
 
+    def place(self, cell, orient, x, y, width, height):
+        """Instance of a built cell whose placed boundary has its lower left at (x, y)."""
+        if orient not in ORIENTATIONS:
+            raise LayoutError(f"{cell}: unknown orientation {orient}")
+        child_x = width if orient in ("MY", "R180") else 0
+        child_y = height if orient in ("MX", "R180") else 0
+        if cell not in self.sources:
+            self.sources.append(cell)
+        self._line("getcell", cell, ORIENTATIONS[orient], "child", _um(child_x), _um(child_y),
+                   "parent", _um(x), _um(y))
+
     def hint(self, layer, x1, y1, x2, y2):
         """Extra mask area that Magic's GDS writer adds to a layer."""
         self.mask_hints.setdefault(layer, []).append((x1, y1, x2, y2))
@@ -97,13 +113,19 @@ class CellScript:
             "",
             PROCEDURES,
             "drc off",
-            f"load {self.cell} -silent",
-            "",
-            f"property FIXED_BBOX  \"0 0 {_um(self.width)} {_um(self.height)}\"",
-            f"property LEFclass    \"{self.lef_class}\"",
-            f"property LEFsite     \"{self.site}\"",
-            f"property LEFsymmetry \"{self.symmetry}\"",
         ]
+        if self.sources:
+            # subcells come in as their built GDS, written back unchanged
+            head += ["gds readonly true"]
+            head += [f"gds read {outdir}/gds/{cell}.gds" for cell in self.sources]
+        head += [f"load {self.cell} -silent", ""]
+        if self.boundary:
+            head.append(f"property FIXED_BBOX  \"0 0 {_um(self.width)} {_um(self.height)}\"")
+        head.append(f"property LEFclass    \"{self.lef_class}\"")
+        if self.site:
+            head.append(f"property LEFsite     \"{self.site}\"")
+        if self.symmetry:
+            head.append(f"property LEFsymmetry \"{self.symmetry}\"")
         for layer, boxes in sorted(self.mask_hints.items()):
             coords = " ".join(_um(v) for box in boxes for v in box)
             head.append(f"property MASKHINTS_{layer} \"{coords}\"")
@@ -119,7 +141,7 @@ class CellScript:
                 cells = []
                 for i, word in enumerate(words):
                     width = widths[words[0]][i]
-                    numeric = word[0].isdigit() or word[0] == "-"
+                    numeric = "." in word and (word[0].isdigit() or word[0] == "-")
                     cells.append(word.rjust(width) if numeric else word.ljust(max(width, 4)))
                 body.append(" ".join(cells).rstrip())
 

@@ -23,7 +23,13 @@ class Rule:
 RULES = {rule.name: rule for rule in (
     Rule("nmosi.b", 1.24, "nBuLay enclosure of Activ in the isolated p-well"),
     Rule("nmosi.c", 0.39, "NWell space to Activ in the isolated p-well"),
+    Rule("nmosi.d", 0.62, "NWell-nBuLay width of the ring around the isolated p-well"),
+    Rule("NW.a", 0.62, "NWell width"),
+    Rule("NW.b1", 1.80, "p-well width between NWell regions of different nets"),
     Rule("NW.c", 0.31, "NWell enclosure of P+Activ"),
+    Rule("NBL.a", 1.00, "nBuLay width"),
+    Rule("NBL.d", 2.20, "p-well width between nBuLay and NWell of different nets"),
+    Rule("NBL.e", 1.00, "nBuLay space to unrelated N+Activ"),
     Rule("pSD.c", 0.18, "pSD enclosure of P+Activ in NWell"),
     Rule("pSD.d", 0.18, "pSD space to N+Activ in the p-well"),
     Rule("pSD.j", 0.30, "pSD space to an NFET gate"),
@@ -43,6 +49,10 @@ RULES = {rule.name: rule for rule in (
     # than this as the emitter of a vertical PNP (pnpMPA), not a PMOS.
     Rule("magic.pnp", 2.28, "NWell over nBuLay width around a PMOS, Magic's GDS reader"),
 )}
+
+# sg13g2_stdcell cells: NWell past the cell edge, and N+ Activ nearest to it
+KIT_NWELL_OVERHANG = 0.24
+KIT_NPLUS_MARGIN = 0.31
 
 
 # -----------------------------------------------------------------------------
@@ -66,6 +76,10 @@ class Template:
     vbn_rails: tuple = (1.26, 6.30)
     vbp_rails: tuple = (2.94, 4.62)
     tap_pitch_sites: int = 28
+    cap_site: str = "icvara_sh"
+    ring_width: float = 1.00
+    cap_nwell_overhang: float = 0.07
+    cap_nbulay_overhang: float = 0.26
 
     @property
     def height(self):
@@ -145,6 +159,26 @@ def check(template=TEMPLATE):
         problems.append("nBuLay: it must reach past the NWell overhang so that the drawn and "
                         "derived nBuLay leave no notch (NBL.b)")
 
+    # island ring: endcap side, wellcap top and bottom
+    ring = t.ring_width
+    _at_least(problems, "nmosi.d", ring, "ring width")
+    _at_least(problems, "NBL.a", ring, "ring width, the wellcap's nBuLay height")
+    _at_least(problems, "nmosi.c", nmos_low, "NMOS Activ to the wellcap's ring across the row edge")
+    _at_least(problems, "nmosi.c", t.site_width, "endcap width between the ring and the first Activ")
+    if ring < max(t.nbulay_overhang_x, t.nbulay_overhang_y) - 1e-9:
+        problems.append("ring: the cells' nBuLay must end inside the ring")
+    _at_least(problems, "NW.a", round(t.site_width + 2 * t.cap_nwell_overhang, 6),
+              "NWell width of a one-site wellcap")
+    _at_least(problems, "NBL.a", round(t.site_width + 2 * t.cap_nbulay_overhang, 6),
+              "nBuLay width of a one-site wellcap")
+
+    # kit row abutting the wellcap row on its VDD edge
+    outside = round(t.row_height - ring - KIT_NWELL_OVERHANG, 6)
+    _at_least(problems, "NW.b1", outside, "wellcap ring to the NWell of a kit row beyond it")
+    _at_least(problems, "NBL.d", outside, "wellcap nBuLay to the NWell of a kit row beyond it")
+    _at_least(problems, "NBL.e", round(t.row_height - ring - KIT_NPLUS_MARGIN, 6),
+              "wellcap nBuLay to N+ Activ of a kit row beyond it")
+
     # pSD band
     _at_least(problems, "pSD.c", round(pmos_low - psd_low, 6), "pSD enclosure of PMOS Activ")
     _at_least(problems, "pSD.d", round(psd_low - nmos_high, 6), "pSD space to NMOS Activ")
@@ -178,4 +212,4 @@ def checked(template=TEMPLATE):
     return template
 
 
-__all__ = ["GRID", "RULES", "Rule", "TEMPLATE", "Template", "check", "checked", "replace"]
+__all__ = ["GRID", "KIT_NPLUS_MARGIN", "KIT_NWELL_OVERHANG", "RULES", "Rule", "TEMPLATE", "Template", "check", "checked", "replace"]

@@ -1,5 +1,5 @@
 # ============================================================================
-#  icvara_site.lef : double-height site of the icvara cells
+#  icvara_site.lef : sites of the icvara cells and island ring
 # ============================================================================
 VERSION 5.7 ;
   BUSBITCHARS "[]" ;
@@ -10,5 +10,11 @@ SITE icvara_dh
   SYMMETRY X Y ;
   SIZE 0.48 BY 7.56 ;
 END icvara_dh
+
+SITE icvara_sh
+  CLASS CORE ;
+  SYMMETRY X Y ;
+  SIZE 0.48 BY 3.78 ;
+END icvara_sh
 
 END LIBRARY

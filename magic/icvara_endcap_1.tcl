@@ -1,5 +1,5 @@
 # =============================================================================
-#  icvara_endcap_1.tcl : row end, wells and nBuLay past the last tap
+#  icvara_endcap_1.tcl : row end, island ring on its outer side
 # =============================================================================
 # Written by icvara.recipes.endcap (python -m icvara.build); edit the recipe,
 # not this file.  Run from the project root:
@@ -59,6 +59,10 @@ rect m2   0.000 2.840 0.480 3.040
 pin  VBP  m2   0.000 2.840 0.480 3.040 inout power
 rect m2   0.000 4.520 0.480 4.720
 pin  VBP  m2   0.000 4.520 0.480 4.720 inout power
+
+# ring
+rect dnwell -1.000 0.000 0.000 7.560
+rect nwell  -1.000 0.000 0.000 7.560
 
 # views
 select top cell

@@ -7,6 +7,7 @@ import pytest
 from icvara import build
 from icvara.magic import CellScript, LayoutError
 from icvara.recipes import RECIPES
+from icvara.recipes import island
 from icvara.recipes.frame import contact_strip
 from icvara.template import TEMPLATE, replace
 
@@ -100,3 +101,67 @@ def test_drain_strip_stops_in_a_lower_row():
     low_row = replace(TEMPLATE, pmos_row=(2.20, 3.32))
     source, drain = _pdc_strips(build.script("icvara_inv_1", ROOT / "cells", low_row))
     assert drain[1] == source[1] and drain[3] == source[3] <= 3.32 - 0.07
+
+
+# -----------------------------------------------------------------------------
+#  Ring cells and the island array
+# -----------------------------------------------------------------------------
+
+def _rects(text, layer):
+    return [tuple(float(v) for v in line.split()[2:]) for line in text.splitlines()
+            if line.split()[:2] == ["rect", layer]]
+
+
+def test_ring_cells_draw_the_ring():
+    wellcap = build.script("icvara_wellcap_1", ROOT / "cells")
+    corner = build.script("icvara_corner_1", ROOT / "cells")
+    endcap = build.script("icvara_endcap_1", ROOT / "cells")
+    assert _rects(wellcap, "nwell") == [(-0.07, 0.0, 0.55, 1.0)]
+    assert _rects(corner, "nwell") == [(-1.0, 0.0, 0.55, 1.0)]
+    assert (-1.0, 0.0, 0.0, 7.56) in _rects(endcap, "nwell")
+    assert "property LEFsite     \"icvara_sh\"" in wellcap
+
+
+def test_ring_cell_with_a_device_fails(schematics, capsys):
+    folder = schematics("wellcap_with_device.cdl", "icvara_wellcap_1")
+    assert build.main(["--out", str(folder / "out"), "--schematics", str(folder),
+                       "icvara_wellcap_1"]) == 1
+    assert "the wellcap's schematic holds no device" in capsys.readouterr().err
+
+
+def test_island_with_a_short_schematic_fails(schematics, capsys):
+    folder = schematics("island_one_short.cdl", "icvara_island_array")
+    assert build.main(["--out", str(folder / "out"), "--schematics", str(folder),
+                       "icvara_island_array"]) == 1
+    assert "needs 20 MOSFETs, it has 19" in capsys.readouterr().err
+
+
+# an inverter's A pad at (0.30, 1.64) to (0.66, 1.90), flipped in a 1.44 by 7.56 cell
+@pytest.mark.parametrize("orient, box", [
+    ("R0",   (10.30, 1.64, 10.66, 1.90)),
+    ("MY",   (10.78, 1.64, 11.14, 1.90)),
+    ("MX",   (10.30, 5.66, 10.66, 5.92)),
+    ("R180", (10.78, 5.66, 11.14, 5.92)),
+])
+def test_island_pin_transform(orient, box):
+    assert island._transform((0.30, 1.64, 0.66, 1.90), orient, 10.0, 0.0, 1.44, 7.56) == box
+
+
+@pytest.mark.parametrize("orient, child", [
+    ("R0", "0.000 0.000"), ("MY", "1.440 0.000"), ("MX", "0.000 7.560"), ("R180", "1.440 7.560"),
+])
+def test_place_refers_the_flipped_corner(orient, child):
+    script = CellScript("top", "test", "test array", 10, 10, boundary=False)
+    script.group("cells")
+    script.place("icvara_inv_1", orient, 2.4, 0, 1.44, 7.56)
+    text = script.render()
+    assert f"child {child} parent 2.400 0.000" in " ".join(text.split())
+    assert "gds read build/gds/icvara_inv_1.gds" in text
+    assert "FIXED_BBOX" not in text
+
+
+def test_place_unknown_orientation_fails():
+    script = CellScript("top", "test", "test array", 10, 10)
+    script.group("cells")
+    with pytest.raises(LayoutError, match="unknown orientation R90"):
+        script.place("icvara_inv_1", "R90", 0, 0, 1.44, 7.56)

@@ -28,10 +28,21 @@ PAST_A_RULE = [
     ("symmetry",  {"nwell_band": (1.53, 6.04)}),
     ("rows",      {"pmos_row": (2.40, 3.565)}),
     ("grid",      {"nwell_overhang": 0.9215}),
+    ("nmosi.d",   {"ring_width": 0.615}),
+    ("NBL.a",     {"ring_width": 0.995}),
+    ("nmosi.c",   {"nmos_row": (0.385, 1.14)}),
+    ("nmosi.c",   {"site_width": 0.385}),
+    ("ring",      {"nbulay_overhang_x": 1.005}),
+    ("NW.a",      {"cap_nwell_overhang": 0.065}),
+    ("NBL.a",     {"cap_nbulay_overhang": 0.255}),
+    ("NBL.d",     {"ring_width": 1.345}),
+    ("NW.b1",     {"ring_width": 1.745}),
+    ("NBL.e",     {"ring_width": 2.475}),
 ]
 
 # legal values at or near the same limits; some limits cannot be reached
-# alone, because a stricter rule binds first (pSD.j behind nmosi.c)
+# alone, because a stricter rule binds first (pSD.j behind nmosi.c, nmosi.d
+# and NW.b1 behind NBL.a and NBL.d on the ring)
 AT_A_RULE = [
     {"nwell_band": (1.53, 6.03)},
     {"nbulay_overhang_y": 0.84},
@@ -43,6 +54,10 @@ AT_A_RULE = [
     {"bias_rail_width": 0.20},
     {"vbn_rails": (2.53, 5.03)},
     {"vbp_rails": (3.325, 4.235)},
+    {"ring_width": 1.34},
+    {"cap_nwell_overhang": 0.07},
+    {"cap_nbulay_overhang": 0.26},
+    {"nmos_row": (0.40, 1.14)},
 ]
 
 

@@ -2,6 +2,6 @@
 #  __init__.py : layout recipes of the library, by cell name
 # =============================================================================
 
-from . import endcap, inv, tap
+from . import corner, endcap, inv, island, tap, wellcap
 
-RECIPES = {recipe.CELL: recipe for recipe in (inv, tap, endcap)}
+RECIPES = {recipe.CELL: recipe for recipe in (inv, tap, endcap, wellcap, corner, island)}

@@ -6,6 +6,15 @@ from ..magic import CellScript, LayoutError
 from ..template import GRID, RULES, TEMPLATE
 
 
+def supply_rails(script, template, width, rails):
+    """Metal1 rails across the cell, each a pin, given as (y, name, use)."""
+    script.group("supply rails")
+    half = template.rail_width / 2
+    for y, name, use in rails:
+        script.rect("m1", 0, y - half, width, y + half)
+        script.pin(name, "m1", 0, y - half, width, y + half, "inout", use)
+
+
 def frame(cell, generator, title, sites, template=TEMPLATE, psd_band=True,
           lef_class="CORE"):
     t = template
@@ -13,14 +22,8 @@ def frame(cell, generator, title, sites, template=TEMPLATE, psd_band=True,
     height = t.height
     script = CellScript(cell=cell, generator=generator, title=title, width=width,
                         height=height, lef_class=lef_class, site=t.site)
-
-    # supply rails
-    script.group("supply rails")
-    rail = t.rail_width / 2
-    for y, name, use in ((0.0, "VSS", "ground"), (t.mid, "VDD", "power"),
-                         (height, "VSS", "ground")):
-        script.rect("m1", 0, y - rail, width, y + rail)
-        script.pin(name, "m1", 0, y - rail, width, y + rail, "inout", use)
+    supply_rails(script, t, width, ((0.0, "VSS", "ground"), (t.mid, "VDD", "power"),
+                                    (height, "VSS", "ground")))
 
     # wells: NWell band on VBP, p-well halves on VBN, nBuLay under all
     script.group("wells")
@@ -50,6 +53,32 @@ def frame(cell, generator, title, sites, template=TEMPLATE, psd_band=True,
         for y in rails:
             script.rect("m2", 0, y - half, width, y + half)
             script.pin(name, "m2", 0, y - half, width, y + half, "inout", use)
+    return script
+
+
+def cap_frame(cell, generator, title, sites, template=TEMPLATE, lef_class="CORE",
+              outer_side=False):
+    """Single-height ring cell: VSS on the island edge, VDD on the outer one,
+    and the NWell ring over nBuLay along the island edge."""
+    t = template
+    width = t.width(sites)
+    height = t.row_height
+    script = CellScript(cell=cell, generator=generator, title=title, width=width,
+                        height=height, lef_class=lef_class, site=t.cap_site)
+    supply_rails(script, t, width, ((0.0, "VSS", "ground"), (height, "VDD", "power")))
+
+    # the corner carries the ring on to its outer edge, flush with the endcaps
+    script.group("ring")
+    ring = t.ring_width
+    left_nwell = ring if outer_side else t.cap_nwell_overhang
+    left_nbulay = ring if outer_side else t.cap_nbulay_overhang
+    script.rect("dnwell", -left_nbulay, 0, width + t.cap_nbulay_overhang, ring)
+    script.rect("nwell", -left_nwell, 0, width + t.cap_nwell_overhang, ring)
+
+    script.group("well label")
+    tag = 0.20
+    script.pin("VBP", "nwell", width / 2 - tag / 2, ring / 2 - tag / 2, width / 2 + tag / 2,
+               ring / 2 + tag / 2, "inout", "power")
     return script
 
 
