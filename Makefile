@@ -13,7 +13,7 @@ RECIPES := icvara/build.py icvara/cdl.py icvara/magic.py icvara/template.py \
 
 GDS := $(LIBRARY:%=build/gds/%.gds)
 
-.PHONY: all cells views test pytest signoff clean
+.PHONY: all cells views test pytest isolation signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -45,13 +45,21 @@ views: cells
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# kit DRC and KLayout LVS on each island array, every NMOS body on VBN
+isolation: cells
+	@for array in $(ARRAYS); do \
+	  $(PYTHON) -m icvara.isolation --gds build/gds/$$array.gds --cell $$array \
+	    --schematic cells/$$array.cdl --out build/isolation/$$array || exit 1; \
+	done
+
 signoff: cells
 	@echo "== signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending
 	signoff run signoff/icvara.toml
 
-# the README's test command: a fresh build, the own tests, then signoff whole
+# the README's test command: a fresh build, the own tests, the isolation check,
+# then signoff whole
 test:
-	@for step in "-B cells" pytest signoff; do \
+	@for step in "-B cells" pytest isolation signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "== make $$step took $$(( $$(date +%s) - start )) s"; \

@@ -10,16 +10,20 @@ icvara Design Review Findings
 ==========
 
 The design review of the architecture reported eleven findings, DR-1 to DR-11,
-against the loop, the well bias, the cell template and the budgets. Each came
-with a failing case, and the architecture carries a fix for each.
+against the loop, the well bias, the cell template and the budgets. A later
+review of the release-1 block change reported DR-12 to DR-16. Each came with a
+failing case, and the architecture carries a fix for each.
 
-The library holds the cell template and three drawn cells (icvara_inv_1,
-icvara_tap_1 and icvara_endcap_1). ``signoff run signoff/icvara.toml`` passes
-drc, abutment, lvs, pex, lef, original, rebuilt, logic, lock, goals and faults
-on them. Liberty, arcs, routed and the spec rows are open in signoff/pending.
-Two findings are covered by that run today. The others concern parts that are
-not built yet, and their rows name the release that builds the part and the
-test planned for it.
+The library holds the cell template, icvara_inv_1, icvara_tap_1,
+icvara_endcap_1, the ring cells icvara_wellcap_1 and icvara_corner_1, and the
+island test array icvara_island_array of the well study. ``signoff run
+signoff/icvara.toml`` passes drc, lvs, pex, lef, original, rebuilt, logic,
+lock, goals and faults on them. Its abutment check fails on junctions that
+place ring cells beside logic cells, which an island never does, and stands in
+signoff/pending with a 'tool:' reason. Liberty, arcs, routed and the spec rows
+are open in signoff/pending. Three findings (DR-7, DR-9 and DR-11) are covered
+by runs today. The others concern parts that are not built yet, and their rows
+name the release that builds the part and the test planned for it.
 
 The releases build the following parts.
 
@@ -30,8 +34,9 @@ The releases build the following parts.
    * - Release
      - Parts
    * - 1
-     - Biased inverters, NAND2, tap, Vbb slice, well study, characterisation,
-       bias and junction benches
+     - Biased inverters, NAND2, tap, ring cells, island fill, Vbb generator,
+       well study, characterisation, bias and junction benches, bias ring
+       block
    * - 2
      - NOR2, delay line slice, comparator, register, fill, closed-loop block
        and lock benches
@@ -148,10 +153,14 @@ severity is the one the design review gives.
      - The wellcap has a single-height site of its own (icvara_sh) and abuts
        only island cells. Corner cells close the corners, and the floorplan
        halo keeps the kit distances.
-     - Ring cells not drawn yet (well study, release 1). The site LEF declares
-       only icvara_dh so far.
-     - Island test array with the kit's DRC and KLayout LVS (release 1), and
-       drc of the routed block (release 2).
+     - Built. icvara_wellcap_1 and icvara_corner_1 sit on icvara_sh, and the
+       endcap carries the ring on the row ends. The wellcap leaves 2.78 um of
+       its row outside the ring, so a kit row may abut it on its VDD edge.
+       The island test array is clean in the kit's DRC. No kit row is placed
+       beside the array yet.
+     - ``make isolation`` (the kit's DRC and KLayout LVS on
+       icvara_island_array), drc and lvs of icvara_island_array in signoff,
+       and drc of the routed bias ring block (planned).
    * - DR-10
      - The probe's closed-ring layout matched a one-device schematic, so the
        extracted netlist holds no junction between VBN and VBP. A loop bench
@@ -172,6 +181,61 @@ severity is the one the design review gives.
      - [[goal]] icvara_inv_1_area_ratio in ``signoff run
        signoff/icvara.toml``. Three sites of 10.886 um2 give 10.886 / 5.4432 =
        2.0 against 2.0.
+   * - DR-12
+     - Slice 0's P segment starts at tap 0 (VDD) and its N segment ends at
+       VSS, both as signal pins. The detailed router does not route a signal
+       pin on a supply net, so the ladder stays open, every tap floats and
+       lvs of the block fails.
+     - high
+     - The code-0 slice icvara_vbbhead_1 ties both ladder ends to the rails
+       inside the cell, and icvara_vbbslice_1 serves codes 1 to 7.
+     - Not built yet (Vbb generator, release 1).
+     - lvs and the ring bench of the bias ring block.
+   * - DR-13
+     - signoff runs its logic check on every listed cell, and the ring block's
+       output toggles at 1.2 to 1.7 GHz with EN high, so it never settles and
+       logic fails. The closed-loop block had lost its stand-in the same way.
+     - medium
+     - Each block's [[cell]] names its stated bench (the ring bench, the lock
+       bench) with the reason that it has no logic to compare, and has no
+       Liberty.
+     - Not built yet (bias ring block, release 1). The island array settles
+       (ten separate inverters) and passes logic itself.
+     - signoff's run of the bias ring block.
+   * - DR-14
+     - The lower VBP rail spans y = 2.84 to 3.04 and the VDD rail 3.56 to
+       4.00. A Via1 between them needs its bottom above about 3.26 for M2.b
+       to the VBP rail and below about 3.18 for M1.b to the VDD rail, so no
+       signal crosses the VDD rail on Metal2, and icvara_inv_2 and
+       icvara_nand2_1 would need a poly jumper column and four sites.
+     - medium
+     - The VBP rails move outward until a Via1 with its enclosures fits
+       between each VBP rail and the VDD rail, a Metal2 jumper between the
+       two VBP rails joins the halves, and the template check carries the
+       rule.
+     - Not done yet. The template still holds the VBP rails at 2.94 and 4.62
+       (icvara_inv_2 and icvara_nand2_1, release 1).
+     - The template check's tests and drc of icvara_inv_2.
+   * - DR-15
+     - 17.32 ps was code 7 under the old step of VDD/30. With VDD/33 code 7 at
+       1.32 V is 0.28 V and the probe gives 17.46 ps, so the ff band starts at
+       2200 ps and the 27 C rule caps it at 2252 ps.
+     - low
+     - The example uses these figures, and each end of the band is the worst
+       case over the three temperatures.
+     - Fixed in the architecture. The band check is not built yet (release
+       2).
+     - Line-only band check per corner in release 2.
+   * - DR-16
+     - sg13g2_inv_2 and sg13g2_nand2_1 are four sites, 7.26 um2. One device
+       pair in each half of a three-site cell is 10.89 um2, 1.5 times the kit,
+       against a budget of 1.3.
+     - medium
+     - icvara_inv_2 and icvara_nand2_1 are budgeted at 1.5 times,
+       icvara_delay4_1 at 1.0 times four sg13g2_inv_1, and icvara_udreg_1 at
+       1.3 times sg13g2_dfrbp_1.
+     - Not built yet (the cells, releases 1 and 2).
+     - The area goals of each cell in signoff/icvara.toml.
 
 2 Cases from the second review
 ==============================

@@ -1,0 +1,15 @@
+* a clean flat island in the format of the kit deck, every NMOS body on VBN
+
+.SUBCKT icvara_island_array VSS Y Y$1 VBN A A$1 VBP VDD VSS$1 Y$2 A$2
++ VDD$1
+M$1 VSS A Y VBN sg13_lv_nmos L=0.13u W=0.74u AS=0.2516p AD=0.2516p PS=2.16u
++ PD=2.16u rfmode=0
+M$2 VSS A$1 Y$1 VBN sg13_lv_nmos L=0.13u W=0.74u AS=0.2516p AD=0.2516p PS=2.16u
++ PD=2.16u rfmode=0
+M$3 VSS$1 A$2 Y$2 VBN sg13_lv_nmos L=0.13u W=0.74u AS=0.2516p AD=0.2516p
++ PS=2.16u PD=2.16u rfmode=0
+M$4 VDD A Y VBP sg13_lv_pmos L=0.13u W=1.12u AS=0.3808p AD=0.3808p PS=2.92u
++ PD=2.92u rfmode=0
+M$5 VDD A$1 Y$1 VBP sg13_lv_pmos L=0.13u W=1.12u AS=0.3808p AD=0.3808p PS=2.92u
++ PD=2.92u rfmode=0
+.ENDS icvara_island_array

@@ -1,0 +1,9 @@
+* a stray line inside the subcircuit
+
+.SUBCKT icvara_island_array VSS Y VBN A VBP VDD
+M$1 VSS A Y VBN sg13_lv_nmos L=0.13u W=0.74u AS=0.2516p AD=0.2516p PS=2.16u
++ PD=2.16u rfmode=0
+this line is not SPICE
+M$2 VDD A Y VBP sg13_lv_pmos L=0.13u W=1.12u AS=0.3808p AD=0.3808p PS=2.92u
++ PD=2.92u rfmode=0
+.ENDS icvara_island_array

@@ -1,0 +1,12 @@
+* VBN and VSS on one net, so every NMOS body and source sits on VBN|VSS
+
+.SUBCKT icvara_island_array VBN|VSS Y Y$1 A A$1 VBP VDD
+M$1 VBN|VSS A Y VBN|VSS sg13_lv_nmos L=0.13u W=0.74u AS=0.2516p AD=0.2516p
++ PS=2.16u PD=2.16u rfmode=0
+M$2 VBN|VSS A$1 Y$1 VBN|VSS sg13_lv_nmos L=0.13u W=0.74u AS=0.2516p
++ AD=0.2516p PS=2.16u PD=2.16u rfmode=0
+M$3 VDD A Y VBP sg13_lv_pmos L=0.13u W=1.12u AS=0.3808p AD=0.3808p PS=2.92u
++ PD=2.92u rfmode=0
+M$4 VDD A$1 Y$1 VBP sg13_lv_pmos L=0.13u W=1.12u AS=0.3808p AD=0.3808p PS=2.92u
++ PD=2.92u rfmode=0
+.ENDS icvara_island_array

@@ -15,7 +15,8 @@ Two commands, from the project's root:
 | Command     | What it does |
 |-------------|--------------|
 | `make`      | builds the library: the Magic scripts from the Python recipes, then GDS and LEF from Magic in batch, under build/ |
-| `make test` | the tests: a fresh build, the own tests (pytest), then `signoff run signoff/icvara.toml` whole |
+| `make test` | the tests: a fresh build, the own tests (pytest), the isolation check, then `signoff run signoff/icvara.toml` whole |
+| `make isolation` | the isolation check of each island array: the kit's DRC and KLayout LVS, and every NMOS body on VBN |
 
 `make views` copies the freshly written Magic scripts and LEF files over the
 committed ones in magic/ and lef/. CI runs `.ci/run`, which installs what the
@@ -29,7 +30,10 @@ includes the locked specification limits in signoff/icvara.limits.toml. Only a
 last line of `SIGNOFF PASS` is signed off. Until then the verdict is
 `SIGNOFF OPEN` at best, and every open item stands with its reason in
 signoff/pending, which `make test` prints. No release is cut while that list
-holds a row.
+holds a row. Where signoff cannot judge the design, the row's reason starts
+with 'tool:' and names the project's own check that stands in. The isolation
+check is one: signoff's lvs takes any p-well over nBuLay as isolated, so
+`make isolation` runs the kit's own decks on every island array.
 
 ## Tools
 
@@ -40,6 +44,7 @@ The project uses the tools below, as installed on the build machine.
 | Recipes and tests | Python 3.11, pytest |
 | Layout, GDS, LEF | Magic 8.3 (8.3.629) with the kit's ihp-sg13g2 technology |
 | Sign-off | `signoff`, which runs the kit's KLayout DRC, Magic extraction, netgen and ngspice 45 |
+| Isolation check | the kit's run_drc.py and run_lvs.py (KLayout 0.30), run by icvara/isolation.py |
 | Process kit | IHP SG13G2 0.3.0 under `$PDK_ROOT/ihp-sg13g2` |
 
 Every tool that the plan names for this stage is served on the machine, so no
@@ -50,11 +55,12 @@ substitute is in use.
 | Path | Contents |
 |------|----------|
 | icvara/template.py | the double-height template and its rule check |
-| icvara/recipes/ | one layout recipe a cell |
+| icvara/recipes/ | one layout recipe a cell, and the island test array |
+| icvara/isolation.py | the isolation check of an island array |
 | cells/ | hand-written CDL schematics and Verilog models |
 | magic/ | Magic scripts written by the recipes (generated, committed) |
 | lef/ | site LEF and the LEF that Magic writes (generated, committed) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, own cases in tests/cases, planted faults in tests/faults |
 | benches/ | SPICE benches |
-| doc/ | template datasheet and the design review table |
+| doc/ | template datasheet, well study and the design review table |
