@@ -11,8 +11,10 @@ from .template import GRID
 PIN_USES = {"signal", "power", "ground"}
 PIN_CLASSES = {"input", "output", "inout"}
 
-# DEF orientation to Magic's getcell orientation
+# DEF orientation to Magic's getcell orientation, and those that mirror x or y
 ORIENTATIONS = {"R0": "0", "MY": "h", "MX": "v", "R180": "180"}
+MIRROR_X = ("MY", "R180")
+MIRROR_Y = ("MX", "R180")
 
 PROCEDURES = """\
 proc rect {layer x1 y1 x2 y2} {
@@ -90,8 +92,8 @@ class CellScript:
         """Instance of a built cell whose placed boundary has its lower left at (x, y)."""
         if orient not in ORIENTATIONS:
             raise LayoutError(f"{cell}: unknown orientation {orient}")
-        child_x = width if orient in ("MY", "R180") else 0
-        child_y = height if orient in ("MX", "R180") else 0
+        child_x = width if orient in MIRROR_X else 0
+        child_y = height if orient in MIRROR_Y else 0
         if cell not in self.sources:
             self.sources.append(cell)
         self._line("getcell", cell, ORIENTATIONS[orient], "child", _um(child_x), _um(child_y),

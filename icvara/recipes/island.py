@@ -5,7 +5,7 @@
 from pathlib import Path
 
 from .. import cdl
-from ..magic import CellScript, LayoutError
+from ..magic import MIRROR_X, MIRROR_Y, CellScript, LayoutError
 from ..template import GRID, TEMPLATE
 from . import corner, endcap, inv, tap, wellcap
 
@@ -52,9 +52,9 @@ def _pins(recipe, template):
 
 def _transform(box, orient, x, y, width, height):
     x1, y1, x2, y2 = box
-    if orient in ("MY", "R180"):
+    if orient in MIRROR_X:
         x1, x2 = width - x2, width - x1
-    if orient in ("MX", "R180"):
+    if orient in MIRROR_Y:
         y1, y2 = height - y2, height - y1
     return round(x + x1, 3), round(y + y1, 3), round(x + x2, 3), round(y + y2, 3)
 
