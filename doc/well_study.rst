@@ -46,8 +46,10 @@ cells are given in the icvara Cell Template datasheet, sections 1.1 and 2.
 
 icvara_island_array holds two double rows, the lower one R0 and the upper one
 MX. Each row is an endcap, a tap, five icvara_inv_1, a tap and an endcap
-flipped, 21 sites in all. The inverters are placed R0, MY, R0, R0 and MY, so
-every side-by-side pairing of two inverters occurs in both row orientations.
+flipped, 21 sites in all. The inverters are placed R0, MY, R0, R0 and MY in
+the lower row and MY, MY, R0, R0 and R0 in the upper one, so each side of an
+inverter meets each side of another inverter and a tap somewhere in the
+array.
 A ring row of a corner, 19 wellcaps and a corner lies below the island (MX)
 and above it (R0). Four Metal3 straps join the rails of every row to the
 ports VDD, VSS, VBP and VBN, and a p-tap outside the ring ties the substrate
@@ -101,11 +103,11 @@ lvs,drc -v`` was run on that copy.
      - icvara_island_array
      - One wellcap left out
    * - Kit DRC
-     - no violation, 35.8 s
+     - no violation, 25.0 s
      - NW.b 1 (the 0.34 um gap), V1.c 3 and V1.c1 1 (the VDD strap's Via1
        where the missing wellcap's VDD rail was)
    * - Kit LVS, comparison
-     - netlists match, 9.5 s
+     - netlists match, 5.6 s
      - netlists do not match
    * - Kit LVS, NMOS bodies
      - 10 on VBN

@@ -47,11 +47,11 @@ getcell icvara_tap_1    h    child 0.960 0.000 parent 8.640 0.000
 getcell icvara_endcap_1 h    child 0.480 0.000 parent 9.600 0.000
 getcell icvara_endcap_1 v    child 0.000 7.560 parent 0.000 7.560
 getcell icvara_tap_1    v    child 0.000 7.560 parent 0.480 7.560
-getcell icvara_inv_1    v    child 0.000 7.560 parent 1.440 7.560
+getcell icvara_inv_1    180  child 1.440 7.560 parent 1.440 7.560
 getcell icvara_inv_1    180  child 1.440 7.560 parent 2.880 7.560
 getcell icvara_inv_1    v    child 0.000 7.560 parent 4.320 7.560
 getcell icvara_inv_1    v    child 0.000 7.560 parent 5.760 7.560
-getcell icvara_inv_1    180  child 1.440 7.560 parent 7.200 7.560
+getcell icvara_inv_1    v    child 0.000 7.560 parent 7.200 7.560
 getcell icvara_tap_1    180  child 0.960 7.560 parent 8.640 7.560
 getcell icvara_endcap_1 180  child 0.480 7.560 parent 9.600 7.560
 
@@ -110,16 +110,16 @@ rect m1   6.060  1.640 6.420  1.900
 pin  A3   m1   6.060  1.640 6.420  1.900 input  signal
 rect m1   7.980  1.640 8.340  1.900
 pin  A4   m1   7.980  1.640 8.340  1.900 input  signal
-rect m1   1.740 13.220 2.100 13.480
-pin  A5   m1   1.740 13.220 2.100 13.480 input  signal
+rect m1   2.220 13.220 2.580 13.480
+pin  A5   m1   2.220 13.220 2.580 13.480 input  signal
 rect m1   3.660 13.220 4.020 13.480
 pin  A6   m1   3.660 13.220 4.020 13.480 input  signal
 rect m1   4.620 13.220 4.980 13.480
 pin  A7   m1   4.620 13.220 4.980 13.480 input  signal
 rect m1   6.060 13.220 6.420 13.480
 pin  A8   m1   6.060 13.220 6.420 13.480 input  signal
-rect m1   7.980 13.220 8.340 13.480
-pin  A9   m1   7.980 13.220 8.340 13.480 input  signal
+rect m1   7.500 13.220 7.860 13.480
+pin  A9   m1   7.500 13.220 7.860 13.480 input  signal
 rect m1   2.295  1.650 2.505  2.050
 pin  Y0   m1   2.295  1.650 2.505  2.050 output signal
 rect m1   3.255  1.650 3.465  2.050
@@ -130,16 +130,16 @@ rect m1   6.615  1.650 6.825  2.050
 pin  Y3   m1   6.615  1.650 6.825  2.050 output signal
 rect m1   7.575  1.650 7.785  2.050
 pin  Y4   m1   7.575  1.650 7.785  2.050 output signal
-rect m1   2.295 13.070 2.505 13.470
-pin  Y5   m1   2.295 13.070 2.505 13.470 output signal
+rect m1   1.815 13.070 2.025 13.470
+pin  Y5   m1   1.815 13.070 2.025 13.470 output signal
 rect m1   3.255 13.070 3.465 13.470
 pin  Y6   m1   3.255 13.070 3.465 13.470 output signal
 rect m1   5.175 13.070 5.385 13.470
 pin  Y7   m1   5.175 13.070 5.385 13.470 output signal
 rect m1   6.615 13.070 6.825 13.470
 pin  Y8   m1   6.615 13.070 6.825 13.470 output signal
-rect m1   7.575 13.070 7.785 13.470
-pin  Y9   m1   7.575 13.070 7.785 13.470 output signal
+rect m1   8.055 13.070 8.265 13.470
+pin  Y9   m1   8.055 13.070 8.265 13.470 output signal
 
 # VSS strap
 rect m3   4.410 -4.000 4.710 19.120

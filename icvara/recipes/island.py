@@ -11,17 +11,13 @@ from . import corner, endcap, inv, tap, wellcap
 
 CELL = "icvara_island_array"
 TITLE = "island test array, two double rows in the ring"
-ROWS = 2
 
-# inverter flips cover every side-by-side pairing of two inverters
-ROW = [
-    (endcap, "R0"),
-    (tap, "R0"),
-    (inv, "R0"), (inv, "MY"), (inv, "R0"), (inv, "R0"), (inv, "MY"),
-    (tap, "MY"),
-    (endcap, "MY"),
-]
-INVERTERS = sum(1 for recipe, _ in ROW if recipe is inv) * ROWS
+# Between them the two rows' inverter flips meet every side of an inverter
+# with either side of another inverter and with a tap.
+FLIPS = [("R0", "MY", "R0", "R0", "MY"), ("MY", "MY", "R0", "R0", "R0")]
+ROWS = [[(endcap, "R0"), (tap, "R0")] + [(inv, flip) for flip in flips]
+        + [(tap, "MY"), (endcap, "MY")] for flips in FLIPS]
+INVERTERS = sum(len(flips) for flips in FLIPS)
 PORTS = ([f"A{k}" for k in range(INVERTERS)] + [f"Y{k}" for k in range(INVERTERS)]
          + ["VDD", "VSS", "VBP", "VBN"])
 
@@ -64,9 +60,12 @@ def draw(schematic, template=TEMPLATE):
     if len(schematic.devices) != 2 * INVERTERS:
         raise LayoutError(f"{CELL}: the schematic needs {2 * INVERTERS} MOSFETs, "
                           f"it has {len(schematic.devices)}")
-    row_width = t.width(sum(recipe.SITES for recipe, _ in ROW))
+    widths = {sum(recipe.SITES for recipe, _ in row) for row in ROWS}
+    if len(widths) != 1:
+        raise LayoutError(f"{CELL}: the double rows differ in width")
+    row_width = t.width(widths.pop())
     cap_height = t.row_height
-    island_height = ROWS * t.height
+    island_height = len(ROWS) * t.height
     script = CellScript(cell=CELL, generator=__name__, title=TITLE, width=row_width,
                         height=island_height, lef_class="BLOCK", site="", symmetry="",
                         boundary=False)
@@ -75,10 +74,10 @@ def draw(schematic, template=TEMPLATE):
     script.group("double rows")
     inverter_pins = []
     inverter_pin_boxes = _pins(inv, t)
-    for row in range(ROWS):
+    for row, cells in enumerate(ROWS):
         y = row * t.height
         x = 0.0
-        for recipe, orient in ROW:
+        for recipe, orient in cells:
             placed = FLIP_Y[orient] if row % 2 else orient
             width = t.width(recipe.SITES)
             script.place(recipe.CELL, placed, x, y, width, t.height)
@@ -115,11 +114,11 @@ def draw(schematic, template=TEMPLATE):
         script.pin(f"Y{k}", "m1", *tag, "output", "signal")
 
     # straps joining every row's rails, Metal3
-    supply_rails = {"VSS": [k * t.height for k in range(ROWS + 1)],
+    supply_rails = {"VSS": [k * t.height for k in range(len(ROWS) + 1)],
                     "VDD": ([-cap_height, island_height + cap_height]
-                            + [k * t.height + t.mid for k in range(ROWS)])}
+                            + [k * t.height + t.mid for k in range(len(ROWS))])}
     bias_rails = {"VBN": [], "VBP": []}
-    for row in range(ROWS):
+    for row in range(len(ROWS)):
         for name, rails in (("VBN", t.vbn_rails), ("VBP", t.vbp_rails)):
             bias_rails[name] += [round(row * t.height + (t.height - r if row % 2 else r), 3)
                                  for r in rails]
