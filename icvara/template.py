@@ -212,4 +212,5 @@ def checked(template=TEMPLATE):
     return template
 
 
-__all__ = ["GRID", "KIT_NPLUS_MARGIN", "KIT_NWELL_OVERHANG", "RULES", "Rule", "TEMPLATE", "Template", "check", "checked", "replace"]
+__all__ = ["GRID", "KIT_NPLUS_MARGIN", "KIT_NWELL_OVERHANG", "RULES", "Rule", "TEMPLATE",
+           "Template", "check", "checked", "replace"]

@@ -35,14 +35,14 @@ FLIP_Y = {"R0": "MX", "MX": "R0", "MY": "R180", "R180": "MY"}
 
 
 def _pins(recipe, template):
-    """Pin boxes of a row cell, in its own coordinates."""
+    """First pin box of each port of a row cell, in its own coordinates."""
     schematic = cdl.read(CELLS_DIR / f"{recipe.CELL}.cdl", recipe.CELL)
     drawn = recipe.draw(schematic, template)
     boxes = {}
     for _, lines in drawn.groups:
         for words in lines:
             if words[0] == "pin":
-                boxes.setdefault(words[1], []).append(tuple(float(v) for v in words[3:7]))
+                boxes.setdefault(words[1], tuple(float(v) for v in words[3:7]))
     return boxes
 
 
@@ -82,9 +82,9 @@ def draw(schematic, template=TEMPLATE):
             width = t.width(recipe.SITES)
             script.place(recipe.CELL, placed, x, y, width, t.height)
             if recipe is inv:
-                inverter_pins.append({name: _transform(boxes[0], placed, x, y, width, t.height)
-                                      for name, boxes in inverter_pin_boxes.items()
-                                      if name in ("A", "Y")})
+                inverter_pins.append({name: _transform(inverter_pin_boxes[name], placed, x, y,
+                                                       width, t.height)
+                                      for name in ("A", "Y")})
             x = round(x + width, 3)
 
     # ring rows: MX below the island, R0 above, a corner at each end
@@ -120,7 +120,7 @@ def draw(schematic, template=TEMPLATE):
     bias_rails = {"VBN": [], "VBP": []}
     for row in range(len(ROWS)):
         for name, rails in (("VBN", t.vbn_rails), ("VBP", t.vbp_rails)):
-            bias_rails[name] += [round(row * t.height + (t.height - r if row % 2 else r), 3)
+            bias_rails[name] += [round(row * t.height + (t.mirror(r) if row % 2 else r), 3)
                                  for r in rails]
 
     bottom = -cap_height - t.rail_width / 2
