@@ -5,15 +5,18 @@
 PYTHON  ?= python3
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS   := icvara_inv_1 icvara_tap_1 icvara_endcap_1 icvara_wellcap_1 icvara_corner_1
+CELLS   := icvara_inv_1 icvara_tap_1 icvara_endcap_1 icvara_fill_1 icvara_wellcap_1 icvara_corner_1
 ARRAYS  := icvara_island_array
+BLOCK   := icvara_biasring
 LIBRARY := $(CELLS) $(ARRAYS)
+KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 RECIPES := icvara/build.py icvara/cdl.py icvara/magic.py icvara/template.py \
            $(wildcard icvara/recipes/*.py)
 
 GDS := $(LIBRARY:%=build/gds/%.gds)
 
-.PHONY: all cells views test pytest isolation signoff clean
+.PHONY: all cells block views test pytest isolation isolation-arrays isolation-block \
+        signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -37,29 +40,70 @@ build/gds/%.gds: build/magic/%.tcl
 # arrays read the built GDS of their cells
 $(ARRAYS:%=build/gds/%.gds): $(CELLS:%=build/gds/%.gds)
 
+# -----------------------------------------------------------------------------
+#  Bias ring block
+# -----------------------------------------------------------------------------
+
+block: build/gds/$(BLOCK).gds build/lef/$(BLOCK).lef build/block/$(BLOCK).cdl
+
+# placed and routed by OpenROAD from the structural netlist
+build/block/$(BLOCK).def: block/$(BLOCK).v $(wildcard block/*.tcl) lef/icvara_site.lef \
+                          $(CELLS:%=build/gds/%.gds)
+	@mkdir -p build/block
+	openroad -exit -no_init block/$(BLOCK).tcl > build/block/openroad.log 2>&1 \
+	  || { tail -n 30 build/block/openroad.log; exit 1; }
+	@grep -E '^(TIME|DRT violations)|Number of violations' build/block/openroad.log
+
+build/block/$(BLOCK).odb build/block/$(BLOCK).lef: build/block/$(BLOCK).def
+
+# routed DEF with the drawn cells and the kit's cells, as one GDS
+build/gds/$(BLOCK).gds: build/block/$(BLOCK).def icvara/blockgds.py
+	$(PYTHON) -m icvara.blockgds $< $@ --top $(BLOCK) --lef lef/icvara_site.lef \
+	  $(CELLS:%=--lef build/lef/%.lef) $(CELLS:%=--gds build/gds/%.gds)
+
+build/lef/$(BLOCK).lef: build/block/$(BLOCK).lef
+	@mkdir -p build/lef
+	{ echo "# $(BLOCK).lef : written by OpenROAD from block/$(BLOCK).tcl (make views)"; \
+	  cat $<; } > $@
+
+# the block's CDL for lvs, from its Verilog
+build/block/$(BLOCK).cdl: block/$(BLOCK).v icvara/blockcdl.py icvara/cdl.py \
+                          $(CELLS:%=cells/%.cdl)
+	@mkdir -p build/block
+	$(PYTHON) -m icvara.blockcdl $< --out $@
+
 # committed views from a fresh build
-views: cells
+views: cells block
 	cp $(LIBRARY:%=build/magic/%.tcl) magic/
-	cp $(LIBRARY:%=build/lef/%.lef) lef/
+	cp $(LIBRARY:%=build/lef/%.lef) build/lef/$(BLOCK).lef lef/
+	cp build/block/$(BLOCK).cdl cells/
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# kit DRC and KLayout LVS on each island array, every NMOS body on VBN
-isolation: cells
+# kit DRC and KLayout LVS on each island array and the block, every island
+# NMOS body on VBN
+isolation: isolation-arrays isolation-block
+
+isolation-arrays: cells
 	@for array in $(ARRAYS); do \
 	  $(PYTHON) -m icvara.isolation --gds build/gds/$$array.gds --cell $$array \
 	    --schematic cells/$$array.cdl --out build/isolation/$$array || exit 1; \
 	done
 
-signoff: cells
+isolation-block: block
+	$(PYTHON) -m icvara.isolation --gds build/gds/$(BLOCK).gds --cell $(BLOCK) \
+	  --schematic build/block/$(BLOCK).cdl --include cells/icvara_inv_1.cdl \
+	  --include $(KIT_CDL) --out build/isolation/$(BLOCK)
+
+signoff: cells block
 	@echo "== signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending
 	signoff run signoff/icvara.toml
 
 # the README's test command: a fresh build, the own tests, the isolation check,
 # then signoff whole
 test:
-	@for step in "-B cells" pytest isolation signoff; do \
+	@for step in "-B cells" block pytest isolation signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "== make $$step took $$(( $$(date +%s) - start )) s"; \

@@ -15,15 +15,18 @@ review of the release-1 block change reported DR-12 to DR-16. Each came with a
 failing case, and the architecture carries a fix for each.
 
 The library holds the cell template, icvara_inv_1, icvara_tap_1,
-icvara_endcap_1, the ring cells icvara_wellcap_1 and icvara_corner_1, and the
-island test array icvara_island_array of the well study. ``signoff run
-signoff/icvara.toml`` passes drc, lvs, pex, lef, original, rebuilt, logic,
-lock, goals and faults on them. Its abutment check fails on junctions that
-place ring cells beside logic cells, which an island never does, and stands in
-signoff/pending with a 'tool:' reason. Liberty, arcs, routed and the spec rows
-are open in signoff/pending. Three findings (DR-7, DR-9 and DR-11) are covered
-by runs today. The others concern parts that are not built yet, and their rows
-name the release that builds the part and the test planned for it.
+icvara_endcap_1, icvara_fill_1, the ring cells icvara_wellcap_1 and
+icvara_corner_1, the island test array icvara_island_array of the well study,
+and the first form of the bias ring block icvara_biasring, placed and routed
+by OpenROAD. ``signoff run signoff/icvara.toml`` passes drc, lvs, pex, lef,
+original, routed, rebuilt, logic, lock, goals and faults on them, and the
+rows ring_speedup and ring_monotonic of the block. Its abutment check fails on
+junctions that place ring cells beside logic cells, which an island never
+does, and stands in signoff/pending with a 'tool:' reason. Liberty, arcs and
+the other spec rows are open in signoff/pending. Five findings (DR-7, DR-8,
+DR-9, DR-11 and DR-13) are covered by runs today. The others concern parts
+that are not built yet, and their rows name the release that builds the part
+and the test planned for it.
 
 The releases build the following parts.
 
@@ -141,9 +144,13 @@ severity is the one the design review gives.
      - medium
      - Supply and bias connections are placed under USE_POWER_PINS, and a
        writer of the project's turns that view into the block CDL.
-     - The cell models carry their supply and bias ports under USE_POWER_PINS.
-       Block netlist and writer not built yet (release 2).
-     - Tests of the writer, and lvs of the routed block.
+     - Built. block/icvara_biasring.v carries its supply and bias
+       connections under USE_POWER_PINS, and icvara/blockcdl.py writes
+       cells/icvara_biasring.cdl from it (committed, compared by [[rebuilt]]).
+     - tests/test_blockcdl.py (garbled, missing, unknown cell, wrong pin, bus
+       index past its range, unconnected pin), lvs and routed of
+       icvara_biasring in ``signoff run signoff/icvara.toml``, and the kit
+       LVS against the same CDL in ``make isolation-block``.
    * - DR-9
      - signoff abuts every CoreSite cell with kit cells, whose ties and N+
        come within 0.31 um of their edges and whose NWell runs 0.24 um past
@@ -156,11 +163,10 @@ severity is the one the design review gives.
      - Built. icvara_wellcap_1 and icvara_corner_1 sit on icvara_sh, and the
        endcap carries the ring on the row ends. The wellcap leaves 2.78 um of
        its row outside the ring, so a kit row may abut it on its VDD edge.
-       The island test array is clean in the kit's DRC. No kit row is placed
-       beside the array yet.
+       In icvara_biasring a kit row abuts each wellcap row on its VDD edge.
      - ``make isolation`` (the kit's DRC and KLayout LVS on
-       icvara_island_array), drc and lvs of icvara_island_array in signoff,
-       and drc of the routed bias ring block (planned).
+       icvara_island_array and icvara_biasring), and drc, lvs and routed of
+       both in signoff.
    * - DR-10
      - The probe's closed-ring layout matched a one-device schematic, so the
        extracted netlist holds no junction between VBN and VBP. A loop bench
@@ -168,8 +174,11 @@ severity is the one the design review gives.
      - low
      - Every bench that simulates an island adds the kit's isolbox
        subcircuit, sized to its p-well area and perimeter.
-     - Not built yet. Vbb slice bench in release 1, loop bench in release 2.
-     - Loop bench and Vbb slice bench.
+     - Built for the ring bench, which adds isolbox for the island's nBuLay
+       box (13.52 by 17.12 um). Vbb slice bench in release 1, loop bench in
+       release 2.
+     - Ring bench (benches/ring.sp), then the Vbb slice bench and the loop
+       bench.
    * - DR-11
      - A contacted gate needs about 0.98 um, more than two sites, so
        icvara_inv_1 is three sites and twice sg13g2_inv_1, against a budget of
@@ -199,9 +208,11 @@ severity is the one the design review gives.
      - Each block's [[cell]] names its stated bench (the ring bench, the lock
        bench) with the reason that it has no logic to compare, and has no
        Liberty.
-     - Not built yet (bias ring block, release 1). The island array settles
-       (ten separate inverters) and passes logic itself.
-     - signoff's run of the bias ring block.
+     - Built. The [[cell]] of icvara_biasring names the bench ring with that
+       reason, and the block has no Liberty. The island array settles (ten
+       separate inverters) and passes logic itself.
+     - logic of icvara_biasring in ``signoff run signoff/icvara.toml``, which
+       runs the ring bench with its rows ring_speedup and ring_monotonic.
    * - DR-14
      - The lower VBP rail spans y = 2.84 to 3.04 and the VDD rail 3.56 to
        4.00. A Via1 between them needs its bottom above about 3.26 for M2.b

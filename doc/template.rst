@@ -152,6 +152,12 @@ The cells below are drawn on the template. Areas are the figures of
      - 3.629
      - wells, nBuLay, rails and the island ring on its outer side, LEF
        CLASS ENDCAP PRE
+   * - icvara_fill_1
+     - 1
+     - 0.48 x 7.56
+     - 3.629
+     - wells, pSD band, nBuLay and rails with no device, fills a gap in an
+       island row, LEF CLASS CORE SPACER
    * - icvara_wellcap_1
      - 1 (icvara_sh)
      - 0.48 x 3.78

@@ -23,10 +23,13 @@ from .cdl import logical_lines
 
 KIT        = "ihp-sg13g2"
 BODY_NET   = "VBN"
+KIT_BODY   = "VSS"
+KIT_CELLS  = "sg13g2_"
+MAX_DEPTH  = 16
 TIMEOUT    = 7200
 MATCH      = "Congratulations! Netlists match."
 MISMATCH   = "ERROR : Netlists don't match"
-DENSITY    = "density rules not run, because a test array is not a filled tile"
+DENSITY    = "density rules not run, because the layout is not a filled tile"
 COPY_INDEX = re.compile(r"\$\d+$")
 
 # run_drc.py passes --density_thr to every deck as its thread count, not
@@ -56,6 +59,14 @@ class Mosfet:
     name: str
     nets: list
     model: str
+    cell: str = ""
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    cell: str
 
 
 @dataclass
@@ -109,7 +120,10 @@ def parse_netlist(text, source="<netlist>"):
                                    f"got '{line}'")
             current.mosfets.append(Mosfet(words[0], fields[:4], fields[4]))
         elif line[0] in "Xx":
-            current.instances.append(words[0])
+            nets = [word for word in words[1:] if "=" not in word]
+            if len(nets) < 1:
+                raise NetlistError(f"{where}: instance without a subcircuit, got '{line}'")
+            current.instances.append(Instance(words[0], nets[:-1], nets[-1]))
         elif line[0] in "RrCcDdQq":
             current.other_nets.update(word for word in words[1:] if "=" not in word)
         else:
@@ -119,8 +133,37 @@ def parse_netlist(text, source="<netlist>"):
     return subckts
 
 
+def flatten(subckts, cell, source, depth=0):
+    """The cell as one subcircuit, each MOSFET named by its instance path."""
+    if depth > MAX_DEPTH:
+        raise NetlistError(f"{source}: instances nest deeper than {MAX_DEPTH} levels at {cell}")
+    top = subckts[cell]
+    flat = Subckt(top.name, list(top.ports), other_nets=set(top.other_nets))
+    flat.mosfets = [Mosfet(m.name, list(m.nets), m.model, m.cell or cell) for m in top.mosfets]
+    for instance in top.instances:
+        if instance.cell not in subckts:
+            raise NetlistError(f"{source}: {cell} instance {instance.name} of "
+                               f"{instance.cell}, which the netlist does not define")
+        inner = flatten(subckts, instance.cell, source, depth + 1)
+        if len(inner.ports) != len(instance.nets):
+            raise NetlistError(f"{source}: {cell} instance {instance.name} gives "
+                               f"{len(instance.nets)} nets to the {len(inner.ports)} "
+                               f"ports of {instance.cell}")
+        wiring = dict(zip(inner.ports, instance.nets))
+
+        def outer(net):
+            return wiring.get(net, f"{instance.name}/{net}")
+
+        for mosfet in inner.mosfets:
+            flat.mosfets.append(Mosfet(f"{instance.name}/{mosfet.name}",
+                                       [outer(net) for net in mosfet.nets], mosfet.model,
+                                       mosfet.cell))
+        flat.other_nets.update(outer(net) for net in inner.other_nets)
+    return flat
+
+
 def read_netlist(path, cell):
-    """Read the cell's flat subcircuit from an extracted netlist."""
+    """Read the cell from an extracted netlist, flattened."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: extracted netlist not found")
@@ -129,11 +172,7 @@ def read_netlist(path, cell):
         raise NetlistError(f"{path}: no MOSFET in the netlist")
     if cell not in subckts:
         raise NetlistError(f"{path}: no subcircuit {cell}")
-    top = subckts[cell]
-    if top.instances:
-        raise NetlistError(f"{path}: {cell} holds {len(top.instances)} subcircuit instances, "
-                           f"the body check reads a flat netlist only")
-    return top
+    return flatten(subckts, cell, str(path))
 
 
 # -----------------------------------------------------------------------------
@@ -153,15 +192,18 @@ def _bodies(count, net):
 class Bodies:
     nmos: Counter
     pmos: Counter
+    kit: Counter
     failures: list
 
 
 def body_check(subckt):
     """Count MOSFET bodies by net and list what breaks the island."""
-    nmos, pmos, unknown = Counter(), Counter(), []
+    nmos, pmos, kit, unknown = Counter(), Counter(), Counter(), []
     for mosfet in subckt.mosfets:
         model = mosfet.model.lower()
-        if "nmos" in model:
+        if "nmos" in model and mosfet.cell.startswith(KIT_CELLS):
+            kit[mosfet.nets[3]] += 1
+        elif "nmos" in model:
             nmos[mosfet.nets[3]] += 1
         elif "pmos" in model:
             pmos[mosfet.nets[3]] += 1
@@ -171,6 +213,10 @@ def body_check(subckt):
 
     failures = [_bodies(count, net) for net, count in ranked(nmos) if net != BODY_NET]
 
+    # kit cells stand outside the island, their NMOS on the substrate
+    failures += [f"{count} kit NMOS {'body' if count == 1 else 'bodies'} on {net}"
+                 for net, count in ranked(kit) if net != KIT_BODY]
+
     # A net that carries VBN and any other label fails, not only VBN|VSS,
     # because a join to VSS_SUB or VDD opens the island just as well.
     for net in sorted(subckt.nets()):
@@ -178,7 +224,7 @@ def body_check(subckt):
         if BODY_NET in parts and len(set(parts)) > 1:
             others = [part for part in dict.fromkeys(parts) if part != BODY_NET]
             failures.append(f"net {net} joins {BODY_NET} and {', '.join(others)}")
-    return Bodies(nmos, pmos, failures + unknown)
+    return Bodies(nmos, pmos, kit, failures + unknown)
 
 
 # -----------------------------------------------------------------------------
@@ -368,23 +414,38 @@ def _body_step(result, netlist, cell):
         result.lines.append("  not read")
         result.bodies.append(str(error))
         return
-    for kind, counts in (("NMOS", bodies.nmos), ("PMOS", bodies.pmos)):
+    for kind, counts in (("NMOS", bodies.nmos), ("PMOS", bodies.pmos),
+                         ("kit NMOS", bodies.kit)):
         nets = ", ".join(f"{net} {count}" for net, count in ranked(counts)) or "none"
-        result.lines.append(f"  {kind}  {sum(counts.values()):>4}  {nets}")
+        result.lines.append(f"  {kind:<8}  {sum(counts.values()):>4}  {nets}")
     result.bodies += bodies.failures
 
 
-def check(gds, cell, schematic, out):
+def joined_schematic(schematic, includes, out):
+    """The schematic with the subcircuits it instantiates, as one CDL file."""
+    if not includes:
+        return schematic
+    out.mkdir(parents=True, exist_ok=True)
+    joined = out / f"{schematic.stem}.joined.cdl"
+    parts = [path.read_text() for path in includes] + [schematic.read_text()]
+    joined.write_text("\n".join(parts))
+    return joined
+
+
+def check(gds, cell, schematic, out, includes=()):
     """Run kit DRC, kit LVS and the body check; return the result."""
     gds, schematic, out = Path(gds).resolve(), Path(schematic).resolve(), Path(out).resolve()
+    includes = [Path(path).resolve() for path in includes]
     result = Result(cell)
     result.lines += [f"isolation check of {cell}",
                      f"  layout     {gds}",
-                     f"  schematic  {schematic}",
-                     f"  folder     {out}"]
+                     f"  schematic  {schematic}"]
+    result.lines += [f"  include    {path}" for path in includes]
+    result.lines += [f"  folder     {out}"]
 
     # inputs and tools
-    for path, what in ((gds, "layout"), (schematic, "schematic")):
+    for path, what in [(gds, "layout"), (schematic, "schematic")] + \
+            [(path, "included schematic") for path in includes]:
         if not path.is_file():
             result.broken.append(f"{what} {path} not found")
     try:
@@ -393,6 +454,7 @@ def check(gds, cell, schematic, out):
         result.broken.append(str(error))
     if result.broken:
         return result
+    schematic = joined_schematic(schematic, includes, out)
 
     # kit DRC, kit LVS, bodies
     try:
@@ -416,9 +478,11 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, help="top cell of the layout")
     parser.add_argument("--schematic", required=True, help="CDL schematic of the top cell")
     parser.add_argument("--out", required=True, help="run folder, e.g. build/isolation/CELL")
+    parser.add_argument("--include", action="append", default=[],
+                        help="CDL of subcircuits that the schematic instantiates (repeatable)")
     args = parser.parse_args(argv)
 
-    result = check(args.gds, args.cell, args.schematic, args.out)
+    result = check(args.gds, args.cell, args.schematic, args.out, args.include)
     report = result.report()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

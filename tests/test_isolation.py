@@ -92,12 +92,54 @@ def test_copy_index_is_not_a_label():
     assert isolation.labels("VBN$1") == ["VBN"]
 
 
-def test_hierarchical_netlist_fails(tmp_path):
+INVERTER = ".SUBCKT icvara_inv_1 VSS Y A BODY\nM$1 VSS A Y BODY sg13_lv_nmos\n.ENDS\n"
+BUFFER = ".SUBCKT sg13g2_buf_1 VSS X A\nM$1 VSS A X VSS sg13_lv_nmos\n.ENDS\n"
+
+
+def block(tmp_path, top_lines, extra=""):
+    """A hierarchical extracted netlist, as the kit deck writes in deep mode."""
     path = tmp_path / "deep.cir"
-    path.write_text(f".SUBCKT {CELL} VSS VBN\nX$1 VSS VBN icvara_inv_1\n.ENDS\n"
-                    ".SUBCKT icvara_inv_1 VSS VBN\nM$1 VSS A Y VBN sg13_lv_nmos\n.ENDS\n")
-    with pytest.raises(NetlistError, match="flat netlist only"):
-        read_netlist(path, CELL)
+    path.write_text(f".SUBCKT {CELL} VSS VBN VDD OUT\n{top_lines}.ENDS\n" + INVERTER + BUFFER + extra)
+    return path
+
+
+def test_hierarchical_netlist_flattens(tmp_path):
+    path = block(tmp_path, "X$1 VSS \\$1 \\$2 VBN icvara_inv_1\nX$2 VSS OUT \\$1 sg13g2_buf_1\n")
+    bodies = judged(path)
+    assert bodies.failures == []
+    assert bodies.nmos == {"VBN": 1} and bodies.kit == {"VSS": 1}
+
+
+def test_island_nmos_on_vss_through_hierarchy_fails(tmp_path):
+    bodies = judged(block(tmp_path, "X$1 VSS \\$1 \\$2 VSS icvara_inv_1\n"))
+    assert bodies.failures == ["1 NMOS body on VSS"]
+
+
+def test_kit_nmos_on_vbn_fails(tmp_path):
+    bodies = judged(block(tmp_path, "X$2 VBN OUT \\$1 sg13g2_buf_1\n"))
+    assert bodies.failures == ["1 kit NMOS body on VBN"]
+
+
+def test_inner_net_keeps_its_instance(tmp_path):
+    flat = read_netlist(block(tmp_path, "X$7 VSS \\$1 \\$2 inner icvara_inv_1\n"), CELL)
+    assert flat.mosfets[0].nets == ["VSS", "\\$2", "\\$1", "inner"]
+    assert flat.mosfets[0].name == "X$7/M$1"
+
+
+def test_undefined_subcircuit_fails(tmp_path):
+    with pytest.raises(NetlistError, match="does not define"):
+        read_netlist(block(tmp_path, "X$1 VSS A Y VBN icvara_nand2_1\n"), CELL)
+
+
+def test_instance_with_wrong_net_count_fails(tmp_path):
+    with pytest.raises(NetlistError, match="gives 3 nets to the 4 ports"):
+        read_netlist(block(tmp_path, "X$1 VSS A VBN icvara_inv_1\n"), CELL)
+
+
+def test_instance_loop_fails(tmp_path):
+    loop = ".SUBCKT loop_a A\nX$1 A loop_b\n.ENDS\n.SUBCKT loop_b A\nX$1 A loop_a\n.ENDS\n"
+    with pytest.raises(NetlistError, match="nest deeper"):
+        read_netlist(block(tmp_path, "X$2 VSS loop_a\n", loop), CELL)
 
 
 def test_wrong_top_cell_fails():
@@ -216,7 +258,7 @@ def test_clean_run_passes(inputs, tmp_path, monkeypatch):
                            "--out", str(out)]) == 0
     report = (out / "report.txt").read_text().splitlines()
     assert report[-1] == f"isolation PASS {CELL}"
-    assert "  NMOS     3  VBN 3" in report
+    assert "  NMOS         3  VBN 3" in report
     assert (out / "drc" / "env.txt").read_text() == "ihp-sg13g2 1"
     assert (out / "lvs" / "env.txt").read_text() == "ihp-sg13g2 1"
 

@@ -1,0 +1,262 @@
+.. ============================================================================
+..  biasring.rst : bias ring block datasheet
+.. ============================================================================
+
+=======================
+icvara Bias Ring Block
+=======================
+
+1 Design
+========
+
+icvara_biasring is the first placed and routed block of the library. Eleven
+icvara_inv_1 stages form a ring oscillator in one island of two double rows,
+closed by the island ring cells, and the last stage also drives a kit
+sg13g2_buf_1 in the kit rows above the island to the OUT port. In this first
+form VBP and VBN are block inputs. The Vbb generator, the NAND2 enable and the
+X2 output driver join the same block later, and VBP and VBN then become
+internal nets.
+
+The block's ports are listed below.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - OUT
+     - output
+     - ring output through the kit buffer, Metal3 on the right die edge
+   * - VBP
+     - input
+     - n-well bias of the island, Metal4 on the lower die edge
+   * - VBN
+     - input
+     - p-well bias of the island, Metal4 on the lower die edge
+   * - VDD, VSS
+     - supply
+     - core supply and ground, Metal4 straps across the die
+
+The netlist is block/icvara_biasring.v, structural Verilog written by hand
+with the supply and bias connections under USE_POWER_PINS.
+icvara/blockcdl.py writes the block's CDL for LVS from it
+(cells/icvara_biasring.cdl, generated and committed), with each instance's
+nets in the pin order of the cell's own CDL. cells/icvara_biasring.v is the
+behavioural model for users, a free-running square wave at the tt_b0 code-0
+frequency of section 4.
+
+2 Floorplan
+===========
+
+The die is 18.24 by 45.36 um (827.37 um2, figure icvara_biasring.area_um2 of
+``signoff run signoff/icvara.toml``). Sites are 0.48 um and rows 3.78 um. The
+rows from the bottom of the core are given below.
+
+.. list-table:: Rows
+   :header-rows: 1
+   :widths: 18 14 12 56
+
+   * - y, um
+     - Site
+     - Flip
+     - Contents
+   * - 3.78
+     - CoreSite
+     - R0
+     - kit row, abutting the lower ring row on its VDD edge
+   * - 7.56
+     - icvara_sh
+     - MX
+     - ring row: icvara_corner_1, 22 icvara_wellcap_1, icvara_corner_1
+   * - 11.34
+     - icvara_dh
+     - MX
+     - endcap, tap, stage0 to stage5, tap, endcap
+   * - 18.90
+     - icvara_dh
+     - R0
+     - endcap, tap, stage10 to stage8, three icvara_fill_1, stage7, stage6,
+       tap, endcap
+   * - 26.46
+     - icvara_sh
+     - R0
+     - ring row: icvara_corner_1, 22 icvara_wellcap_1, icvara_corner_1
+   * - 30.24 to 41.58
+     - CoreSite
+     - MX, R0, MX
+     - kit rows with the buffer and kit fill cells
+
+The island cells span x = 3.36 to 14.88 um, 24 sites. The endcaps and corners
+carry the ring 1.00 um past that box, so the island's nBuLay box is 13.52 by
+17.12 um, the size that the ring bench gives to the kit's isolbox. Taps stand
+18 sites apart in every row, against the tap policy's 28. The upper row needs
+three fill sites, because it holds five stages against six in the lower row.
+
+The ring overhead, ring cell area over the area that the ring encloses, is
+101.6 um2 over 159.7 um2, 64 %, and 85 % with the NWell that lies past the
+cell boundary (34.2 um2). This follows (W + 2) / (R W) + 2 / W of the well
+study for R = 2 double rows and W = 22 sites between the endcaps.
+
+3 Flow
+======
+
+``make block`` runs block/icvara_biasring.tcl in OpenROAD and merges the
+routed DEF with the cells' GDS and the kit's cell GDS in KLayout
+(icvara/blockgds.py). The script takes these steps:
+
+1. create_voltage_domain ISLAND over the two double rows with a gap of one
+   row (3.78 um). initialize_floorplan then removes the two rows that the ring
+   rows take and keeps the kit rows that abut them. The default gap of six
+   rows removes every core row of a block this small.
+2. The ring rows are added on icvara_sh, and the island's region gains their
+   two boxes, so kit cells are fenced out of them.
+3. The island's physical cells (endcaps, taps, fill, wellcaps, corners) are
+   created by the script, and every island cell is made a member of the
+   ISLAND group and placed with place_inst -location at a FIRM place.
+4. pdngen draws Metal1 followpins on every row and a VDD and a VSS strap on
+   Metal4 across the die. pdngen takes a double row's edges for one VSS and
+   one VDD rail, which would put VDD on the VSS rail between the rows, so the
+   island keeps its single-height CoreSite rows until pdngen has run and gets
+   its icvara_dh rows after. pdngen also trims the followpins where they
+   cross the island region's left and right edges and adds two short VDD
+   straps on Metal4 at the core's edges (x = 2.40 and 15.84 um). The cells'
+   own rails carry the supplies across the trimmed spans.
+5. block/bias_straps.tcl draws two Metal4 straps for each of VBP and VBN at
+   the island's ends, with Via2 and Via3 and a 0.80 by 0.20 um Metal3 landing
+   on every bias rail of both double rows, and the VBP and VBN pins at the
+   lower ends of the left straps. pdngen cannot reach these Metal2 rails
+   (PDN-0112).
+6. detailed_placement places the kit buffer, and filler_placement fills the
+   kit rows with sg13g2_fill_2 and sg13g2_fill_1.
+7. The placement check of section 3.1, global_route and detailed_route on
+   Metal2 to Metal5. The script fails on any detailed-route violation.
+
+The run of ``make block`` on this machine took 3.2 s in OpenROAD, 2.7 s of it
+in detailed routing. The detailed router reported 4, 2, 2, 1 and 0
+violations after its iterations 0 to 4.
+
+3.1 Placement check
+-------------------
+
+check_placement reports DPL-0008 (region placement) for the 22 wellcaps of
+the ring row above the island, which lie inside the island's region. Its
+region test (checkRegionPlacement in OpenROAD's dpl) takes a cell's grid row
+as its core-relative y over the cell's own height, while the grid numbers the
+rows in the order of their y coordinates, and a double row is one entry there.
+A cell above a double row, or a double-height cell, is therefore tested
+against the wrong row. With the island's double rows as the only icvara_dh
+rows, the wellcaps above the island are tested against the kit row at
+30.24 um.
+
+block/check_placement.tcl reads the report that check_placement writes
+(-report_file_name). A region failure passes only when the instance's own box
+lies inside one of the region's boxes, and every other failure stands.
+tests/test_block_placement.py runs it on the routed database as built, with an
+island stage moved out of the island, with the kit buffer moved into the
+island and with a stage put off the site grid. The last three must fail.
+
+filler_placement also takes the corner cells' icvara_sh sites for free
+CoreSite sites of the same size, because it skips CLASS ENDCAP cells. The four
+kit fillers it puts there are removed before the check.
+
+4 Results
+=========
+
+The block is checked by signoff and by the project's isolation check. The
+runs and their results are listed below.
+
+.. list-table:: Checks of the block
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Result
+   * - ``signoff run signoff/icvara.toml``, drc, lvs, lef and routed
+     - pass; routed uses every row cell of the library
+   * - ``make isolation-block``, kit DRC (run_drc.py, no density)
+     - 0 violations, 37 s
+   * - ``make isolation-block``, kit LVS (run_lvs.py, deep) against
+       cells/icvara_biasring.cdl with the kit's and icvara_inv_1's CDL
+     - netlists match, 10 s
+   * - ``make isolation-block``, bodies
+     - 11 NMOS on VBN, 11 PMOS on VBP, kit buffer NMOS on VSS and PMOS on VDD
+
+The ring bench (benches/ring.sp) runs the extracted block with the kit's
+isolbox for the island's nBuLay box, applies each code k as VBP = VDD (1 -
+k/33) and VBN = VDD k/33, and measures five periods at OUT after 2 ns. The
+frequencies below are from ``signoff sim signoff/icvara.toml ring --corner
+tt_b0`` and ``--corner ss_b0``, 37 s and 44 s on one thread.
+
+.. list-table:: Ring frequency, GHz
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 10
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt_b0
+     - 1.5346
+     - 1.5567
+     - 1.5794
+     - 1.6028
+     - 1.6268
+     - 1.6516
+     - 1.6770
+     - 1.7032
+   * - ss_b0
+     - 0.9513
+     - 0.9651
+     - 0.9793
+     - 0.9938
+     - 1.0087
+     - 1.0239
+     - 1.0395
+     - 1.0555
+
+The speed-up from code 0 to code 7 is 10.99 % at tt_b0 and 10.95 % at ss_b0
+against the specification's 7 %, and the least step between codes is 1.44 %
+and 1.45 % against 0.5 %. The bias error row waits for the Vbb generator.
+
+tests/test_ring_chain.py compares the tt code-0 frequency with 1 / (2 N t),
+where N = 11 and t is the stage delay of icvara_inv_1 loaded by one
+icvara_inv_1 in a chain (benches/ring_chain.sp, extracted cell). The stage
+delay is 24.15 ps, which gives 1.882 GHz, and the ring runs at 0.815 of
+that, inside the test's 30 %. The ring is slower because of its routing and
+the buffer on stage10, which the chain does not carry.
+
+5 Faults
+========
+
+signoff's routed check passed the route probe's block with the island ring
+open and with no ring, so the isolation check of the block carries two
+planted faults. Each is a patch in tests/faults that signoff applies to a copy
+of the project before it runs ``make isolation-block``.
+
+.. list-table:: Planted faults of the block
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Change
+     - Isolation check
+   * - block_ring_cell_removed
+     - one wellcap of the upper ring row left out
+     - 11 NMOS bodies on VBN|VSS, kit LVS mismatch, NW.b
+   * - block_island_vss_open
+     - the Via1 to Via3 stacks that join the island's VSS rails to the VSS
+       strap left out
+     - kit LVS mismatch (the island's VSS is a net of its own)
+
+On this block, signoff's routed check also fails both faults, the first by
+the NWell notch that the missing wellcap leaves (NW.b) and the second in its
+lvs, because the cells' VSS labels do not reach the top cell. The kit deck's
+comparison stands in for the cases that signoff passed in the probe, and
+signoff/pending names them with 'tool:' reasons.

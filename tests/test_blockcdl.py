@@ -1,0 +1,68 @@
+# =============================================================================
+#  test_blockcdl.py : block CDL writer
+# =============================================================================
+
+import pytest
+
+from icvara import blockcdl
+
+from conftest import CASES, ROOT
+
+NETLIST = "block/icvara_biasring.v"
+CDL     = "cells/icvara_biasring.cdl"
+
+
+@pytest.fixture
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def test_bias_ring_pin_order(at_root):
+    lines = blockcdl.render(NETLIST).splitlines()
+    assert ".SUBCKT icvara_biasring VDD VSS VBP VBN OUT" in lines
+    assert "*.PININFO VBP:I VBN:I OUT:O VDD:B VSS:B" in lines
+    assert "Xstage0 ring[10] ring[0] VDD VSS VBP VBN icvara_inv_1" in lines
+    assert "Xbuffer OUT ring[10] VDD VSS sg13g2_buf_1" in lines
+    assert len([line for line in lines if line.startswith("X")]) == 12
+
+
+def test_committed_cdl_is_fresh(at_root, tmp_path):
+    out = tmp_path / "icvara_biasring.cdl"
+    assert blockcdl.main([NETLIST, "--out", str(out)]) == 0
+    assert out.read_bytes() == (ROOT / CDL).read_bytes()
+
+
+def test_comments_and_else_branch_dropped(at_root):
+    lines = blockcdl.render(CASES / "blockcdl_comments.v").splitlines()
+    assert ".SUBCKT blockcdl_comments VDD VSS VBP VBN IN[1] IN[0] OUT[1] OUT[0]" in lines
+    assert [line for line in lines if line.startswith("X")] == [
+        "Xstage0 IN[0] OUT[0] VDD VSS VBP VBN icvara_inv_1",
+        "Xbuffer OUT[1] IN[1] VDD VSS sg13g2_buf_1"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("blockcdl_no_vbn.v",       "blockcdl_no_vbn.v:13: pin VBN of stage0 (icvara_inv_1) "
+                                "is not connected"),
+    ("blockcdl_garbled.v",      "blockcdl_garbled.v:17: expected ')', found ';'"),
+    ("blockcdl_unknown_cell.v", "blockcdl_unknown_cell.v:11: unknown cell nokit_buf_1"),
+    ("blockcdl_wrong_pin.v",    "blockcdl_wrong_pin.v:15: sg13g2_buf_1 has no pin Z"),
+    ("blockcdl_index_past.v",   "blockcdl_index_past.v:18: index 11 is outside ring[10:0]"),
+    ("blockcdl_undeclared.v",   "net fb is neither a port nor a declared wire"),
+    ("blockcdl_positional.v",   "positional connection in buffer"),
+    ("blockcdl_two_modules.v",  "blockcdl_two_modules.v:13: second module"),
+    ("blockcdl_directive.v",    "'`ifdef USE_SCAN' is not handled"),
+])
+def test_bad_netlist_fails(at_root, case, message):
+    with pytest.raises(blockcdl.BlockError) as error:
+        blockcdl.render(CASES / case)
+    assert message in str(error.value)
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert blockcdl.main([str(tmp_path / "icvara_biasring.v")]) == 1
+    assert "icvara_biasring.v: netlist not found" in capsys.readouterr().err
+
+
+def test_missing_kit_cdl_fails(at_root, tmp_path):
+    with pytest.raises(blockcdl.BlockError, match="kit CDL not found"):
+        blockcdl.render(NETLIST, kit_cdl=tmp_path / "sg13g2_stdcell.cdl")

@@ -15,11 +15,12 @@ Two commands, from the project's root:
 | Command     | What it does |
 |-------------|--------------|
 | `make`      | builds the library: the Magic scripts from the Python recipes, then GDS and LEF from Magic in batch, under build/ |
-| `make test` | the tests: a fresh build, the own tests (pytest), the isolation check, then `signoff run signoff/icvara.toml` whole |
-| `make isolation` | the isolation check of each island array: the kit's DRC and KLayout LVS, and every NMOS body on VBN |
+| `make block` | places and routes the bias ring block in OpenROAD and merges it into build/gds/icvara_biasring.gds |
+| `make test` | the tests: a fresh build, the block, the own tests (pytest), the isolation check, then `signoff run signoff/icvara.toml` whole |
+| `make isolation` | the isolation check of each island array and of the block: the kit's DRC and KLayout LVS, and every island NMOS body on VBN |
 
-`make views` copies the freshly written Magic scripts and LEF files over the
-committed ones in magic/ and lef/. CI runs `.ci/run`, which installs what the
+`make views` copies the freshly written Magic scripts, LEF files and the
+block's CDL over the committed ones in magic/, lef/ and cells/. CI runs `.ci/run`, which installs what the
 project needs and calls `make test`.
 
 ## Sign-off
@@ -33,7 +34,8 @@ signoff/pending, which `make test` prints. No release is cut while that list
 holds a row. Where signoff cannot judge the design, the row's reason starts
 with 'tool:' and names the project's own check that stands in. The isolation
 check is one: signoff's lvs takes any p-well over nBuLay as isolated, so
-`make isolation` runs the kit's own decks on every island array.
+`make isolation` runs the kit's own decks on every island array and on the
+routed block.
 
 ## Tools
 
@@ -45,6 +47,7 @@ The project uses the tools below, as installed on the build machine.
 | Layout, GDS, LEF | Magic 8.3 (8.3.629) with the kit's ihp-sg13g2 technology |
 | Sign-off | `signoff`, which runs the kit's KLayout DRC, Magic extraction, netgen and ngspice 45 |
 | Isolation check | the kit's run_drc.py and run_lvs.py (KLayout 0.30), run by icvara/isolation.py |
+| Block place and route | OpenROAD 26Q2, with the kit's LEF and KLayout's LEF/DEF reader for the GDS |
 | Process kit | IHP SG13G2 0.3.0 under `$PDK_ROOT/ihp-sg13g2` |
 
 Every tool that the plan names for this stage is served on the machine, so no
@@ -56,11 +59,13 @@ substitute is in use.
 |------|----------|
 | icvara/template.py | the double-height template and its rule check |
 | icvara/recipes/ | one layout recipe a cell, and the island test array |
-| icvara/isolation.py | the isolation check of an island array |
-| cells/ | hand-written CDL schematics and Verilog models |
+| icvara/isolation.py | the isolation check of an island array or a block |
+| icvara/blockcdl.py, icvara/blockgds.py | the block's CDL from its Verilog, and its GDS from the routed DEF |
+| block/ | the bias ring block: structural Verilog and the OpenROAD scripts |
+| cells/ | hand-written CDL schematics and Verilog models, and the block's generated CDL |
 | magic/ | Magic scripts written by the recipes (generated, committed) |
 | lef/ | site LEF and the LEF that Magic writes (generated, committed) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, own cases in tests/cases, planted faults in tests/faults |
-| benches/ | SPICE benches |
-| doc/ | template datasheet, well study and the design review table |
+| benches/ | SPICE benches and their post-processing |
+| doc/ | template datasheet, well study, bias ring block datasheet and the design review table |
