@@ -31,6 +31,14 @@ initialize_floorplan -die_area [list 0 0 $die_x2 $die_y2] \
     -site CoreSite -additional_sites icvara_dh -gap $row_height
 make_tracks
 
+proc find_site {name} {
+    foreach lib [[ord::get_db] getLibs] {
+        set site [$lib findSite $name]
+        if {$site ne "NULL"} { return $site }
+    }
+    error "floorplan: no site $name in the LEF read"
+}
+
 # pdngen draws followpins from the rows' edges, and takes a double row's
 # edges for one VSS and one VDD rail, so the island keeps its single-height
 # CoreSite rows until pdngen has run (island_rows below), and no icvara_dh row
@@ -47,10 +55,7 @@ proc island_rows {} {
             odb::dbRow_destroy $row
         }
     }
-    foreach lib [[ord::get_db] getLibs] {
-        set site [$lib findSite icvara_dh]
-        if {$site ne "NULL"} { set island_site $site }
-    }
+    set island_site [find_site icvara_dh]
     set sites [expr {round(($::island_x2 - $::island_x1) / $::site_width)}]
     foreach {name y orient} [list ISLAND_A $::island_y1 MX \
                                   ISLAND_B [expr {$::island_y1 + 2 * $::row_height}] R0] {
@@ -60,10 +65,7 @@ proc island_rows {} {
 }
 
 # ring rows on the single-height ring site
-foreach lib [[ord::get_db] getLibs] {
-    set site [$lib findSite icvara_sh]
-    if {$site ne "NULL"} { set ring_site $site }
-}
+set ring_site  [find_site icvara_sh]
 set ring_sites [expr {round(($island_x2 - $island_x1) / $site_width)}]
 foreach {name y orient} [list RING_BELOW $ring_below MX RING_ABOVE $ring_above R0] {
     odb::dbRow_create $block $name $ring_site [um $island_x1] [um $y] $orient HORIZONTAL \
