@@ -19,8 +19,10 @@ icvara_endcap_1, icvara_fill_1, the ring cells icvara_wellcap_1 and
 icvara_corner_1, the island test array icvara_island_array of the well study,
 and the first form of the bias ring block icvara_biasring, placed and routed
 by OpenROAD. ``signoff run signoff/icvara.toml`` passes drc, lvs, pex, lef,
-original, routed, rebuilt, logic, lock, goals and faults on them, and the
-rows ring_speedup and ring_monotonic of the block. Its abutment check fails on
+original, routed, rebuilt, lock, goals and faults on them, logic on every cell
+but the block, and the rows ring_speedup and ring_monotonic of the block. The
+block's logic item is its stated ring bench, which stays open until the Vbb
+generator gives its bias error row a value. signoff's abutment check fails on
 junctions that place ring cells beside logic cells, which an island never
 does, and stands in signoff/pending with a 'tool:' reason. Liberty, arcs and
 the other spec rows are open in signoff/pending. Five findings (DR-7, DR-8,
@@ -212,7 +214,9 @@ severity is the one the design review gives.
        reason, and the block has no Liberty. The island array settles (ten
        separate inverters) and passes logic itself.
      - logic of icvara_biasring in ``signoff run signoff/icvara.toml``, which
-       runs the ring bench with its rows ring_speedup and ring_monotonic.
+       runs the ring bench. Its rows ring_speedup and ring_monotonic are met,
+       and the item stays in signoff/pending until ring_bias_error has a
+       value.
    * - DR-14
      - The lower VBP rail spans y = 2.84 to 3.04 and the VDD rail 3.56 to
        4.00. A Via1 between them needs its bottom above about 3.26 for M2.b
