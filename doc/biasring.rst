@@ -151,11 +151,14 @@ rows, the wellcaps above the island are tested against the kit row at
 30.24 um.
 
 block/check_placement.tcl reads the report that check_placement writes
-(-report_file_name). A region failure passes only when the instance's own box
-lies inside one of the region's boxes, and every other failure stands.
-tests/test_block_placement.py runs it on the routed database as built, with an
-island stage moved out of the island, with the kit buffer moved into the
-island and with a stage put off the site grid. The last three must fail.
+(-report_file_name). A region failure passes only when the instance is a
+member of the island's group and its own box lies inside one of the region's
+boxes, and every other failure stands. check_placement tests only a region's
+members, so the script also fails any other instance that overlaps the
+island. tests/test_block_placement.py runs it on the routed database as
+built, with an island stage moved out of the island, with the kit buffer
+moved into the island, with a stage put off the site grid and with a wellcap
+taken out of the island's group. The last four must fail.
 
 filler_placement also takes the corner cells' icvara_sh sites for free
 CoreSite sites of the same size, because it skips CLASS ENDCAP cells. The four

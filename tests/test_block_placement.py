@@ -65,3 +65,10 @@ def test_stage_off_site_fails(tmp_path):
     change = "set inst [$block findInst stage3]; $inst setPlacementStatus PLACED; $inst setLocation 9840 11340"
     code, log = run_check(tmp_path, change)
     assert code == 1 and "Site_alignment_failures stage3" in log
+
+
+def test_cell_outside_the_group_fails(tmp_path):
+    # a wellcap that is no member of the island's group, though inside it
+    change = "set inst [$block findInst ring_above_3]; [$block findGroup ISLAND] removeInst $inst"
+    code, log = run_check(tmp_path, change)
+    assert code == 1 and "ring_above_3 stands in the island and is no member" in log
