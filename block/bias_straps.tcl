@@ -33,7 +33,7 @@ foreach name {VBN VBP} {
             [um [expr {$x + $half}]] [um $island_y2] STRIPE
 
         # Metal3 landing, drawn because the vias' own Metal3 is under the minimum area
-        foreach row_y [list $island_y1 [expr {$island_y1 + 2 * $row_height}]] {
+        foreach row_y $double_rows {
             foreach rail [dict get $bias_rails $name] {
                 set y [expr {$row_y + $rail}]
                 lassign $landing length width

@@ -22,6 +22,7 @@ set island_y1   11.34
 set island_y2   26.46
 set ring_below  7.56
 set ring_above  26.46
+set double_rows [list $island_y1 [expr {$island_y1 + 2 * $row_height}]]
 
 # The domain gap is one row, so it removes the two rows that the ring rows
 # take and keeps the kit rows that abut them.
@@ -57,8 +58,7 @@ proc island_rows {} {
     }
     set island_site [find_site icvara_dh]
     set sites [expr {round(($::island_x2 - $::island_x1) / $::site_width)}]
-    foreach {name y orient} [list ISLAND_A $::island_y1 MX \
-                                  ISLAND_B [expr {$::island_y1 + 2 * $::row_height}] R0] {
+    foreach name {ISLAND_A ISLAND_B} y $::double_rows orient {MX R0} {
         odb::dbRow_create $::block $name $island_site [um $::island_x1] [um $y] $orient \
             HORIZONTAL $sites [um $::site_width]
     }

@@ -42,17 +42,18 @@ set row_b {
 }
 
 set island_rows [list \
-    $ring_below  [ring_row ring_below MX MX R180] \
-    $island_y1   $row_a \
-    [expr {$island_y1 + 2 * $row_height}] $row_b \
-    $ring_above  [ring_row ring_above R0 R0 MY]]
+    $ring_below                [ring_row ring_below MX MX R180] \
+    [lindex $double_rows 0]    $row_a \
+    [lindex $double_rows 1]    $row_b \
+    $ring_above                [ring_row ring_above R0 R0 MY]]
 
 # ----------------------------------------------------------------------------
-#  Physical cells and group
+#  Physical cells, group and placement
 # ----------------------------------------------------------------------------
 
 set group [$block findGroup ISLAND]
 foreach {y row} $island_rows {
+    set x $island_x1
     foreach entry $row {
         lassign $entry name master_name orient
         set inst [$block findInst $name]
@@ -63,19 +64,7 @@ foreach {y row} $island_rows {
             error "island: $name is a [[$inst getMaster] getName], not a $master_name"
         }
         $group addInst $inst
-    }
-}
-
-# ----------------------------------------------------------------------------
-#  Placement
-# ----------------------------------------------------------------------------
-
-foreach {y row} $island_rows {
-    set x $island_x1
-    foreach entry $row {
-        lassign $entry name master_name orient
         place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
-        set inst [$block findInst $name]
         set x [expr {$x + [[$inst getMaster] getWidth] / double($dbu)}]
     }
     if {abs($x - $island_x2) > 1e-6} {

@@ -19,7 +19,6 @@ from conftest import ROOT
 
 KIT       = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 MODELS    = KIT / "libs.tech" / "ngspice" / "models"
-STDCELL   = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 EXTRACTED = ROOT / "build" / "extracted"
 BENCHES   = ROOT / "benches"
 STAGES    = 11
@@ -66,7 +65,7 @@ def simulate(deck, folder, cells, process="tt", vdd=1.2, temp=25):
 
 def extracted(cell):
     """A cell's netlist as signoff extracts it, fresh from the built layout."""
-    if not MODELS.is_dir() or not STDCELL.is_file():
+    if not MODELS.is_dir():
         pytest.fail(f"no ihp-sg13g2 kit under PDK_ROOT ({KIT})")
     if shutil.which("signoff") is None:
         pytest.fail(f"signoff is not on the PATH, so {cell} can't be extracted")
