@@ -6,6 +6,7 @@ PYTHON  ?= python3
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS   := icvara_inv_1 icvara_tap_1 icvara_endcap_1 icvara_fill_1 icvara_wellcap_1 icvara_corner_1
+LOGIC   := icvara_inv_1
 ARRAYS  := icvara_island_array
 BLOCK   := icvara_biasring
 LIBRARY := $(CELLS) $(ARRAYS)
@@ -15,7 +16,7 @@ RECIPES := icvara/build.py icvara/cdl.py icvara/magic.py icvara/template.py \
 
 GDS := $(LIBRARY:%=build/gds/%.gds)
 
-.PHONY: all cells block views test pytest isolation isolation-arrays isolation-block \
+.PHONY: all cells lib block views test pytest isolation isolation-arrays isolation-block \
         signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -39,6 +40,18 @@ build/gds/%.gds: build/magic/%.tcl
 
 # arrays read the built GDS of their cells
 $(ARRAYS:%=build/gds/%.gds): $(CELLS:%=build/gds/%.gds)
+
+# -----------------------------------------------------------------------------
+#  Timing views
+# -----------------------------------------------------------------------------
+
+# Liberty of every corner from ngspice on signoff's extracted netlists, then
+# the Verilog models with delays from the tt code-3 file
+lib: cells
+	signoff extract signoff/icvara.toml $(LOGIC)
+	$(PYTHON) -m icvara.characterise $(LOGIC) --out build/lib --work build/char
+	$(PYTHON) -m icvara.verilog $(LOGIC) --lib build/lib/icvara_tt_1p20V_25C_b3.lib \
+	  --out build/verilog
 
 # -----------------------------------------------------------------------------
 #  Bias ring block
@@ -73,10 +86,12 @@ build/block/$(BLOCK).cdl: block/$(BLOCK).v icvara/blockcdl.py icvara/cdl.py \
 	$(PYTHON) -m icvara.blockcdl $< --out $@
 
 # committed views from a fresh build
-views: cells block
+views: cells lib block
 	cp $(LIBRARY:%=build/magic/%.tcl) magic/
 	cp $(LIBRARY:%=build/lef/%.lef) build/lef/$(BLOCK).lef lef/
 	cp build/block/$(BLOCK).cdl cells/
+	cp build/lib/*.lib lib/
+	cp $(LOGIC:%=build/verilog/%.v) cells/
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -100,10 +115,10 @@ signoff: cells block
 	@echo "== signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending
 	signoff run signoff/icvara.toml
 
-# the README's test command: a fresh build, the own tests, the isolation check,
-# then signoff whole
+# the README's test command: a fresh build and characterisation, the own tests,
+# the isolation check, then signoff whole
 test:
-	@for step in "-B cells" block pytest isolation signoff; do \
+	@for step in "-B cells" lib block pytest isolation signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "== make $$step took $$(( $$(date +%s) - start )) s"; \

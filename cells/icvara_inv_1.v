@@ -1,6 +1,8 @@
 // ============================================================================
-//  icvara_inv_1.v : biased inverter, functional model
+//  icvara_inv_1.v : functional model with specify delays
 // ============================================================================
+//  Written by icvara.verilog from icvara_tt_1p20V_25C_b3.lib; delays are the
+//  tables' values at 0.0966 ns input slew and 0.0234 pF load.
 
 `timescale 1ns / 1ps
 
@@ -16,5 +18,9 @@ module icvara_inv_1 (
 );
 
     assign Y = ~A;
+
+    specify
+        (A => Y) = (0.1120, 0.1003);
+    endspecify
 
 endmodule

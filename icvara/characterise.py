@@ -1,0 +1,548 @@
+# =============================================================================
+#  characterise.py : Liberty tables from ngspice runs on extracted cells
+# =============================================================================
+
+import argparse
+import ast
+import itertools
+import operator
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from icvara import liberty
+from icvara.liberty import LOAD_PF, SLEW_NS, SUPPLIES
+
+# logic of each characterised cell, output -> Liberty function
+FUNCTIONS = {
+    "icvara_inv_1": {"Y": "!A"},
+}
+
+SLEW_SHARE   = 0.6               # 20 to 80 % of a straight ramp
+START_NS     = 0.1
+SETTLE_NS    = 0.4
+SETTLE_OHM   = 60e3              # settling allowance, ohm times the load and wiring
+WIRING_PF    = 0.005
+SETTLED      = 0.01              # output within 1 % of its rail before the next edge
+CAP_POINT    = (1, 1)            # slew and load index of the pin capacitance
+STEP_NS      = 0.004             # largest time step, a fiftieth of the fastest output edge
+MEASURE      = re.compile(r"^\s*(p\d+_\d+_\w+|leak_\w+)\s*=\s*(\S+)", re.I)
+NUMBER       = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+FATAL        = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                          r"unable to open|undefined parameter|no such vector", re.I)
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+#  Corners, bias and cells
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    code: int
+    bias: dict
+
+    @property
+    def library(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"icvara_{self.process}_{volts}V_{temp}C_b{self.code}"
+
+    @property
+    def voltages(self):
+        return {"VDD": self.vdd, "VSS": 0.0, **self.bias}
+
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.USub: operator.neg}
+
+
+def evaluate(expression, names):
+    """An arithmetic bias expression such as 'vdd*code/33'."""
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in names:
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise CharacterisationError(f"bias expression '{expression}' is not plain arithmetic")
+    try:
+        return float(walk(ast.parse(expression, mode="eval")))
+    except SyntaxError:
+        raise CharacterisationError(f"bias expression '{expression}' does not parse")
+
+
+def corners(config):
+    """Corners of the configuration and its included limits, with bias voltages."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    root = config.resolve().parents[1]
+    found = list(data.get("corner", []))
+    for include in [data["include"]] if isinstance(data.get("include"), str) \
+            else data.get("include", []):
+        found += tomllib.loads((root / include).read_text()).get("corner", [])
+    bias = data.get("library", {}).get("bias", {})
+    if set(bias) != {"VBP", "VBN"}:
+        raise CharacterisationError(f"{config} gives no bias for VBP and VBN in [library]")
+    result = {}
+    for entry in found:
+        if "process" not in entry:
+            continue
+        names = {"vdd": entry["vdd"], **entry.get("params", {})}
+        result[entry["name"]] = Corner(
+            entry["name"], entry["process"], entry["vdd"], entry["temp"],
+            entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("params", {}).get("code", 0),
+            {pin: evaluate(expression, names) for pin, expression in bias.items()})
+    return result
+
+
+def kit():
+    return Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+
+
+def header(corner):
+    models = kit() / "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        raise CharacterisationError(f"no ihp-sg13g2 models under PDK_ROOT ({models})")
+    return [f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+            f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+            f".lib {models}/cornerRES.lib res_{corner.res}",
+            f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+            f".lib {models}/cornerHBT.lib hbt_typ",
+            f".lib {models}/cornerDIO.lib dio_{corner.process}",
+            f".temp {corner.temp:g}"]
+
+
+def ports(netlist, cell):
+    """Port order of a cell's .subckt line."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacterisationError(f"no netlist {path} for {cell}; run signoff extract first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacterisationError(f"{path} holds no .subckt {cell}")
+
+
+def area(lef, cell):
+    """Cell area from the SIZE line of its LEF."""
+    path = Path(lef)
+    if not path.is_file():
+        raise CharacterisationError(f"no LEF {path} for {cell}")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise CharacterisationError(f"{path} has no SIZE line")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+# -----------------------------------------------------------------------------
+#  Logic
+# -----------------------------------------------------------------------------
+
+def logic(function, levels):
+    """Value of a Liberty function (! & | ^ * + and parentheses) at given input levels."""
+    text = function.replace("*", "&").replace("+", "|")
+    text = re.sub(r"!", " not ", text).replace("&", " and ").replace("|", " or ")
+    text = re.sub(r"\^", " != ", text)
+    names = set(re.findall(r"[A-Za-z_]\w*", text)) - {"not", "and", "or"}
+    missing = names - set(levels)
+    if missing:
+        raise CharacterisationError(f"function '{function}' names unknown pins {sorted(missing)}")
+    return bool(eval(text, {"__builtins__": {}}, {name: bool(levels[name]) for name in names}))
+
+
+@dataclass(eq=False)
+class ArcCase:
+    output: str
+    related: str
+    side: dict                       # other inputs held at these levels
+    rising_output: bool              # output edge when the related input rises
+
+    @property
+    def label(self):
+        side = "".join(f"_{pin}{level}" for pin, level in sorted(self.side.items()))
+        return f"{self.related}_{self.output}{side}"
+
+
+def arc_cases(function, output, inputs):
+    """Every side state under which each input switches the output."""
+    cases = []
+    for related in inputs:
+        others = [pin for pin in inputs if pin != related]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low = logic(function, {**side, related: 0})
+            high = logic(function, {**side, related: 1})
+            if low != high:
+                cases.append(ArcCase(output, related, side, high))
+    return cases
+
+
+def sense(cases):
+    kinds = {case.rising_output for case in cases}
+    if kinds == {True}:
+        return "positive_unate"
+    if kinds == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def when(levels):
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+# -----------------------------------------------------------------------------
+#  Decks
+# -----------------------------------------------------------------------------
+
+def instance(cell, order):
+    return f"xdut {' '.join(order)} {cell}"
+
+
+def supplies(corner):
+    return [f"v{pin.lower()} {pin} 0 {corner.voltages[pin]:.6g}" for pin in SUPPLIES]
+
+
+POWER = "let power = -(v(vdd)*i(vvdd) + v(vbp)*i(vvbp) + v(vbn)*i(vvbn))"
+
+
+def window(ramp, load):
+    """Time in ns after an edge's start by which the output has settled."""
+    return ramp + SETTLE_NS + SETTLE_OHM * (load + WIRING_PF) * 1e-3
+
+
+def arc_deck(cell, order, netlist, corner, case):
+    """One table: every slew and load of one arc and side state, one ngspice process."""
+    vdd = corner.vdd
+    v_in = {pin: vdd * level for pin, level in case.side.items()}
+    lines = [f"* {cell} {case.label} at {corner.name}", *header(corner),
+             f".include {Path(netlist).resolve()}",
+             ".param ramp=0.1n load=1f t2=1n tstop=2n",
+             instance(cell, order), *supplies(corner)]
+    lines += [f"vside{pin.lower()} {pin} 0 {level:.6g}" for pin, level in v_in.items()]
+    lines += [f"vin {case.related} 0 pwl(0 0 {START_NS}n 0 '{START_NS}n+ramp' {vdd:.6g} "
+              f"t2 {vdd:.6g} 't2+ramp' 0)",
+              f"cload {case.output} 0 load",
+              ".control", "set num_threads=1"]
+
+    first = "rise" if case.rising_output else "fall"
+    second = "fall" if case.rising_output else "rise"
+    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    out = f"v({case.output.lower()})"
+    pin = f"v({case.related.lower()})"
+    for i, slew in enumerate(SLEW_NS):
+        ramp = slew / SLEW_SHARE
+        for j, load in enumerate(LOAD_PF):
+            settle = window(ramp, load)
+            t1 = START_NS
+            t2 = t1 + settle
+            stop = t2 + settle
+            step = min(max(ramp / 40, 0.5e-3), STEP_NS)
+            tag = f"p{i}_{j}"
+            lines += [
+                f"alterparam ramp={ramp:.6g}n", f"alterparam load={load:.6g}p",
+                f"alterparam t2={t2:.6g}n", "reset",
+                f"tran {step:.4g}n {stop:.6g}n",
+                POWER, f"let charge = -i(vin)",
+                f"meas tran {tag}_d1 trig {pin} val={half:.6g} rise=1 "
+                f"targ {out} val={half:.6g} {first}=1",
+                f"meas tran {tag}_d2 trig {pin} val={half:.6g} fall=1 "
+                f"targ {out} val={half:.6g} {second}=1",
+                f"meas tran {tag}_s1 trig {out} val={low if first == 'rise' else high:.6g} {first}=1 "
+                f"targ {out} val={high if first == 'rise' else low:.6g} {first}=1",
+                f"meas tran {tag}_s2 trig {out} val={low if second == 'rise' else high:.6g} "
+                f"{second}=1 targ {out} val={high if second == 'rise' else low:.6g} {second}=1",
+                f"meas tran {tag}_e1 integ power from={t1:.6g}n to={t2:.6g}n",
+                f"meas tran {tag}_e2 integ power from={t2:.6g}n to={stop:.6g}n",
+                f"meas tran {tag}_q1 integ charge from={t1:.6g}n to={t2:.6g}n",
+                f"meas tran {tag}_q2 integ charge from={t2:.6g}n to={stop:.6g}n",
+                f"meas tran {tag}_l0 find power at={t1 * 0.9:.6g}n",
+                f"meas tran {tag}_l1 find power at={t2 - 1e-3:.6g}n",
+                f"meas tran {tag}_v1 find {out} at={t2 - 1e-3:.6g}n",
+                f"meas tran {tag}_v2 find {out} at={stop - 1e-3:.6g}n",
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(cell, order, netlist, corner, inputs):
+    """Static power of every input state, one ngspice process."""
+    lines = [f"* {cell} leakage at {corner.name}", *header(corner),
+             f".include {Path(netlist).resolve()}", instance(cell, order), *supplies(corner)]
+    lines += [f"vin{pin.lower()} {pin} 0 0" for pin in inputs]
+    lines += [".control", "set num_threads=1"]
+
+    # gate leakage is fed by the input drivers, so their power counts too
+    drawn = POWER[:-1] + "".join(f" + v({pin.lower()})*i(vin{pin.lower()})" for pin in inputs) + ")"
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        state = "".join(str(level) for level in levels)
+        lines += [f"alter vin{pin.lower()} dc={corner.vdd * level:.6g}"
+                  for pin, level in zip(inputs, levels)]
+        lines += ["op", drawn, f"echo leak_{state} = $&power"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+#  Runs
+# -----------------------------------------------------------------------------
+
+def run(deck, folder):
+    """One deck, one ngspice process on one thread, in its own folder."""
+    if shutil.which("ngspice") is None:
+        raise CharacterisationError("ngspice is not on the PATH")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck)
+    shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, env=environment)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise CharacterisationError(f"ngspice exited {result.returncode}; see {folder}/run.log")
+    return log
+
+
+def read_measures(log, wanted, where):
+    """Values of 'name = number' lines; a failed, missing or garbled one is an error."""
+    fatal = [line.strip() for line in log.splitlines() if FATAL.search(line)]
+    if fatal:
+        raise CharacterisationError(f"{where}: ngspice reported '{fatal[0]}'")
+    found = {}
+    for line in log.splitlines():
+        match = MEASURE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1).lower(), match.group(2)
+        if not NUMBER.match(value):
+            raise CharacterisationError(f"{where}: {name} printed '{value}', not a number")
+        found[name] = float(value)
+    failed = [line.strip() for line in log.splitlines()
+              if "failed" in line.lower() and "meas" in line.lower()]
+    missing = [name for name in wanted if name not in found]
+    if failed or missing:
+        detail = failed[0] if failed else f"no value for {missing[0]}"
+        raise CharacterisationError(f"{where}: measure failed ({detail}); "
+                                    f"{len(missing)} of {len(wanted)} values missing")
+    extra = [name for name in found if name not in wanted]
+    if extra:
+        raise CharacterisationError(f"{where}: {extra[0]} lies past the "
+                                    f"{len(SLEW_NS)} by {len(LOAD_PF)} grid")
+    return found
+
+
+def arc_names():
+    return [f"p{i}_{j}_{kind}" for i in range(len(SLEW_NS)) for j in range(len(LOAD_PF))
+            for kind in ("d1", "d2", "s1", "s2", "e1", "e2", "q1", "q2", "l0", "l1", "v1", "v2")]
+
+
+def arc_tables(found, case, vdd, where):
+    """Liberty tables of one arc case from its measures."""
+    tables = {name: [[0.0] * len(LOAD_PF) for _ in SLEW_NS]
+              for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                           "rise_power", "fall_power")}
+    charge = {}
+    first, second = ("rise", "fall") if case.rising_output else ("fall", "rise")
+    for i, j in itertools.product(range(len(SLEW_NS)), range(len(LOAD_PF))):
+        value = {kind: found[f"p{i}_{j}_{kind}"] for kind in
+                 ("d1", "d2", "s1", "s2", "e1", "e2", "q1", "q2", "l0", "l1", "v1", "v2")}
+        after_first = vdd if case.rising_output else 0.0
+        if abs(value["v1"] - after_first) > SETTLED * vdd or \
+                abs(value["v2"] - (vdd - after_first)) > SETTLED * vdd:
+            raise CharacterisationError(f"{where}: output not settled at slew "
+                                        f"{SLEW_NS[i]} ns, load {LOAD_PF[j]} pF")
+        settle = window(SLEW_NS[i] / SLEW_SHARE, LOAD_PF[j])
+        load_energy = LOAD_PF[j] * 1e-12 * vdd ** 2
+        energy = {first: value["e1"] - value["l1"] * (settle * 1e-9),
+                  second: value["e2"] - value["l0"] * (settle * 1e-9)}
+        energy["rise"] -= load_energy
+        for edge, key in ((first, "d1"), (second, "d2")):
+            tables[f"cell_{edge}"][i][j] = value[key] * 1e9
+        for edge, key in ((first, "s1"), (second, "s2")):
+            tables[f"{edge}_transition"][i][j] = value[key] * 1e9
+        for edge in ("rise", "fall"):
+            tables[f"{edge}_power"][i][j] = energy[edge] * 1e12
+        if (i, j) == CAP_POINT:
+            charge = {"rise": value["q1"] / vdd * 1e12, "fall": -value["q2"] / vdd * 1e12}
+    for name, rows in tables.items():
+        if "power" in name:
+            continue
+        if any(value <= 0 for line in rows for value in line):
+            raise CharacterisationError(f"{where}: {name} holds a value that is not positive")
+    return tables, charge
+
+
+def worst(tables_by_case):
+    """Point by point, the slowest side state of each edge, with its slew and energy."""
+    first = next(iter(tables_by_case.values()))
+    result = {name: [line[:] for line in rows] for name, rows in first.items()}
+    for edge in ("rise", "fall"):
+        for i, j in itertools.product(range(len(SLEW_NS)), range(len(LOAD_PF))):
+            slowest = max(tables_by_case.values(), key=lambda tables: tables[f"cell_{edge}"][i][j])
+            for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+                result[name][i][j] = slowest[name][i][j]
+    return result
+
+
+# -----------------------------------------------------------------------------
+#  Characterisation of one cell at one corner
+# -----------------------------------------------------------------------------
+
+def tasks(cell, netlist, corner, folder):
+    """The decks of one cell at one corner: (name, folder, deck, wanted)."""
+    order = ports(netlist, cell)
+    functions = FUNCTIONS.get(cell)
+    if functions is None:
+        raise CharacterisationError(f"{cell} has no logic function to characterise")
+    outputs = list(functions)
+    inputs = [pin for pin in order if pin not in SUPPLIES and pin not in outputs]
+    unknown = [pin for pin in functions if pin not in order]
+    if unknown or set(SUPPLIES) - set(order):
+        raise CharacterisationError(f"{netlist}: {cell} lacks pins {unknown or SUPPLIES}")
+    work = [("leakage", folder / "leakage", leakage_deck(cell, order, netlist, corner, inputs),
+             [f"leak_{''.join(map(str, levels))}"
+              for levels in itertools.product((0, 1), repeat=len(inputs))])]
+    for output, function in functions.items():
+        for case in arc_cases(function, output, inputs):
+            work.append((case, folder / case.label,
+                         arc_deck(cell, order, netlist, corner, case), arc_names()))
+    return work, inputs, outputs
+
+
+def assemble(cell, corner, lef, inputs, results):
+    """A Liberty cell from the measures of its decks."""
+    functions = FUNCTIONS[cell]
+    leakage_values = results.pop("leakage")
+    leakage = {}
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        value = leakage_values[f"leak_{''.join(map(str, levels))}"] * 1e12
+        if value <= 0:
+            raise CharacterisationError(f"{cell} at {corner.name}: leakage {value:.3g} pW "
+                                        f"is not positive")
+        leakage[when(dict(zip(inputs, levels)))] = value
+
+    pins = {pin: liberty.Pin(pin, "input") for pin in inputs}
+    charges = {pin: [] for pin in inputs}
+    output_pins = []
+    for output, function in functions.items():
+        pin = liberty.Pin(output, "output", function=function)
+        cases = [case for case in results if case.output == output]
+        for related in inputs:
+            mine = [case for case in cases if case.related == related]
+            if not mine:
+                continue
+            tables = {}
+            for case in mine:
+                where = f"{cell} {case.label} at {corner.name}"
+                tables[case.label], charge = arc_tables(results[case], case, corner.vdd, where)
+                charges[related].append(charge)
+            pin.arcs.append(liberty.Arc(related, sense(mine), worst(tables)))
+        output_pins.append(pin)
+    for name, found in charges.items():
+        if not found:
+            raise CharacterisationError(f"{cell}: input {name} switches no output")
+        pins[name].rise_capacitance = max(charge["rise"] for charge in found)
+        pins[name].fall_capacitance = max(charge["fall"] for charge in found)
+    return liberty.Cell(cell, area(lef, cell), [*pins.values(), *output_pins], leakage)
+
+
+def characterise(cells, corner_list, extracted, lef, out, work, jobs):
+    """Every cell at every corner; one Liberty file per corner. Returns run times."""
+    plan = []
+    for corner in corner_list:
+        for cell in cells:
+            netlist = Path(extracted.format(cell=cell))
+            folder = Path(work) / corner.name / cell
+            decks, inputs, _ = tasks(cell, netlist, corner, folder)
+            plan.append((corner, cell, inputs, decks))
+
+    def one(item):
+        name, folder, deck, wanted = item
+        start = time.perf_counter()
+        log = run(deck, folder)
+        where = f"{folder}"
+        return name, read_measures(log, wanted, where), time.perf_counter() - start
+
+    seconds = {}
+    start = time.perf_counter()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(corner, cell, inputs, [pool.submit(one, deck) for deck in decks])
+                   for corner, cell, inputs, decks in plan]
+        libraries = {}
+        for corner, cell, inputs, pending in futures:
+            results = {}
+            for future in pending:
+                name, found, elapsed = future.result()
+                results[name] = found
+                seconds[cell] = seconds.get(cell, 0.0) + elapsed
+            libraries.setdefault(corner.name, (corner, []))[1].append(
+                assemble(cell, corner, lef.format(cell=cell), inputs, results))
+    wall = time.perf_counter() - start
+
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for corner, cell_list in libraries.values():
+        library = liberty.Library(corner.library, corner.process, corner.vdd, corner.temp,
+                                  corner.voltages, cell_list)
+        liberty.write(library, Path(out) / f"{corner.library}.lib")
+    return seconds, wall
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m icvara.characterise",
+                                     description="Liberty from ngspice runs on extracted cells")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--config", default="signoff/icvara.toml")
+    parser.add_argument("--corner", action="append", help="default: every corner")
+    parser.add_argument("--extracted", default="build/extracted/{cell}.spice")
+    parser.add_argument("--lef", default="lef/{cell}.lef")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    try:
+        known = corners(args.config)
+        names = args.corner or list(known)
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise CharacterisationError(f"no corner {unknown[0]} in {args.config}")
+        seconds, wall = characterise(args.cells, [known[name] for name in names], args.extracted,
+                                     args.lef, args.out, args.work, max(1, args.jobs))
+    except (CharacterisationError, liberty.LibertyError, OSError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for cell, total in seconds.items():
+        print(f"{cell}: {total:.1f} ngspice seconds over {len(names)} corners")
+    print(f"characterised {len(args.cells)} cells at {len(names)} corners in {wall:.1f} s "
+          f"on {args.jobs} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
