@@ -24,8 +24,10 @@ but the block, and the rows ring_speedup and ring_monotonic of the block. The
 block's logic item is its stated ring bench, which stays open until the Vbb
 generator gives its bias error row a value. signoff's abutment check fails on
 junctions that place ring cells beside logic cells, which an island never
-does, and stands in signoff/pending with a 'tool:' reason. Liberty, arcs and
-the other spec rows are open in signoff/pending. Five findings (DR-7, DR-8,
+does, and stands in signoff/pending with a 'tool:' reason. icvara_inv_1 has
+Liberty at all sixteen corners from the project's characteriser, and liberty
+and arcs pass on it. The spec rows without a bench are open in
+signoff/pending. Five findings (DR-7, DR-8,
 DR-9, DR-11 and DR-13) are covered by runs today. The others concern parts
 that are not built yet, and their rows name the release that builds the part
 and the test planned for it.
@@ -91,8 +93,11 @@ severity is the one the design review gives.
      - CI runs tt at -40 and 125 C and ss at 125 C, and the fault a one-point
        row at tt and 27 C, five lock runs in all. Each characterisation table
        runs in one ngspice process.
-     - Not built yet. Characterisation in release 1, lock benches in
-       release 2.
+     - Characterisation built, lock benches in release 2. Each table is one
+       ngspice process of 49 points on one thread. icvara_inv_1 takes 324
+       ngspice seconds over the sixteen corners, 0.41 s a point, and 43 s of
+       wall time on 8 workers (``make lib``). On two cores that is about
+       2.7 minutes.
      - Timing of each stage in the CI log, measured at every release.
    * - DR-4
      - ss at -40 C. A window of one slice (3.0 to 3.1 %) is narrower than two

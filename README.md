@@ -15,12 +15,14 @@ Two commands, from the project's root:
 | Command     | What it does |
 |-------------|--------------|
 | `make`      | builds the library: the Magic scripts from the Python recipes, then GDS and LEF from Magic in batch, under build/ |
+| `make lib`  | characterises the logic cells at every corner into build/lib, and writes their Verilog models with delays into build/verilog |
 | `make block` | places and routes the bias ring block in OpenROAD and merges it into build/gds/icvara_biasring.gds |
-| `make test` | the tests: a fresh build, the block, the own tests (pytest), the isolation check, then `signoff run signoff/icvara.toml` whole |
+| `make test` | the tests: a fresh build and characterisation, the block, the own tests (pytest), the isolation check, then `signoff run signoff/icvara.toml` whole |
 | `make isolation` | the isolation check of each island array and of the block: the kit's DRC and KLayout LVS, and every island NMOS body on VBN |
 
-`make views` copies the freshly written Magic scripts, LEF files and the
-block's CDL over the committed ones in magic/, lef/ and cells/. CI runs `.ci/run`, which installs what the
+`make views` copies the freshly written Magic scripts, LEF files, Liberty
+files, Verilog models and the block's CDL over the committed ones in magic/,
+lef/, lib/ and cells/. CI runs `.ci/run`, which installs what the
 project needs and calls `make test`.
 
 ## Sign-off
@@ -37,6 +39,34 @@ check is one: signoff's lvs takes any p-well over nBuLay as isolated, so
 `make isolation` runs the kit's own decks on every island array and on the
 routed block.
 
+## Characterisation
+
+icvara/characterise.py writes one Liberty file per corner and bias code
+(lib/icvara_tt_1p20V_25C_b3.lib and so on) from ngspice runs on the netlist
+that `signoff extract` writes, which is the netlist signoff simulates again.
+The index grids, units and thresholds are those of sg13g2_stdcell: 7 by 7
+tables, delay at 50 %, slew from 20 to 80 %, and a straight input ramp whose
+20 to 80 % time is the table's slew. VDD and VSS are the primary power and
+ground, VBP is a pg_pin of type nwell and VBN one of type pwell. Each table
+(one arc in one side state, all 49 points) is one ngspice process on one
+thread in a run folder of its own under build/char, and the slowest side
+state is kept point by point. Leakage is given per input state as the power
+of every source, the input drivers included because they feed the gate
+leakage. Internal power is the energy from VDD, VBP and VBN per output edge,
+less leakage and less the load's CV2 on a rising output.
+
+icvara/verilog.py then writes each logic cell's Verilog model with a specify
+block whose delays are the tt code-3 tables at 0.0966 ns input slew and
+0.0234 pF load.
+
+CharLib (PyPI charlib 1.0.0) was tried first and is not used. It imports a
+modified PySpice that is only published as a source repository, so it does
+not run from the registry (`import charlib.characterizer.TestManager` fails
+on the missing PySpice module). Its source, read for the points that matter
+here, drives the input with a ramp whose full swing, not its 20 to 80 % part,
+equals the table's slew, writes no pg_pin groups and measures neither
+internal power nor leakage per state.
+
 ## Tools
 
 The project uses the tools below, as installed on the build machine.
@@ -44,6 +74,7 @@ The project uses the tools below, as installed on the build machine.
 | Purpose | Tool |
 |---------|------|
 | Recipes and tests | Python 3.11, pytest |
+| Characterisation | ngspice 45 with the kit's .spiceinit and corner model files, run by icvara/characterise.py |
 | Layout, GDS, LEF | Magic 8.3 (8.3.629) with the kit's ihp-sg13g2 technology |
 | Sign-off | `signoff`, which runs the kit's KLayout DRC, Magic extraction, netgen and ngspice 45 |
 | Isolation check | the kit's run_drc.py and run_lvs.py (KLayout 0.30), run by icvara/isolation.py |
@@ -61,11 +92,13 @@ substitute is in use.
 | icvara/recipes/ | one layout recipe a cell, and the island test array |
 | icvara/isolation.py | the isolation check of an island array or a block |
 | icvara/blockcdl.py, icvara/blockgds.py | the block's CDL from its Verilog, and its GDS from the routed DEF |
+| icvara/characterise.py, icvara/liberty.py, icvara/verilog.py | the characteriser, its Liberty writer and reader, and the Verilog model writer |
+| lib/ | Liberty files, one per corner and bias code (generated, committed) |
 | block/ | the bias ring block: structural Verilog and the OpenROAD scripts |
-| cells/ | hand-written CDL schematics and Verilog models, and the block's generated CDL |
+| cells/ | hand-written CDL schematics and Verilog models, the logic cells' generated Verilog models and the block's generated CDL |
 | magic/ | Magic scripts written by the recipes (generated, committed) |
 | lef/ | site LEF and the LEF that Magic writes (generated, committed) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, own cases in tests/cases, planted faults in tests/faults |
 | benches/ | SPICE benches and their post-processing |
-| doc/ | template datasheet, well study, bias ring block datasheet and the design review table |
+| doc/ | template datasheet, well study, cell datasheets (doc/cells), bias ring block datasheet and the design review table |
