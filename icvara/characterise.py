@@ -33,7 +33,7 @@ WIRING_PF    = 0.005
 SETTLED      = 0.01              # output within 1 % of its rail before the next edge
 CAP_POINT    = (1, 1)            # slew and load index of the pin capacitance
 STEP_NS      = 0.004             # largest time step, a fiftieth of the fastest output edge
-MEASURE      = re.compile(r"^\s*(p\d+_\d+_\w+|leak_\w+)\s*=\s*(\S+)", re.I)
+MEASURE      = re.compile(r"^\s*(p\d+_\d+_\w+|leak_\w+|static_\w+)\s*=\s*(\S+)", re.I)
 NUMBER       = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FATAL        = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                           r"unable to open|undefined parameter|no such vector", re.I)
@@ -278,8 +278,6 @@ def arc_deck(cell, order, netlist, corner, case):
                 f"meas tran {tag}_e2 integ power from={t2:.6g}n to={stop:.6g}n",
                 f"meas tran {tag}_q1 integ charge from={t1:.6g}n to={t2:.6g}n",
                 f"meas tran {tag}_q2 integ charge from={t2:.6g}n to={stop:.6g}n",
-                f"meas tran {tag}_l0 find power at={t1 * 0.9:.6g}n",
-                f"meas tran {tag}_l1 find power at={t2 - 1e-3:.6g}n",
                 f"meas tran {tag}_v1 find {out} at={t2 - 1e-3:.6g}n",
                 f"meas tran {tag}_v2 find {out} at={stop - 1e-3:.6g}n",
             ]
@@ -300,7 +298,8 @@ def leakage_deck(cell, order, netlist, corner, inputs):
         state = "".join(str(level) for level in levels)
         lines += [f"alter vin{pin.lower()} dc={corner.vdd * level:.6g}"
                   for pin, level in zip(inputs, levels)]
-        lines += ["op", drawn, f"echo leak_{state} = $&power"]
+        lines += ["op", drawn, f"echo leak_{state} = $&power",
+                  POWER, f"echo static_{state} = $&power"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -357,13 +356,23 @@ def read_measures(log, wanted, where):
     return found
 
 
+KINDS = ("d1", "d2", "s1", "s2", "e1", "e2", "q1", "q2", "v1", "v2")
+
+
 def arc_names():
     return [f"p{i}_{j}_{kind}" for i in range(len(SLEW_NS)) for j in range(len(LOAD_PF))
-            for kind in ("d1", "d2", "s1", "s2", "e1", "e2", "q1", "q2", "l0", "l1", "v1", "v2")]
+            for kind in KINDS]
 
 
-def arc_tables(found, case, vdd, where):
-    """Liberty tables of one arc case from its measures."""
+def arc_tables(found, case, vdd, static, where):
+    """Liberty tables of one arc case from its measures.
+
+    static gives the supplies' power in each input state, in W; it is taken
+    from operating points because a transient sample still carries the tail
+    of the edge.
+    """
+    high = static({**case.side, case.related: 1})
+    low = static({**case.side, case.related: 0})
     tables = {name: [[0.0] * len(LOAD_PF) for _ in SLEW_NS]
               for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                            "rise_power", "fall_power")}
@@ -371,7 +380,7 @@ def arc_tables(found, case, vdd, where):
     first, second = ("rise", "fall") if case.rising_output else ("fall", "rise")
     for i, j in itertools.product(range(len(SLEW_NS)), range(len(LOAD_PF))):
         value = {kind: found[f"p{i}_{j}_{kind}"] for kind in
-                 ("d1", "d2", "s1", "s2", "e1", "e2", "q1", "q2", "l0", "l1", "v1", "v2")}
+                 KINDS}
         after_first = vdd if case.rising_output else 0.0
         if abs(value["v1"] - after_first) > SETTLED * vdd or \
                 abs(value["v2"] - (vdd - after_first)) > SETTLED * vdd:
@@ -379,8 +388,8 @@ def arc_tables(found, case, vdd, where):
                                         f"{SLEW_NS[i]} ns, load {LOAD_PF[j]} pF")
         settle = window(SLEW_NS[i] / SLEW_SHARE, LOAD_PF[j])
         load_energy = LOAD_PF[j] * 1e-12 * vdd ** 2
-        energy = {first: value["e1"] - value["l1"] * (settle * 1e-9),
-                  second: value["e2"] - value["l0"] * (settle * 1e-9)}
+        energy = {first: value["e1"] - high * (settle * 1e-9),
+                  second: value["e2"] - low * (settle * 1e-9)}
         energy["rise"] -= load_energy
         for edge, key in ((first, "d1"), (second, "d2")):
             tables[f"cell_{edge}"][i][j] = value[key] * 1e9
@@ -426,7 +435,7 @@ def tasks(cell, netlist, corner, folder):
     if unknown or set(SUPPLIES) - set(order):
         raise CharacterisationError(f"{netlist}: {cell} lacks pins {unknown or SUPPLIES}")
     work = [("leakage", folder / "leakage", leakage_deck(cell, order, netlist, corner, inputs),
-             [f"leak_{''.join(map(str, levels))}"
+             [f"{kind}_{''.join(map(str, levels))}" for kind in ("leak", "static")
               for levels in itertools.product((0, 1), repeat=len(inputs))])]
     for output, function in functions.items():
         for case in arc_cases(function, output, inputs):
@@ -439,6 +448,10 @@ def assemble(cell, corner, lef, inputs, results):
     """A Liberty cell from the measures of its decks."""
     functions = FUNCTIONS[cell]
     leakage_values = results.pop("leakage")
+
+    def static(levels):
+        return leakage_values[f"static_{''.join(str(levels[pin]) for pin in inputs)}"]
+
     leakage = {}
     for levels in itertools.product((0, 1), repeat=len(inputs)):
         value = leakage_values[f"leak_{''.join(map(str, levels))}"] * 1e12
@@ -460,7 +473,8 @@ def assemble(cell, corner, lef, inputs, results):
             tables = {}
             for case in mine:
                 where = f"{cell} {case.label} at {corner.name}"
-                tables[case.label], charge = arc_tables(results[case], case, corner.vdd, where)
+                tables[case.label], charge = arc_tables(results[case], case, corner.vdd,
+                                                        static, where)
                 charges[related].append(charge)
             pin.arcs.append(liberty.Arc(related, sense(mine), worst(tables)))
         output_pins.append(pin)

@@ -52,13 +52,13 @@ library (icvara_ss_1p08V_125C_b0) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 301.306;
+    cell_leakage_power : 303.455;
     leakage_power () {
       value : 131.915;
       when : "!A";
     }
     leakage_power () {
-      value : 470.697;
+      value : 474.996;
       when : "A";
     }
     pg_pin (VDD) {
@@ -163,7 +163,7 @@ library (icvara_ss_1p08V_125C_b0) {
           values ( \
             "0.00316399, 0.00338216, 0.00339759, 0.00340737, 0.00341385, 0.00341548, 0.00341753", \
             "0.00304803, 0.00326334, 0.00331148, 0.00334805, 0.00337583, 0.00339246, 0.00340351", \
-            "0.00308361, 0.00321052, 0.00326316, 0.00331184, 0.00334881, 0.00337445, 0.0033925", \
+            "0.00308361, 0.00321052, 0.00326316, 0.00331184, 0.00334881, 0.00337444, 0.00339249", \
             "0.00323209, 0.00318759, 0.00322313, 0.0032686, 0.00331278, 0.00334841, 0.00337546", \
             "0.00363058, 0.00329842, 0.00327376, 0.00327513, 0.00329671, 0.00332734, 0.00335639", \
             "0.00457352, 0.00375388, 0.00360802, 0.0034946, 0.00342158, 0.00338821, 0.00338226", \
@@ -174,13 +174,13 @@ library (icvara_ss_1p08V_125C_b0) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000317738, -0.000114784, -0.0001087, -0.0001197, -9.8976e-05, -9.06125e-05, -9.38195e-05", \
-            "-0.000475115, -0.000229983, -0.000186645, -0.000155295, -0.000134007, -0.00012013, -0.000111591", \
-            "-0.000442222, -0.000284054, -0.000231711, -0.000188853, -0.000157231, -0.000135598, -0.000121761", \
-            "-0.000286461, -0.000309901, -0.000269358, -0.000225177, -0.000186092, -0.000156192, -0.000135619", \
-            "0.000131059, -0.000197564, -0.000216814, -0.000211276, -0.000190505, -0.000165844, -0.000144767", \
-            "0.00110654, 0.000289981, 0.000139639, 2.49347e-05, -4.82941e-05, -8.53919e-05, -0.000100385", \
-            "0.00324615, 0.00166508, 0.00127719, 0.000912979, 0.00059794, 0.000354833, 0.00018511" \
+            "-0.000329714, -0.000131059, -0.000118431, -0.000110562, -0.000105778, -0.000102911, -0.000101276", \
+            "-0.000475071, -0.000229945, -0.000186621, -0.000155304, -0.000134008, -0.00012013, -0.000111591", \
+            "-0.000442194, -0.000284032, -0.000231697, -0.000188858, -0.000157232, -0.000135599, -0.000121761", \
+            "-0.000286442, -0.000309889, -0.00026935, -0.00022518, -0.000186093, -0.000156192, -0.000135619", \
+            "0.000131073, -0.000197557, -0.00021681, -0.000211277, -0.000190505, -0.000165844, -0.000144767", \
+            "0.00110655, 0.000289986, 0.000139641, 2.49337e-05, -4.82942e-05, -8.53919e-05, -0.000100385", \
+            "0.00324616, 0.00166508, 0.00127719, 0.000912978, 0.00059794, 0.000354833, 0.00018511" \
           );
         }
       }

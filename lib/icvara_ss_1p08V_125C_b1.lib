@@ -52,13 +52,13 @@ library (icvara_ss_1p08V_125C_b1) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 334.603;
+    cell_leakage_power : 336.754;
     leakage_power () {
       value : 150.015;
       when : "!A";
     }
     leakage_power () {
-      value : 519.191;
+      value : 523.492;
       when : "A";
     }
     pg_pin (VDD) {
@@ -165,22 +165,22 @@ library (icvara_ss_1p08V_125C_b1) {
             "0.00305955, 0.0032701, 0.00331852, 0.00335557, 0.0033837, 0.00340025, 0.00341117", \
             "0.0031024, 0.00321898, 0.003271, 0.00331955, 0.00335668, 0.00338223, 0.00340115", \
             "0.00326719, 0.00320304, 0.00323546, 0.00327881, 0.00332164, 0.00335719, 0.00338411", \
-            "0.00370164, 0.00333456, 0.00330188, 0.00329663, 0.00331356, 0.00334112, 0.00336804", \
+            "0.00370164, 0.00333456, 0.00330188, 0.00329663, 0.00331356, 0.00334111, 0.00336803", \
             "0.00472083, 0.00384271, 0.00368053, 0.00355118, 0.00346341, 0.00341896, 0.00340388", \
-            "0.00697669, 0.0052495, 0.00484642, 0.00446727, 0.0041341, 0.00387265, 0.00369057" \
+            "0.00697669, 0.0052495, 0.00484642, 0.00446726, 0.0041341, 0.00387265, 0.00369057" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000318229, -0.000113343, -0.000107015, -0.000117867, -9.69673e-05, -8.85745e-05, -9.17792e-05", \
-            "-0.000470897, -0.000229787, -0.000186006, -0.000154195, -0.000132535, -0.00011843, -0.000109713", \
-            "-0.000430674, -0.000282432, -0.000230472, -0.000187564, -0.000155736, -0.000133927, -0.000119917", \
-            "-0.000258652, -0.000301493, -0.000263777, -0.000221327, -0.000183152, -0.000153712, -0.000133306", \
-            "0.00019456, -0.000168456, -0.000195479, -0.000196384, -0.000180335, -0.000158816, -0.000139647", \
-            "0.00124542, 0.000372108, 0.000205538, 7.50196e-05, -1.22478e-05, -6.04659e-05, -8.3455e-05", \
-            "0.00353905, 0.00187293, 0.00145497, 0.00105859, 0.00071115, 0.000438403, 0.00024405" \
+            "-0.000330682, -0.000129721, -0.000116794, -0.000108698, -0.000103775, -0.000100831, -9.91573e-05", \
+            "-0.000470852, -0.00022975, -0.000185982, -0.000154205, -0.000132536, -0.00011843, -0.000109713", \
+            "-0.000430646, -0.00028241, -0.000230458, -0.00018757, -0.000155737, -0.000133927, -0.000119917", \
+            "-0.000258634, -0.00030148, -0.000263769, -0.00022133, -0.000183153, -0.000153712, -0.000133306", \
+            "0.000194573, -0.000168449, -0.000195475, -0.000196386, -0.000180335, -0.000158816, -0.000139647", \
+            "0.00124543, 0.000372113, 0.000205541, 7.50187e-05, -1.2248e-05, -6.04659e-05, -8.3455e-05", \
+            "0.00353906, 0.00187294, 0.00145497, 0.00105859, 0.00071115, 0.000438403, 0.00024405" \
           );
         }
       }

@@ -52,13 +52,13 @@ library (icvara_ss_1p08V_125C_b2) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 376.079;
+    cell_leakage_power : 378.231;
     leakage_power () {
       value : 172.699;
       when : "!A";
     }
     leakage_power () {
-      value : 579.459;
+      value : 583.763;
       when : "A";
     }
     pg_pin (VDD) {
@@ -167,20 +167,20 @@ library (icvara_ss_1p08V_125C_b2) {
             "0.00330544, 0.00322018, 0.00324908, 0.00329019, 0.00333247, 0.00336692, 0.00339268", \
             "0.00377889, 0.00337469, 0.00333339, 0.0033206, 0.00333138, 0.00335483, 0.00337959", \
             "0.00488034, 0.00394091, 0.00376121, 0.00361432, 0.0035112, 0.00345365, 0.00342941", \
-            "0.00730339, 0.00548496, 0.00504955, 0.00463557, 0.00426684, 0.00397229, 0.00376305" \
+            "0.00730339, 0.00548495, 0.00504955, 0.00463557, 0.00426684, 0.00397229, 0.00376305" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000318482, -0.000111751, -0.000105169, -0.00011588, -9.47897e-05, -8.63663e-05, -8.95684e-05", \
-            "-0.000465934, -0.000229353, -0.000185165, -0.000152911, -0.000130886, -0.000116569, -0.000107662", \
-            "-0.000417765, -0.000280274, -0.000228837, -0.000185971, -0.000153992, -0.000132051, -0.000117875", \
-            "-0.000228074, -0.000291687, -0.000257149, -0.000216718, -0.000179666, -0.000150841, -0.000130694", \
-            "0.000263809, -0.000135756, -0.000171255, -0.000179293, -0.000168572, -0.000150687, -0.000133751", \
-            "0.00139596, 0.000462972, 0.000278933, 0.000131226, 2.85223e-05, -3.21058e-05, -6.4101e-05", \
-            "0.00385524, 0.00210097, 0.00165096, 0.00121999, 0.000837417, 0.000532236, 0.000310631" \
+            "-0.000331443, -0.000128236, -0.000114998, -0.000106681, -0.000101602, -9.85798e-05, -9.68676e-05", \
+            "-0.00046589, -0.000229315, -0.000185141, -0.000152921, -0.000130888, -0.000116569, -0.000107662", \
+            "-0.000417737, -0.000280252, -0.000228824, -0.000185977, -0.000153993, -0.000132051, -0.000117875", \
+            "-0.000228056, -0.000291674, -0.000257141, -0.000216721, -0.000179667, -0.000150841, -0.000130694", \
+            "0.000263823, -0.000135749, -0.00017125, -0.000179294, -0.000168572, -0.000150687, -0.000133751", \
+            "0.00139597, 0.000462977, 0.000278936, 0.000131225, 2.85221e-05, -3.21058e-05, -6.4101e-05", \
+            "0.00385525, 0.00210097, 0.00165096, 0.00121999, 0.000837417, 0.000532236, 0.000310631" \
           );
         }
       }

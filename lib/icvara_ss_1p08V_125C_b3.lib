@@ -52,13 +52,13 @@ library (icvara_ss_1p08V_125C_b3) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 428.319;
+    cell_leakage_power : 430.472;
     leakage_power () {
       value : 201.845;
       when : "!A";
     }
     leakage_power () {
-      value : 654.792;
+      value : 659.099;
       when : "A";
     }
     pg_pin (VDD) {
@@ -164,7 +164,7 @@ library (icvara_ss_1p08V_125C_b3) {
             "0.0031827, 0.00340681, 0.00342318, 0.00343375, 0.00344134, 0.00344267, 0.00344522", \
             "0.00308569, 0.00328498, 0.00333395, 0.00337192, 0.00340032, 0.00341865, 0.00342919", \
             "0.00314522, 0.00323826, 0.00328843, 0.0033365, 0.00337429, 0.00340062, 0.00341917", \
-            "0.00334721, 0.0032393, 0.00326428, 0.00330264, 0.00334324, 0.00337757, 0.00340212", \
+            "0.00334721, 0.0032393, 0.00326428, 0.00330264, 0.00334324, 0.00337757, 0.00340211", \
             "0.00386302, 0.0034194, 0.00336867, 0.00334754, 0.00335214, 0.00337146, 0.00339301", \
             "0.00505331, 0.00404969, 0.00385096, 0.00368513, 0.00356493, 0.00349225, 0.0034578", \
             "0.00765642, 0.00574407, 0.00527424, 0.00482281, 0.00441551, 0.00408484, 0.00384338" \
@@ -174,13 +174,13 @@ library (icvara_ss_1p08V_125C_b3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00031844, -0.000109981, -0.000103144, -0.000113707, -9.24176e-05, -8.39626e-05, -8.71621e-05", \
-            "-0.000460144, -0.000228633, -0.000184086, -0.000151413, -0.00012903, -0.000114497, -0.000105413", \
-            "-0.000403333, -0.000277496, -0.000226739, -0.000184022, -0.000151955, -0.000129914, -0.000115604", \
-            "-0.000194411, -0.000280288, -0.000249315, -0.000211228, -0.000175539, -0.000147487, -0.000127716", \
-            "0.000339396, -9.8991e-05, -0.000143735, -0.000159677, -0.000154969, -0.000141241, -0.000126963", \
-            "0.00155936, 0.00056364, 0.000360775, 0.000194369, 7.46791e-05, 2.30803e-07, -4.19516e-05", \
-            "0.00419718, 0.00235151, 0.00186732, 0.00139917, 0.000978514, 0.000637773, 0.000385953" \
+            "-0.000331952, -0.000126578, -0.000113021, -0.00010448, -9.92335e-05, -9.61317e-05, -9.43817e-05", \
+            "-0.0004601, -0.000228596, -0.000184062, -0.000151423, -0.000129032, -0.000114498, -0.000105413", \
+            "-0.000403305, -0.000277475, -0.000226725, -0.000184027, -0.000151956, -0.000129914, -0.000115605", \
+            "-0.000194392, -0.000280275, -0.000249307, -0.000211231, -0.00017554, -0.000147487, -0.000127716", \
+            "0.000339409, -9.89838e-05, -0.000143731, -0.000159679, -0.00015497, -0.000141241, -0.000126963", \
+            "0.00155937, 0.000563645, 0.000360778, 0.000194368, 7.4679e-05, 2.30795e-07, -4.19516e-05", \
+            "0.00419719, 0.00235152, 0.00186732, 0.00139917, 0.000978514, 0.000637773, 0.000385953" \
           );
         }
       }

@@ -52,13 +52,13 @@ library (icvara_ss_1p08V_125C_b4) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 495.166;
+    cell_leakage_power : 497.321;
     leakage_power () {
       value : 240.567;
       when : "!A";
     }
     leakage_power () {
-      value : 749.764;
+      value : 754.075;
       when : "A";
     }
     pg_pin (VDD) {
@@ -162,10 +162,10 @@ library (icvara_ss_1p08V_125C_b4) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.00318999, 0.00341583, 0.00343256, 0.00344347, 0.00345107, 0.00345223, 0.00345449", \
-            "0.00310057, 0.0032934, 0.00334253, 0.00338084, 0.00341003, 0.0034282, 0.00343946", \
+            "0.00310057, 0.0032934, 0.00334253, 0.00338084, 0.00341003, 0.00342819, 0.00343946", \
             "0.00316966, 0.00324936, 0.0032984, 0.00334611, 0.003384, 0.00341016, 0.00342843", \
             "0.00339285, 0.0032606, 0.00328124, 0.00331644, 0.00335494, 0.0033881, 0.00341337", \
-            "0.00395471, 0.00346918, 0.00340811, 0.00337772, 0.00337482, 0.00338898, 0.00340825", \
+            "0.00395471, 0.00346918, 0.00340811, 0.00337772, 0.00337482, 0.00338898, 0.00340824", \
             "0.00524104, 0.00417033, 0.00395116, 0.00376457, 0.00362457, 0.00353673, 0.00349", \
             "0.00803833, 0.00602953, 0.00552306, 0.00503147, 0.00458307, 0.00421123, 0.0039355" \
           );
@@ -174,13 +174,13 @@ library (icvara_ss_1p08V_125C_b4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00031802, -0.00010799, -0.000100914, -0.000111299, -8.98105e-05, -8.13236e-05, -8.45207e-05", \
-            "-0.000453407, -0.000227563, -0.000182711, -0.000149645, -0.000126919, -0.000112177, -0.00010292", \
-            "-0.000387178, -0.000273981, -0.000224084, -0.00018164, -0.000149564, -0.000127465, -0.000113057", \
-            "-0.000157309, -0.000267057, -0.000240081, -0.000204704, -0.000170656, -0.000143563, -0.000124301", \
-            "0.000422014, -5.76655e-05, -0.000112501, -0.000137199, -0.000139264, -0.000130303, -0.000119127", \
-            "0.00173694, 0.000675283, 0.000452127, 0.000265371, 0.00012698, 3.71242e-05, -1.65697e-05", \
-            "0.00456741, 0.0026271, 0.00210646, 0.00159831, 0.00113631, 0.000756577, 0.000471263" \
+            "-0.000332131, -0.000124708, -0.000110841, -0.000102046, -9.66281e-05, -9.34455e-05, -9.16593e-05", \
+            "-0.000453363, -0.000227525, -0.000182687, -0.000149655, -0.000126921, -0.000112177, -0.00010292", \
+            "-0.00038715, -0.000273959, -0.000224071, -0.000181645, -0.000149565, -0.000127465, -0.000113057", \
+            "-0.00015729, -0.000267044, -0.000240073, -0.000204707, -0.000170657, -0.000143563, -0.000124301", \
+            "0.000422027, -5.76584e-05, -0.000112497, -0.000137201, -0.000139264, -0.000130303, -0.000119127", \
+            "0.00173695, 0.000675288, 0.000452129, 0.00026537, 0.000126979, 3.71242e-05, -1.65697e-05", \
+            "0.00456742, 0.0026271, 0.00210646, 0.00159831, 0.00113631, 0.000756577, 0.000471263" \
           );
         }
       }

@@ -52,13 +52,13 @@ library (icvara_ss_1p08V_125C_b5) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 582.659;
+    cell_leakage_power : 584.815;
     leakage_power () {
       value : 294.155;
       when : "!A";
     }
     leakage_power () {
-      value : 871.162;
+      value : 875.475;
       when : "A";
     }
     pg_pin (VDD) {
@@ -174,13 +174,13 @@ library (icvara_ss_1p08V_125C_b5) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000317109, -0.000105724, -9.84057e-05, -0.000108605, -8.6924e-05, -7.83994e-05, -8.15951e-05", \
-            "-0.000445585, -0.000226059, -0.00018097, -0.000147548, -0.000124498, -0.000109554, -0.000100137", \
-            "-0.000369077, -0.000269591, -0.000220762, -0.000178731, -0.00014674, -0.000124645, -0.000110175", \
-            "-0.000116357, -0.000251712, -0.000229213, -0.00019696, -0.000164873, -0.000138964, -0.000120363", \
-            "0.000512455, -1.11332e-05, -7.69918e-05, -0.00011139, -0.000121093, -0.000117595, -0.000110043", \
-            "0.00193024, 0.000799291, 0.000554245, 0.000345321, 0.000186323, 7.92831e-05, 1.2567e-05", \
-            "0.00496901, 0.0029307, 0.00237117, 0.00181996, 0.00131307, 0.000890483, 0.000568054" \
+            "-0.000331881, -0.000122574, -0.000108381, -9.93282e-05, -9.37409e-05, -9.04697e-05, -8.86504e-05", \
+            "-0.00044554, -0.000226022, -0.000180947, -0.000147557, -0.000124499, -0.000109554, -0.000100137", \
+            "-0.000369049, -0.00026957, -0.000220748, -0.000178737, -0.000146741, -0.000124645, -0.000110175", \
+            "-0.000116338, -0.000251699, -0.000229206, -0.000196963, -0.000164873, -0.000138964, -0.000120363", \
+            "0.000512469, -1.11261e-05, -7.69874e-05, -0.000111391, -0.000121093, -0.000117595, -0.000110043", \
+            "0.00193025, 0.000799296, 0.000554248, 0.00034532, 0.000186323, 7.92831e-05, 1.2567e-05", \
+            "0.00496902, 0.00293071, 0.00237117, 0.00181996, 0.00131307, 0.000890483, 0.000568054" \
           );
         }
       }

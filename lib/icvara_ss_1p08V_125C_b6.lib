@@ -52,13 +52,13 @@ library (icvara_ss_1p08V_125C_b6) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 700.611;
+    cell_leakage_power : 702.765;
     leakage_power () {
       value : 371.791;
       when : "!A";
     }
     leakage_power () {
-      value : 1029.43;
+      value : 1033.74;
       when : "A";
     }
     pg_pin (VDD) {
@@ -166,7 +166,7 @@ library (icvara_ss_1p08V_125C_b6) {
             "0.00322594, 0.00327555, 0.00332156, 0.00336777, 0.00340502, 0.00343062, 0.00344994", \
             "0.00349764, 0.00331135, 0.00332157, 0.00334917, 0.00338293, 0.00341352, 0.00343684", \
             "0.00416417, 0.00358706, 0.00350227, 0.00345028, 0.00342973, 0.00343133, 0.00344265", \
-            "0.00566728, 0.00445308, 0.00418799, 0.00395419, 0.00376935, 0.00364294, 0.00356727", \
+            "0.00566728, 0.00445308, 0.00418799, 0.00395419, 0.00376935, 0.00364294, 0.00356726", \
             "0.00890156, 0.0066919, 0.00610522, 0.00552382, 0.00497958, 0.00451617, 0.00415949" \
           );
         }
@@ -174,13 +174,13 @@ library (icvara_ss_1p08V_125C_b6) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000315541, -0.000103102, -9.55431e-05, -0.000105552, -8.36927e-05, -7.51224e-05, -7.8317e-05", \
-            "-0.000436503, -0.000224016, -0.00017877, -0.000145035, -0.000121686, -0.000106526, -9.69905e-05", \
-            "-0.000348754, -0.000264154, -0.000216626, -0.000175178, -0.000143383, -0.000121332, -0.000106879", \
-            "-7.10744e-05, -0.00023391, -0.00021643, -0.00018777, -0.000158009, -0.000133523, -0.000115788", \
-            "0.000611636, 4.13426e-05, -3.65647e-05, -8.17206e-05, -0.000100036, -0.000102769, -9.94698e-05", \
-            "0.00214103, 0.000937272, 0.000668597, 0.000435503, 0.000253778, 0.00012757, 4.60843e-05", \
-            "0.0054055, 0.00326575, 0.00266473, 0.00206714, 0.00151143, 0.00104178, 0.000678065" \
+            "-0.000331066, -0.000120103, -0.000105568, -9.62565e-05, -9.05045e-05, -8.71341e-05, -8.52857e-05", \
+            "-0.000436458, -0.000223979, -0.000178746, -0.000145045, -0.000121688, -0.000106526, -9.69906e-05", \
+            "-0.000348726, -0.000264132, -0.000216612, -0.000175184, -0.000143384, -0.000121332, -0.000106879", \
+            "-7.10554e-05, -0.000233898, -0.000216423, -0.000187773, -0.000158009, -0.000133523, -0.000115788", \
+            "0.000611649, 4.13497e-05, -3.65604e-05, -8.17223e-05, -0.000100036, -0.000102769, -9.94699e-05", \
+            "0.00214104, 0.000937277, 0.0006686, 0.000435502, 0.000253778, 0.00012757, 4.60842e-05", \
+            "0.00540551, 0.00326575, 0.00266473, 0.00206713, 0.00151143, 0.00104178, 0.000678065" \
           );
         }
       }

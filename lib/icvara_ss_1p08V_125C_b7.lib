@@ -52,13 +52,13 @@ library (icvara_ss_1p08V_125C_b7) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 865.757;
+    cell_leakage_power : 867.917;
     leakage_power () {
       value : 489.884;
       when : "!A";
     }
     leakage_power () {
-      value : 1241.63;
+      value : 1245.95;
       when : "A";
     }
     pg_pin (VDD) {
@@ -174,13 +174,13 @@ library (icvara_ss_1p08V_125C_b7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000313125, -0.000100015, -9.22301e-05, -0.000102037, -8.00157e-05, -7.13979e-05, -7.4593e-05", \
-            "-0.000425941, -0.000221285, -0.000175979, -0.000141989, -0.000118372, -0.000103014, -9.33852e-05", \
-            "-0.000325889, -0.000257446, -0.000211487, -0.00017082, -0.000139354, -0.000117431, -0.000103061", \
-            "-2.09048e-05, -0.000213237, -0.000201373, -0.000176842, -0.000149835, -0.000127071, -0.000110428", \
-            "0.000720589, 0.000100632, 9.54487e-06, -4.75493e-05, -7.55808e-05, -8.54582e-05, -8.71176e-05", \
-            "0.00237134, 0.0010911, 0.000796896, 0.000537428, 0.000330612, 0.000182972, 8.47418e-05", \
-            "0.00588088, 0.0036362, 0.0029909, 0.00234331, 0.00173446, 0.0012131, 0.000803391" \
+            "-0.000329495, -0.000117194, -0.000102306, -9.27286e-05, -8.68157e-05, -8.33402e-05, -8.14695e-05", \
+            "-0.000425897, -0.000221247, -0.000175955, -0.000141999, -0.000118374, -0.000103014, -9.33852e-05", \
+            "-0.000325861, -0.000257424, -0.000211474, -0.000170826, -0.000139355, -0.000117431, -0.000103061", \
+            "-2.08858e-05, -0.000213225, -0.000201365, -0.000176845, -0.000149836, -0.000127071, -0.000110428", \
+            "0.000720602, 0.00010064, 9.54918e-06, -4.7551e-05, -7.55811e-05, -8.54582e-05, -8.71175e-05", \
+            "0.00237135, 0.0010911, 0.000796899, 0.000537427, 0.000330611, 0.000182972, 8.47419e-05", \
+            "0.00588089, 0.0036362, 0.00299091, 0.0023433, 0.00173446, 0.0012131, 0.000803391" \
           );
         }
       }

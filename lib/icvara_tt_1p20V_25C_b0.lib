@@ -52,13 +52,13 @@ library (icvara_tt_1p20V_25C_b0) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 45.7569;
+    cell_leakage_power : 57.9978;
     leakage_power () {
       value : 37.4812;
       when : "!A";
     }
     leakage_power () {
-      value : 54.0325;
+      value : 78.5144;
       when : "A";
     }
     pg_pin (VDD) {
@@ -174,13 +174,13 @@ library (icvara_tt_1p20V_25C_b0) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000586831, -0.000256154, -0.000248619, -0.000286967, -0.000231096, -0.00020997, -0.000220077", \
-            "-0.000674, -0.000458049, -0.000392483, -0.000340251, -0.000302419, -0.000277009, -0.000260455", \
-            "-0.000498485, -0.000495468, -0.000438862, -0.000382216, -0.000334757, -0.000299845, -0.000275895", \
-            "-1.54439e-05, -0.000392017, -0.000398821, -0.000378631, -0.000345791, -0.00031329, -0.000287141", \
-            "0.0011362, 0.000128294, -3.36829e-05, -0.000146977, -0.000211154, -0.00023869, -0.000246288", \
-            "0.00368174, 0.00166379, 0.00120755, 0.000796138, 0.000456446, 0.000206615, 3.89657e-05", \
-            "0.00906738, 0.00555464, 0.00456633, 0.00358411, 0.00265523, 0.0018451, 0.00119548" \
+            "-0.000619931, -0.000301411, -0.000276712, -0.000260523, -0.000250459, -0.000244325, -0.000240592", \
+            "-0.000673944, -0.000458, -0.000392452, -0.000340264, -0.000302421, -0.000277009, -0.000260455", \
+            "-0.000498449, -0.00049544, -0.000438844, -0.000382223, -0.000334759, -0.000299845, -0.000275895", \
+            "-1.54198e-05, -0.000392001, -0.000398811, -0.000378635, -0.000345792, -0.00031329, -0.000287141", \
+            "0.00113622, 0.000128304, -3.36776e-05, -0.000146979, -0.000211155, -0.00023869, -0.000246288", \
+            "0.00368176, 0.00166379, 0.00120755, 0.000796136, 0.000456446, 0.000206615, 3.89657e-05", \
+            "0.00906739, 0.00555464, 0.00456633, 0.00358411, 0.00265523, 0.0018451, 0.00119548" \
           );
         }
       }

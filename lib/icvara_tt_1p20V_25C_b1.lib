@@ -52,13 +52,13 @@ library (icvara_tt_1p20V_25C_b1) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 52.6155;
+    cell_leakage_power : 64.8623;
     leakage_power () {
       value : 40.6212;
       when : "!A";
     }
     leakage_power () {
-      value : 64.6098;
+      value : 89.1033;
       when : "A";
     }
     pg_pin (VDD) {
@@ -165,8 +165,8 @@ library (icvara_tt_1p20V_25C_b1) {
             "0.00390716, 0.00404051, 0.00410817, 0.00416841, 0.0042177, 0.00425053, 0.00427323", \
             "0.00411979, 0.0040299, 0.00407146, 0.0041275, 0.0041807, 0.00422352, 0.00425623", \
             "0.00466043, 0.00419279, 0.00415365, 0.00415109, 0.00417469, 0.00420851, 0.00424022", \
-            "0.00591465, 0.00482547, 0.00462133, 0.00446077, 0.00435567, 0.00430449, 0.0042872", \
-            "0.00864808, 0.00657313, 0.00606939, 0.00559353, 0.00517762, 0.00485545, 0.00463516", \
+            "0.00591465, 0.00482547, 0.00462133, 0.00446077, 0.00435566, 0.00430449, 0.0042872", \
+            "0.00864808, 0.00657313, 0.00606939, 0.00559353, 0.00517762, 0.00485545, 0.00463515", \
             "0.0143934, 0.0108672, 0.00983791, 0.00878264, 0.00774754, 0.00680736, 0.00602507" \
           );
         }
@@ -174,13 +174,13 @@ library (icvara_tt_1p20V_25C_b1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000588377, -0.000255438, -0.000247474, -0.000285884, -0.000229415, -0.000208108, -0.000218246", \
-            "-0.000660232, -0.000456667, -0.000391523, -0.000339239, -0.000301186, -0.000275553, -0.000258849", \
-            "-0.000466195, -0.000486937, -0.00043338, -0.000378527, -0.000331995, -0.00029752, -0.000273788", \
-            "5.79187e-05, -0.000361326, -0.000376872, -0.000363603, -0.000335667, -0.000306343, -0.00028219", \
-            "0.00129626, 0.000217138, 3.61892e-05, -9.49227e-05, -0.000174309, -0.000213488, -0.000229361", \
-            "0.00401728, 0.00189319, 0.00140041, 0.000951249, 0.000574882, 0.000292661, 9.88868e-05", \
-            "0.0097537, 0.0061058, 0.00505326, 0.00399907, 0.00299423, 0.00210932, 0.00139163" \
+            "-0.000621579, -0.000301028, -0.000275786, -0.000259242, -0.000248902, -0.000242613, -0.000238785", \
+            "-0.000660176, -0.000456618, -0.000391492, -0.000339251, -0.000301188, -0.000275553, -0.000258849", \
+            "-0.000466159, -0.00048691, -0.000433362, -0.000378534, -0.000331997, -0.00029752, -0.000273788", \
+            "5.79428e-05, -0.00036131, -0.000376862, -0.000363607, -0.000335667, -0.000306343, -0.00028219", \
+            "0.00129628, 0.000217147, 3.61946e-05, -9.49247e-05, -0.000174309, -0.000213488, -0.000229361", \
+            "0.00401729, 0.0018932, 0.00140042, 0.000951248, 0.000574882, 0.000292661, 9.88868e-05", \
+            "0.00975371, 0.0061058, 0.00505326, 0.00399907, 0.00299423, 0.00210932, 0.00139163" \
           );
         }
       }

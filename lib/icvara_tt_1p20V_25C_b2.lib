@@ -52,13 +52,13 @@ library (icvara_tt_1p20V_25C_b2) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 61.0538;
+    cell_leakage_power : 73.3062;
     leakage_power () {
       value : 44.4234;
       when : "!A";
     }
     leakage_power () {
-      value : 77.6842;
+      value : 102.189;
       when : "A";
     }
     pg_pin (VDD) {
@@ -164,7 +164,7 @@ library (icvara_tt_1p20V_25C_b2) {
             "0.00389227, 0.00423161, 0.00426466, 0.00428669, 0.00430168, 0.00430749, 0.00431317", \
             "0.00393214, 0.0040504, 0.00411696, 0.00417689, 0.00422667, 0.00425948, 0.00428216", \
             "0.00416548, 0.00404929, 0.00408655, 0.00413958, 0.00419167, 0.00423348, 0.00426516", \
-            "0.00475077, 0.00423918, 0.00418944, 0.00417787, 0.00419466, 0.00422346, 0.00425315", \
+            "0.00475077, 0.00423918, 0.00418944, 0.00417787, 0.00419466, 0.00422346, 0.00425314", \
             "0.00609793, 0.00493956, 0.00471452, 0.00453315, 0.00440963, 0.00434244, 0.00431512", \
             "0.00901877, 0.00684531, 0.00630447, 0.0057879, 0.00533059, 0.0049694, 0.00471608", \
             "0.0151391, 0.01149, 0.0104003, 0.00927361, 0.0081585, 0.0071343, 0.00627198" \
@@ -174,12 +174,12 @@ library (icvara_tt_1p20V_25C_b2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000589755, -0.000254637, -0.000246237, -0.000284711, -0.000227627, -0.000206131, -0.0002163", \
-            "-0.000644934, -0.00045475, -0.000390187, -0.000337955, -0.000299746, -0.00027393, -0.000257095", \
-            "-0.000430746, -0.000476958, -0.000426843, -0.0003741, -0.000328718, -0.000294828, -0.000271413", \
-            "0.00013779, -0.000326836, -0.000351936, -0.000346354, -0.000323968, -0.000298312, -0.0002765", \
-            "0.00146931, 0.000315421, 0.000114007, -3.65103e-05, -0.000132651, -0.000184822, -0.00021004", \
-            "0.00437854, 0.0021448, 0.00161296, 0.00112314, 0.00070695, 0.000389216, 0.000166503", \
+            "-0.000623019, -0.000300575, -0.000274775, -0.000257865, -0.00024724, -0.000240791, -0.000236866", \
+            "-0.000644878, -0.000454701, -0.000390156, -0.000337967, -0.000299748, -0.00027393, -0.000257095", \
+            "-0.00043071, -0.00047693, -0.000426826, -0.000374107, -0.000328719, -0.000294828, -0.000271413", \
+            "0.000137814, -0.000326821, -0.000351926, -0.000346358, -0.000323968, -0.000298312, -0.0002765", \
+            "0.00146933, 0.000315431, 0.000114012, -3.65123e-05, -0.000132652, -0.000184822, -0.00021004", \
+            "0.00437856, 0.0021448, 0.00161296, 0.00112314, 0.00070695, 0.000389216, 0.000166503", \
             "0.0104911, 0.00670602, 0.00558606, 0.0044552, 0.00336874, 0.00240284, 0.00161077" \
           );
         }

@@ -52,13 +52,13 @@ library (icvara_tt_1p20V_25C_b3) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 71.5113;
+    cell_leakage_power : 83.7695;
     leakage_power () {
       value : 49.064;
       when : "!A";
     }
     leakage_power () {
-      value : 93.9585;
+      value : 118.475;
       when : "A";
     }
     pg_pin (VDD) {
@@ -174,12 +174,12 @@ library (icvara_tt_1p20V_25C_b3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000590927, -0.000253726, -0.000244888, -0.000283427, -0.000225715, -0.00020402, -0.000214219", \
-            "-0.000627929, -0.000452203, -0.000388406, -0.000336347, -0.000298059, -0.000272102, -0.000255165", \
-            "-0.000391791, -0.000465327, -0.000419091, -0.000368808, -0.000324835, -0.000291707, -0.000268721", \
-            "0.000224808, -0.000288072, -0.000323616, -0.00032657, -0.000310457, -0.000289025, -0.000269949", \
-            "0.00165659, 0.000424225, 0.000200725, 2.90677e-05, -8.55349e-05, -0.000152201, -0.000187964", \
-            "0.00476793, 0.00242094, 0.00184738, 0.00131379, 0.000854335, 0.000497649, 0.000242869", \
+            "-0.000624207, -0.000300031, -0.000273661, -0.000256372, -0.000245459, -0.000238839, -0.000234814", \
+            "-0.000627873, -0.000452155, -0.000388375, -0.000336359, -0.000298061, -0.000272102, -0.000255165", \
+            "-0.000391755, -0.000465299, -0.000419074, -0.000368815, -0.000324836, -0.000291707, -0.000268721", \
+            "0.000224832, -0.000288057, -0.000323606, -0.000326574, -0.000310457, -0.000289025, -0.000269949", \
+            "0.00165661, 0.000424234, 0.00020073, 2.90657e-05, -8.55353e-05, -0.000152201, -0.000187964", \
+            "0.00476794, 0.00242094, 0.00184739, 0.00131379, 0.000854335, 0.000497649, 0.000242869", \
             "0.0112842, 0.00736011, 0.00616948, 0.00495701, 0.00378285, 0.00272921, 0.00185585" \
           );
         }

@@ -52,13 +52,13 @@ library (icvara_tt_1p20V_25C_b4) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 84.5836;
+    cell_leakage_power : 96.8481;
     leakage_power () {
       value : 54.7782;
       when : "!A";
     }
     leakage_power () {
-      value : 114.389;
+      value : 138.918;
       when : "A";
     }
     pg_pin (VDD) {
@@ -161,7 +161,7 @@ library (icvara_tt_1p20V_25C_b4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00390709, 0.00424768, 0.00428213, 0.00430505, 0.00432061, 0.00432737, 0.00433297", \
+            "0.00390709, 0.00424768, 0.00428213, 0.00430505, 0.0043206, 0.00432737, 0.00433297", \
             "0.00398862, 0.00407318, 0.00413682, 0.00419564, 0.0042446, 0.00427836, 0.00430097", \
             "0.00426889, 0.00409477, 0.00412172, 0.00416773, 0.00421559, 0.00425535, 0.00428596", \
             "0.00495451, 0.00434745, 0.0042738, 0.00424132, 0.00424158, 0.00426034, 0.00428295", \
@@ -174,12 +174,12 @@ library (icvara_tt_1p20V_25C_b4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000591851, -0.000252684, -0.000243407, -0.000282015, -0.000223664, -0.000201758, -0.000211985", \
-            "-0.000608995, -0.000448931, -0.000386103, -0.000334358, -0.000296079, -0.000270035, -0.000253066", \
-            "-0.000348915, -0.000451809, -0.000409941, -0.000362516, -0.000320247, -0.000288081, -0.00026569", \
-            "0.000319726, -0.000244481, -0.000291451, -0.000303884, -0.000294859, -0.000278284, -0.00026244", \
-            "0.00185954, 0.000544835, 0.000297484, 0.000102776, -3.21866e-05, -0.000115035, -0.000162748", \
-            "0.00518831, 0.00272446, 0.00210632, 0.00152554, 0.00101904, 0.00061959, 0.000329207", \
+            "-0.000625095, -0.000299377, -0.000272422, -0.000254744, -0.000243542, -0.00023674, -0.000232612", \
+            "-0.000608938, -0.000448882, -0.000386072, -0.00033437, -0.000296081, -0.000270035, -0.000253066", \
+            "-0.000348879, -0.000451782, -0.000409924, -0.000362523, -0.000320248, -0.000288081, -0.00026569", \
+            "0.00031975, -0.000244465, -0.000291442, -0.000303888, -0.00029486, -0.000278284, -0.00026244", \
+            "0.00185956, 0.000544844, 0.000297489, 0.000102774, -3.21869e-05, -0.000115035, -0.000162748", \
+            "0.00518832, 0.00272447, 0.00210632, 0.00152553, 0.00101904, 0.00061959, 0.000329207", \
             "0.012139, 0.00807379, 0.00680922, 0.00550988, 0.00424145, 0.00309268, 0.00213033" \
           );
         }

@@ -52,13 +52,13 @@ library (icvara_tt_1p20V_25C_b5) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 101.083;
+    cell_leakage_power : 113.353;
     leakage_power () {
       value : 61.885;
       when : "!A";
     }
     leakage_power () {
-      value : 140.281;
+      value : 164.821;
       when : "A";
     }
     pg_pin (VDD) {
@@ -163,7 +163,7 @@ library (icvara_tt_1p20V_25C_b5) {
           values ( \
             "0.0039155, 0.00425637, 0.00429151, 0.00431491, 0.00433055, 0.00433729, 0.00434384", \
             "0.00402064, 0.00408636, 0.0041481, 0.00420621, 0.00425555, 0.00428928, 0.00431183", \
-            "0.00432754, 0.00412145, 0.00414239, 0.0041841, 0.00422954, 0.00426727, 0.00429783", \
+            "0.00432754, 0.00412145, 0.00414239, 0.0041841, 0.00422954, 0.00426727, 0.00429782", \
             "0.00506955, 0.00441074, 0.00432348, 0.00427878, 0.00426952, 0.00428225, 0.00430081", \
             "0.00674016, 0.0053559, 0.00505875, 0.00480385, 0.00461149, 0.00448922, 0.00442078", \
             "0.0103119, 0.00782554, 0.00715988, 0.00650359, 0.00589943, 0.00539816, 0.00502471", \
@@ -174,13 +174,13 @@ library (icvara_tt_1p20V_25C_b5) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000592479, -0.000251479, -0.000241769, -0.000280449, -0.000221467, -0.00019932, -0.000209574", \
-            "-0.000587885, -0.000444808, -0.000383187, -0.00033192, -0.000293756, -0.000267689, -0.000250705", \
-            "-0.000301656, -0.000436134, -0.000399177, -0.000355061, -0.000314835, -0.000283865, -0.000262207", \
-            "0.000423406, -0.00019542, -0.0002549, -0.000277866, -0.000276851, -0.000265857, -0.000253745", \
-            "0.00207984, 0.000678711, 0.000405574, 0.00018571, 2.82698e-05, -7.26584e-05, -0.000133849", \
-            "0.00564301, 0.00305857, 0.00239277, 0.00176109, 0.0012034, 0.000756941, 0.000427034", \
-            "0.0130619, 0.00885362, 0.00751175, 0.00611999, 0.00475013, 0.00349815, 0.00243832" \
+            "-0.000625627, -0.000298591, -0.000271038, -0.000252957, -0.000241479, -0.000234469, -0.000230233", \
+            "-0.000587828, -0.00044476, -0.000383156, -0.000331932, -0.000293758, -0.000267689, -0.000250705", \
+            "-0.00030162, -0.000436107, -0.000399159, -0.000355067, -0.000314836, -0.000283865, -0.000262207", \
+            "0.00042343, -0.000195405, -0.00025489, -0.00027787, -0.000276851, -0.000265857, -0.000253745", \
+            "0.00207985, 0.00067872, 0.00040558, 0.000185708, 2.82695e-05, -7.26585e-05, -0.000133849", \
+            "0.00564303, 0.00305858, 0.00239278, 0.00176109, 0.0012034, 0.000756941, 0.000427034", \
+            "0.0130619, 0.00885363, 0.00751176, 0.00611999, 0.00475013, 0.00349815, 0.00243832" \
           );
         }
       }

@@ -52,13 +52,13 @@ library (icvara_tt_1p20V_25C_b6) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 122.116;
+    cell_leakage_power : 134.392;
     leakage_power () {
       value : 70.8259;
       when : "!A";
     }
     leakage_power () {
-      value : 173.407;
+      value : 197.958;
       when : "A";
     }
     pg_pin (VDD) {
@@ -163,7 +163,7 @@ library (icvara_tt_1p20V_25C_b6) {
           values ( \
             "0.00392472, 0.00426555, 0.00430148, 0.00432537, 0.00434149, 0.00434818, 0.00435467", \
             "0.00405559, 0.00410114, 0.00416067, 0.00421766, 0.00426648, 0.00430017, 0.00432266", \
-            "0.0043915, 0.00415123, 0.00416546, 0.00420235, 0.00424447, 0.00428117, 0.00431066", \
+            "0.0043915, 0.00415123, 0.00416546, 0.00420235, 0.00424447, 0.00428116, 0.00431066", \
             "0.00519461, 0.00448101, 0.00437895, 0.00432094, 0.00430145, 0.00430615, 0.00431964", \
             "0.00699059, 0.00552448, 0.00519971, 0.004916, 0.00469642, 0.00455111, 0.0044656", \
             "0.0108143, 0.0082174, 0.00750524, 0.00679553, 0.00613434, 0.00557704, 0.00515453", \
@@ -174,12 +174,12 @@ library (icvara_tt_1p20V_25C_b6) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000592733, -0.000250066, -0.000239931, -0.000278715, -0.000219057, -0.000196669, -0.000206949", \
-            "-0.000564294, -0.000439683, -0.000379537, -0.000328937, -0.00029101, -0.000265, -0.000248047", \
-            "-0.000249487, -0.000417973, -0.000386533, -0.000346236, -0.000308443, -0.000278942, -0.000258195", \
-            "0.000536798, -0.000140149, -0.000213335, -0.000248008, -0.00025604, -0.00025145, -0.000243676", \
-            "0.0023193, 0.00082751, 0.000526489, 0.000279152, 9.68849e-05, -2.42605e-05, -0.000100688", \
-            "0.00613564, 0.00342683, 0.0027101, 0.00202349, 0.00141005, 0.000911884, 0.000538052", \
+            "-0.000625717, -0.000297634, -0.000269469, -0.000250994, -0.000239206, -0.000231986, -0.00022764", \
+            "-0.000564237, -0.000439635, -0.000379506, -0.000328949, -0.000291012, -0.000265, -0.000248047", \
+            "-0.000249451, -0.000417945, -0.000386515, -0.000346243, -0.000308444, -0.000278942, -0.000258195", \
+            "0.000536822, -0.000140134, -0.000213325, -0.000248012, -0.00025604, -0.00025145, -0.000243676", \
+            "0.00231931, 0.000827519, 0.000526495, 0.00027915, 9.68845e-05, -2.42605e-05, -0.000100688", \
+            "0.00613565, 0.00342684, 0.00271011, 0.00202349, 0.00141005, 0.000911884, 0.000538052", \
             "0.0140602, 0.00970673, 0.00828422, 0.00679419, 0.00531518, 0.00395111, 0.00278443" \
           );
         }

@@ -52,13 +52,13 @@ library (icvara_tt_1p20V_25C_b7) {
   }
   cell (icvara_inv_1) {
     area : 10.8864;
-    cell_leakage_power : 149.247;
+    cell_leakage_power : 161.529;
     leakage_power () {
       value : 82.2232;
       when : "!A";
     }
     leakage_power () {
-      value : 216.271;
+      value : 240.834;
       when : "A";
     }
     pg_pin (VDD) {
@@ -174,12 +174,12 @@ library (icvara_tt_1p20V_25C_b7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000592506, -0.000248392, -0.000237847, -0.000276747, -0.000216395, -0.000193762, -0.000204066", \
-            "-0.000537871, -0.000433376, -0.000375012, -0.000325298, -0.000287759, -0.000261899, -0.000245037", \
-            "-0.000191802, -0.000396936, -0.000371696, -0.000335803, -0.000300893, -0.00027318, -0.000253555", \
-            "0.000661018, -7.77924e-05, -0.000166008, -0.000213705, -0.000231963, -0.000234723, -0.000231989", \
-            "0.0025801, 0.000993208, 0.000662001, 0.000384624, 0.000174899, 3.1121e-05, -6.25558e-05", \
-            "0.00667053, 0.00383348, 0.00306232, 0.00231637, 0.00164215, 0.00108703, 0.000664311", \
+            "-0.000625271, -0.000296461, -0.000267671, -0.000248786, -0.000236686, -0.00022925, -0.00022479", \
+            "-0.000537813, -0.000433328, -0.000374981, -0.00032531, -0.000287761, -0.000261899, -0.000245037", \
+            "-0.000191765, -0.000396909, -0.000371679, -0.00033581, -0.000300895, -0.00027318, -0.000253555", \
+            "0.000661043, -7.77774e-05, -0.000165998, -0.000213709, -0.000231964, -0.000234723, -0.000231989", \
+            "0.00258011, 0.000993217, 0.000662007, 0.000384622, 0.000174898, 3.1121e-05, -6.25557e-05", \
+            "0.00667054, 0.00383349, 0.00306233, 0.00231637, 0.00164215, 0.00108703, 0.000664311", \
             "0.0151426, 0.0106416, 0.00913509, 0.00754063, 0.00594411, 0.00445818, 0.0031742" \
           );
         }
