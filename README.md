@@ -55,6 +55,11 @@ of every source, the input drivers included because they feed the gate
 leakage. Internal power is the energy from VDD, VBP and VBN per output edge,
 less leakage and less the load's CV2 on a rising output.
 
+The time step is at most a fortieth of the input ramp and never more than
+4 ps. A run of tt_b0 and ss_b7 with the cap at 0.5 ps moved no delay by more
+than 0.16 % and no slew by more than 0.81 % (STEP_NS set to 0.0005 in
+icvara.characterise, then compared table by table with lib/).
+
 icvara/verilog.py then writes each logic cell's Verilog model with a specify
 block whose delays are the tt code-3 tables at 0.0966 ns input slew and
 0.0234 pF load.
