@@ -91,17 +91,22 @@ def evaluate(expression, names):
         return float(walk(ast.parse(expression, mode="eval")))
     except SyntaxError:
         raise CharacterisationError(f"bias expression '{expression}' does not parse")
+    except ZeroDivisionError:
+        raise CharacterisationError(f"bias expression '{expression}' divides by zero at {names}")
 
 
 def corners(config):
     """Corners of the configuration and its included limits, with bias voltages."""
     config = Path(config)
-    data = tomllib.loads(config.read_text())
     root = config.resolve().parents[1]
-    found = list(data.get("corner", []))
-    for include in [data["include"]] if isinstance(data.get("include"), str) \
-            else data.get("include", []):
-        found += tomllib.loads((root / include).read_text()).get("corner", [])
+    try:
+        data = tomllib.loads(config.read_text())
+        found = list(data.get("corner", []))
+        for include in [data["include"]] if isinstance(data.get("include"), str) \
+                else data.get("include", []):
+            found += tomllib.loads((root / include).read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{config} or its included limits: {error}")
     bias = data.get("library", {}).get("bias", {})
     if set(bias) != {"VBP", "VBN"}:
         raise CharacterisationError(f"{config} gives no bias for VBP and VBN in [library]")
@@ -161,16 +166,77 @@ def area(lef, cell):
 #  Logic
 # -----------------------------------------------------------------------------
 
+TOKENS = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!'()&*|+^]))")
+
+
 def logic(function, levels):
-    """Value of a Liberty function (! & | ^ * + and parentheses) at given input levels."""
-    text = function.replace("*", "&").replace("+", "|")
-    text = re.sub(r"!", " not ", text).replace("&", " and ").replace("|", " or ")
-    text = re.sub(r"\^", " != ", text)
-    names = set(re.findall(r"[A-Za-z_]\w*", text)) - {"not", "and", "or"}
-    missing = names - set(levels)
+    """Value of a Liberty function at given input levels.
+
+    Operators from tightest to loosest: ! and postfix ', then ^, then & and *,
+    then | and +.
+    """
+    tokens, position = [], 0
+    while position < len(function.rstrip()):
+        match = TOKENS.match(function, position)
+        if not match:
+            raise CharacterisationError(f"function '{function}' cannot be read at "
+                                        f"'{function[position:]}'")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+    missing = sorted({token for token in tokens if token[0].isalpha() or token[0] == "_"}
+                     - set(levels))
     if missing:
-        raise CharacterisationError(f"function '{function}' names unknown pins {sorted(missing)}")
-    return bool(eval(text, {"__builtins__": {}}, {name: bool(levels[name]) for name in names}))
+        raise CharacterisationError(f"function '{function}' names unknown pins {missing}")
+
+    def fail():
+        where = tokens[index] if index < len(tokens) else "its end"
+        raise CharacterisationError(f"function '{function}' cannot be read at {where}")
+
+    def operand():
+        nonlocal index
+        if index >= len(tokens):
+            fail()
+        token = tokens[index]
+        index += 1
+        if token == "!":
+            value = not operand()
+        elif token == "(":
+            value = disjunction()
+            if index >= len(tokens) or tokens[index] != ")":
+                fail()
+            index += 1
+        elif token[0].isalpha() or token[0] == "_":
+            value = bool(levels[token])
+        else:
+            index -= 1
+            fail()
+        while index < len(tokens) and tokens[index] == "'":
+            index += 1
+            value = not value
+        return value
+
+    def chain(operators, inner, combine):
+        nonlocal index
+        value = inner()
+        while index < len(tokens) and tokens[index] in operators:
+            index += 1
+            value = combine(value, inner())
+        return value
+
+    def exclusive():
+        return chain("^", operand, operator.xor)
+
+    def conjunction():
+        return chain("&*", exclusive, operator.and_)
+
+    def disjunction():
+        return chain("|+", conjunction, operator.or_)
+
+    index = 0
+    value = disjunction()
+    if index != len(tokens):
+        fail()
+    return bool(value)
 
 
 @dataclass(eq=False)
@@ -382,8 +448,8 @@ def arc_tables(found, case, vdd, static, where):
         value = {kind: found[f"p{i}_{j}_{kind}"] for kind in
                  KINDS}
         after_first = vdd if case.rising_output else 0.0
-        if abs(value["v1"] - after_first) > SETTLED * vdd or \
-                abs(value["v2"] - (vdd - after_first)) > SETTLED * vdd:
+        limit = SETTLED * vdd * (1 + 1e-9)
+        if abs(value["v1"] - after_first) > limit or abs(value["v2"] - (vdd - after_first)) > limit:
             raise CharacterisationError(f"{where}: output not settled at slew "
                                         f"{SLEW_NS[i]} ns, load {LOAD_PF[j]} pF")
         settle = window(SLEW_NS[i] / SLEW_SHARE, LOAD_PF[j])

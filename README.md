@@ -53,7 +53,9 @@ thread in a run folder of its own under build/char, and the slowest side
 state is kept point by point. Leakage is given per input state as the power
 of every source, the input drivers included because they feed the gate
 leakage. Internal power is the energy from VDD, VBP and VBN per output edge,
-less leakage and less the load's CV2 on a rising output.
+less leakage and less the load's CV2 on a rising output. The output-falling
+edge draws little from the supplies, so its fall_power is small and negative
+at most points, while the sum of the two is the energy of a full cycle.
 
 The time step is at most a fortieth of the input ramp and never more than
 4 ps. A run of tt_b0 and ss_b7 with the cap at 0.5 ps moved no delay by more
