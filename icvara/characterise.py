@@ -19,6 +19,7 @@ from pathlib import Path
 
 from icvara import liberty
 from icvara.liberty import LOAD_PF, SLEW_NS, SUPPLIES
+from icvara.spice import NUMBER
 
 # logic of each characterised cell, output -> Liberty function
 FUNCTIONS = {
@@ -34,7 +35,6 @@ SETTLED      = 0.01              # output within 1 % of its rail before the next
 CAP_POINT    = (1, 1)            # slew and load index of the pin capacitance
 STEP_NS      = 0.004             # largest time step, a fiftieth of the fastest output edge
 MEASURE      = re.compile(r"^\s*(p\d+_\d+_\w+|leak_\w+|static_\w+)\s*=\s*(\S+)", re.I)
-NUMBER       = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FATAL        = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                           r"unable to open|undefined parameter|no such vector", re.I)
 
@@ -490,7 +490,7 @@ def worst(tables_by_case):
 # -----------------------------------------------------------------------------
 
 def tasks(cell, netlist, corner, folder):
-    """The decks of one cell at one corner: (name, folder, deck, wanted)."""
+    """The decks of one cell at one corner, (name, folder, deck, wanted), and its inputs."""
     order = ports(netlist, cell)
     functions = FUNCTIONS.get(cell)
     if functions is None:
@@ -507,7 +507,7 @@ def tasks(cell, netlist, corner, folder):
         for case in arc_cases(function, output, inputs):
             work.append((case, folder / case.label,
                          arc_deck(cell, order, netlist, corner, case), arc_names()))
-    return work, inputs, outputs
+    return work, inputs
 
 
 def assemble(cell, corner, lef, inputs, results):
@@ -559,7 +559,7 @@ def characterise(cells, corner_list, extracted, lef, out, work, jobs):
         for cell in cells:
             netlist = Path(extracted.format(cell=cell))
             folder = Path(work) / corner.name / cell
-            decks, inputs, _ = tasks(cell, netlist, corner, folder)
+            decks, inputs = tasks(cell, netlist, corner, folder)
             plan.append((corner, cell, inputs, decks))
 
     def one(item):
@@ -587,7 +587,7 @@ def characterise(cells, corner_list, extracted, lef, out, work, jobs):
 
     Path(out).mkdir(parents=True, exist_ok=True)
     for corner, cell_list in libraries.values():
-        library = liberty.Library(corner.library, corner.process, corner.vdd, corner.temp,
+        library = liberty.Library(corner.library, corner.vdd, corner.temp,
                                   corner.voltages, cell_list)
         liberty.write(library, Path(out) / f"{corner.library}.lib")
     return seconds, wall

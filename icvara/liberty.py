@@ -49,7 +49,6 @@ class Cell:
 @dataclass
 class Library:
     name: str
-    process: str
     vdd: float
     temp: float
     voltages: dict                   # supply -> V

@@ -284,9 +284,8 @@ def test_one_deck_per_side_state_and_one_leakage_deck(tmp_path, monkeypatch):
     netlist = tmp_path / "made_up_nand2.spice"
     netlist.write_text(".subckt made_up_nand2 A B Y VDD VSS VBP VBN\n.ends\n")
     corner = characterise.corners(CONFIG)["tt_b3"]
-    work, inputs, outputs = characterise.tasks("made_up_nand2", netlist, corner,
-                                               tmp_path / "work")
-    assert (inputs, outputs) == (["A", "B"], ["Y"])
+    work, inputs = characterise.tasks("made_up_nand2", netlist, corner, tmp_path / "work")
+    assert inputs == ["A", "B"]
     assert [name if name == "leakage" else name.label for name, *_ in work] == \
         ["leakage", "A_Y_B1", "B_Y_A1"]
     assert [folder.name for _, folder, _, _ in work] == ["leakage", "A_Y_B1", "B_Y_A1"]
@@ -404,7 +403,7 @@ def made_up(tables=None):
             liberty.Pin("Y", "output", function="!A",
                         arcs=[liberty.Arc("A", "negative_unate", tables)])]
     cell = liberty.Cell("made_up_inv", 3.5, pins, {"!A": 10.0, "A": 30.0})
-    return liberty.Library("made_up_tt", "tt", 1.2, 25,
+    return liberty.Library("made_up_tt", 1.2, 25,
                            {"VDD": 1.2, "VSS": 0.0, "VBP": 1.1, "VBN": 0.1}, [cell])
 
 
