@@ -94,10 +94,11 @@ severity is the one the design review gives.
        row at tt and 27 C, five lock runs in all. Each characterisation table
        runs in one ngspice process.
      - Characterisation built, lock benches in release 2. Each table is one
-       ngspice process of 49 points on one thread. icvara_inv_1 takes 324
-       ngspice seconds over the sixteen corners, 0.41 s a point, and 43 s of
-       wall time on 8 workers (``make lib``). On two cores that is about
-       2.7 minutes.
+       ngspice process of 49 points on one thread. icvara_inv_1 takes about
+       320 ngspice seconds over the sixteen corners, 0.41 s a point, and 38
+       to 62 s of wall time on 8 workers (``make lib`` in CI). Pinned to two
+       cores (``taskset -c 0,1 python3 -m icvara.characterise icvara_inv_1
+       --jobs 2``) it took 149 s.
      - Timing of each stage in the CI log, measured at every release.
    * - DR-4
      - ss at -40 C. A window of one slice (3.0 to 3.1 %) is narrower than two
