@@ -33,7 +33,7 @@ SETTLE_OHM   = 60e3              # settling allowance, ohm times the load and wi
 WIRING_PF    = 0.005
 SETTLED      = 0.01              # output within 1 % of its rail before the next edge
 CAP_POINT    = (1, 1)            # slew and load index of the pin capacitance
-STEP_NS      = 0.004             # largest time step, a fiftieth of the fastest output edge
+STEP_NS      = 0.004             # largest time step; 0.5 ps moved no slew by 1 %
 MEASURE      = re.compile(r"^\s*(p\d+_\d+_\w+|leak_\w+|static_\w+)\s*=\s*(\S+)", re.I)
 FATAL        = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                           r"unable to open|undefined parameter|no such vector", re.I)
@@ -275,6 +275,11 @@ def sense(cases):
     return "non_unate"
 
 
+def state(levels):
+    """Input levels as a measure suffix, such as 01."""
+    return "".join(str(level) for level in levels)
+
+
 def when(levels):
     return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
 
@@ -305,11 +310,11 @@ def arc_deck(cell, order, netlist, corner, case):
     v_in = {pin: vdd * level for pin, level in case.side.items()}
     lines = [f"* {cell} {case.label} at {corner.name}", *header(corner),
              f".include {Path(netlist).resolve()}",
-             ".param ramp=0.1n load=1f t2=1n tstop=2n",
+             ".param ramp=0.1n load=1f t2=1n",
              instance(cell, order), *supplies(corner)]
     lines += [f"vside{pin.lower()} {pin} 0 {level:.6g}" for pin, level in v_in.items()]
     lines += [f"vin {case.related} 0 pwl(0 0 {START_NS}n 0 '{START_NS}n+ramp' {vdd:.6g} "
-              f"t2 {vdd:.6g} 't2+ramp' 0)",
+              f"{{t2}} {vdd:.6g} 't2+ramp' 0)",
               f"cload {case.output} 0 load",
               ".control", "set num_threads=1"]
 
@@ -361,11 +366,11 @@ def leakage_deck(cell, order, netlist, corner, inputs):
     # gate leakage is fed by the input drivers, so their power counts too
     drawn = POWER[:-1] + "".join(f" + v({pin.lower()})*i(vin{pin.lower()})" for pin in inputs) + ")"
     for levels in itertools.product((0, 1), repeat=len(inputs)):
-        state = "".join(str(level) for level in levels)
+        suffix = state(levels)
         lines += [f"alter vin{pin.lower()} dc={corner.vdd * level:.6g}"
                   for pin, level in zip(inputs, levels)]
-        lines += ["op", drawn, f"echo leak_{state} = $&power",
-                  POWER, f"echo static_{state} = $&power"]
+        lines += ["op", drawn, f"echo leak_{suffix} = $&power",
+                  POWER, f"echo static_{suffix} = $&power"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -444,11 +449,10 @@ def arc_tables(found, case, vdd, static, where):
                            "rise_power", "fall_power")}
     charge = {}
     first, second = ("rise", "fall") if case.rising_output else ("fall", "rise")
+    after_first = vdd if case.rising_output else 0.0
+    limit = SETTLED * vdd * (1 + 1e-9)
     for i, j in itertools.product(range(len(SLEW_NS)), range(len(LOAD_PF))):
-        value = {kind: found[f"p{i}_{j}_{kind}"] for kind in
-                 KINDS}
-        after_first = vdd if case.rising_output else 0.0
-        limit = SETTLED * vdd * (1 + 1e-9)
+        value = {kind: found[f"p{i}_{j}_{kind}"] for kind in KINDS}
         if abs(value["v1"] - after_first) > limit or abs(value["v2"] - (vdd - after_first)) > limit:
             raise CharacterisationError(f"{where}: output not settled at slew "
                                         f"{SLEW_NS[i]} ns, load {LOAD_PF[j]} pF")
@@ -501,7 +505,7 @@ def tasks(cell, netlist, corner, folder):
     if unknown or set(SUPPLIES) - set(order):
         raise CharacterisationError(f"{netlist}: {cell} lacks pins {unknown or SUPPLIES}")
     work = [("leakage", folder / "leakage", leakage_deck(cell, order, netlist, corner, inputs),
-             [f"{kind}_{''.join(map(str, levels))}" for kind in ("leak", "static")
+             [f"{kind}_{state(levels)}" for kind in ("leak", "static")
               for levels in itertools.product((0, 1), repeat=len(inputs))])]
     for output, function in functions.items():
         for case in arc_cases(function, output, inputs):
@@ -516,11 +520,11 @@ def assemble(cell, corner, lef, inputs, results):
     leakage_values = results.pop("leakage")
 
     def static(levels):
-        return leakage_values[f"static_{''.join(str(levels[pin]) for pin in inputs)}"]
+        return leakage_values[f"static_{state(levels[pin] for pin in inputs)}"]
 
     leakage = {}
     for levels in itertools.product((0, 1), repeat=len(inputs)):
-        value = leakage_values[f"leak_{''.join(map(str, levels))}"] * 1e12
+        value = leakage_values[f"leak_{state(levels)}"] * 1e12
         if value <= 0:
             raise CharacterisationError(f"{cell} at {corner.name}: leakage {value:.3g} pW "
                                         f"is not positive")
@@ -566,8 +570,7 @@ def characterise(cells, corner_list, extracted, lef, out, work, jobs):
         name, folder, deck, wanted = item
         start = time.perf_counter()
         log = run(deck, folder)
-        where = f"{folder}"
-        return name, read_measures(log, wanted, where), time.perf_counter() - start
+        return name, read_measures(log, wanted, str(folder)), time.perf_counter() - start
 
     seconds = {}
     start = time.perf_counter()
