@@ -11,8 +11,9 @@ icvara Design Review Findings
 
 The design review of the architecture reported eleven findings, DR-1 to DR-11,
 against the loop, the well bias, the cell template and the budgets. A later
-review of the release-1 block change reported DR-12 to DR-16. Each came with a
-failing case, and the architecture carries a fix for each.
+review of the release-1 block change reported DR-12 to DR-16, and a review of
+the release-2 cell and characterisation change reported DR-17 to DR-22. Each
+came with a failing case, and the architecture carries a fix for each.
 
 The library holds the cell template, icvara_inv_1, icvara_tap_1,
 icvara_endcap_1, icvara_fill_1, the ring cells icvara_wellcap_1 and
@@ -82,7 +83,8 @@ severity is the one the design review gives.
      - Clock generator of two bits and three gates, runs of 200 ns from reset
        at both corners, and budgets of 1000 MOSFETs counted from the CDL and
        10 minutes a run on the CI machine.
-     - Not built yet (block, release 2).
+     - Not built yet (block, release 2). DR-20 raised the MOSFET budget to
+       1150.
      - MOSFET count of the block CDL in the project's tests, and the run time
        printed by each lock run.
    * - DR-3
@@ -255,8 +257,82 @@ severity is the one the design review gives.
      - icvara_inv_2 and icvara_nand2_1 are budgeted at 1.5 times,
        icvara_delay4_1 at 1.0 times four sg13g2_inv_1, and icvara_udreg_1 at
        1.3 times sg13g2_dfrbp_1.
-     - Not built yet (the cells, releases 1 and 2).
+     - Not built yet (the cells, releases 1 and 2). DR-19 raised the budget
+       of icvara_udreg_1 to 1.7 times.
      - The area goals of each cell in signoff/icvara.toml.
+   * - DR-17
+     - A 2.2 ns transient of the extracted sg13g2_sdfbbp_1 (48 MOSFETs) takes
+       about 1 s on one thread, and a setup or hold value needs about eight
+       trials. With the kit's 7 by 7 delay and 4 by 4 constraint tables,
+       icvara_udreg_1 needs about 1.5 hours of ngspice time a corner.
+     - high
+     - A counted budget for sequential characterisation, with reduced slew
+       indexes, scalar constraints and a narrow bisection.
+     - Not built yet (sequential characterisation, release 2). Listed as
+       plan:char:sequential.
+     - The characterisation time printed per cell and corner set.
+   * - DR-18
+     - The first sequential rules allow 2096 transients, and the 2.5074 ns
+       clock slew point makes each of them 4.6 to 5.8 times a short one, about
+       60 ngspice-minutes against 40.
+     - high
+     - CLK, RN and SN carry a max_transition of 0.6408 ns and their tables
+       stop there. Bisection starts from a 16 ps bracket around the nearest
+       measured code, constraints are measured at three codes, and the budget
+       is 25 ngspice-minutes.
+     - Not built yet (sequential characterisation, release 2). Listed as
+       plan:char:sequential.
+     - The characterisation time printed by ``make lib``, and the CI stage
+       times on two cores.
+   * - DR-19
+     - A set and reset flip-flop with Q and QN takes about 38 MOSFETs and the
+       three-way selection about 20 more. 58 devices need about 22 double
+       sites or more (79.8 um2, 1.52 times sg13g2_dfrbp_1) before the cost of
+       crossing the VDD rail, against a goal of 1.3 times.
+     - high
+     - The area goal of icvara_udreg_1 is 1.7 times sg13g2_dfrbp_1 (24 double
+       sites) until the drawn cell sets the final figure.
+     - Not built yet (icvara_udreg_1, release 2). The goal comes with the
+       cell.
+     - [[goal]] area of icvara_udreg_1 in ``signoff run
+       signoff/icvara.toml``.
+   * - DR-20
+     - 264 MOSFETs in the line, ten register bits of 58, a 40-device
+       comparator, 24 in gates, 64 in two Vbb generators, 26 in the ring and
+       8 in kit cells make about 1010, and 1080 to 1120 with the allowances,
+       against a budget of 1000.
+     - medium
+     - The budget is 1150, which the probe's run time scales to 7 to 8
+       minutes at ss, under the 10-minute limit.
+     - Not built yet (closed-loop block, release 2). Listed as
+       plan:check:mosfet_count with the budget of 1150.
+     - MOSFET count of the block CDL in the project's tests, and the run time
+       printed by each lock run.
+   * - DR-21
+     - On two cores the release-2 ngspice work alone (combinational and
+       sequential Liberty, lock runs, benches) comes to 62 to 79 minutes
+       before the builds and signoff's own checks.
+     - medium
+     - Each CI stage has a two-core share (combinational Liberty 15 minutes,
+       sequential Liberty 13, lock runs 15, the rest 17), the exchanged UP
+       and DN run is 60 ns, and the characteriser must reach the same tables
+       at half of its ngspice time a point. A stage over its share gets a
+       repair issue.
+     - Stage times are printed by ``.ci/run``. The characteriser still takes
+       0.41 s a point. Listed as plan:char:throughput.
+     - The stage times of ``.ci/run`` pinned to two cores (taskset -c 0,1),
+       measured at each release.
+   * - DR-22
+     - The setup time of sdfbbp_1's D pin at tt with the wells biased was
+       106.1, 102.0 and 96.5 ps (rising D) at codes 0, 3 and 7, so code 0's
+       value written at code 7 is about 10 % too large, outside 5 % or 2 ps.
+     - medium
+     - Constraints are measured at codes 0, 3 and 7 and interpolated linearly
+       in code. CI measures tt code 5 directly against the interpolated value
+       within 5 % or 2 ps, and make sweep checks all eight codes.
+     - Not built yet (sequential characterisation, release 2). Listed as
+       plan:char:sequential.
+     - The tt code 5 test in CI and the sweep.
 
 2 Cases from the second review
 ==============================
