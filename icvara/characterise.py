@@ -34,6 +34,7 @@ WIRING_PF    = 0.005
 SETTLED      = 0.01              # output within 1 % of its rail before the next edge
 CAP_POINT    = (1, 1)            # slew and load index of the pin capacitance
 STEP_NS      = 0.004             # largest time step; 0.5 ps moved no slew by 1 %
+TIMEOUT_S    = 900               # ends a hung ngspice run; a table takes about 25 s
 MEASURE      = re.compile(r"^\s*(p\d+_\d+_\w+|leak_\w+|static_\w+)\s*=\s*(\S+)", re.I)
 FATAL        = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                           r"unable to open|undefined parameter|no such vector", re.I)
@@ -390,8 +391,12 @@ def run(deck, folder):
     (folder / "run.sp").write_text(deck)
     shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", folder)
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, env=environment)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, env=environment, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CharacterisationError(f"ngspice on {folder}/run.sp did not finish within "
+                                    f"the time-out of {TIMEOUT_S:g} s")
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:

@@ -4,10 +4,12 @@
 
 import copy
 import difflib
+import itertools
 import re
 import shutil
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -47,7 +49,7 @@ def measures(case=FALLING, vdd=VDD):
         point = 10 * int(i) + int(j)
         found[name] = {"d1": (100 + point) * 1e-12, "d2": (200 + point) * 1e-12,
                        "s1": (300 + point) * 1e-12, "s2": (400 + point) * 1e-12,
-                       "e1": 4e-14, "e2": 3e-14, "q1": 2.4e-15, "q2": -2.4e-15,
+                       "e1": 4e-14, "e2": 3e-14, "q1": 2.4e-15, "q2": -3.6e-15,
                        "v1": after_first, "v2": vdd - after_first}[kind]
     return found
 
@@ -127,19 +129,37 @@ def test_failed_measure_without_error_line_fails(keep_value):
 #  Tables of one arc case
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, edges", [
+# supplies' power with A low and with A high, large enough to move every energy
+STATIC_W = {0: 1e-6, 1: 4e-6}
+
+
+def settle_s(i, j):
+    """Window after each edge: the ramp, 0.4 ns, and 60 kohm on the load and 5 fF."""
+    return (SLEW_NS[i] / 0.6 + 0.4 + 60 * (LOAD_PF[j] + 0.005)) * 1e-9
+
+
+@pytest.mark.parametrize("case, edges, energies", [
     (FALLING, {"d1": "cell_fall", "d2": "cell_rise", "s1": "fall_transition",
-               "s2": "rise_transition"}),
+               "s2": "rise_transition"}, {"e1": "fall_power", "e2": "rise_power"}),
     (RISING,  {"d1": "cell_rise", "d2": "cell_fall", "s1": "rise_transition",
-               "s2": "fall_transition"}),
+               "s2": "fall_transition"}, {"e1": "rise_power", "e2": "fall_power"}),
 ])
-def test_first_edge_follows_the_output(case, edges):
+def test_first_edge_follows_the_output(case, edges, energies):
     found = measures(case)
-    tables, charge = tables_of(found, case)
+    tables, charge = characterise.arc_tables(found, case, VDD,
+                                             lambda levels: STATIC_W[levels["A"]], "A_Y")
     for i, j in GRID:
         for kind, name in edges.items():
             assert tables[name][i][j] == pytest.approx(found[f"p{i}_{j}_{kind}"] * 1e9)
-    assert charge == {"rise": pytest.approx(0.002), "fall": pytest.approx(0.002)}
+
+        # A is high after the first edge and low after the second
+        held = {"e1": STATIC_W[1], "e2": STATIC_W[0]}
+        for kind, name in energies.items():
+            energy = found[f"p{i}_{j}_{kind}"] - held[kind] * settle_s(i, j)
+            if name == "rise_power":
+                energy -= LOAD_PF[j] * 1e-12 * VDD ** 2
+            assert tables[name][i][j] == pytest.approx(energy * 1e12, rel=1e-9), (name, i, j)
+    assert charge == {"rise": pytest.approx(0.002), "fall": pytest.approx(0.003)}
 
 
 @pytest.mark.parametrize("case, kind, level", [
@@ -170,6 +190,20 @@ def test_output_within_the_limit_passes(case, kind, level):
     tables_of(found, case)
 
 
+@pytest.mark.parametrize("case, kind, level", [
+    (FALLING, "v1", 0.01001 * VDD),
+    (FALLING, "v2", VDD - 0.01001 * VDD),
+    (RISING,  "v1", VDD - 0.01001 * VDD),
+    (RISING,  "v2", 0.01001 * VDD),
+])
+def test_output_just_past_the_limit_fails(case, kind, level):
+    found = measures(case)
+    found[f"p3_4_{kind}"] = level
+    with pytest.raises(CharacterisationError) as error:
+        tables_of(found, case)
+    assert "A_Y: output not settled at slew 0.3294 ns, load 0.108 pF" in str(error.value)
+
+
 def test_output_exactly_the_limit_below_vdd_passes():
     found = measures(FALLING)
     found["p3_4_v2"] = VDD - 0.01 * VDD
@@ -182,6 +216,103 @@ def test_delay_not_positive_fails():
     with pytest.raises(CharacterisationError) as error:
         tables_of(found)
     assert "A_Y: cell_rise holds a value that is not positive" in str(error.value)
+
+
+@pytest.mark.parametrize("kind, name", [
+    ("d1", "cell_fall"),
+    ("d2", "cell_rise"),
+    ("s1", "fall_transition"),
+    ("s2", "rise_transition"),
+])
+def test_delay_or_slew_of_zero_fails(kind, name):
+    found = measures()
+    found[f"p0_0_{kind}"] = 0.0
+    with pytest.raises(CharacterisationError) as error:
+        tables_of(found)
+    assert f"A_Y: {name} holds a value that is not positive" in str(error.value)
+
+
+# -----------------------------------------------------------------------------
+#  Leakage and pin capacitance of a cell
+# -----------------------------------------------------------------------------
+
+TT_B3 = Corner("tt_b3", "tt", 1.2, 25, "typ", "typ", 3, {})
+INV_LEF = ROOT / "lef" / f"{CELL}.lef"
+
+
+def leakage_measures(inputs, watts):
+    """Leakage deck values, the given power in every state unless named."""
+    states = ["".join(levels) for levels in itertools.product("01", repeat=len(inputs))]
+    return {f"{kind}_{state}": watts.get(state, 1e-10) for kind in ("leak", "static")
+            for state in states}
+
+
+@pytest.mark.parametrize("state, watts", [("0", 0.0), ("1", 0.0), ("0", -1e-13), ("1", -1e-13)])
+def test_leakage_not_positive_fails(state, watts):
+    case = ArcCase("Y", "A", {}, False)
+    results = {"leakage": leakage_measures(["A"], {state: watts}), case: measures(case)}
+    with pytest.raises(CharacterisationError) as error:
+        characterise.assemble(CELL, TT_B3, INV_LEF, ["A"], results)
+    assert f"{CELL} at tt_b3: leakage {watts * 1e12:.3g} pW is not positive" in str(error.value)
+
+
+def test_leakage_just_above_zero_passes():
+    case = ArcCase("Y", "A", {}, False)
+    results = {"leakage": leakage_measures(["A"], {"0": 1e-18}), case: measures(case)}
+    cell = characterise.assemble(CELL, TT_B3, INV_LEF, ["A"], results)
+    assert cell.leakage == {"!A": pytest.approx(1e-6), "A": pytest.approx(100.0)}
+    assert cell.area == pytest.approx(1.44 * 7.56)
+
+
+# charge at the capacitance point of each side state, rise and fall in pF
+SIDE_CHARGE = {"A_Y_B0": (0.002, 0.004), "A_Y_B1": (0.003, 0.001),
+               "B_Y_A0": (0.005, 0.002), "B_Y_A1": (0.001, 0.006)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pin_capacitance_is_the_largest_side_state(reverse, tmp_path, monkeypatch):
+    monkeypatch.setitem(characterise.FUNCTIONS, "made_up_xor2", {"Y": "A^B"})
+    lef = tmp_path / "made_up_xor2.lef"
+    lef.write_text("MACRO made_up_xor2\n  SIZE 2.880 BY 7.560 ;\nEND made_up_xor2\n")
+    cases = characterise.arc_cases("A^B", "Y", ["A", "B"])
+    assert [case.label for case in cases] == list(SIDE_CHARGE)
+    if reverse:
+        cases.reverse()
+    results = {"leakage": leakage_measures(["A", "B"], {})}
+    for case in cases:
+        found = measures(case)
+        rise, fall = SIDE_CHARGE[case.label]
+        found["p1_1_q1"], found["p1_1_q2"] = rise * VDD * 1e-12, -fall * VDD * 1e-12
+        results[case] = found
+    cell = characterise.assemble("made_up_xor2", TT_B3, lef, ["A", "B"], results)
+    pins = {pin.name: pin for pin in cell.pins}
+    assert (pins["A"].rise_capacitance, pins["A"].fall_capacitance) == \
+        (pytest.approx(0.003), pytest.approx(0.004))
+    assert (pins["B"].rise_capacitance, pins["B"].fall_capacitance) == \
+        (pytest.approx(0.005), pytest.approx(0.006))
+
+
+def test_input_switching_no_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(characterise.FUNCTIONS, "made_up_inv_b", {"Y": "!A"})
+    results = {"leakage": leakage_measures(["A", "B"], {})}
+    for case in characterise.arc_cases("!A", "Y", ["A", "B"]):
+        results[case] = measures(case)
+    with pytest.raises(CharacterisationError) as error:
+        characterise.assemble("made_up_inv_b", TT_B3, INV_LEF, ["A", "B"], results)
+    assert "made_up_inv_b: input B switches no output" in str(error.value)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(CharacterisationError) as error:
+        characterise.area(tmp_path / "nowhere.lef", CELL)
+    assert f"no LEF {tmp_path / 'nowhere.lef'} for {CELL}" in str(error.value)
+
+
+@pytest.mark.parametrize("case", ["char_no_size.lef", "char_size_garbled.lef"])
+def test_lef_without_a_size_line_fails(case):
+    with pytest.raises(CharacterisationError) as error:
+        characterise.area(CASES / case, CELL)
+    assert f"{CASES / case} has no SIZE line" in str(error.value)
 
 
 # -----------------------------------------------------------------------------
@@ -296,6 +427,63 @@ def test_one_deck_per_side_state_and_one_leakage_deck(tmp_path, monkeypatch):
     assert f"vvbn VBN 0 {1.2 * 3 / 33:.6g}" in deck
     assert "vsideb B 0 1.2" in deck
     assert len([line for line in deck if line.startswith("tran ")]) == 49
+
+
+@pytest.fixture
+def stub_ngspice(tmp_path, monkeypatch):
+    """An ngspice on the PATH that runs the given shell lines, and a kit with a .spiceinit."""
+    init = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    init.mkdir(parents=True)
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    tools = tmp_path / "bin"
+    tools.mkdir()
+
+    def place(script):
+        path = tools / "ngspice"
+        path.write_text(f"#!/bin/sh\n{script}\n")
+        path.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+        return tmp_path / "run"
+    return place
+
+
+def test_ngspice_exiting_non_zero_fails(stub_ngspice):
+    folder = stub_ngspice("echo 'stub ngspice gave up'\nexit 3")
+    with pytest.raises(CharacterisationError) as error:
+        characterise.run("* stub deck\n.end\n", folder)
+    assert f"ngspice exited 3; see {folder}/run.log" in str(error.value)
+    assert "stub ngspice gave up" in (folder / "run.log").read_text()
+
+
+def test_hung_ngspice_times_out(stub_ngspice, monkeypatch):
+    folder = stub_ngspice("exec sleep 30")
+    monkeypatch.setattr(characterise, "TIMEOUT_S", 0.5)
+    start = time.perf_counter()
+    with pytest.raises(CharacterisationError) as error:
+        characterise.run("* stub deck\n.end\n", folder)
+    assert f"ngspice on {folder}/run.sp did not finish within the time-out of 0.5 s" \
+        in str(error.value)
+    assert time.perf_counter() - start < 10
+
+
+def test_ngspice_not_on_the_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharacterisationError, match="ngspice is not on the PATH"):
+        characterise.run("* no deck\n.end\n", tmp_path / "run")
+
+
+def test_missing_kit_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    models = tmp_path / "nokit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    with pytest.raises(CharacterisationError) as error:
+        characterise.header(TT_B3)
+    assert f"no ihp-sg13g2 models under PDK_ROOT ({models})" in str(error.value)
+    code, _, message = cli("icvara.characterise", CELL, "--corner", "tt_b3",
+                           "--out", tmp_path / "lib", "--work", tmp_path / "work")
+    assert code == 1
+    assert f"characterise: no ihp-sg13g2 models under PDK_ROOT ({models})" in message
+    assert not (tmp_path / "lib").exists()
 
 
 # -----------------------------------------------------------------------------

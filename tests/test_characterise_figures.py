@@ -37,16 +37,19 @@ SUFFIX     = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 ERROR      = re.compile(r"^\s*(error\b|fatal\b)|failed!|no such vector|simulation\(s\) aborted|"
                         r"timestep too small|unable to open|undefined parameter", re.I)
 
-# Both pin capacitance methods count the same gate charge and should agree
-# closely. 20 % still fails a factor of 2 or a swapped edge.
-PIN_TOLERANCE = 0.20
+# Both pin capacitance methods count the same gate charge and agree to 0.16 %
+# at tt_b3. Charge counted over the input ramp only gave a ratio of 0.81.
+PIN_TOLERANCE = 0.005
 
 # The single-device sum differs from the cell only by the output's offset from
-# its rail, so a missing source (the input driver's gate current) must show.
-LEAKAGE_RANGE = (0.9, 1.1)
+# its rail, and agrees to within 0.001 %. VBN left out of the power moved the
+# ss_b7 figures by 0.7 and 0.9 %.
+LEAKAGE_RANGE = (0.999, 1.001)
 
-# The output-rising edge draws about 4 fJ and the falling one about -0.5 fJ.
-ENERGY_TOLERANCE_FJ = 0.25
+# The output-rising edge draws about 4 fJ and the falling one about -0.5 fJ,
+# and the two methods agree to 0.0064 fJ. VBN left out of the power moved
+# fall_power by 0.026 fJ.
+ENERGY_TOLERANCE_FJ = 0.02
 
 # The hand figure leaves out the pmos gate charge and the crowbar current and
 # takes the overlaps at their flat-band value, so it is held to a wide band.
@@ -166,6 +169,55 @@ def cell_lines(netlist, corner):
 
 
 # -----------------------------------------------------------------------------
+#  Model header and bias of the own decks
+# -----------------------------------------------------------------------------
+
+# ss is 1.08 V and 125 C on the wcs resistors and capacitors, and code 7 puts
+# VBP at 1.08 * 26/33 V and VBN at 1.08 * 7/33 V
+LOCKED = {
+    "tt_b3": {"library": "icvara_tt_1p20V_25C_b3", "vdd": 1.2, "temp": 25, "code": 3,
+              "VBP": 1.0909090909, "VBN": 0.1090909091,
+              "lines": [".lib MODELS/cornerMOSlv.lib mos_tt",
+                        ".lib MODELS/cornerMOShv.lib mos_tt",
+                        ".lib MODELS/cornerRES.lib res_typ",
+                        ".lib MODELS/cornerCAP.lib cap_typ",
+                        ".lib MODELS/cornerHBT.lib hbt_typ",
+                        ".lib MODELS/cornerDIO.lib dio_tt",
+                        ".temp 25"]},
+    "ss_b7": {"library": "icvara_ss_1p08V_125C_b7", "vdd": 1.08, "temp": 125, "code": 7,
+              "VBP": 0.8509090909, "VBN": 0.2290909091,
+              "lines": [".lib MODELS/cornerMOSlv.lib mos_ss",
+                        ".lib MODELS/cornerMOShv.lib mos_ss",
+                        ".lib MODELS/cornerRES.lib res_wcs",
+                        ".lib MODELS/cornerCAP.lib cap_wcs",
+                        ".lib MODELS/cornerHBT.lib hbt_typ",
+                        ".lib MODELS/cornerDIO.lib dio_ss",
+                        ".temp 125"]},
+}
+
+
+@pytest.mark.parametrize("name", ["tt_b3", "ss_b7"])
+def test_header_and_bias_of_the_locked_corner(name, corner_set):
+    if not MODELS.is_dir():
+        pytest.fail(f"no ihp-sg13g2 kit under PDK_ROOT ({KIT})")
+    locked = LOCKED[name]
+    corner = corner_set[name]
+    assert (corner.library, corner.vdd, corner.temp, corner.code) == \
+        (locked["library"], locked["vdd"], locked["temp"], locked["code"])
+    assert corner.voltages == {"VDD": locked["vdd"], "VSS": 0.0,
+                               "VBP": pytest.approx(locked["VBP"], abs=1e-10),
+                               "VBN": pytest.approx(locked["VBN"], abs=1e-10)}
+    lines = header(corner)
+    assert lines == [line.replace("MODELS", str(MODELS)) for line in locked["lines"]]
+
+    # each named section is one the kit's file holds
+    for line in locked["lines"][:-1]:
+        _, path, section = line.split()
+        text = (MODELS / path.split("/")[1]).read_text()
+        assert re.search(rf"^\.LIB\s+{section}\s*$", text, re.M | re.I), line
+
+
+# -----------------------------------------------------------------------------
 #  Pin capacitance from a constant current
 # -----------------------------------------------------------------------------
 
@@ -260,7 +312,7 @@ def test_leakage_from_single_devices(name, state, single_devices, corner_set):
     own = parts[off] + parts[on]
     print(f"{name} leakage when {state}: Liberty {committed:.2f} pW, off {off}mos "
           f"{parts[off]:.2f} pW + on {on}mos {parts[on]:.2f} pW = {own:.2f} pW, "
-          f"ratio {committed / own:.3f}")
+          f"ratio {committed / own:.6f}")
     assert LEAKAGE_RANGE[0] <= committed / own <= LEAKAGE_RANGE[1]
 
 

@@ -50,7 +50,9 @@ tables, delay at 50 %, slew from 20 to 80 %, and a straight input ramp whose
 ground, VBP is a pg_pin of type nwell and VBN one of type pwell. Each table
 (one arc in one side state, all 49 points) is one ngspice process on one
 thread in a run folder of its own under build/char, and the slowest side
-state is kept point by point. Leakage is given per input state as the power
+state is kept point by point. A run that has not ended after 900 s is stopped
+and fails the characterisation, so a hung ngspice cannot stall CI. A table
+takes about 25 s. Leakage is given per input state as the power
 of every source, the input drivers included because they feed the gate
 leakage. Internal power is the energy from VDD, VBP and VBN per output edge,
 less leakage and less the load's CV2 on a rising output. The output-falling
