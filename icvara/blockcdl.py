@@ -83,7 +83,7 @@ def active_lines(text, source):
         where = f"{source}:{number}"
         stripped = line.strip()
         if "`" not in line:
-            kept.append((number, line if all(active for active, _ in stack) else ""))
+            kept.append((number, line if all(active for active, _, _ in stack) else ""))
             continue
 
         match = DIRECTIVE.match(stripped)
@@ -93,9 +93,12 @@ def active_lines(text, source):
         if word in ("else", "endif") and not stack:
             raise BlockError(f"{where}: `{word} without `ifdef")
         if word == "ifdef" and argument == MACRO:
-            stack.append([True, number])
+            stack.append([True, number, False])
         elif word == "else" and not argument:
+            if stack[-1][2]:
+                raise BlockError(f"{where}: second `else of the `ifdef on line {stack[-1][1]}")
             stack[-1][0] = not stack[-1][0]
+            stack[-1][2] = True
         elif word == "endif" and not argument:
             stack.pop()
         elif word != "timescale":

@@ -303,10 +303,10 @@ def drc_counts(folder):
         if root.tag != "report-database" or items is None:
             raise IsolationError(f"{database}: not a KLayout result database")
         for item in items.findall("item"):
-            category = item.findtext("category")
-            if not category:
+            rule = (item.findtext("category") or "").replace("'", "").strip()
+            if not rule:
                 raise IsolationError(f"{database}: violation without a rule name")
-            counts[category.strip().replace("'", "")] += 1
+            counts[rule] += 1
     return counts
 
 
@@ -316,11 +316,14 @@ def lvs_verdict(log):
     if not log.is_file():
         raise IsolationError(f"{log}: kit LVS wrote no log")
     text = log.read_text(errors="replace")
-    if MISMATCH in text:
-        return False
-    if MATCH in text:
-        return True
-    raise IsolationError(f"{log}: kit LVS log gives no verdict")
+    match, mismatch = MATCH in text, MISMATCH in text
+
+    # One run writes one verdict, so a log with both is not one run's log.
+    if match and mismatch:
+        raise IsolationError(f"{log}: kit LVS log gives both verdicts")
+    if not match and not mismatch:
+        raise IsolationError(f"{log}: kit LVS log gives no verdict")
+    return match
 
 
 def ranked(counts):

@@ -51,6 +51,18 @@ def test_comments_and_else_branch_dropped(at_root):
     ("blockcdl_positional.v",   "positional connection in buffer"),
     ("blockcdl_two_modules.v",  "blockcdl_two_modules.v:13: second module"),
     ("blockcdl_directive.v",    "'`ifdef USE_SCAN' is not handled"),
+    ("blockcdl_index_below.v",  "blockcdl_index_below.v:18: index 0 is outside ring[10:1]"),
+    ("blockcdl_index_below_rising.v",
+                                "blockcdl_index_below_rising.v:18: index 0 is outside ring[1:10]"),
+    ("blockcdl_open_comment.v", "blockcdl_open_comment.v:9: comment '/*' is not closed"),
+    ("blockcdl_open_ifdef.v",   "blockcdl_open_ifdef.v:3: `ifdef USE_POWER_PINS has no `endif"),
+    ("blockcdl_two_else.v",     "blockcdl_two_else.v:7: second `else of the `ifdef on line 3"),
+    ("blockcdl_instance_twice.v",
+                                "blockcdl_instance_twice.v:11: instance buffer is placed twice"),
+    ("blockcdl_wire_twice.v",   "blockcdl_wire_twice.v:10: mid is declared twice"),
+    ("blockcdl_bus_unindexed.v",
+                                "blockcdl_bus_unindexed.v:12: bus mid[1:0] needs an index"),
+    ("blockcdl_wire_indexed.v", "blockcdl_wire_indexed.v:9: IN is not a bus and takes no index"),
 ])
 def test_bad_netlist_fails(at_root, case, message):
     with pytest.raises(blockcdl.BlockError) as error:

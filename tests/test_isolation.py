@@ -52,9 +52,10 @@ def test_counts_are_not_swapped(tmp_path):
 
 
 @pytest.mark.parametrize("case, failures", [
-    ("iso_body_vss.cir", ["1 NMOS body on VSS"]),
-    ("iso_joined.cir",   ["2 NMOS bodies on VBN|VSS", "net VBN|VSS joins VBN and VSS"]),
-    ("iso_split.cir",    ["2 NMOS bodies on VBN$1"]),
+    ("iso_body_vss.cir",      ["1 NMOS body on VSS"]),
+    ("iso_joined.cir",        ["2 NMOS bodies on VBN|VSS", "net VBN|VSS joins VBN and VSS"]),
+    ("iso_split.cir",         ["2 NMOS bodies on VBN$1"]),
+    ("iso_unknown_model.cir", ["MOSFET M$3 has model nokit_fet, neither NMOS nor PMOS"]),
 ])
 def test_broken_island_fails(case, failures):
     assert judged(CASES / case).failures == failures
@@ -177,6 +178,10 @@ def test_drc_reads_merged_database_only(tmp_path):
     (None,                          "wrote no result database"),
     ("<report-database><items>",    "unreadable result database"),
     ("<markers><items/></markers>", "not a KLayout result database"),
+    ("<report-database><items><item><cell>c</cell></item></items></report-database>",
+     "violation without a rule name"),
+    ("<report-database><items><item><category>' '</category></item></items></report-database>",
+     "violation without a rule name"),
 ])
 def test_bad_drc_database_fails(tmp_path, text, message):
     if text is not None:
@@ -205,6 +210,16 @@ def test_lvs_without_verdict_fails(tmp_path, text, message):
         isolation.lvs_verdict(tmp_path / f"{CELL}.log")
 
 
+@pytest.mark.parametrize("text", [
+    "ERROR : Netlists don't match\nINFO : Congratulations! Netlists match.\n",
+    "INFO : Congratulations! Netlists match.\nERROR : Netlists don't match\n",
+])
+def test_lvs_with_both_verdicts_fails(tmp_path, text):
+    (tmp_path / f"{CELL}.log").write_text(text)
+    with pytest.raises(isolation.IsolationError, match="kit LVS log gives both verdicts"):
+        isolation.lvs_verdict(tmp_path / f"{CELL}.log")
+
+
 # -----------------------------------------------------------------------------
 #  Runner
 # -----------------------------------------------------------------------------
@@ -225,6 +240,15 @@ else:
     stem = Path(args["layout"]).name.split(".")[0]
     (folder / (stem + ".log")).write_text("INFO : Congratulations! Netlists match.")
     shutil.copy({netlist!r}, folder / (stem + "_extracted.cir"))
+"""
+
+# Appended to STUB: run_drc.py writes a database with these rules and exits 1.
+DRC_EXIT = """
+if script == "run_drc.py":
+    items = "".join("<item><category>'%s'</category></item>" % rule for rule in {rules!r})
+    (folder / "cell_cell_full.lyrdb").write_text(
+        "<report-database><items>" + items + "</items></report-database>")
+    sys.exit(1)
 """
 
 
@@ -304,6 +328,21 @@ def test_crashed_tools_fail(inputs, tmp_path, monkeypatch):
     assert "kit DRC wrote no result database" in failures[0]
     assert "kit LVS exited 3" in failures
     assert failures[-1].endswith("extracted netlist not found")
+
+
+# run_drc.py exits 1 on violations, so exit 1 counts only with a clean database
+@pytest.mark.parametrize("rules, failures", [
+    ([],               ["kit DRC exited 1 with a clean database"]),
+    (["M2.d", "M2.d"], ["2 DRC violations (M2.d 2)"]),
+])
+def test_drc_exit_one(inputs, tmp_path, monkeypatch, rules, failures):
+    stub = STUB.format(python=sys.executable, netlist=str(CASES / "iso_clean.cir"))
+    kit_python(tmp_path, monkeypatch, stub + DRC_EXIT.format(rules=rules))
+    gds, schematic, out = inputs
+    result = isolation.check(gds, CELL, schematic, out)
+    assert f"DRC     run_drc.py {' '.join(isolation.DRC_FLAGS)}, exit 1" in \
+        "\n".join(result.lines)
+    assert result.failures() == failures
 
 
 def test_command_line_fails_with_report(inputs):

@@ -1,0 +1,20 @@
+// ring[0] is one below wire [1:10], declared low bit first
+module blockcdl_index_below_rising (
+`ifdef USE_POWER_PINS
+    inout  VDD,
+    inout  VSS,
+    input  VBP,
+    input  VBN,
+`endif
+    output OUT
+);
+
+    wire [1:10] ring;
+
+    icvara_inv_1 stage1 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS), .VBP(VBP), .VBN(VBN),
+`endif
+        .A(ring[0]), .Y(ring[1]));
+
+endmodule
