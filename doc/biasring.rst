@@ -153,12 +153,21 @@ rows, the wellcaps above the island are tested against the kit row at
 block/check_placement.tcl reads the report that check_placement writes
 (-report_file_name). A region failure passes only when the instance is a
 member of the island's group and its own box lies inside one of the region's
-boxes, and every other failure stands. check_placement tests only a region's
+boxes, and every other failure stands. A report that check_placement names
+in its error but that is missing, unreadable or holds no marker fails, as
+does a marker without an instance. check_placement tests only a region's
 members, so the script also fails any other instance that overlaps the
-island. tests/test_block_placement.py runs it on the routed database as
-built, with an island stage moved out of the island, with the kit buffer
-moved into the island, with a stage put off the site grid and with a wellcap
-taken out of the island's group. The last four must fail.
+island. It leaves the corner cells out of its region test, so the script
+tests every member's own box against the region as well.
+
+tests/test_block_placement.py runs the check on the routed database as built
+and on changed copies of it in OpenROAD. The cases that must fail are an
+island stage moved out of the island, a stage put off the site grid, a
+wellcap taken out of the island's group, a corner cell or endcap moved one
+site past the island's edge, the kit buffer on a free site inside the island
+(where only the script's own intruder test can see it), and a check_placement
+error other than DPL-0033. The kit buffer touching the island's edge from
+outside must pass.
 
 filler_placement also takes the corner cells' icvara_sh sites for free
 CoreSite sites of the same size, because it skips CLASS ENDCAP cells. The four
