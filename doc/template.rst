@@ -39,16 +39,16 @@ the kit rules named beside them whenever a recipe runs. All values are in um.
      - nmosi.c, Magic's PNP recognition (section 4)
    * - pSD band
      - y = 1.60 to 5.96, full cell width
-     - pSD.c, pSD.d, pSD.j
+     - pSD.c, pSD.j (which also meets pSD.d)
    * - nBuLay
      - whole cell, 1.00 past each side, 0.84 past top and bottom
      - nmosi.b, NBL.b
    * - NMOS row
      - y = 0.40 to 1.14 and 6.42 to 7.16
-     - W up to 0.74
+     - W up to 0.74, row.nmos (0.74)
    * - PMOS row
      - y = 2.40 to 3.52 and 4.04 to 5.16
-     - W up to 1.12, NW.c
+     - W up to 1.12, row.pmos (1.12), NW.c
    * - NMOS Activ to NWell
      - 0.39
      - nmosi.c (0.39)
@@ -71,6 +71,26 @@ is mirror-symmetric about y = 3.78, so a cell flipped about the x axis puts
 VBP on VBP and VBN on VBN. No bias rail comes within M2.b (0.21 um) of the
 Metal2 landing of a Via1 on a supply rail. Vertical Metal2 inside a cell is
 used only between the rails, and signal routes cross them on Metal3.
+
+The check judges each device row by the room it reserves, not by the device
+that a recipe draws in it. nmosi.c and pSD.j are measured from the top of the
+NMOS row, and NW.c and pSD.c from the bottom of the PMOS row, although
+icvara_inv_1 draws its NMOS up from the bottom of its row and its PMOS down
+from the top of its row. This is meant. A row is room that any cell of the
+library may fill, so the rules must hold for a device as wide as the row. The
+check is therefore stricter than the kit for a row taller than its devices.
+For example, an NMOS row that reaches y = 1.16 or 1.23 is refused, although
+the 0.74 um NMOS drawn from y = 0.40 keeps nmosi.c. Each row must also be at
+least as tall as the widest device of its kind that the library draws
+(row.nmos and row.pmos, from MN0 and MP0 of icvara_inv_1), so that no recipe
+finds its row too small. Like magic.pnp, these two are library limits, not kit
+rules.
+
+The recipes draw rails, and some labels, centred on a coordinate. The check
+(grid.half) therefore asks that half of each rail width, the site width and
+the ring width lies on the 0.005 um grid. It also asks this of the centres of
+the VBN and VBP well labels. Otherwise an edge falls half a grid step off the
+grid, and the recipe refuses the template.
 
 1.1 Island Ring
 ---------------

@@ -48,6 +48,11 @@ RULES = {rule.name: rule for rule in (
     # Magic's IHP GDS reader takes P+ Activ inside NWell over nBuLay narrower
     # than this as the emitter of a vertical PNP (pnpMPA), not a PMOS.
     Rule("magic.pnp", 2.28, "NWell over nBuLay width around a PMOS, Magic's GDS reader"),
+    # Library limits, not kit rules: a device row holds the widest device of
+    # its kind that the library draws, MN0 and MP0 of cells/icvara_inv_1.cdl
+    # (tests/test_template.py compares them with every schematic).
+    Rule("row.nmos", 0.74, "room for the widest NMOS the library draws"),
+    Rule("row.pmos", 1.12, "room for the widest PMOS the library draws"),
 )}
 
 # sg13g2_stdcell cells: NWell past the cell edge, and N+ Activ nearest to it
@@ -137,7 +142,25 @@ def check(template=TEMPLATE):
     psd_low, psd_high = t.psd_band
     rail = t.rail_width / 2
 
-    # rows in their halves
+    # shapes drawn centred on a coordinate, whose edges fall half a width away
+    centred = (
+        ("half a supply rail", t.rail_width / 2, "supply rails are centred on their y"),
+        ("half a bias rail", t.bias_rail_width / 2, "bias rails are centred on their y"),
+        ("half a site", t.site_width / 2, "a one-site cell's labels are centred on it"),
+        ("half the ring", t.ring_width / 2, "the ring cells' VBP label is centred on the ring"),
+        ("the VBN label centre", (nmos_high + nwell_low) / 2,
+         "halfway between the NMOS row and the NWell band"),
+        ("the VBP label centre", (t.mid + nwell_high) / 2,
+         "halfway between the VDD rail and the NWell band's edge"),
+    )
+    for what, value, why in centred:
+        if not _on_grid(value):
+            problems.append(f"grid.half: {what} is {value:.4f} um, off the {GRID} um grid "
+                            f"({why})")
+
+    # rows in their halves, each with room for the widest device of its kind
+    _at_least(problems, "row.nmos", round(nmos_high - nmos_low, 6), "NMOS row height")
+    _at_least(problems, "row.pmos", round(pmos_high - pmos_low, 6), "PMOS row height")
     if not 0 < nmos_low < nmos_high < nwell_low:
         problems.append("rows: the NMOS row must lie between the VSS rail and the NWell band")
     if not nwell_low < pmos_low < pmos_high < t.mid - rail:
@@ -179,9 +202,9 @@ def check(template=TEMPLATE):
     _at_least(problems, "NBL.e", round(t.row_height - ring - KIT_NPLUS_MARGIN, 6),
               "wellcap nBuLay to N+ Activ of a kit row beyond it")
 
-    # pSD band
+    # pSD band; pSD.d (0.18 um to N+ Activ) is not tested, as pSD.j measures
+    # the same space from the NMOS row with its larger 0.30 um
     _at_least(problems, "pSD.c", round(pmos_low - psd_low, 6), "pSD enclosure of PMOS Activ")
-    _at_least(problems, "pSD.d", round(psd_low - nmos_high, 6), "pSD space to NMOS Activ")
     _at_least(problems, "pSD.j", round(psd_low - nmos_high, 6), "pSD space to an NMOS gate")
     if psd_low < nwell_low:
         problems.append("pSD: the band must lie inside the NWell band")

@@ -4,7 +4,11 @@
 
 import pytest
 
-from icvara.template import TEMPLATE, check, checked, replace
+from icvara import build, cdl
+from icvara.recipes import RECIPES
+from icvara.template import RULES, TEMPLATE, check, checked, replace
+
+from conftest import ROOT
 
 
 def test_template_is_clean():
@@ -38,11 +42,31 @@ PAST_A_RULE = [
     ("NBL.d",     {"ring_width": 1.345}),
     ("NW.b1",     {"ring_width": 1.745}),
     ("NBL.e",     {"ring_width": 2.475}),
+    ("rows",      {"nmos_row": (0.40, 1.53)}),      # nmosi.c fires as well
+    ("pSD:",      {"psd_band": (1.525, 6.035)}),
+    ("symmetry",  {"psd_band": (1.60, 5.95)}),
+    ("symmetry",  {"vbn_rails": (1.26, 6.29)}),
+    ("row.nmos",  {"nmos_row": (0.405, 1.14)}),
+    ("row.pmos",  {"pmos_row": (2.405, 3.52)}),
+    ("grid.half: half a supply rail", {"rail_width": 0.445}),
+    ("grid.half: half a site",        {"site_width": 0.485}),
+    ("grid.half: half the ring",      {"ring_width": 1.005}),
+    ("grid.half: the VBN label",      {"nmos_row": (0.395, 1.135), "nbulay_overhang_y": 0.845}),
+    ("grid.half: the VBP label",      {"nwell_band": (1.535, 6.025)}),
+    # templates that passed the check and that a recipe then refused, from
+    # the random draw of seed 61220 (30 draws)
+    ("grid.half: half a bias rail",   {"bias_rail_width": 0.205}),
+    ("grid.half: half a bias rail",   {"bias_rail_width": 0.285}),
+    ("row.nmos",  {"nmos_row": (0.80, 1.06)}),
+    ("row.nmos",  {"nmos_row": (0.86, 1.14)}),
+    ("row.nmos",  {"nmos_row": (0.40, 1.105), "pmos_row": (2.45, 3.52),
+                   "vbp_rails": (3.105, 4.455)}),   # row.pmos and grid.half as well
 ]
 
 # legal values at or near the same limits; some limits cannot be reached
 # alone, because a stricter rule binds first (pSD.j behind nmosi.c, nmosi.d
-# and NW.b1 behind NBL.a and NBL.d on the ring)
+# and NW.b1 behind NBL.a and NBL.d on the ring, the NMOS rows branch behind
+# nmosi.c and row.nmos); pSD.d has no case, as check() leaves it to pSD.j
 AT_A_RULE = [
     {"nwell_band": (1.53, 6.03)},
     {"nbulay_overhang_y": 0.84},
@@ -58,6 +82,17 @@ AT_A_RULE = [
     {"cap_nwell_overhang": 0.07},
     {"cap_nbulay_overhang": 0.26},
     {"nmos_row": (0.40, 1.14)},
+    {"pmos_row": (2.39, 3.51)},
+    {"rail_width": 0.45},
+    {"bias_rail_width": 0.21},
+    {"bias_rail_width": 0.28},
+    {"site_width": 0.49},
+    {"ring_width": 1.01},
+    {"nmos_row": (0.39, 1.13), "nbulay_overhang_y": 0.85},
+    {"nwell_band": (1.54, 6.02)},
+    {"vbn_rails": (1.265, 6.295)},
+    # rows whose midpoint falls between grid points; the input contact snaps
+    {"pmos_row": (2.395, 3.515)},
 ]
 
 
@@ -72,6 +107,23 @@ def test_value_past_a_rule_fails(rule, change):
 @pytest.mark.parametrize("change", AT_A_RULE)
 def test_value_at_a_rule_passes(change):
     assert check(replace(TEMPLATE, **change)) == []
+
+
+# a template that passes the check must draw in every recipe
+@pytest.mark.parametrize("change", AT_A_RULE)
+def test_value_at_a_rule_draws(change):
+    for cell in sorted(RECIPES):
+        build.script(cell, ROOT / "cells", replace(TEMPLATE, **change))
+
+
+# row.nmos and row.pmos hold the widest device of each kind in the schematics
+@pytest.mark.parametrize("rule, model", [("row.nmos", "sg13_lv_nmos"),
+                                         ("row.pmos", "sg13_lv_pmos")])
+def test_row_rule_is_the_widest_device_drawn(rule, model):
+    widths = [device.um("w") for cell in RECIPES
+              for device in cdl.read(ROOT / "cells" / f"{cell}.cdl", cell).devices
+              if device.model == model]
+    assert max(widths) == RULES[rule].value
 
 
 def test_rails_mirror_about_vdd():

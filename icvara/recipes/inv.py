@@ -3,7 +3,7 @@
 # =============================================================================
 
 from ..magic import LayoutError
-from ..template import RULES, TEMPLATE
+from ..template import GRID, RULES, TEMPLATE
 from .frame import contact_strip, frame
 
 CELL = "icvara_inv_1"
@@ -58,7 +58,7 @@ def draw(schematic, template=TEMPLATE):
     script.rect("poly", gate[0], n_act[0] - poly_cap, gate[1], p_act[1] + poly_cap)
 
     # input contact between the rows
-    gap = (n_act[1] + p_act[0]) / 2
+    gap = round((n_act[1] + p_act[0]) / 2 / GRID) * GRID
     pc = (round(gap - cont / 2, 3), round(gap + cont / 2, 3))
     poly_enc = RULES["Cnt.d"].value
     script.rect("poly", a_col - cont / 2 - poly_enc, pc[0] - poly_enc, gate[1], pc[1] + poly_enc)
