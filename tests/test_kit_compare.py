@@ -30,6 +30,11 @@ ERROR     = re.compile(r"^\s*(error\b|fatal\b)|failed!?$|no such vector|simulati
 # mean delay of icvara_inv_1 at code 0 against the kit cell, architecture budget
 BUDGET = 0.10
 
+# Both cells hold the same two devices with the same drain and source areas,
+# and at code 0 the same bodies, so their leakage agrees to the last digit
+# printed. 1 % still catches a missing source or a swapped state.
+LEAKAGE_BAND = 0.01
+
 
 # -----------------------------------------------------------------------------
 #  Netlists and runs
@@ -127,18 +132,52 @@ def test_bench_conditions(results, name):
     for cell in ("icvara", "kit"):
         assert figures[f"end_{cell}_v"] == pytest.approx(vdd, abs=0.01 * vdd), \
             f"{cell} output has not settled high at the end of the transient"
-        assert figures[f"leak_{cell}_a0_pw"] > 0 and figures[f"leak_{cell}_a1_pw"] > 0
 
 
 # -----------------------------------------------------------------------------
 #  Delay at code 0 against the kit
 # -----------------------------------------------------------------------------
 
-def test_delay_against_kit(results):
-    figures = results["tt_b0"]
+@pytest.mark.parametrize("name", CORNERS)
+def test_delay_against_kit(results, name):
+    figures = results[name]
     icvara, reference = mean(figures, "icvara"), mean(figures, "kit")
-    print(f"\ntt_b0 mean delay icvara_inv_1 {icvara:.2f} ps, sg13g2_inv_1 {reference:.2f} ps, "
+    print(f"\n{name} mean delay icvara_inv_1 {icvara:.2f} ps, sg13g2_inv_1 {reference:.2f} ps, "
           f"ratio {icvara / reference:.4f}")
     assert abs(icvara / reference - 1) <= BUDGET, \
         f"icvara_inv_1 {icvara:.2f} ps is not within {BUDGET:.0%} of sg13g2_inv_1 " \
         f"{reference:.2f} ps"
+
+
+# each edge on its own, so a swapped rise and fall shows
+@pytest.mark.parametrize("name", CORNERS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_edge_against_kit(results, name, edge):
+    icvara, reference = results[name][f"{edge}_icvara_ps"], results[name][f"{edge}_kit_ps"]
+    assert abs(icvara / reference - 1) <= BUDGET, \
+        f"{name} {edge}: icvara_inv_1 {icvara:.2f} ps against sg13g2_inv_1 {reference:.2f} ps"
+
+
+# -----------------------------------------------------------------------------
+#  Leakage at code 0 against the kit
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", CORNERS)
+@pytest.mark.parametrize("level", [0, 1])
+def test_leakage_against_kit(results, name, level):
+    icvara = results[name][f"leak_icvara_a{level}_pw"]
+    reference = results[name][f"leak_kit_a{level}_pw"]
+    print(f"\n{name} leakage A={level}: icvara_inv_1 {icvara:.2f} pW, sg13g2_inv_1 "
+          f"{reference:.2f} pW")
+    assert reference > 0, f"{name}: sg13g2_inv_1 leakage A={level} is {reference} pW"
+    assert abs(icvara / reference - 1) <= LEAKAGE_BAND, \
+        f"{name} A={level}: icvara_inv_1 {icvara:.2f} pW against sg13g2_inv_1 {reference:.2f} pW"
+
+
+# The kit's typical Liberty gives sg13g2_inv_1 82.5 pW with A high and 43.5 pW
+# with A low, so the bench's states must order the same way.
+@pytest.mark.parametrize("name", CORNERS)
+def test_leakage_states_differ(results, name):
+    for cell in ("icvara", "kit"):
+        low, high = results[name][f"leak_{cell}_a0_pw"], results[name][f"leak_{cell}_a1_pw"]
+        assert high > 1.5 * low, f"{name} {cell}: A=1 {high:.2f} pW, A=0 {low:.2f} pW"

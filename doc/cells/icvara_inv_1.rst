@@ -242,8 +242,10 @@ The two cells carry the same devices with the same drain and source areas,
 so the leakage is equal and the delays differ only by the wiring capacitance
 of the extracted layouts. The icvara Architecture allows the code-0 delay to
 lie within 10 % of the kit cell's, and tests/test_kit_compare.py holds
-icvara_inv_1 to that at tt. The area is twice the kit cell's, which is the
-most that the sign-off area goal allows.
+icvara_inv_1 to that at tt and ss, for the mean and for each edge. The same
+test holds its leakage within 1 % of the kit cell's in both input states at
+both corners. The area is twice the kit cell's, which is the most that the
+sign-off area goal allows.
 
 4 Leakage and Pin Capacitance
 =============================
