@@ -237,12 +237,50 @@ The speed-up from code 0 to code 7 is 10.99 % at tt_b0 and 10.95 % at ss_b0
 against the specification's 7 %, and the least step between codes is 1.44 %
 and 1.45 % against 0.5 %. The bias error row waits for the Vbb generator.
 
-tests/test_ring_chain.py compares the tt code-0 frequency with 1 / (2 N t),
-where N = 11 and t is the stage delay of icvara_inv_1 loaded by one
-icvara_inv_1 in a chain (benches/ring_chain.sp, extracted cell). The stage
-delay is 24.15 ps, which gives 1.882 GHz, and the ring runs at 0.815 of
-that, inside the test's 30 %. The ring is slower because of its routing and
-the buffer on stage10, which the chain does not carry.
+tests/test_ring_chain.py compares the tt code-0 frequency with two chains of
+the extracted icvara_inv_1. In the bare chain (benches/ring_chain.sp) each
+stage is loaded by one icvara_inv_1, and its stage delay t of 24.15 ps gives
+1 / (2 N t) = 1.882 GHz for N = 11, and the ring runs at 0.815 of that. The
+18 % is the load that the bare chain does not carry, the routed wiring of the
+ring nets and the kit buffer's input on stage10. The loaded chain
+(benches/ring_chain_loaded.sp) times the second of two laps of eleven stages.
+Each ring net carries a capacitor to ground equal to its total capacitance in
+the extracted block less that of the A and Y pins of the extracted
+icvara_inv_1, and stage10 also carries the pin A capacitance of sg13g2_buf_1
+in the kit's typical Liberty (2.263 fF). That wiring is 0.40 to 0.87 fF on
+ring[0] to ring[9] and 4.87 fF on ring[10], the net that runs from stage10 to
+stage0 and to the buffer. The test holds the ring to 5 % of the loaded chain
+with both loads. The figures below are from one run of
+``pytest -s tests/test_ring_chain.py``, whose ring bench gives the same
+1.5346 GHz as the table above.
+
+.. list-table:: Ring against the chains, tt, code 0
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Chain
+     - GHz
+     - Ring over chain
+   * - bare, 1 / (2 N t)
+     - 1.8819
+     - 0.815
+   * - loaded, no loads
+     - 1.8825
+     - 0.815
+   * - loaded, buffer pin only
+     - 1.8132
+     - 0.846
+   * - loaded, wiring only
+     - 1.6035
+     - 0.957
+   * - loaded, wiring and buffer pin
+     - 1.5570
+     - 0.986
+
+The wiring is most of the difference. The 1.4 % left with both loads is not
+explained by the loaded chain, which puts all wiring capacitance to ground,
+including the coupling between neighbouring ring nets that switch in opposite
+directions.
 
 5 Faults
 ========

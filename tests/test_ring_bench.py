@@ -56,6 +56,18 @@ def test_dip_between_codes_5_and_6():
     assert found["least_step_pct"] == pytest.approx(-100 * 0.010 / 1.100, abs=1e-4)
 
 
+def test_dip_between_codes_0_and_1():
+    found = figures("ring_dip_first.txt")
+    assert found["speedup_pct"] == pytest.approx(11.0, abs=1e-4)
+    assert found["least_step_pct"] == pytest.approx(-1.0, abs=1e-4)
+
+
+def test_dip_between_codes_6_and_7():
+    found = figures("ring_dip_last.txt")
+    assert found["speedup_pct"] == pytest.approx(11.5, abs=1e-4)
+    assert found["least_step_pct"] == pytest.approx(-100 * 0.005 / 1.120, abs=1e-4)
+
+
 def test_step_just_below_half_percent():
     found = figures("ring_step_short.txt")
     assert found["speedup_pct"] == pytest.approx(12.5, abs=1e-4)
@@ -74,12 +86,16 @@ def test_file_from_signoff_folder(tmp_path):
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, says", [
-    ("ring_missing_code.txt",   "no frequency for code 4"),
-    ("ring_failed_measure.txt", "code 3 has no frequency"),
-    ("ring_failed_word.txt",    "code 3 has 'failed'"),
-    ("ring_failed_nan.txt",     "code 3 has nan"),
-    ("ring_garbled.txt",        "'3 1.060 GHz' is not a code and a frequency"),
-    ("ring_duplicate.txt",      "code 5 is given twice"),
+    ("ring_missing_code.txt",       "no frequency for code 4"),
+    ("ring_failed_measure.txt",     "code 3 has no frequency"),
+    ("ring_failed_word.txt",        "code 3 has 'failed'"),
+    ("ring_failed_nan.txt",         "code 3 has nan"),
+    ("ring_garbled.txt",            "'3 1.060 GHz' is not a code and a frequency"),
+    ("ring_duplicate.txt",          "code 5 is given twice"),
+    ("ring_code_past.txt",          "code 8 is outside 0 to 7"),
+    ("ring_code_below.txt",         "'-1 0.980' is not a code and a frequency"),
+    ("ring_frequency_zero.txt",     "code 3 has 0.0, not a frequency"),
+    ("ring_frequency_negative.txt", "code 3 has -1.06, not a frequency"),
 ])
 def test_bad_sweep_fails(case, says):
     code, found, message = post(CASES / case)

@@ -1,5 +1,5 @@
 # =============================================================================
-#  test_ring_chain.py : ring bench frequency against a chain's stage delay
+#  test_ring_chain.py : ring bench frequency against chains of its stages
 # =============================================================================
 
 import math
@@ -19,15 +19,21 @@ from conftest import ROOT
 
 KIT       = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 MODELS    = KIT / "libs.tech" / "ngspice" / "models"
+LIBERTY   = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 EXTRACTED = ROOT / "build" / "extracted"
 BENCHES   = ROOT / "benches"
 STAGES    = 11
 CODES     = range(8)
+RING      = [f"ring[{stage}]" for stage in range(STAGES)]
+SUPPLIES  = {"VDD", "VSS"}
 ERROR     = re.compile(r"^\s*(error\b|fatal\b)|failed!|no such vector|simulation\(s\) aborted|"
                        r"timestep too small|unable to open|undefined parameter", re.I)
 
-# ring frequency against 1/(2 N t), tight enough to catch a factor of 2
-TOLERANCE = 0.30
+# ring frequency against the chain that carries the block's loads
+TOLERANCE = 0.05
+
+# loaded chain deck with no loads against 1/(2 N t) of the bare chain deck
+AGREEMENT = 0.01
 
 
 # -----------------------------------------------------------------------------
@@ -43,12 +49,17 @@ def header(process, vdd, temp):
             f".param vdd={vdd}"]
 
 
-def simulate(deck, folder, cells, process="tt", vdd=1.2, temp=25):
+def simulate(deck, folder, cells, process="tt", vdd=1.2, temp=25, parameters=None):
     """Run a bench deck on one thread in its own folder; return the log."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     folder.mkdir(parents=True, exist_ok=True)
     title, *body = deck.read_text().splitlines()
+    for name, value in (parameters or {}).items():
+        line = re.compile(rf"^\.param\s+{name}\s*=")
+        places = [number for number, text in enumerate(body) if line.match(text)]
+        assert len(places) == 1, f"{deck.name} has {len(places)} .param lines for {name}"
+        body[places[0]] = f".param {name} = {value:.6g}"
     lines = [title, *header(process, vdd, temp), f'.include "{cells}"', *body]
     (folder / deck.name).write_text("\n".join(lines) + "\n")
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
@@ -76,6 +87,74 @@ def extracted(cell):
     return path
 
 
+# -----------------------------------------------------------------------------
+#  Loads of the ring nets
+# -----------------------------------------------------------------------------
+
+def capacitance(path):
+    """Total extracted capacitance on each net of a netlist, in farads."""
+    total = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        try:
+            first, second, value = words[1], words[2], float(words[3])
+        except (IndexError, ValueError):
+            pytest.fail(f"{path.name}:{number}: '{line.strip()}' is not a capacitor")
+        if first != second:
+            total[first] = total.get(first, 0.0) + value
+            total[second] = total.get(second, 0.0) + value
+    return total
+
+
+def stages(path):
+    """Each MOSFET's gate and the non-supply nets of its channel."""
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or len(words) < 6 or "mos" not in words[5]:
+            continue
+        drain, gate, source = words[1:4]
+        found.append((gate, {drain, source} - SUPPLIES))
+    if not found:
+        pytest.fail(f"{path.name} holds no MOSFET")
+    return found
+
+
+def ring_wiring(block, inverter):
+    """Wiring capacitance of each ring net past the two cells that it joins."""
+    devices = stages(block)
+    for stage, net in enumerate(RING):
+        drivers = [gate for gate, channel in devices if net in channel]
+        assert drivers == [RING[stage - 1]] * 2, f"{net} is driven from {drivers} in {block.name}"
+    buffer = [channel for gate, channel in devices if gate == RING[-1] and not channel & set(RING)]
+    assert len(buffer) == 2, f"{RING[-1]} drives {len(buffer)} devices besides stage0 in {block.name}"
+
+    block_total, cell = capacitance(block), capacitance(inverter)
+    missing = [net for net in RING if net not in block_total] + \
+              [pin for pin in ("A", "Y") if pin not in cell]
+    assert not missing, f"no extracted capacitance on {' '.join(missing)}"
+    wiring = {f"wire{stage}": block_total[net] - cell["A"] - cell["Y"] for stage, net in enumerate(RING)}
+    assert all(value > 0 for value in wiring.values()), \
+        f"a ring net carries less than its two cells: {wiring}"
+    return wiring
+
+
+def buffer_pin():
+    """Input capacitance of sg13g2_buf_1 pin A in the kit's tt Liberty, in farads."""
+    if not LIBERTY.is_file():
+        pytest.fail(f"no kit Liberty at {LIBERTY}")
+    text = LIBERTY.read_text()
+    unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", text)
+    cell = re.search(r"cell\s*\(\s*\"?sg13g2_buf_1\"?\s*\)\s*\{(.*?)\n  \}", text, re.S)
+    pin = cell and re.search(r"pin\s*\(\s*\"?A\"?\s*\)\s*\{[^}]*?\bcapacitance\s*:\s*([\d.eE+-]+)\s*;",
+                             cell.group(1))
+    assert unit and unit.group(1).lower() == "pf" and pin, \
+        f"{LIBERTY.name} gives no pin A capacitance in pF for sg13g2_buf_1"
+    return float(pin.group(1)) * 1e-12
+
+
 @pytest.fixture(scope="module")
 def inverter():
     return extracted("icvara_inv_1")
@@ -97,25 +176,58 @@ def ring_sweep(block, tmp_path_factory):
     return log, folder
 
 
+@pytest.fixture(scope="module")
+def bare_chain(inverter, tmp_path_factory):
+    """1/(2 N t) from the stage delay of icvara_inv_1 loaded by one input."""
+    log = simulate(BENCHES / "ring_chain.sp", tmp_path_factory.mktemp("chain"), inverter)
+    delay = measures(log, ["stage_delay_ps"])["stage_delay_ps"]
+    assert math.isfinite(delay) and delay > 0
+    print(f"\nbare chain: stage delay {delay:.3f} ps, 1/(2*{STAGES}*t) = "
+          f"{1e3 / (2 * STAGES * delay):.4f} GHz")
+    return 1e3 / (2 * STAGES * delay)
+
+
+@pytest.fixture(scope="module")
+def loaded_chain(inverter, block, tmp_path_factory):
+    """Ring frequency of the chain deck with none, some or all of the ring's loads."""
+    wiring, pin = ring_wiring(block, inverter), buffer_pin()
+    print("\nwiring past the cells, fF: " +
+          " ".join(f"{value * 1e15:.3f}" for value in wiring.values()) +
+          f"; sg13g2_buf_1 pin A {pin * 1e15:.3f} fF")
+    loads = {"none":   {},
+             "buffer": {"buffer_pin": pin},
+             "wiring": wiring,
+             "both":   {**wiring, "buffer_pin": pin}}
+    frequency = {}
+    for name, parameters in loads.items():
+        folder = tmp_path_factory.mktemp(f"loaded_{name}")
+        log = simulate(BENCHES / "ring_chain_loaded.sp", folder, inverter, parameters=parameters)
+        frequency[name] = measures(log, ["chain_ghz"])["chain_ghz"]
+        assert math.isfinite(frequency[name]) and frequency[name] > 0
+        print(f"loaded chain, {name:<6} {frequency[name]:.4f} GHz")
+    return frequency
+
+
 # -----------------------------------------------------------------------------
 #  Ring bench against the chain
 # -----------------------------------------------------------------------------
 
-def test_ring_against_chain(ring_sweep, inverter, tmp_path):
+def test_unloaded_chain_matches_bare_chain(bare_chain, loaded_chain):
+    ratio = loaded_chain["none"] / bare_chain
+    print(f"\nloaded deck with no loads over 1/(2*{STAGES}*t): {ratio:.4f}")
+    assert abs(ratio - 1) <= AGREEMENT, \
+        f"loaded chain deck with no loads gives {loaded_chain['none']:.4f} GHz " \
+        f"against {bare_chain:.4f} GHz from the bare chain"
+
+
+def test_ring_against_loaded_chain(ring_sweep, bare_chain, loaded_chain):
     log, _ = ring_sweep
     ring = measures(log, ["freq_b0_ghz"])["freq_b0_ghz"]
-
-    start = time.perf_counter()
-    chain = simulate(BENCHES / "ring_chain.sp", tmp_path / "chain", inverter)
-    delay = measures(chain, ["stage_delay_ps"])["stage_delay_ps"]
-    print(f"\nchain deck took {time.perf_counter() - start:.1f} s")
-
-    expected = 1e3 / (2 * STAGES * delay)
-    print(f"stage delay {delay:.3f} ps, 1/(2*{STAGES}*t) = {expected:.4f} GHz, "
-          f"ring bench code 0 = {ring:.4f} GHz, ratio {ring / expected:.3f}")
-    assert math.isfinite(delay) and delay > 0
-    assert abs(ring / expected - 1) <= TOLERANCE, \
-        f"ring {ring:.4f} GHz is not within {TOLERANCE:.0%} of {expected:.4f} GHz"
+    explained = loaded_chain["both"]
+    print(f"\nring bench code 0 = {ring:.4f} GHz, over the bare chain {ring / bare_chain:.3f}, "
+          f"over the loaded chain {ring / explained:.3f}")
+    assert abs(ring / explained - 1) <= TOLERANCE, \
+        f"ring {ring:.4f} GHz is not within {TOLERANCE:.0%} of the loaded chain's {explained:.4f} GHz"
 
 
 def test_ring_sweep_post(ring_sweep):
