@@ -27,9 +27,11 @@ generator gives its bias error row a value. signoff's abutment check fails on
 junctions that place ring cells beside logic cells, which an island never
 does, and stands in signoff/pending with a 'tool:' reason. icvara_inv_1 has
 Liberty at all sixteen corners from the project's characteriser, and liberty
-and arcs pass on it. The spec rows without a bench are open in
-signoff/pending. Five findings (DR-7, DR-8,
-DR-9, DR-11 and DR-13) are covered by runs today. The others concern parts
+and arcs pass on it. The bias and junction benches meet the rows
+bias_speedup, bias_monotonic and junction_limit at their corners. The spec
+rows without a bench are open in signoff/pending. Five findings (DR-7, DR-8,
+DR-9, DR-11 and DR-13) are covered by runs today, and DR-5 and DR-10 in part.
+The others concern parts
 that are not built yet, and their rows name the release that builds the part
 and the test planned for it.
 
@@ -121,7 +123,10 @@ severity is the one the design review gives.
        width, at 125 C and the highest supply of the corner set. The step is
        VDD/33.
      - The step of VDD/33 is in the corner bias of signoff/icvara.toml. The
-       junction bench is not built yet (release 1).
+       junction bench gives 0.467 nA/um for icvara_inv_1 at code 7, tt,
+       1.20 V and 125 C, and 0.715 nA/um at 1.32 V (``signoff sim
+       signoff/icvara.toml junction --corner tt_b7 --at temp=125``, and with
+       ``--at vdd=1.32``). The ff run at 1.32 V waits for make sweep.
      - Junction bench (spec row junction_limit) at tt and 1.20 V in CI, and at
        ff and 1.32 V in make sweep.
    * - DR-6
@@ -185,10 +190,12 @@ severity is the one the design review gives.
      - Every bench that simulates an island adds the kit's isolbox
        subcircuit, sized to its p-well area and perimeter.
      - Built for the ring bench, which adds isolbox for the island's nBuLay
-       box (13.52 by 17.12 um). Vbb slice bench in release 1, loop bench in
-       release 2.
-     - Ring bench (benches/ring.sp), then the Vbb slice bench and the loop
-       bench.
+       box (13.52 by 17.12 um), and for the bias and junction benches, which
+       add each cell's share of p-well and nBuLay. Vbb slice bench in release
+       1, loop bench in release 2.
+     - Ring bench (benches/ring.sp), bias and junction benches
+       (benches/bias.sp, benches/junction.sp), then the Vbb slice bench and
+       the loop bench.
    * - DR-11
      - A contacted gate needs about 0.98 um, more than two sites, so
        icvara_inv_1 is three sites and twice sg13g2_inv_1, against a budget of

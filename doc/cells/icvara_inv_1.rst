@@ -172,9 +172,9 @@ Liberty files of the library.
 
 From one code to the next the mean delay falls by 0.97 to 1.08 % at tt
 (1.20 V, 25 C) and by 1.06 to 1.15 % at ss (1.08 V, 125 C), and the rise
-delay gains more from the bias than the fall delay. These are table figures at one point.
-The specification's speed-up and step rows are judged on the bias bench, with
-icvara_inv_1 driving four of its kind, which is not written yet.
+delay gains more from the bias than the fall delay. These are table figures
+at one point, with a fixed input ramp. The specification's speed-up and step
+rows are judged on the FO4 bench of section 3.
 
 .. figure:: icvara_inv_1_delay.svg
    :width: 90 %
@@ -182,7 +182,234 @@ icvara_inv_1 driving four of its kind, which is not written yet.
    Mean of rise and fall delay of A to Y against bias code at tt and ss,
    written by ``python3 doc/cells/delay_plot.py`` from the Liberty files.
 
-3 Comparison with sg13g2_inv_1
+3 FO4 Delay against Bias Code
+=============================
+
+The bias bench (benches/bias.sp) runs icvara_inv_1 on its extracted netlist,
+driving four of its kind. Its input comes from a fifth icvara_inv_1 that
+carries four loads itself and is driven by a 40 ps ramp, so the input edge
+of the cell also speeds up with the code, as in a chain of library cells.
+Every cell of the bench sits on the same VBP and VBN, and the kit's isolbox
+carries the p-well and nBuLay of the nine cells. The bench sets each code in
+turn and measures the delays at 50 % of VDD. The speed-up is the code-0 mean
+delay over the code-7 mean delay, less one, and a step is the share by which
+the mean delay falls from one code to the next.
+
+The delays below are printed by ``signoff sim signoff/icvara.toml bias
+--corner tt_b0`` and ``--corner ss_b0`` (25 C at tt, 125 C at ss).
+
+.. list-table:: FO4 delay of icvara_inv_1, ps
+   :header-rows: 1
+   :widths: 8 11 11 11 11 11 11 11 11
+
+   * - Code
+     - tt rise
+     - tt fall
+     - tt mean
+     - tt step
+     - ss rise
+     - ss fall
+     - ss mean
+     - ss step
+   * - 0
+     - 61.36
+     - 68.54
+     - 64.95
+     - -
+     - 97.31
+     - 107.58
+     - 102.44
+     - -
+   * - 1
+     - 60.51
+     - 67.57
+     - 64.04
+     - 1.40 %
+     - 95.91
+     - 106.06
+     - 100.99
+     - 1.42 %
+   * - 2
+     - 59.67
+     - 66.60
+     - 63.14
+     - 1.42 %
+     - 94.52
+     - 104.54
+     - 99.53
+     - 1.44 %
+   * - 3
+     - 58.83
+     - 65.63
+     - 62.23
+     - 1.44 %
+     - 93.13
+     - 103.03
+     - 98.08
+     - 1.46 %
+   * - 4
+     - 57.99
+     - 64.66
+     - 61.32
+     - 1.46 %
+     - 91.75
+     - 101.52
+     - 96.63
+     - 1.48 %
+   * - 5
+     - 57.14
+     - 63.68
+     - 60.41
+     - 1.48 %
+     - 90.36
+     - 100.02
+     - 95.19
+     - 1.49 %
+   * - 6
+     - 56.30
+     - 62.72
+     - 59.51
+     - 1.50 %
+     - 88.98
+     - 98.52
+     - 93.75
+     - 1.51 %
+   * - 7
+     - 55.45
+     - 61.74
+     - 58.59
+     - 1.53 %
+     - 87.60
+     - 97.02
+     - 92.31
+     - 1.53 %
+
+The specification asks for a speed-up of at least 7 % and a step of at least
+0.5 % at both corners. The bench gives the figures below.
+
+.. list-table:: Bias rows
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_b0
+     - ss_b0
+     - Limit
+   * - bias.speedup_pct, %
+     - 10.85
+     - 10.98
+     - 7 or more
+   * - bias.least_step_pct, %
+     - 1.40
+     - 1.42
+     - 0.5 or more
+
+The FO4 speed-up is larger than that of the table point in section 2,
+because there the input ramp is the same at every code.
+
+A ring of eleven icvara_inv_1, each loaded to fan-out four
+(benches/bias_ring.sp), gives a second figure. Its f7 / f0 - 1 is 11.06 %
+at tt_b0 and 11.19 % at ss_b0, so the bench's speed-up is 0.981 of the
+ring's at both corners. Its stage delay at code 0, 1 / (2 N f0), is 67.14 ps
+at tt and 105.89 ps at ss, 3.4 % above the bench's mean, because the bench's
+shaping stage is driven by a 40 ps ramp and passes a sharper edge than a
+true FO4 stage. These figures come from ``python3 -m pytest -s
+tests/test_bias_figures.py``, which holds the speed-ups to 6 % and the
+delays to 10 % of each other.
+
+4 Well Junction Current
+=======================
+
+Forward bias drives a current through the source and drain junctions of both
+devices into the wells, and the bias generator must supply it. The junction
+bench (benches/junction.sp) holds the input of one icvara_inv_1 at 0 V and at
+VDD and reads the current into the VBP source and out of the VBN source at
+the operating point of each code. The kit's isolbox adds the cell's share of
+the p-well to nBuLay and nBuLay to substrate junctions, 1.44 by 3.06 um of
+p-well with its two 1.44 um edges against the NWell band and 10.886 um2 of
+nBuLay. The figure of each code is the larger input state's sum of the two
+well currents, each taken by its size, over the summed drawn width of both
+MOSFETs, 1.86 um. At low codes the reverse current of the drain junctions
+and the isolbox outweighs the forward current, so the figure first falls
+with the code.
+
+The currents below, in nA per um of drawn width at 125 C, are printed by
+``signoff sim signoff/icvara.toml junction --corner tt_b7 --at temp=125``,
+the same with ``--at vdd=1.32``, and with ``--corner ss_b7``. The bench sets
+every code itself, so the corner's own code does not enter.
+
+.. list-table:: Junction current of icvara_inv_1 at 125 C, nA/um
+   :header-rows: 1
+   :widths: 10 18 18 18 18
+
+   * - Code
+     - Forward bias at 1.20 V, mV
+     - tt, 1.20 V
+     - tt, 1.32 V
+     - ss, 1.08 V
+   * - 0
+     - 0.0
+     - 0.087
+     - 0.097
+     - 0.074
+   * - 1
+     - 36.4
+     - 0.080
+     - 0.089
+     - 0.068
+   * - 2
+     - 72.7
+     - 0.071
+     - 0.078
+     - 0.061
+   * - 3
+     - 109.1
+     - 0.057
+     - 0.060
+     - 0.050
+   * - 4
+     - 145.5
+     - 0.074
+     - 0.095
+     - 0.053
+   * - 5
+     - 181.8
+     - 0.137
+     - 0.186
+     - 0.094
+   * - 6
+     - 218.2
+     - 0.254
+     - 0.365
+     - 0.163
+   * - 7
+     - 254.5
+     - 0.467
+     - 0.715
+     - 0.284
+
+The specification's limit is 1 nA/um at code 7, 125 C and the highest
+supply of the corner set. Every code stays within it at 1.20 V and at
+1.32 V, so code 7 is the highest code within the limit at both supplies. At
+tt and 1.32 V code 7 draws 0.71 nA/um, and the current grows by a factor of
+about 2.0 from code 6 to code 7, so at that ratio one more code of the same
+step would pass the limit there. The ff corner at 1.32 V belongs to the sweep
+over process corners and has not been run.
+
+Most of the n-well current is the Shockley-Read-Hall current of the PMOS
+junctions along the gate edge, which the kit's junction model makes larger
+than the ideal diode current. A hand calculation with the model's ideal and
+SRH junction terms, from the model card and the extracted junction areas,
+lies within 5.5 % of the bench for both wells at codes 4 and 7 with the
+input low (``python3 -m pytest -s tests/test_bias_figures.py``, band 15 %).
+At code 7 the n-well current is 0.833 nA in the bench and 0.840 nA by hand,
+of which the ideal term is 0.032 nA. The figures include the current of
+ngspice's default gmin (1e-12 S) across each isolbox diode, about -8 pA on
+the n-well and -4 to -5 pA on the p-well. It decides the sign of the small
+p-well current at code 4 and below, and changes the code-7 figure by less
+than 1.5 %.
+
+5 Comparison with sg13g2_inv_1
 ==============================
 
 icvara_inv_1 at code 0 is compared with the kit's sg13g2_inv_1 in one bench,
@@ -247,7 +474,7 @@ test holds its leakage within 1 % of the kit cell's in both input states at
 both corners. The area is twice the kit cell's, which is the most that the
 sign-off area goal allows.
 
-4 Leakage and Pin Capacitance
+6 Leakage and Pin Capacitance
 =============================
 
 The leakage and the capacitance of A are the Liberty values. The leakage of
@@ -346,7 +573,7 @@ The mean leakage (cell_leakage_power) rises by a factor of 2.79 at tt and
 faster. The rise and fall capacitances of A differ by less than 0.001 fF,
 and the table gives their mean.
 
-5 Characterisation
+7 Characterisation
 ==================
 
 The Liberty files are written by ``make lib``, which extracts the cell with
