@@ -56,8 +56,8 @@ the kit rules named beside them whenever a recipe runs. All values are in um.
      - 0.20 wide, centred on y = 1.26 and 6.30
      - M2.a, M2.b
    * - VBP rails, Metal2
-     - 0.20 wide, centred on y = 2.94 and 4.62
-     - M2.a, M2.b
+     - 0.20 wide, centred on y = 2.78 and 4.78
+     - M2.a, M2.b, jumper (0.68)
    * - Well labels
      - VBP on NWell.pin (31/2), VBN on Substrate.text (40/25) in each p-well
        half
@@ -66,11 +66,21 @@ the kit rules named beside them whenever a recipe runs. All values are in um.
      - Metal1, centred on the 0.48 site grid in x
      -
 
-The bias rails repeat with the 7.56 um row pitch and sit 1.68 um apart. The set
+The bias rails repeat with the 7.56 um row pitch and sit 1.52 um apart. The set
 is mirror-symmetric about y = 3.78, so a cell flipped about the x axis puts
 VBP on VBP and VBN on VBN. No bias rail comes within M2.b (0.21 um) of the
 Metal2 landing of a Via1 on a supply rail. Vertical Metal2 inside a cell is
 used only between the rails, and signal routes cross them on Metal3.
+
+A cell that uses both halves joins them across the VDD rail with a Metal2
+jumper that runs between the two VBP rails, with a Via1 on each side of the
+VDD rail. Each VBP rail therefore keeps 0.68 um from the VDD rail (the
+jumper rule), which is M1.b (0.18 um) from the via's Metal1 landing to the
+VDD rail, a Via1 of 0.19 um with an end cap of 0.05 um above and below it
+on both metals, and M2.b (0.21 um) from its Metal2 landing to the VBP rail.
+The rails' edges at y = 2.88 and 4.68 leave exactly that room against the
+VDD rail (3.56 to 4.00). A jumper's via centre lies at y = 3.235 below the
+rail and 4.325 above it.
 
 The check judges each device row by the room it reserves, not by the device
 that a recipe draws in it. nmosi.c and pSD.j are measured from the top of the

@@ -45,6 +45,10 @@ RULES = {rule.name: rule for rule in (
     Rule("Cnt.f", 0.11, "Cont on Activ space to GatPoly"),
     Rule("V1.a", 0.19, "Via1 size"),
     Rule("V1.c1", 0.05, "Metal1 and Metal2 end cap enclosure of Via1"),
+    # Library rule from M1.b, V1.a, V1.c1 and M2.b: a Via1 with its end caps
+    # fits between each VBP rail and the VDD rail, so a Metal2 jumper can join
+    # the two halves of a cell across the VDD rail.
+    Rule("jumper", 0.68, "VBP rail to VDD rail, room for a Via1 and its end caps"),
     # Magic's IHP GDS reader takes P+ Activ inside NWell over nBuLay narrower
     # than this as the emitter of a vertical PNP (pnpMPA), not a PMOS.
     Rule("magic.pnp", 2.28, "NWell over nBuLay width around a PMOS, Magic's GDS reader"),
@@ -79,7 +83,7 @@ class Template:
     pmos_row: tuple = (2.40, 3.52)
     bias_rail_width: float = 0.20
     vbn_rails: tuple = (1.26, 6.30)
-    vbp_rails: tuple = (2.94, 4.62)
+    vbp_rails: tuple = (2.78, 4.78)
     tap_pitch_sites: int = 28
     cap_site: str = "icvara_sh"
     ring_width: float = 1.00
@@ -218,6 +222,12 @@ def check(template=TEMPLATE):
             problems.append(f"symmetry: the {name} rails are not symmetric about the VDD rail")
     for lower, upper in zip(rails, rails[1:]):
         _at_least(problems, "M2.b", round(upper - lower - 2 * half, 6), "bias rail space")
+    # jumper across the VDD rail: Metal1 to the rail below the via, Metal2 to
+    # the VBP rail above it
+    for y in t.vbp_rails:
+        _at_least(problems, "jumper", round(abs(y - t.mid) - rail - half, 6),
+                  f"VBP rail at {y:.3f} to the VDD rail")
+
     # a Via1 landing on a supply rail carries Metal2 of V1.a plus two end caps
     landing = RULES["V1.a"].value / 2 + RULES["V1.c1"].value
     for supply in (0.0, t.mid, t.height):

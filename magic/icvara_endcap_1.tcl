@@ -55,10 +55,10 @@ rect m2   0.000 1.160 0.480 1.360
 pin  VBN  m2   0.000 1.160 0.480 1.360 inout ground
 rect m2   0.000 6.200 0.480 6.400
 pin  VBN  m2   0.000 6.200 0.480 6.400 inout ground
-rect m2   0.000 2.840 0.480 3.040
-pin  VBP  m2   0.000 2.840 0.480 3.040 inout power
-rect m2   0.000 4.520 0.480 4.720
-pin  VBP  m2   0.000 4.520 0.480 4.720 inout power
+rect m2   0.000 2.680 0.480 2.880
+pin  VBP  m2   0.000 2.680 0.480 2.880 inout power
+rect m2   0.000 4.680 0.480 4.880
+pin  VBP  m2   0.000 4.680 0.480 4.880 inout power
 
 # ring
 rect dnwell -1.000 0.000 0.000 7.560

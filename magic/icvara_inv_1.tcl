@@ -56,10 +56,10 @@ rect m2   0.000 1.160 1.440 1.360
 pin  VBN  m2   0.000 1.160 1.440 1.360 inout ground
 rect m2   0.000 6.200 1.440 6.400
 pin  VBN  m2   0.000 6.200 1.440 6.400 inout ground
-rect m2   0.000 2.840 1.440 3.040
-pin  VBP  m2   0.000 2.840 1.440 3.040 inout power
-rect m2   0.000 4.520 1.440 4.720
-pin  VBP  m2   0.000 4.520 1.440 4.720 inout power
+rect m2   0.000 2.680 1.440 2.880
+pin  VBP  m2   0.000 2.680 1.440 2.880 inout power
+rect m2   0.000 4.680 1.440 4.880
+pin  VBP  m2   0.000 4.680 1.440 4.880 inout power
 
 # devices
 rect ndiff 0.300 0.400 1.110 1.140

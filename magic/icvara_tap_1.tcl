@@ -56,20 +56,20 @@ rect m2   0.000 1.160 0.960 1.360
 pin  VBN  m2   0.000 1.160 0.960 1.360 inout ground
 rect m2   0.000 6.200 0.960 6.400
 pin  VBN  m2   0.000 6.200 0.960 6.400 inout ground
-rect m2   0.000 2.840 0.960 3.040
-pin  VBP  m2   0.000 2.840 0.960 3.040 inout power
-rect m2   0.000 4.520 0.960 4.720
-pin  VBP  m2   0.000 4.520 0.960 4.720 inout power
+rect m2   0.000 2.680 0.960 2.880
+pin  VBP  m2   0.000 2.680 0.960 2.880 inout power
+rect m2   0.000 4.680 0.960 4.880
+pin  VBP  m2   0.000 4.680 0.960 4.880 inout power
 
 # ntap1 to the VBP rails
 rect ntap  0.330 2.400 0.630 2.820
 rect ntapc 0.400 2.530 0.560 2.690
-rect m1    0.330 2.480 0.630 3.090
-rect via1  0.380 2.840 0.580 3.040
+rect m1    0.330 2.480 0.630 2.930
+rect via1  0.380 2.680 0.580 2.880
 rect ntap  0.330 4.740 0.630 5.160
 rect ntapc 0.400 4.870 0.560 5.030
-rect m1    0.330 4.470 0.630 5.080
-rect via1  0.380 4.520 0.580 4.720
+rect m1    0.330 4.630 0.630 5.080
+rect via1  0.380 4.680 0.580 4.880
 
 # p-taps to the VBN rails
 rect ptap  0.330 0.400 0.630 0.820

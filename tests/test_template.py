@@ -2,6 +2,8 @@
 #  test_template.py : template values against the kit rules
 # =============================================================================
 
+import re
+
 import pytest
 
 from icvara import build, cdl
@@ -26,9 +28,11 @@ PAST_A_RULE = [
     ("pSD.c",     {"psd_band": (2.225, 5.335)}),
     ("pSD.j",     {"psd_band": (1.435, 6.125)}),
     ("M2.a",      {"bias_rail_width": 0.195}),
-    ("M2.b",      {"vbn_rails": (2.535, 5.025)}),
+    ("M2.b",      {"vbn_rails": (2.375, 5.185)}),
     ("M2.b",      {"vbp_rails": (3.33, 4.23)}),
-    ("symmetry",  {"vbp_rails": (2.94, 4.60)}),
+    ("symmetry",  {"vbp_rails": (2.78, 4.76)}),
+    ("jumper",    {"vbp_rails": (2.785, 4.775)}),
+    ("jumper",    {"vbp_rails": (2.94, 4.62)}),       # the foundation's rails
     ("symmetry",  {"nwell_band": (1.53, 6.04)}),
     ("rows",      {"pmos_row": (2.40, 3.565)}),
     ("grid",      {"nwell_overhang": 0.9215}),
@@ -61,12 +65,17 @@ PAST_A_RULE = [
     ("row.nmos",  {"nmos_row": (0.86, 1.14)}),
     ("row.nmos",  {"nmos_row": (0.40, 1.105), "pmos_row": (2.45, 3.52),
                    "vbp_rails": (3.105, 4.455)}),   # row.pmos and grid.half as well
+    # and four from a later draw of 30, the same way
+    ("grid.half: half a supply rail", {"rail_width": 0.395}),
+    ("grid.half: half a supply rail", {"rail_width": 0.465}),
+    ("grid.half: half a supply rail", {"rail_width": 0.365}),
 ]
 
 # legal values at or near the same limits; some limits cannot be reached
 # alone, because a stricter rule binds first (pSD.j behind nmosi.c, nmosi.d
 # and NW.b1 behind NBL.a and NBL.d on the ring, the NMOS rows branch behind
-# nmosi.c and row.nmos); pSD.d has no case, as check() leaves it to pSD.j
+# nmosi.c and row.nmos, M2.b from a VBP rail to a Via1 on the VDD rail behind
+# jumper); pSD.d has no case, as check() leaves it to pSD.j
 AT_A_RULE = [
     {"nwell_band": (1.53, 6.03)},
     {"nbulay_overhang_y": 0.84},
@@ -76,16 +85,17 @@ AT_A_RULE = [
     {"psd_band": (2.22, 5.34)},
     {"psd_band": (1.53, 6.03)},
     {"bias_rail_width": 0.20},
-    {"vbn_rails": (2.53, 5.03)},
-    {"vbp_rails": (3.325, 4.235)},
+    {"vbn_rails": (2.37, 5.19)},
+    {"vbp_rails": (2.78, 4.78)},
+    {"vbp_rails": (2.60, 4.96)},
     {"ring_width": 1.34},
     {"cap_nwell_overhang": 0.07},
     {"cap_nbulay_overhang": 0.26},
     {"nmos_row": (0.40, 1.14)},
     {"pmos_row": (2.39, 3.51)},
-    {"rail_width": 0.45},
-    {"bias_rail_width": 0.21},
-    {"bias_rail_width": 0.28},
+    {"rail_width": 0.45, "vbp_rails": (2.775, 4.785)},
+    {"bias_rail_width": 0.21, "vbp_rails": (2.775, 4.785)},
+    {"bias_rail_width": 0.28, "vbp_rails": (2.74, 4.82)},
     {"site_width": 0.49},
     {"ring_width": 1.01},
     {"nmos_row": (0.39, 1.13), "nbulay_overhang_y": 0.85},
@@ -93,6 +103,7 @@ AT_A_RULE = [
     {"vbn_rails": (1.265, 6.295)},
     # rows whose midpoint falls between grid points; the input contact snaps
     {"pmos_row": (2.395, 3.515)},
+    {"pmos_row": (2.40, 3.525)},
 ]
 
 
@@ -129,4 +140,21 @@ def test_row_rule_is_the_widest_device_drawn(rule, model):
 def test_rails_mirror_about_vdd():
     for pair in (TEMPLATE.vbn_rails, TEMPLATE.vbp_rails, TEMPLATE.nwell_band, TEMPLATE.psd_band):
         assert TEMPLATE.mirror(pair[1]) == pytest.approx(pair[0])
-    assert TEMPLATE.vbp_rails[0] - TEMPLATE.vbn_rails[0] == pytest.approx(1.68)
+    assert TEMPLATE.vbp_rails[0] - TEMPLATE.vbn_rails[0] == pytest.approx(1.52)
+
+
+# the jumper rule is the sum of the rules it stands for
+def test_jumper_room():
+    room = RULES["M1.b"].value + RULES["V1.a"].value + 2 * RULES["V1.c1"].value \
+        + RULES["M2.b"].value
+    assert RULES["jumper"].value == pytest.approx(room)
+
+
+# the block's strap script keeps its own copy of the rail places
+def test_strap_script_rails_follow_the_template():
+    text = (ROOT / "block" / "bias_straps.tcl").read_text()
+    match = re.search(r"set bias_rails\s+\[dict create VBN \{(\S+) (\S+)\} VBP \{(\S+) (\S+)\}\]",
+                      text)
+    assert match, "block/bias_straps.tcl sets no bias_rails dict"
+    values = [float(value) for value in match.groups()]
+    assert values == [*TEMPLATE.vbn_rails, *TEMPLATE.vbp_rails]

@@ -98,7 +98,7 @@ Liberty files of the library.
      - ss mean
      - ss speed-up
    * - 0
-     - 115.51
+     - 115.52
      - 103.07
      - 109.29
      - 0.00 %
@@ -113,24 +113,24 @@ Liberty files of the library.
      - 0.98 %
      - 157.77
      - 142.58
-     - 150.17
+     - 150.18
      - 1.07 %
    * - 2
      - 113.15
      - 101.20
      - 107.17
      - 1.98 %
-     - 155.94
-     - 141.19
+     - 155.95
+     - 141.20
      - 148.57
      - 2.16 %
    * - 3
      - 111.95
      - 100.25
      - 106.10
-     - 3.01 %
+     - 3.00 %
      - 154.11
-     - 139.80
+     - 139.81
      - 146.96
      - 3.28 %
    * - 4
@@ -167,7 +167,7 @@ Liberty files of the library.
      - 7.42 %
      - 146.73
      - 134.20
-     - 140.46
+     - 140.47
      - 8.06 %
 
 From one code to the next the mean delay falls by 0.97 to 1.08 % at tt
@@ -212,76 +212,76 @@ The delays below are printed by ``signoff sim signoff/icvara.toml bias
      - ss mean
      - ss step
    * - 0
-     - 61.36
-     - 68.54
-     - 64.95
+     - 61.37
+     - 68.55
+     - 64.96
      - -
-     - 97.31
-     - 107.58
-     - 102.44
+     - 97.32
+     - 107.60
+     - 102.46
      - -
    * - 1
-     - 60.51
-     - 67.57
-     - 64.04
+     - 60.52
+     - 67.58
+     - 64.05
      - 1.40 %
-     - 95.91
-     - 106.06
-     - 100.99
+     - 95.93
+     - 106.07
+     - 101.00
      - 1.42 %
    * - 2
-     - 59.67
-     - 66.60
+     - 59.68
+     - 66.61
      - 63.14
      - 1.42 %
-     - 94.52
-     - 104.54
-     - 99.53
+     - 94.54
+     - 104.56
+     - 99.55
      - 1.44 %
    * - 3
-     - 58.83
+     - 58.84
      - 65.63
-     - 62.23
+     - 62.24
      - 1.44 %
-     - 93.13
-     - 103.03
-     - 98.08
+     - 93.15
+     - 103.05
+     - 98.10
      - 1.46 %
    * - 4
      - 57.99
      - 64.66
-     - 61.32
+     - 61.33
      - 1.46 %
-     - 91.75
-     - 101.52
-     - 96.63
+     - 91.76
+     - 101.53
+     - 96.65
      - 1.48 %
    * - 5
-     - 57.14
-     - 63.68
-     - 60.41
+     - 57.15
+     - 63.69
+     - 60.42
      - 1.48 %
-     - 90.36
-     - 100.02
-     - 95.19
+     - 90.38
+     - 100.03
+     - 95.20
      - 1.49 %
    * - 6
      - 56.30
      - 62.72
      - 59.51
      - 1.50 %
-     - 88.98
-     - 98.52
-     - 93.75
+     - 88.99
+     - 98.53
+     - 93.76
      - 1.51 %
    * - 7
      - 55.45
-     - 61.74
-     - 58.59
+     - 61.75
+     - 58.60
      - 1.53 %
-     - 87.60
-     - 97.02
-     - 92.31
+     - 87.61
+     - 97.03
+     - 92.32
      - 1.53 %
 
 The specification asks for a speed-up of at least 7 % and a step of at least
@@ -310,8 +310,8 @@ because there the input ramp is the same at every code.
 A ring of eleven icvara_inv_1, each loaded to fan-out four
 (benches/bias_ring.sp), gives a second figure. Its f7 / f0 - 1 is 11.06 %
 at tt_b0 and 11.19 % at ss_b0, so the bench's speed-up is 0.981 of the
-ring's at both corners. Its stage delay at code 0, 1 / (2 N f0), is 67.14 ps
-at tt and 105.89 ps at ss, 3.4 % above the bench's mean, because the bench's
+ring's at both corners. Its stage delay at code 0, 1 / (2 N f0), is 67.15 ps
+at tt and 105.90 ps at ss, 3.4 % above the bench's mean, because the bench's
 shaping stage is driven by a 40 ps ramp and passes a sharper edge than a
 true FO4 stage. These figures come from ``python3 -m pytest -s
 tests/test_bias_figures.py``, which holds the speed-ups to 6 % and the
@@ -449,11 +449,11 @@ figure of its Liberty.
      - 109.24
      - 1.0006
    * - ss rise / fall delay, ps
-     - 159.60 / 143.98
+     - 159.61 / 143.98
      - 159.49 / 143.89
      -
    * - ss mean delay, ps
-     - 151.79
+     - 151.80
      - 151.69
      - 1.0007
    * - tt leakage, A = 0 / A = 1, pW
@@ -499,7 +499,7 @@ drawn in state A adds to the supplies' share. The table below is printed by
      - 58.00
      - 37.48
      - 78.51
-     - 3.132
+     - 3.133
      - 303.45
      - 131.91
      - 475.00
@@ -508,7 +508,7 @@ drawn in state A adds to the supplies' share. The table below is printed by
      - 64.86
      - 40.62
      - 89.10
-     - 3.135
+     - 3.136
      - 336.75
      - 150.01
      - 523.49
@@ -517,7 +517,7 @@ drawn in state A adds to the supplies' share. The table below is printed by
      - 73.31
      - 44.42
      - 102.19
-     - 3.138
+     - 3.139
      - 378.23
      - 172.70
      - 583.76
@@ -530,7 +530,7 @@ drawn in state A adds to the supplies' share. The table below is printed by
      - 430.47
      - 201.84
      - 659.10
-     - 3.023
+     - 3.024
    * - 4
      - 96.85
      - 54.78
@@ -548,7 +548,7 @@ drawn in state A adds to the supplies' share. The table below is printed by
      - 584.82
      - 294.15
      - 875.48
-     - 3.030
+     - 3.031
    * - 6
      - 134.39
      - 70.83
