@@ -243,9 +243,12 @@ severity is the one the design review gives.
        between each VBP rail and the VDD rail, a Metal2 jumper between the
        two VBP rails joins the halves, and the template check carries the
        rule.
-     - Not done yet. The template still holds the VBP rails at 2.94 and 4.62
-       (icvara_inv_2 and icvara_nand2_1, release 1).
-     - The template check's tests and drc of icvara_inv_2.
+     - Built. The VBP rails are at 2.78 and 4.78, the template check carries
+       the jumper rule (0.68 um from each VBP rail to the VDD rail), and
+       icvara_inv_2 joins its halves with a Metal2 jumper.
+     - The template check's tests (jumper one grid step past the rule and at
+       it), and drc and lvs of icvara_inv_2 in ``signoff run
+       signoff/icvara.toml``.
    * - DR-15
      - 17.32 ps was code 7 under the old step of VDD/30. With VDD/33 code 7 at
        1.32 V is 0.28 V and the probe gives 17.46 ps, so the ff band starts at

@@ -170,6 +170,12 @@ The cells below are drawn on the template. Areas are the figures of
      - 1.44 x 7.56
      - 10.886
      - NMOS 0.74/0.13 on VBN, PMOS 1.12/0.13 on VBP, lower half only
+   * - icvara_inv_2
+     - 3
+     - 1.44 x 7.56
+     - 10.886
+     - one NMOS 0.74/0.13 and one PMOS 1.12/0.13 in each half, one gate line
+       under the VDD rail, drains joined by a Metal2 jumper
    * - icvara_tap_1
      - 2
      - 0.96 x 7.56

@@ -24,6 +24,7 @@ from icvara.spice import NUMBER
 # logic of each characterised cell, output -> Liberty function
 FUNCTIONS = {
     "icvara_inv_1": {"Y": "!A"},
+    "icvara_inv_2": {"Y": "!A"},
 }
 
 SLEW_SHARE   = 0.6               # 20 to 80 % of a straight ramp

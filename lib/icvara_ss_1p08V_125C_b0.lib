@@ -85,9 +85,9 @@ library (icvara_ss_1p08V_125C_b0) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00301396;
-      rise_capacitance : 0.00301356;
-      fall_capacitance : 0.00301436;
+      capacitance : 0.00301425;
+      rise_capacitance : 0.00301385;
+      fall_capacitance : 0.00301465;
     }
     pin (Y) {
       direction : output;
@@ -105,52 +105,52 @@ library (icvara_ss_1p08V_125C_b0) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0264194, 0.124561, 0.191951, 0.303289, 0.489639, 0.800175, 1.3177", \
-            "0.0550406, 0.159591, 0.227177, 0.338681, 0.525157, 0.835775, 1.35336", \
-            "0.0720854, 0.194787, 0.262388, 0.373948, 0.560488, 0.87116, 1.38879", \
-            "0.0944984, 0.26559, 0.333491, 0.44501, 0.631563, 0.942277, 1.45994", \
-            "0.121943, 0.378128, 0.470963, 0.587992, 0.774434, 1.08506, 1.60269", \
-            "0.153183, 0.531396, 0.673166, 0.846571, 1.06058, 1.37112, 1.88847", \
-            "0.18461, 0.728386, 0.943246, 1.20886, 1.53621, 1.93574, 2.46128" \
+            "0.0264227, 0.124564, 0.191954, 0.303292, 0.489642, 0.800178, 1.31771", \
+            "0.0550462, 0.159594, 0.22718, 0.338684, 0.52516, 0.835778, 1.35336", \
+            "0.0720937, 0.19479, 0.262391, 0.373951, 0.560491, 0.871163, 1.38879", \
+            "0.0945105, 0.265593, 0.333494, 0.445013, 0.631566, 0.94228, 1.45995", \
+            "0.121961, 0.378133, 0.470967, 0.587995, 0.774438, 1.08506, 1.6027", \
+            "0.153207, 0.531403, 0.673171, 0.846575, 1.06058, 1.37112, 1.88847", \
+            "0.184643, 0.728398, 0.943254, 1.20886, 1.53621, 1.93574, 2.46128" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0181649, 0.156513, 0.252867, 0.412223, 0.679052, 1.12377, 1.86496", \
-            "0.0341546, 0.156536, 0.252872, 0.412233, 0.679056, 1.12376, 1.86495", \
-            "0.050282, 0.159057, 0.252881, 0.41223, 0.679058, 1.12376, 1.86495", \
-            "0.0762681, 0.183378, 0.262681, 0.412536, 0.679054, 1.12376, 1.86495", \
-            "0.116715, 0.261466, 0.321758, 0.443785, 0.683904, 1.12376, 1.86495", \
-            "0.180243, 0.401651, 0.479871, 0.580453, 0.768552, 1.14855, 1.86495", \
-            "0.284481, 0.620775, 0.741307, 0.887337, 1.07127, 1.35921, 1.955" \
+            "0.0181691, 0.156518, 0.252871, 0.412228, 0.679056, 1.12377, 1.86496", \
+            "0.0341579, 0.15654, 0.252876, 0.412237, 0.67906, 1.12376, 1.86496", \
+            "0.0502866, 0.159061, 0.252885, 0.412235, 0.679062, 1.12376, 1.86496", \
+            "0.0762744, 0.183382, 0.262685, 0.41254, 0.679059, 1.12376, 1.86495", \
+            "0.116726, 0.261468, 0.321761, 0.443789, 0.683908, 1.12376, 1.86496", \
+            "0.180259, 0.401655, 0.479874, 0.580456, 0.768555, 1.14856, 1.86496", \
+            "0.284503, 0.620781, 0.741311, 0.887341, 1.07127, 1.35921, 1.955" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0245485, 0.107866, 0.16511, 0.259703, 0.418036, 0.681891, 1.12163", \
-            "0.0533567, 0.143968, 0.201359, 0.296069, 0.454487, 0.718398, 1.15817", \
-            "0.0711559, 0.180198, 0.237568, 0.332298, 0.490748, 0.754689, 1.19449", \
-            "0.0959219, 0.252069, 0.310756, 0.405326, 0.563713, 0.827636, 1.26743", \
-            "0.128697, 0.363912, 0.448496, 0.552629, 0.710532, 0.974175, 1.41382", \
-            "0.170859, 0.521513, 0.651114, 0.80927, 1.00404, 1.26827, 1.70713", \
-            "0.224142, 0.734777, 0.932522, 1.17575, 1.47461, 1.83857, 2.29657" \
+            "0.0245513, 0.107868, 0.165113, 0.259705, 0.418039, 0.681894, 1.12163", \
+            "0.053362, 0.14397, 0.201362, 0.296072, 0.454489, 0.718401, 1.15818", \
+            "0.0711634, 0.180201, 0.23757, 0.332301, 0.490751, 0.754691, 1.19449", \
+            "0.0959328, 0.252072, 0.310759, 0.405328, 0.563715, 0.827638, 1.26743", \
+            "0.128713, 0.363916, 0.448499, 0.552632, 0.710535, 0.974177, 1.41382", \
+            "0.170882, 0.52152, 0.651119, 0.809274, 1.00404, 1.26828, 1.70713", \
+            "0.224173, 0.734788, 0.932529, 1.17576, 1.47461, 1.83857, 2.29657" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0144455, 0.124713, 0.201511, 0.328526, 0.541201, 0.895659, 1.48642", \
-            "0.029943, 0.124736, 0.201518, 0.328531, 0.541207, 0.895653, 1.48642", \
-            "0.0451913, 0.128537, 0.201519, 0.328532, 0.541207, 0.895653, 1.48642", \
-            "0.0704001, 0.154929, 0.214296, 0.329931, 0.541206, 0.895653, 1.48642", \
-            "0.11049, 0.232191, 0.277287, 0.366597, 0.550123, 0.895651, 1.48642", \
-            "0.174206, 0.365114, 0.429702, 0.510352, 0.644368, 0.93117, 1.48697", \
-            "0.278771, 0.577571, 0.679118, 0.800425, 0.95057, 1.15913, 1.60124" \
+            "0.014449, 0.124717, 0.201514, 0.328529, 0.541204, 0.895663, 1.48643", \
+            "0.0299458, 0.12474, 0.201521, 0.328534, 0.541211, 0.895657, 1.48642", \
+            "0.0451954, 0.12854, 0.201523, 0.328535, 0.541211, 0.895657, 1.48642", \
+            "0.0704057, 0.154931, 0.214299, 0.329935, 0.541209, 0.895656, 1.48642", \
+            "0.110499, 0.232194, 0.277289, 0.3666, 0.550126, 0.895655, 1.48642", \
+            "0.17422, 0.365117, 0.429705, 0.510354, 0.64437, 0.931173, 1.48697", \
+            "0.278791, 0.577577, 0.679122, 0.800427, 0.950572, 1.15913, 1.60125" \
           );
         }
       }
@@ -161,26 +161,162 @@ library (icvara_ss_1p08V_125C_b0) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00316399, 0.00338216, 0.00339759, 0.00340737, 0.00341385, 0.00341548, 0.00341753", \
+            "0.00316401, 0.00338216, 0.00339749, 0.00340737, 0.00341385, 0.00341548, 0.00341753", \
             "0.00304803, 0.00326334, 0.00331148, 0.00334805, 0.00337583, 0.00339246, 0.00340351", \
-            "0.00308361, 0.00321052, 0.00326316, 0.00331184, 0.00334881, 0.00337444, 0.00339249", \
-            "0.00323209, 0.00318759, 0.00322313, 0.0032686, 0.00331278, 0.00334841, 0.00337546", \
-            "0.00363058, 0.00329842, 0.00327376, 0.00327513, 0.00329671, 0.00332734, 0.00335639", \
-            "0.00457352, 0.00375388, 0.00360802, 0.0034946, 0.00342158, 0.00338821, 0.00338226", \
-            "0.00667386, 0.00503531, 0.00466265, 0.00431582, 0.0040153, 0.00378393, 0.00362698" \
+            "0.0030836, 0.00321052, 0.00326316, 0.00331184, 0.00334881, 0.00337444, 0.00339249", \
+            "0.00323206, 0.00318759, 0.00322313, 0.0032686, 0.00331278, 0.00334841, 0.00337546", \
+            "0.00363052, 0.00329842, 0.00327376, 0.00327513, 0.00329671, 0.00332734, 0.00335639", \
+            "0.00457342, 0.00375388, 0.00360802, 0.0034946, 0.00342158, 0.00338821, 0.00338226", \
+            "0.00667371, 0.00503531, 0.00466265, 0.00431582, 0.0040153, 0.00378393, 0.00362698" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000329714, -0.000131059, -0.000118431, -0.000110562, -0.000105778, -0.000102911, -0.000101276", \
-            "-0.000475071, -0.000229945, -0.000186621, -0.000155304, -0.000134008, -0.00012013, -0.000111591", \
-            "-0.000442194, -0.000284032, -0.000231697, -0.000188858, -0.000157232, -0.000135599, -0.000121761", \
-            "-0.000286442, -0.000309889, -0.00026935, -0.00022518, -0.000186093, -0.000156192, -0.000135619", \
-            "0.000131073, -0.000197557, -0.00021681, -0.000211277, -0.000190505, -0.000165844, -0.000144767", \
-            "0.00110655, 0.000289986, 0.000139641, 2.49337e-05, -4.82942e-05, -8.53919e-05, -0.000100385", \
-            "0.00324616, 0.00166508, 0.00127719, 0.000912978, 0.00059794, 0.000354833, 0.00018511" \
+            "-0.000328844, -0.000130229, -0.000117601, -0.000109732, -0.000104949, -0.000102081, -0.000100447", \
+            "-0.000474223, -0.000229113, -0.000185791, -0.000154474, -0.000133178, -0.000119297, -0.000110761", \
+            "-0.000441363, -0.0002832, -0.000230867, -0.000188028, -0.000156403, -0.000134769, -0.000120932", \
+            "-0.000285631, -0.000309058, -0.000268519, -0.000224351, -0.000185264, -0.000155361, -0.000134791", \
+            "0.00013186, -0.00019673, -0.000215982, -0.000210448, -0.000189677, -0.000165013, -0.000143938", \
+            "0.00110729, 0.000290805, 0.000140465, 2.57599e-05, -4.74666e-05, -8.45638e-05, -9.95568e-05", \
+            "0.00324686, 0.00166589, 0.001278, 0.000913799, 0.000598764, 0.00035566, 0.000185937" \
+          );
+        }
+      }
+    }
+  }
+  cell (icvara_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 606.91;
+    leakage_power () {
+      value : 263.829;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 949.991;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00584881;
+      rise_capacitance : 0.00584802;
+      fall_capacitance : 0.0058496;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0245598, 0.0742672, 0.108085, 0.163841, 0.257076, 0.412383, 0.671171", \
+            "0.0517934, 0.109101, 0.143069, 0.199016, 0.292428, 0.447869, 0.70675", \
+            "0.0674397, 0.144344, 0.178291, 0.234229, 0.32768, 0.483183, 0.742123", \
+            "0.0878087, 0.202003, 0.247224, 0.305367, 0.398765, 0.554261, 0.813231", \
+            "0.11247, 0.281865, 0.350417, 0.435573, 0.541758, 0.69719, 0.95605", \
+            "0.14006, 0.385487, 0.489227, 0.619199, 0.780924, 0.979561, 1.24221", \
+            "0.166795, 0.512569, 0.665384, 0.861128, 1.10824, 1.41263, 1.78443" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0159013, 0.0850734, 0.133249, 0.212924, 0.346339, 0.568696, 0.939291", \
+            "0.0324507, 0.0863282, 0.133256, 0.212942, 0.346351, 0.5687, 0.939282", \
+            "0.0478448, 0.0978947, 0.137991, 0.21307, 0.346348, 0.568703, 0.939282", \
+            "0.0725823, 0.136381, 0.166682, 0.228322, 0.348721, 0.568698, 0.939283", \
+            "0.111023, 0.207987, 0.24593, 0.295797, 0.390529, 0.580983, 0.939281", \
+            "0.171898, 0.320734, 0.37862, 0.450071, 0.541188, 0.685612, 0.984063", \
+            "0.272782, 0.493736, 0.584569, 0.69588, 0.832171, 1.00097, 1.23173" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0229525, 0.0651541, 0.0938667, 0.141226, 0.220436, 0.35239, 0.572276", \
+            "0.0503907, 0.101093, 0.129932, 0.177438, 0.256773, 0.388821, 0.608769", \
+            "0.0669303, 0.136975, 0.166202, 0.213658, 0.293, 0.425076, 0.645054", \
+            "0.0897543, 0.19418, 0.235366, 0.286949, 0.366081, 0.498063, 0.718009", \
+            "0.119852, 0.276014, 0.338629, 0.416271, 0.512874, 0.64504, 0.864638", \
+            "0.158419, 0.387532, 0.482875, 0.601827, 0.749435, 0.930363, 1.15912", \
+            "0.207019, 0.534433, 0.676526, 0.85709, 1.08373, 1.36187, 1.70082" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0126358, 0.0677694, 0.106169, 0.169674, 0.276012, 0.453242, 0.748624", \
+            "0.0285703, 0.0696573, 0.106196, 0.169691, 0.276017, 0.453245, 0.748625", \
+            "0.0431809, 0.0822023, 0.11238, 0.170395, 0.276019, 0.453245, 0.748624", \
+            "0.0672321, 0.120498, 0.14296, 0.188281, 0.280406, 0.453247, 0.748625", \
+            "0.105461, 0.188253, 0.219539, 0.259344, 0.326965, 0.470864, 0.748908", \
+            "0.166518, 0.297202, 0.345916, 0.405243, 0.479583, 0.584067, 0.805756", \
+            "0.267585, 0.468478, 0.546767, 0.641037, 0.75483, 0.89357, 1.06943" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00622971, 0.00663198, 0.00668109, 0.00671506, 0.0067389, 0.00674896, 0.00675706", \
+            "0.00603479, 0.00631984, 0.00642756, 0.00652613, 0.00660886, 0.00666592, 0.00670402", \
+            "0.00612138, 0.00623791, 0.00632492, 0.00642909, 0.00652783, 0.00660589, 0.00666499", \
+            "0.00643834, 0.00628374, 0.00630435, 0.00636162, 0.00644376, 0.00653182, 0.00660792", \
+            "0.00726592, 0.0066799, 0.00657422, 0.00650599, 0.00648762, 0.00651668, 0.00656978", \
+            "0.00919864, 0.00789833, 0.00756904, 0.00726371, 0.00700835, 0.00682941, 0.00673351", \
+            "0.0134627, 0.0110111, 0.0102817, 0.00953887, 0.0088198, 0.00817786, 0.00766096" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000362262, 1.41378e-05, 5.51133e-05, 8.32775e-05, 0.000101399, 0.000112448, 0.000119147", \
+            "-0.000615842, -0.000267035, -0.000159824, -6.9029e-05, -6.41907e-08, 4.76843e-05, 7.91241e-05", \
+            "-0.000532941, -0.000367075, -0.000266787, -0.000163348, -7.27993e-05, -3.79867e-06, 4.44356e-05", \
+            "-0.000200185, -0.000334274, -0.00029808, -0.000229378, -0.000144644, -6.44945e-05, -3.92712e-07", \
+            "0.000664022, 8.09197e-05, -2.20504e-05, -8.12489e-05, -8.97662e-05, -5.99564e-05, -1.46117e-05", \
+            "0.00265612, 0.00138449, 0.00104407, 0.000728017, 0.00046775, 0.000288538, 0.000187848", \
+            "0.00698886, 0.00468511, 0.0039478, 0.00317887, 0.0024248, 0.00175112, 0.00120848" \
           );
         }
       }

@@ -85,9 +85,9 @@ library (icvara_ss_1p08V_125C_b3) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00302345;
-      rise_capacitance : 0.00302306;
-      fall_capacitance : 0.00302384;
+      capacitance : 0.00302374;
+      rise_capacitance : 0.00302334;
+      fall_capacitance : 0.00302413;
     }
     pin (Y) {
       direction : output;
@@ -105,52 +105,52 @@ library (icvara_ss_1p08V_125C_b3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0256089, 0.119761, 0.184396, 0.29118, 0.469901, 0.767722, 1.26406", \
-            "0.0528292, 0.154109, 0.218935, 0.325882, 0.504729, 0.802632, 1.29903", \
-            "0.068499, 0.188665, 0.253488, 0.360479, 0.539382, 0.837339, 1.33377", \
-            "0.0888187, 0.257532, 0.323279, 0.430218, 0.609119, 0.907103, 1.40357", \
-            "0.113413, 0.363271, 0.455514, 0.570541, 0.749342, 1.04721, 1.54362", \
-            "0.140794, 0.50486, 0.644602, 0.816594, 1.02966, 1.32797, 1.82407", \
-            "0.166826, 0.683924, 0.892825, 1.15372, 1.47771, 1.87502, 2.38623" \
+            "0.025612, 0.119763, 0.184399, 0.291182, 0.469904, 0.767725, 1.26406", \
+            "0.0528349, 0.154112, 0.218938, 0.325885, 0.504732, 0.802635, 1.29903", \
+            "0.0685071, 0.188668, 0.253491, 0.360482, 0.539385, 0.837342, 1.33377", \
+            "0.0888301, 0.257536, 0.323281, 0.430221, 0.609122, 0.907106, 1.40357", \
+            "0.113429, 0.363276, 0.455518, 0.570544, 0.749345, 1.04722, 1.54363", \
+            "0.140816, 0.504867, 0.644608, 0.816598, 1.02966, 1.32797, 1.82407", \
+            "0.166856, 0.683935, 0.892833, 1.15373, 1.47772, 1.87502, 2.38624" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0175926, 0.150429, 0.242944, 0.395955, 0.65216, 1.07917, 1.79085", \
-            "0.0340949, 0.150446, 0.24296, 0.395959, 0.652163, 1.07916, 1.79084", \
-            "0.0497839, 0.153886, 0.242953, 0.395965, 0.652166, 1.07916, 1.79084", \
-            "0.0747643, 0.180293, 0.254965, 0.396853, 0.652166, 1.07916, 1.79084", \
-            "0.113449, 0.259447, 0.317829, 0.432542, 0.659509, 1.07916, 1.79084", \
-            "0.174633, 0.39561, 0.475067, 0.575748, 0.752562, 1.11107, 1.79086", \
-            "0.275536, 0.605649, 0.727806, 0.876367, 1.0627, 1.33737, 1.89844" \
+            "0.0175967, 0.150433, 0.242948, 0.395959, 0.652164, 1.07917, 1.79085", \
+            "0.034098, 0.15045, 0.242964, 0.395964, 0.652168, 1.07916, 1.79085", \
+            "0.0497884, 0.15389, 0.242957, 0.395969, 0.65217, 1.07916, 1.79085", \
+            "0.0747711, 0.180296, 0.254968, 0.396857, 0.65217, 1.07916, 1.79085", \
+            "0.11346, 0.259449, 0.317832, 0.432546, 0.659512, 1.07916, 1.79085", \
+            "0.174648, 0.395615, 0.47507, 0.57575, 0.752565, 1.11107, 1.79087", \
+            "0.275557, 0.605656, 0.727811, 0.87637, 1.06271, 1.33737, 1.89844" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0239256, 0.104289, 0.159488, 0.250695, 0.403357, 0.65776, 1.08174", \
-            "0.0515393, 0.139804, 0.195143, 0.286465, 0.439213, 0.693673, 1.11769", \
-            "0.0683407, 0.17549, 0.230787, 0.32212, 0.474892, 0.729378, 1.15342", \
-            "0.0916151, 0.245412, 0.302895, 0.394031, 0.546715, 0.801165, 1.2252", \
-            "0.122619, 0.351791, 0.435771, 0.539181, 0.691319, 0.945436, 1.36928", \
-            "0.163045, 0.500334, 0.627933, 0.784656, 0.978456, 1.23515, 1.65809", \
-            "0.215167, 0.70057, 0.892646, 1.13127, 1.42676, 1.78844, 2.23884" \
+            "0.0239284, 0.104291, 0.15949, 0.250697, 0.40336, 0.657763, 1.08174", \
+            "0.0515444, 0.139807, 0.195145, 0.286467, 0.439216, 0.693675, 1.1177", \
+            "0.0683481, 0.175492, 0.23079, 0.322122, 0.474895, 0.72938, 1.15342", \
+            "0.0916255, 0.245415, 0.302898, 0.394034, 0.546717, 0.801168, 1.2252", \
+            "0.122634, 0.351795, 0.435775, 0.539183, 0.691321, 0.945438, 1.36928", \
+            "0.163067, 0.500341, 0.627938, 0.78466, 0.978459, 1.23515, 1.65809", \
+            "0.215197, 0.70058, 0.892653, 1.13128, 1.42676, 1.78844, 2.23884" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0140313, 0.120288, 0.194291, 0.316686, 0.521624, 0.863188, 1.43246", \
-            "0.0298917, 0.120314, 0.194311, 0.316691, 0.521628, 0.863189, 1.43246", \
-            "0.0447946, 0.125004, 0.194447, 0.316695, 0.52163, 0.86319, 1.43246", \
-            "0.0690149, 0.153124, 0.209107, 0.318947, 0.52163, 0.863189, 1.43246", \
-            "0.107511, 0.230461, 0.275271, 0.359266, 0.533221, 0.86319, 1.43246", \
-            "0.16903, 0.359732, 0.425502, 0.507221, 0.634382, 0.90557, 1.43439", \
-            "0.27062, 0.564043, 0.667056, 0.790715, 0.943298, 1.14647, 1.56339" \
+            "0.0140348, 0.120292, 0.194295, 0.316689, 0.521627, 0.863191, 1.43246", \
+            "0.0298942, 0.120317, 0.194314, 0.316695, 0.521631, 0.863193, 1.43246", \
+            "0.0447984, 0.125007, 0.194451, 0.316699, 0.521633, 0.863193, 1.43246", \
+            "0.0690211, 0.153126, 0.20911, 0.31895, 0.521633, 0.863192, 1.43246", \
+            "0.107521, 0.230463, 0.275273, 0.359268, 0.533224, 0.863193, 1.43246", \
+            "0.169044, 0.359736, 0.425504, 0.507223, 0.634384, 0.905573, 1.43439", \
+            "0.27064, 0.564048, 0.66706, 0.790718, 0.9433, 1.14647, 1.56339" \
           );
         }
       }
@@ -161,26 +161,162 @@ library (icvara_ss_1p08V_125C_b3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0031827, 0.00340681, 0.00342318, 0.00343375, 0.00344134, 0.00344267, 0.00344522", \
-            "0.00308569, 0.00328498, 0.00333395, 0.00337192, 0.00340032, 0.00341865, 0.00342919", \
-            "0.00314522, 0.00323826, 0.00328843, 0.0033365, 0.00337429, 0.00340062, 0.00341917", \
-            "0.00334721, 0.0032393, 0.00326428, 0.00330264, 0.00334324, 0.00337757, 0.00340211", \
-            "0.00386302, 0.0034194, 0.00336867, 0.00334754, 0.00335214, 0.00337146, 0.00339301", \
-            "0.00505331, 0.00404969, 0.00385096, 0.00368513, 0.00356493, 0.00349225, 0.0034578", \
-            "0.00765642, 0.00574407, 0.00527424, 0.00482281, 0.00441551, 0.00408484, 0.00384338" \
+            "0.00318283, 0.00340691, 0.00342328, 0.00343385, 0.00344134, 0.00344267, 0.00344522", \
+            "0.00308579, 0.00328508, 0.00333405, 0.00337192, 0.00340032, 0.00341865, 0.00342919", \
+            "0.00314531, 0.00323836, 0.00328853, 0.0033366, 0.00337429, 0.00340062, 0.00341917", \
+            "0.00334728, 0.0032394, 0.00326438, 0.00330274, 0.00334324, 0.00337757, 0.00340311", \
+            "0.00386306, 0.0034194, 0.00336877, 0.00334764, 0.00335214, 0.00337146, 0.00339301", \
+            "0.0050533, 0.00404979, 0.00385106, 0.00368523, 0.00356493, 0.00349225, 0.0034578", \
+            "0.00765635, 0.00574417, 0.00527434, 0.00482291, 0.00441651, 0.00408484, 0.00384438" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000331952, -0.000126578, -0.000113021, -0.00010448, -9.92335e-05, -9.61317e-05, -9.43817e-05", \
-            "-0.0004601, -0.000228596, -0.000184062, -0.000151423, -0.000129032, -0.000114498, -0.000105413", \
-            "-0.000403305, -0.000277475, -0.000226725, -0.000184027, -0.000151956, -0.000129914, -0.000115605", \
-            "-0.000194392, -0.000280275, -0.000249307, -0.000211231, -0.00017554, -0.000147487, -0.000127716", \
-            "0.000339409, -9.89838e-05, -0.000143731, -0.000159679, -0.00015497, -0.000141241, -0.000126963", \
-            "0.00155937, 0.000563645, 0.000360778, 0.000194368, 7.4679e-05, 2.30795e-07, -4.19516e-05", \
-            "0.00419719, 0.00235152, 0.00186732, 0.00139917, 0.000978514, 0.000637773, 0.000385953" \
+            "-0.00033119, -0.000125855, -0.000112298, -0.000103755, -9.85112e-05, -9.54095e-05, -9.36595e-05", \
+            "-0.000459362, -0.000227871, -0.000183338, -0.0001507, -0.000128309, -0.000113776, -0.000104691", \
+            "-0.000402586, -0.00027675, -0.000226002, -0.000183304, -0.000151234, -0.000129191, -0.000114883", \
+            "-0.000193694, -0.000279553, -0.000248585, -0.000210509, -0.000174819, -0.000146764, -0.000126995", \
+            "0.000340078, -9.8266e-05, -0.000143011, -0.000158958, -0.000154248, -0.000140521, -0.00012624", \
+            "0.00156, 0.000564353, 0.000361493, 0.000195086, 7.53989e-05, 9.50305e-07, -4.12307e-05", \
+            "0.00419776, 0.00235222, 0.00186802, 0.00139988, 0.00097923, 0.000638492, 0.000386673" \
+          );
+        }
+      }
+    }
+  }
+  cell (icvara_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 860.945;
+    leakage_power () {
+      value : 403.689;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1318.2;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00586778;
+      rise_capacitance : 0.00586699;
+      fall_capacitance : 0.00586857;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0238303, 0.0715141, 0.103956, 0.157436, 0.246858, 0.395808, 0.644001", \
+            "0.0496481, 0.105691, 0.138265, 0.191929, 0.28152, 0.430603, 0.678891", \
+            "0.0639686, 0.140059, 0.172847, 0.226483, 0.316106, 0.465245, 0.713585", \
+            "0.0823914, 0.194295, 0.239244, 0.296304, 0.385872, 0.534987, 0.783345", \
+            "0.104441, 0.268202, 0.33583, 0.420313, 0.526031, 0.67527, 0.9235", \
+            "0.128474, 0.362543, 0.463539, 0.591291, 0.751391, 0.948939, 1.20435", \
+            "0.150191, 0.476667, 0.623147, 0.812721, 1.05463, 1.35519, 1.7244" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.015418, 0.0818311, 0.12809, 0.204591, 0.332694, 0.546198, 0.902037", \
+            "0.0324278, 0.0835756, 0.128105, 0.20461, 0.332699, 0.546206, 0.902027", \
+            "0.0473063, 0.0962194, 0.133983, 0.205048, 0.332706, 0.546201, 0.90203", \
+            "0.0710514, 0.13552, 0.16465, 0.22255, 0.336349, 0.546202, 0.90203", \
+            "0.107887, 0.205232, 0.24373, 0.293436, 0.382417, 0.56208, 0.902037", \
+            "0.166586, 0.313462, 0.372168, 0.444825, 0.537064, 0.674607, 0.955638", \
+            "0.264365, 0.478783, 0.569231, 0.68164, 0.820264, 0.991613, 1.21755" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0223909, 0.0630978, 0.0907897, 0.136458, 0.212833, 0.340063, 0.552071", \
+            "0.0486547, 0.098465, 0.126271, 0.17208, 0.248577, 0.375898, 0.587971", \
+            "0.064227, 0.133434, 0.162007, 0.207741, 0.284232, 0.411573, 0.62367", \
+            "0.0856928, 0.187893, 0.228787, 0.279961, 0.356207, 0.483426, 0.695473", \
+            "0.114237, 0.265077, 0.326779, 0.40374, 0.499876, 0.62821, 0.83985", \
+            "0.151366, 0.369805, 0.462526, 0.579297, 0.725276, 0.905085, 1.12999", \
+            "0.199188, 0.508232, 0.644401, 0.819145, 1.04075, 1.31509, 1.6514" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0122878, 0.0654171, 0.102419, 0.163615, 0.266083, 0.436865, 0.721501", \
+            "0.0284687, 0.0677722, 0.102522, 0.163634, 0.266096, 0.436873, 0.721505", \
+            "0.0427489, 0.0812379, 0.109697, 0.164785, 0.266096, 0.436873, 0.721503", \
+            "0.0658262, 0.119763, 0.141917, 0.184517, 0.271841, 0.436868, 0.721506", \
+            "0.102594, 0.185802, 0.21763, 0.257906, 0.321909, 0.457962, 0.722492", \
+            "0.161606, 0.2907, 0.340157, 0.400608, 0.4761, 0.5777, 0.786737", \
+            "0.259938, 0.454975, 0.533029, 0.628301, 0.744226, 0.88547, 1.06226" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00628253, 0.00669138, 0.00674366, 0.00677982, 0.00680489, 0.00681635, 0.00682544", \
+            "0.00612712, 0.00637933, 0.00648541, 0.00658486, 0.00666984, 0.00672929, 0.00676939", \
+            "0.00626338, 0.00632157, 0.00639776, 0.00649541, 0.00659178, 0.00666924, 0.00673033", \
+            "0.00668952, 0.00643667, 0.00643095, 0.00646531, 0.00653068, 0.00660914, 0.00667923", \
+            "0.0077549, 0.00700606, 0.00684884, 0.0067283, 0.00666147, 0.00665193, 0.00667902", \
+            "0.0101847, 0.00863244, 0.00820982, 0.00780198, 0.00744105, 0.00716251, 0.0069816", \
+            "0.0154546, 0.0126614, 0.0117748, 0.0108478, 0.00992321, 0.00906867, 0.00834576" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000379614, 5.49907e-06, 4.93708e-05, 7.94077e-05, 9.91596e-05, 0.000111308, 0.000118562", \
+            "-0.000596585, -0.000278061, -0.000171115, -7.84474e-05, -6.92968e-06, 4.31094e-05, 7.6023e-05", \
+            "-0.000464351, -0.000356084, -0.000264932, -0.000166137, -7.68107e-05, -7.31828e-06, 4.16477e-05", \
+            "-2.33706e-05, -0.000254804, -0.000244162, -0.000196615, -0.00012655, -5.49988e-05, 4.33039e-06", \
+            "0.00107624, 0.000334134, 0.000179833, 6.90337e-05, 1.41482e-05, 7.8179e-06, 2.77471e-05", \
+            "0.00355978, 0.00204529, 0.00161244, 0.00119445, 0.000829109, 0.000552224, 0.000369941", \
+            "0.00888992, 0.00625807, 0.00536733, 0.00441635, 0.0034581, 0.00257281, 0.00182761" \
           );
         }
       }

@@ -85,9 +85,9 @@ library (icvara_ss_1p08V_125C_b5) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00303026;
-      rise_capacitance : 0.00302987;
-      fall_capacitance : 0.00303066;
+      capacitance : 0.00303056;
+      rise_capacitance : 0.00303017;
+      fall_capacitance : 0.00303094;
     }
     pin (Y) {
       direction : output;
@@ -105,52 +105,52 @@ library (icvara_ss_1p08V_125C_b5) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0250692, 0.116569, 0.179377, 0.283136, 0.456795, 0.746175, 1.22844", \
-            "0.0512921, 0.15043, 0.213424, 0.317344, 0.491124, 0.780589, 1.26291", \
-            "0.0660598, 0.184525, 0.247501, 0.351457, 0.525292, 0.814804, 1.29717", \
-            "0.0850593, 0.251875, 0.316353, 0.42025, 0.594067, 0.883597, 1.36599", \
-            "0.107876, 0.352927, 0.444676, 0.55867, 0.732395, 1.02179, 1.5041", \
-            "0.132829, 0.486706, 0.624796, 0.795612, 1.0079, 1.29876, 1.78073", \
-            "0.155463, 0.654229, 0.858563, 1.11568, 1.43689, 1.83234, 2.33528" \
+            "0.0250723, 0.116571, 0.17938, 0.283139, 0.456797, 0.746178, 1.22845", \
+            "0.0512976, 0.150433, 0.213426, 0.317346, 0.491127, 0.780592, 1.26292", \
+            "0.0660675, 0.184528, 0.247504, 0.35146, 0.525295, 0.814807, 1.29717", \
+            "0.0850705, 0.251879, 0.316356, 0.420252, 0.59407, 0.8836, 1.36599", \
+            "0.107892, 0.352932, 0.44468, 0.558672, 0.732398, 1.02179, 1.5041", \
+            "0.13285, 0.486714, 0.624802, 0.795616, 1.00791, 1.29876, 1.78074", \
+            "0.155493, 0.65424, 0.858572, 1.11568, 1.4369, 1.83234, 2.33529" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0172157, 0.146403, 0.236376, 0.385185, 0.634352, 1.04963, 1.74176", \
-            "0.034041, 0.14642, 0.236392, 0.385196, 0.634357, 1.04962, 1.74176", \
-            "0.0493937, 0.150546, 0.236393, 0.385193, 0.634359, 1.04962, 1.74176", \
-            "0.0736065, 0.178381, 0.250031, 0.386656, 0.634359, 1.04962, 1.74176", \
-            "0.111207, 0.257836, 0.315381, 0.425393, 0.643713, 1.04962, 1.74176", \
-            "0.170932, 0.390949, 0.471288, 0.572746, 0.742464, 1.08691, 1.74224", \
-            "0.269804, 0.594715, 0.717605, 0.867832, 1.05604, 1.32365, 1.8622" \
+            "0.0172197, 0.146407, 0.23638, 0.385189, 0.634357, 1.04963, 1.74177", \
+            "0.0340443, 0.146424, 0.236396, 0.3852, 0.634361, 1.04963, 1.74176", \
+            "0.0493981, 0.15055, 0.236397, 0.385197, 0.634363, 1.04963, 1.74176", \
+            "0.0736133, 0.178385, 0.250035, 0.38666, 0.634363, 1.04963, 1.74176", \
+            "0.111217, 0.257839, 0.315383, 0.425397, 0.643717, 1.04963, 1.74176", \
+            "0.170947, 0.390953, 0.471291, 0.572749, 0.742467, 1.08691, 1.74224", \
+            "0.269824, 0.594721, 0.71761, 0.867835, 1.05604, 1.32366, 1.86221" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0235148, 0.101916, 0.155759, 0.244721, 0.393625, 0.64176, 1.0553", \
-            "0.050338, 0.137012, 0.190988, 0.280065, 0.429052, 0.677244, 1.09082", \
-            "0.0664294, 0.172314, 0.226233, 0.315306, 0.464314, 0.712528, 1.12612", \
-            "0.0887566, 0.240771, 0.297571, 0.386423, 0.535318, 0.783485, 1.19706", \
-            "0.118674, 0.343399, 0.426898, 0.529992, 0.678346, 0.926134, 1.33949", \
-            "0.158017, 0.485908, 0.611937, 0.767526, 0.960569, 1.21273, 1.62509", \
-            "0.209409, 0.67775, 0.865636, 1.10072, 1.39354, 1.75342, 2.19966" \
+            "0.0235174, 0.101919, 0.155761, 0.244724, 0.393627, 0.641763, 1.0553", \
+            "0.0503429, 0.137015, 0.19099, 0.280067, 0.429054, 0.677247, 1.09082", \
+            "0.0664365, 0.172316, 0.226235, 0.315309, 0.464316, 0.712531, 1.12612", \
+            "0.0887668, 0.240774, 0.297573, 0.386425, 0.53532, 0.783487, 1.19706", \
+            "0.118688, 0.343403, 0.426901, 0.529994, 0.678349, 0.926136, 1.33949", \
+            "0.158037, 0.485915, 0.611942, 0.76753, 0.960572, 1.21273, 1.62509", \
+            "0.209437, 0.67776, 0.865643, 1.10072, 1.39355, 1.75343, 2.19967" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0137651, 0.117362, 0.189516, 0.308847, 0.50866, 0.841681, 1.39672", \
-            "0.0298124, 0.117391, 0.189528, 0.308858, 0.508667, 0.841684, 1.39671", \
-            "0.044381, 0.122717, 0.189842, 0.308853, 0.508666, 0.841686, 1.39671", \
-            "0.0680836, 0.152025, 0.20581, 0.311817, 0.508667, 0.841684, 1.39671", \
-            "0.10559, 0.229134, 0.274054, 0.354638, 0.522281, 0.841685, 1.39671", \
-            "0.165748, 0.355769, 0.422337, 0.504868, 0.628145, 0.889103, 1.40008", \
-            "0.265558, 0.554678, 0.658355, 0.783482, 0.937823, 1.13869, 1.53922" \
+            "0.0137684, 0.117365, 0.189519, 0.308851, 0.508663, 0.841685, 1.39672", \
+            "0.0298153, 0.117395, 0.189531, 0.308861, 0.50867, 0.841688, 1.39672", \
+            "0.044385, 0.12272, 0.189845, 0.308856, 0.50867, 0.841689, 1.39671", \
+            "0.0680895, 0.152027, 0.205813, 0.31182, 0.50867, 0.841687, 1.39672", \
+            "0.105599, 0.229137, 0.274056, 0.354641, 0.522284, 0.841688, 1.39671", \
+            "0.165761, 0.355772, 0.42234, 0.50487, 0.628147, 0.889106, 1.40008", \
+            "0.265577, 0.554683, 0.658359, 0.783484, 0.937826, 1.13869, 1.53923" \
           );
         }
       }
@@ -161,26 +161,162 @@ library (icvara_ss_1p08V_125C_b5) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00319797, 0.00342551, 0.0034426, 0.00345372, 0.00346168, 0.00346361, 0.00346549", \
-            "0.00311687, 0.00330247, 0.00335176, 0.00339028, 0.00341964, 0.00343757, 0.00344945", \
-            "0.00319646, 0.00326174, 0.00330942, 0.00335645, 0.0033936, 0.00341953, 0.00343941", \
-            "0.00344281, 0.00328456, 0.00330024, 0.00333187, 0.00336853, 0.00340046, 0.00342434", \
-            "0.00405477, 0.00352481, 0.00345239, 0.00341182, 0.00340137, 0.0034093, 0.00342419", \
-            "0.00544511, 0.0043042, 0.00406289, 0.00385381, 0.00369207, 0.003586, 0.00352588", \
-            "0.00845221, 0.00634429, 0.00579898, 0.005264, 0.00476946, 0.00435439, 0.00404027" \
+            "0.00319817, 0.00342561, 0.0034427, 0.00345382, 0.00346168, 0.00346361, 0.00346549", \
+            "0.00311705, 0.00330267, 0.00335196, 0.00339048, 0.00341964, 0.00343757, 0.00344945", \
+            "0.00319662, 0.00326194, 0.00330962, 0.00335665, 0.0033946, 0.00342053, 0.00343941", \
+            "0.00344295, 0.00328466, 0.00330034, 0.00333207, 0.00336853, 0.00340046, 0.00342434", \
+            "0.00405488, 0.00352501, 0.00345259, 0.00341202, 0.00340137, 0.0034093, 0.00342419", \
+            "0.00544517, 0.0043043, 0.00406309, 0.00385391, 0.00369207, 0.003586, 0.00352588", \
+            "0.00845221, 0.00634439, 0.00579908, 0.0052642, 0.00476946, 0.00435439, 0.00404027" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000331881, -0.000122574, -0.000108381, -9.93282e-05, -9.37409e-05, -9.04697e-05, -8.86504e-05", \
-            "-0.00044554, -0.000226022, -0.000180947, -0.000147557, -0.000124499, -0.000109554, -0.000100137", \
-            "-0.000369049, -0.00026957, -0.000220748, -0.000178737, -0.000146741, -0.000124645, -0.000110175", \
-            "-0.000116338, -0.000251699, -0.000229206, -0.000196963, -0.000164873, -0.000138964, -0.000120363", \
-            "0.000512469, -1.11261e-05, -7.69874e-05, -0.000111391, -0.000121093, -0.000117595, -0.000110043", \
-            "0.00193025, 0.000799296, 0.000554248, 0.00034532, 0.000186323, 7.92831e-05, 1.2567e-05", \
-            "0.00496902, 0.00293071, 0.00237117, 0.00181996, 0.00131307, 0.000890483, 0.000568054" \
+            "-0.00033119, -0.000121922, -0.000107729, -9.86773e-05, -9.30901e-05, -8.9819e-05, -8.79996e-05", \
+            "-0.000444877, -0.000225369, -0.000180295, -0.000146906, -0.000123849, -0.000108903, -9.94861e-05", \
+            "-0.000368404, -0.000268917, -0.000220096, -0.000178086, -0.000146091, -0.000123993, -0.000109524", \
+            "-0.000115716, -0.000251048, -0.000228555, -0.000196313, -0.000164223, -0.000138316, -0.000119713", \
+            "0.00051306, -1.0481e-05, -7.63394e-05, -0.000110742, -0.000120443, -0.000116944, -0.000109392", \
+            "0.0019308, 0.000799931, 0.00055489, 0.000345965, 0.000186971, 7.99322e-05, 1.32165e-05", \
+            "0.00496952, 0.00293133, 0.0023718, 0.0018206, 0.00131371, 0.000891134, 0.000568703" \
+          );
+        }
+      }
+    }
+  }
+  cell (icvara_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 1169.63;
+    leakage_power () {
+      value : 588.31;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1750.95;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00588141;
+      rise_capacitance : 0.00588062;
+      fall_capacitance : 0.00588219;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0233464, 0.0696821, 0.10121, 0.15318, 0.24007, 0.384801, 0.62596", \
+            "0.0481357, 0.103392, 0.135039, 0.187179, 0.274236, 0.419099, 0.660354", \
+            "0.0616345, 0.137058, 0.16916, 0.221268, 0.308345, 0.453255, 0.694558", \
+            "0.0788337, 0.188927, 0.233644, 0.29015, 0.377168, 0.522042, 0.76335", \
+            "0.0992372, 0.258833, 0.325704, 0.409631, 0.514976, 0.660433, 0.901598", \
+            "0.121043, 0.347189, 0.446067, 0.572024, 0.73078, 0.927419, 1.17864", \
+            "0.139596, 0.453126, 0.595091, 0.780033, 1.01782, 1.31524, 1.68229" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0150995, 0.0796893, 0.124678, 0.199077, 0.323661, 0.531301, 0.877366", \
+            "0.0323408, 0.0818261, 0.124695, 0.199097, 0.323669, 0.531309, 0.877364", \
+            "0.0469451, 0.0951987, 0.131408, 0.199852, 0.323672, 0.531304, 0.877367", \
+            "0.0699036, 0.134843, 0.163386, 0.218903, 0.328337, 0.531307, 0.877367", \
+            "0.105747, 0.203079, 0.24197, 0.291953, 0.377307, 0.549902, 0.87762", \
+            "0.163112, 0.308137, 0.367251, 0.440712, 0.533842, 0.667703, 0.937443", \
+            "0.258986, 0.468545, 0.558314, 0.671039, 0.811064, 0.98431, 1.20863" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0220206, 0.0617333, 0.0887481, 0.133296, 0.207792, 0.331889, 0.538675", \
+            "0.0474646, 0.0967077, 0.123818, 0.168494, 0.243107, 0.367295, 0.574145", \
+            "0.0624033, 0.130963, 0.159167, 0.203758, 0.278354, 0.402555, 0.609426", \
+            "0.0830377, 0.183543, 0.224211, 0.275219, 0.349544, 0.473598, 0.6804", \
+            "0.110609, 0.257622, 0.318602, 0.395021, 0.490787, 0.616823, 0.823172", \
+            "0.146836, 0.357961, 0.448732, 0.563816, 0.708504, 0.88743, 1.11023", \
+            "0.194169, 0.491036, 0.623074, 0.793587, 1.01135, 1.28271, 1.61694" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0120696, 0.0638627, 0.0999392, 0.159605, 0.25951, 0.426021, 0.703538", \
+            "0.028474, 0.0665875, 0.10013, 0.159617, 0.259522, 0.426024, 0.703543", \
+            "0.0423542, 0.0806464, 0.107979, 0.161127, 0.259515, 0.426029, 0.703541", \
+            "0.0648957, 0.119212, 0.141287, 0.182155, 0.266307, 0.426024, 0.703543", \
+            "0.100698, 0.183974, 0.216174, 0.256814, 0.318762, 0.449663, 0.70526", \
+            "0.158528, 0.28615, 0.335964, 0.397128, 0.473466, 0.573793, 0.7746", \
+            "0.255218, 0.446056, 0.523648, 0.61925, 0.736401, 0.879376, 1.05776" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00632354, 0.00673548, 0.00678989, 0.00682766, 0.00685456, 0.00686622, 0.00687598", \
+            "0.00620113, 0.00642671, 0.00653042, 0.00662979, 0.00671548, 0.00677714, 0.0068179", \
+            "0.00637881, 0.00639063, 0.00645724, 0.00654851, 0.00664141, 0.00671906, 0.00677983", \
+            "0.0068952, 0.00656598, 0.00653849, 0.00655296, 0.00660325, 0.00667091, 0.00673668", \
+            "0.00815487, 0.00728297, 0.00708428, 0.00692075, 0.00681295, 0.00676961, 0.00677137", \
+            "0.0109861, 0.00925096, 0.00875587, 0.00826624, 0.00781834, 0.007456, 0.00720176", \
+            "0.0170636, 0.0140357, 0.0130315, 0.0119627, 0.0108761, 0.00984778, 0.00895254" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000387772, 1.63003e-06, 4.75466e-05, 7.89696e-05, 9.98631e-05, 0.000112782, 0.000120458", \
+            "-0.000574491, -0.000280756, -0.000174998, -8.17295e-05, -8.85624e-06, 4.25381e-05, 7.64891e-05", \
+            "-0.000401537, -0.000338736, -0.000255893, -0.000162086, -7.49564e-05, -6.02235e-06, 4.30259e-05", \
+            "0.000128384, -0.000178613, -0.000189055, -0.000159835, -0.000103362, -4.05296e-05, 1.36385e-05", \
+            "0.00141993, 0.000556701, 0.000361364, 0.00020827, 0.000114105, 7.58778e-05, 7.25548e-05", \
+            "0.00430047, 0.00260719, 0.00210212, 0.00160286, 0.00115184, 0.000793197, 0.000540629", \
+            "0.0104329, 0.00756957, 0.00656301, 0.00547078, 0.00435074, 0.00329357, 0.00238047" \
           );
         }
       }

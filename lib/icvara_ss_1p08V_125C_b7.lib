@@ -85,9 +85,9 @@ library (icvara_ss_1p08V_125C_b7) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00303758;
-      rise_capacitance : 0.00303719;
-      fall_capacitance : 0.00303797;
+      capacitance : 0.00303787;
+      rise_capacitance : 0.00303748;
+      fall_capacitance : 0.00303826;
     }
     pin (Y) {
       direction : output;
@@ -105,52 +105,52 @@ library (icvara_ss_1p08V_125C_b7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0245351, 0.113381, 0.174366, 0.275108, 0.443713, 0.72467, 1.1929", \
-            "0.0497509, 0.146726, 0.207886, 0.308784, 0.477509, 0.75855, 1.22683", \
-            "0.0636011, 0.180329, 0.241462, 0.342384, 0.511155, 0.792242, 1.26056", \
-            "0.0813316, 0.245955, 0.309319, 0.410172, 0.578907, 0.859995, 1.32833", \
-            "0.102436, 0.342205, 0.43336, 0.546564, 0.715222, 0.996147, 1.46438", \
-            "0.125085, 0.46819, 0.604339, 0.773749, 0.985107, 1.26909, 1.73695", \
-            "0.14446, 0.624524, 0.823813, 1.07655, 1.39446, 1.78769, 2.2834" \
+            "0.0245381, 0.113384, 0.174369, 0.27511, 0.443715, 0.724673, 1.1929", \
+            "0.0497563, 0.146728, 0.207888, 0.308786, 0.477512, 0.758552, 1.22684", \
+            "0.0636089, 0.180331, 0.241465, 0.342386, 0.511158, 0.792245, 1.26056", \
+            "0.0813424, 0.245958, 0.309322, 0.410175, 0.57891, 0.859997, 1.32834", \
+            "0.102452, 0.34221, 0.433363, 0.546567, 0.715225, 0.996149, 1.46438", \
+            "0.125106, 0.468197, 0.604344, 0.773753, 0.98511, 1.26909, 1.73695", \
+            "0.144487, 0.624534, 0.823821, 1.07656, 1.39446, 1.78769, 2.2834" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016847, 0.142398, 0.229838, 0.374459, 0.616613, 1.0202, 1.69285", \
-            "0.0339075, 0.142418, 0.229844, 0.374467, 0.616619, 1.0202, 1.69285", \
-            "0.0488534, 0.147338, 0.229971, 0.374463, 0.616619, 1.02021, 1.69285", \
-            "0.0723952, 0.176574, 0.245249, 0.376668, 0.616618, 1.02021, 1.69285", \
-            "0.108956, 0.255978, 0.313045, 0.41852, 0.628283, 1.0202, 1.69285", \
-            "0.167312, 0.385738, 0.46697, 0.569397, 0.732785, 1.06341, 1.69441", \
-            "0.26429, 0.583174, 0.706424, 0.858181, 1.04844, 1.31053, 1.82712" \
+            "0.0168509, 0.142402, 0.229842, 0.374463, 0.616617, 1.02021, 1.69286", \
+            "0.0339103, 0.142422, 0.229848, 0.374471, 0.616623, 1.02021, 1.69285", \
+            "0.0488585, 0.147342, 0.229975, 0.374467, 0.616623, 1.02021, 1.69285", \
+            "0.0724023, 0.176577, 0.245252, 0.376672, 0.616622, 1.02021, 1.69285", \
+            "0.108965, 0.255981, 0.313048, 0.418523, 0.628287, 1.02021, 1.69285", \
+            "0.167326, 0.385743, 0.466974, 0.569399, 0.732788, 1.06341, 1.69441", \
+            "0.26431, 0.58318, 0.706429, 0.858185, 1.04844, 1.31053, 1.82712" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0231138, 0.0995524, 0.152043, 0.238768, 0.383923, 0.625811, 1.02894", \
-            "0.0491173, 0.1342, 0.186818, 0.273654, 0.418891, 0.660836, 1.064", \
-            "0.064538, 0.169098, 0.221639, 0.308459, 0.453709, 0.69567, 1.09885", \
-            "0.0859446, 0.235953, 0.292165, 0.378732, 0.523844, 0.765741, 1.16889", \
-            "0.114816, 0.334746, 0.417687, 0.520422, 0.665205, 0.906669, 1.30955", \
-            "0.15312, 0.471243, 0.595492, 0.749772, 0.941937, 1.18997, 1.59176", \
-            "0.20381, 0.654946, 0.838316, 1.06942, 1.35918, 1.71699, 2.15981" \
+            "0.0231164, 0.0995548, 0.152046, 0.23877, 0.383925, 0.625814, 1.02894", \
+            "0.0491224, 0.134202, 0.18682, 0.273656, 0.418893, 0.660839, 1.064", \
+            "0.0645451, 0.1691, 0.221641, 0.308462, 0.453711, 0.695672, 1.09885", \
+            "0.0859546, 0.235956, 0.292167, 0.378735, 0.523846, 0.765743, 1.16889", \
+            "0.11483, 0.33475, 0.417691, 0.520424, 0.665207, 0.906671, 1.30956", \
+            "0.153139, 0.47125, 0.595497, 0.749775, 0.94194, 1.18998, 1.59176", \
+            "0.203837, 0.654955, 0.838324, 1.06942, 1.35919, 1.71699, 2.15981" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0135009, 0.114451, 0.184761, 0.301042, 0.495748, 0.820258, 1.36111", \
-            "0.0297575, 0.114481, 0.184772, 0.301054, 0.495755, 0.820261, 1.3611", \
-            "0.0440686, 0.120525, 0.185299, 0.301051, 0.495753, 0.820262, 1.3611", \
-            "0.0670584, 0.151017, 0.202632, 0.304832, 0.495752, 0.820262, 1.3611", \
-            "0.103691, 0.227656, 0.272935, 0.350202, 0.511614, 0.820292, 1.3611", \
-            "0.162636, 0.351507, 0.41884, 0.502258, 0.622244, 0.873105, 1.36634", \
-            "0.260825, 0.54513, 0.649171, 0.775602, 0.93177, 1.13141, 1.51591" \
+            "0.013504, 0.114454, 0.184764, 0.301046, 0.495752, 0.820261, 1.36111", \
+            "0.0297605, 0.114484, 0.184775, 0.301057, 0.495758, 0.820264, 1.36111", \
+            "0.0440723, 0.120528, 0.185302, 0.301055, 0.495756, 0.820265, 1.36111", \
+            "0.067064, 0.151019, 0.202635, 0.304835, 0.495755, 0.820265, 1.36111", \
+            "0.1037, 0.227658, 0.272937, 0.350204, 0.511617, 0.820295, 1.36111", \
+            "0.162649, 0.351511, 0.418843, 0.50226, 0.622246, 0.873108, 1.36635", \
+            "0.260844, 0.545136, 0.649175, 0.775605, 0.931772, 1.13141, 1.51592" \
           );
         }
       }
@@ -161,26 +161,162 @@ library (icvara_ss_1p08V_125C_b7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00321661, 0.00344679, 0.0034647, 0.00347632, 0.00348427, 0.00348635, 0.00348882", \
-            "0.00315462, 0.00332363, 0.00337273, 0.00341175, 0.0034412, 0.00346029, 0.00347176", \
-            "0.00325844, 0.00329107, 0.00333507, 0.00338029, 0.00341714, 0.00344322, 0.0034617", \
-            "0.00355791, 0.00334164, 0.00334564, 0.00336856, 0.00339901, 0.0034271, 0.00344957", \
-            "0.00428397, 0.00365689, 0.00355859, 0.00349391, 0.00346376, 0.00345684, 0.00346232", \
-            "0.00590964, 0.00461878, 0.00432818, 0.0040674, 0.00385625, 0.00370734, 0.00361381", \
-            "0.00939038, 0.00707636, 0.00644576, 0.00581449, 0.00521624, 0.00469932, 0.00429379" \
+            "0.00321689, 0.00344709, 0.0034649, 0.00347652, 0.00348427, 0.00348635, 0.00348882", \
+            "0.00315486, 0.00332383, 0.00337293, 0.00341195, 0.0034422, 0.00346029, 0.00347176", \
+            "0.00325867, 0.00329137, 0.00333537, 0.00338049, 0.00341714, 0.00344322, 0.0034617", \
+            "0.00355812, 0.00334184, 0.00334584, 0.00336876, 0.00339901, 0.0034281, 0.00344957", \
+            "0.00428414, 0.00365719, 0.00355879, 0.00349421, 0.00346376, 0.00345784, 0.00346232", \
+            "0.00590976, 0.00461908, 0.00432838, 0.0040676, 0.00385625, 0.00370734, 0.00361381", \
+            "0.00939048, 0.00707656, 0.00644596, 0.00581469, 0.00521724, 0.00470032, 0.00429479" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000329495, -0.000117194, -0.000102306, -9.27286e-05, -8.68157e-05, -8.33402e-05, -8.14695e-05", \
-            "-0.000425897, -0.000221247, -0.000175955, -0.000141999, -0.000118374, -0.000103014, -9.33852e-05", \
-            "-0.000325861, -0.000257424, -0.000211474, -0.000170826, -0.000139355, -0.000117431, -0.000103061", \
-            "-2.08858e-05, -0.000213225, -0.000201365, -0.000176845, -0.000149836, -0.000127071, -0.000110428", \
-            "0.000720602, 0.00010064, 9.54918e-06, -4.7551e-05, -7.55811e-05, -8.54582e-05, -8.71175e-05", \
-            "0.00237135, 0.0010911, 0.000796899, 0.000537427, 0.000330611, 0.000182972, 8.47419e-05", \
-            "0.00588089, 0.0036362, 0.00299091, 0.0023433, 0.00173446, 0.0012131, 0.000803391" \
+            "-0.000328878, -0.000116614, -0.000101725, -9.21492e-05, -8.62365e-05, -8.2761e-05, -8.08903e-05", \
+            "-0.000425308, -0.000220665, -0.000175374, -0.000141419, -0.000117795, -0.000102435, -9.28053e-05", \
+            "-0.000325292, -0.000256842, -0.000210894, -0.000170246, -0.000138776, -0.000116852, -0.000102481", \
+            "-2.03399e-05, -0.000212646, -0.000200786, -0.000176266, -0.000149257, -0.000126492, -0.000109848", \
+            "0.000721115, 0.000101212, 1.01249e-05, -4.69734e-05, -7.50029e-05, -8.48799e-05, -8.65384e-05", \
+            "0.00237182, 0.00109166, 0.000797467, 0.000538, 0.000331187, 0.000183549, 8.53199e-05", \
+            "0.00588131, 0.00363675, 0.00299146, 0.00234387, 0.00173503, 0.00121367, 0.00080397" \
+          );
+        }
+      }
+    }
+  }
+  cell (icvara_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 1735.83;
+    leakage_power () {
+      value : 979.769;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 2491.9;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00589604;
+      rise_capacitance : 0.00589526;
+      fall_capacitance : 0.00589682;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0228644, 0.0678514, 0.0984682, 0.14893, 0.233295, 0.373814, 0.607955", \
+            "0.0466244, 0.101069, 0.131787, 0.182403, 0.26693, 0.40758, 0.641814", \
+            "0.059272, 0.133913, 0.165416, 0.215995, 0.300529, 0.441218, 0.675496", \
+            "0.0753222, 0.18337, 0.227808, 0.283875, 0.36835, 0.508985, 0.743254", \
+            "0.0941526, 0.249269, 0.315249, 0.398506, 0.503396, 0.645369, 0.879471", \
+            "0.113827, 0.331808, 0.428326, 0.552205, 0.709362, 0.904908, 1.15248", \
+            "0.129343, 0.429891, 0.567137, 0.747044, 0.980137, 1.27385, 1.63832" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0147871, 0.077561, 0.121284, 0.193589, 0.314666, 0.516462, 0.852787", \
+            "0.0321399, 0.0801009, 0.121384, 0.193611, 0.314676, 0.516469, 0.852789", \
+            "0.0464022, 0.0942263, 0.128936, 0.194761, 0.314673, 0.516466, 0.852791", \
+            "0.0687169, 0.134021, 0.162207, 0.215395, 0.320526, 0.51647, 0.85279", \
+            "0.103616, 0.200626, 0.239945, 0.290426, 0.372415, 0.538064, 0.853604", \
+            "0.159697, 0.302466, 0.361818, 0.436034, 0.530157, 0.661107, 0.919826", \
+            "0.253837, 0.458159, 0.546929, 0.659569, 0.800759, 0.975976, 1.20001" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0216618, 0.0603747, 0.0867145, 0.130144, 0.202768, 0.323742, 0.525322", \
+            "0.0462933, 0.0949203, 0.121343, 0.164891, 0.237627, 0.358689, 0.560333", \
+            "0.060608, 0.128417, 0.156296, 0.199737, 0.272441, 0.393507, 0.595164", \
+            "0.0804087, 0.179052, 0.219468, 0.270297, 0.3428, 0.46369, 0.665259", \
+            "0.107074, 0.250041, 0.310197, 0.385988, 0.481327, 0.605269, 0.806328", \
+            "0.142435, 0.346117, 0.434773, 0.54796, 0.691163, 0.869068, 1.09013", \
+            "0.189295, 0.474052, 0.601838, 0.767851, 0.98138, 1.24932, 1.58115" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0118493, 0.0623188, 0.0974746, 0.155615, 0.252966, 0.415221, 0.685646", \
+            "0.0283502, 0.065463, 0.097815, 0.155634, 0.252973, 0.415229, 0.685651", \
+            "0.0419578, 0.0801321, 0.106354, 0.157588, 0.252979, 0.415226, 0.685648", \
+            "0.0638648, 0.118581, 0.140715, 0.179903, 0.260903, 0.415244, 0.685649", \
+            "0.0989026, 0.181982, 0.214546, 0.2556, 0.315785, 0.441614, 0.688328", \
+            "0.15561, 0.281475, 0.331516, 0.393327, 0.470544, 0.570136, 0.762899", \
+            "0.250815, 0.437292, 0.51419, 0.609818, 0.727965, 0.872651, 1.05284" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00637158, 0.00678485, 0.00684139, 0.00688075, 0.00690873, 0.0069207, 0.00693065", \
+            "0.00628859, 0.00648292, 0.00658296, 0.00668133, 0.00676761, 0.00682957, 0.00687152", \
+            "0.00651597, 0.00647469, 0.00652924, 0.0066118, 0.00669948, 0.00677545, 0.00683539", \
+            "0.00714027, 0.00672474, 0.00667128, 0.00666145, 0.00669223, 0.00674619, 0.00680314", \
+            "0.00863004, 0.00762253, 0.00737578, 0.00716114, 0.00700372, 0.00691669, 0.00688663", \
+            "0.0119328, 0.0100033, 0.00942626, 0.00884242, 0.0082917, 0.00782667, 0.00748162", \
+            "0.0189573, 0.0156894, 0.014557, 0.0133294, 0.0120567, 0.0108246, 0.00972358" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000390969, 4.4445e-07, 4.84538e-05, 8.14587e-05, 0.00010345, 0.00011711, 0.000125292", \
+            "-0.000542015, -0.000277603, -0.000174147, -8.10429e-05, -7.26951e-06, 4.52261e-05, 8.00742e-05", \
+            "-0.000320646, -0.000309876, -0.000237603, -0.000150805, -6.74119e-05, -8.90354e-08, 4.83653e-05", \
+            "0.00031536, -7.71304e-05, -0.000112655, -0.000106049, -6.71931e-05, -1.63458e-05, 3.02565e-05", \
+            "0.00183409, 0.000836284, 0.00059331, 0.000390105, 0.000248156, 0.00016987, 0.000136339", \
+            "0.00518176, 0.00329551, 0.00270826, 0.00211487, 0.00156276, 0.0011055, 0.000766015", \
+            "0.012256, 0.00915095, 0.00801695, 0.0067651, 0.00545855, 0.00419975, 0.00308519" \
           );
         }
       }

@@ -85,9 +85,9 @@ library (icvara_tt_1p20V_25C_b1) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00313524;
-      rise_capacitance : 0.00313479;
-      fall_capacitance : 0.00313569;
+      capacitance : 0.00313553;
+      rise_capacitance : 0.00313508;
+      fall_capacitance : 0.00313598;
     }
     pin (Y) {
       direction : output;
@@ -105,52 +105,52 @@ library (icvara_tt_1p20V_25C_b1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0190594, 0.081085, 0.123592, 0.193779, 0.31122, 0.506904, 0.833012", \
-            "0.0392519, 0.114327, 0.156943, 0.227247, 0.344795, 0.540558, 0.866716", \
-            "0.0495809, 0.147789, 0.190382, 0.260678, 0.378241, 0.574034, 0.900221", \
-            "0.0626592, 0.203683, 0.256892, 0.328098, 0.445616, 0.641379, 0.967562", \
-            "0.0780493, 0.279636, 0.358282, 0.456133, 0.581023, 0.776724, 1.10278", \
-            "0.0940767, 0.376862, 0.492429, 0.637957, 0.820518, 1.04739, 1.37363", \
-            "0.106649, 0.496168, 0.661337, 0.87417, 1.14589, 1.48487, 1.90489" \
+            "0.0190615, 0.0810869, 0.123594, 0.19378, 0.311222, 0.506906, 0.833014", \
+            "0.0392566, 0.114329, 0.156945, 0.227249, 0.344797, 0.54056, 0.866718", \
+            "0.0495874, 0.147791, 0.190384, 0.26068, 0.378243, 0.574036, 0.900223", \
+            "0.0626684, 0.203685, 0.256894, 0.3281, 0.445618, 0.641381, 0.967564", \
+            "0.0780616, 0.27964, 0.358285, 0.456135, 0.581025, 0.776726, 1.10278", \
+            "0.0940933, 0.376868, 0.492434, 0.63796, 0.820521, 1.04739, 1.37363", \
+            "0.106671, 0.496177, 0.661344, 0.874175, 1.14589, 1.48487, 1.90489" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0117973, 0.0998206, 0.161397, 0.263244, 0.433777, 0.717998, 1.1917", \
-            "0.0292438, 0.100939, 0.161418, 0.263255, 0.433786, 0.718, 1.19169", \
-            "0.0416375, 0.111948, 0.16505, 0.263252, 0.433783, 0.718002, 1.19169", \
-            "0.0610688, 0.14939, 0.191464, 0.275048, 0.434448, 0.718, 1.19169", \
-            "0.0919489, 0.220947, 0.269548, 0.336777, 0.468585, 0.724128, 1.19169", \
-            "0.142383, 0.330449, 0.402411, 0.491891, 0.607784, 0.813084, 1.21965", \
-            "0.228768, 0.496125, 0.603695, 0.73797, 0.905344, 1.11618, 1.4367" \
+            "0.0117997, 0.0998233, 0.1614, 0.263247, 0.43378, 0.718001, 1.1917", \
+            "0.0292464, 0.100941, 0.16142, 0.263258, 0.433789, 0.718003, 1.1917", \
+            "0.0416415, 0.11195, 0.165053, 0.263255, 0.433785, 0.718005, 1.19169", \
+            "0.061075, 0.149392, 0.191466, 0.27505, 0.434451, 0.718002, 1.19169", \
+            "0.0919575, 0.22095, 0.26955, 0.336779, 0.468588, 0.72413, 1.19169", \
+            "0.142394, 0.330452, 0.402414, 0.491893, 0.607786, 0.813086, 1.21965", \
+            "0.228784, 0.49613, 0.6037, 0.737973, 0.905347, 1.11618, 1.4367" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0176707, 0.0670551, 0.100894, 0.156784, 0.250318, 0.406175, 0.665918", \
-            "0.0385466, 0.102132, 0.136042, 0.192005, 0.285599, 0.4415, 0.701271", \
-            "0.0501975, 0.136984, 0.171224, 0.227144, 0.32073, 0.476634, 0.736411", \
-            "0.0661182, 0.192441, 0.239089, 0.298067, 0.391495, 0.54731, 0.80704", \
-            "0.0871923, 0.270917, 0.340635, 0.426682, 0.534006, 0.689439, 0.948891", \
-            "0.114398, 0.377186, 0.481206, 0.610739, 0.771797, 0.970435, 1.23339", \
-            "0.149103, 0.517728, 0.66945, 0.862151, 1.10507, 1.40511, 1.77388" \
+            "0.0176723, 0.0670566, 0.100896, 0.156786, 0.250319, 0.406177, 0.665919", \
+            "0.0385507, 0.102134, 0.136044, 0.192006, 0.2856, 0.441502, 0.701273", \
+            "0.0502034, 0.136986, 0.171225, 0.227145, 0.320731, 0.476636, 0.736413", \
+            "0.0661266, 0.192443, 0.239091, 0.298068, 0.391497, 0.547312, 0.807042", \
+            "0.087204, 0.27092, 0.340638, 0.426684, 0.534007, 0.68944, 0.948893", \
+            "0.114414, 0.377191, 0.48121, 0.610742, 0.771799, 0.970436, 1.23339", \
+            "0.149124, 0.517736, 0.669456, 0.862156, 1.10508, 1.40512, 1.77388" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00900347, 0.0741455, 0.119887, 0.195537, 0.322209, 0.53333, 0.885197", \
-            "0.0251773, 0.0761438, 0.119911, 0.195546, 0.322219, 0.533337, 0.885191", \
-            "0.0370719, 0.0885675, 0.125515, 0.195889, 0.322221, 0.533335, 0.88519", \
-            "0.0562594, 0.126195, 0.154513, 0.211592, 0.324893, 0.533337, 0.885191", \
-            "0.0870882, 0.192363, 0.230063, 0.278148, 0.365979, 0.545578, 0.885189", \
-            "0.137919, 0.296681, 0.353904, 0.423813, 0.512106, 0.646792, 0.928307", \
-            "0.225033, 0.459407, 0.547572, 0.655146, 0.786816, 0.949538, 1.16713" \
+            "0.00900524, 0.0741476, 0.119889, 0.195539, 0.322211, 0.533332, 0.885199", \
+            "0.0251792, 0.0761458, 0.119913, 0.195548, 0.322221, 0.533339, 0.885193", \
+            "0.0370752, 0.088569, 0.125516, 0.195891, 0.322223, 0.533338, 0.885192", \
+            "0.0562644, 0.126196, 0.154514, 0.211593, 0.324895, 0.533339, 0.885193", \
+            "0.0870957, 0.192365, 0.230065, 0.278149, 0.36598, 0.54558, 0.885191", \
+            "0.13793, 0.296684, 0.353906, 0.423814, 0.512108, 0.646794, 0.928309", \
+            "0.225048, 0.459411, 0.547576, 0.655149, 0.786818, 0.94954, 1.16713" \
           );
         }
       }
@@ -161,26 +161,162 @@ library (icvara_tt_1p20V_25C_b1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00388572, 0.00422411, 0.00425648, 0.00427811, 0.00429271, 0.00429853, 0.00430424", \
-            "0.00390716, 0.00404051, 0.00410817, 0.00416841, 0.0042177, 0.00425053, 0.00427323", \
-            "0.00411979, 0.0040299, 0.00407146, 0.0041275, 0.0041807, 0.00422352, 0.00425623", \
-            "0.00466043, 0.00419279, 0.00415365, 0.00415109, 0.00417469, 0.00420851, 0.00424022", \
-            "0.00591465, 0.00482547, 0.00462133, 0.00446077, 0.00435566, 0.00430449, 0.0042872", \
-            "0.00864808, 0.00657313, 0.00606939, 0.00559353, 0.00517762, 0.00485545, 0.00463515", \
-            "0.0143934, 0.0108672, 0.00983791, 0.00878264, 0.00774754, 0.00680736, 0.00602507" \
+            "0.00388579, 0.00422411, 0.00425648, 0.00427821, 0.00429271, 0.00429853, 0.00430424", \
+            "0.00390719, 0.00404051, 0.00410817, 0.00416841, 0.0042177, 0.00425053, 0.00427323", \
+            "0.00411979, 0.0040299, 0.00407156, 0.0041275, 0.0041807, 0.00422352, 0.00425623", \
+            "0.0046604, 0.00419279, 0.00415365, 0.00415109, 0.00417469, 0.00420851, 0.00424022", \
+            "0.00591457, 0.00482547, 0.00462133, 0.00446077, 0.00435566, 0.00430449, 0.0042872", \
+            "0.00864788, 0.00657313, 0.00606939, 0.00559363, 0.00517762, 0.00485545, 0.00463515", \
+            "0.0143932, 0.0108672, 0.00983791, 0.00878264, 0.00774754, 0.00680736, 0.00602507" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000621579, -0.000301028, -0.000275786, -0.000259242, -0.000248902, -0.000242613, -0.000238785", \
-            "-0.000660176, -0.000456618, -0.000391492, -0.000339251, -0.000301188, -0.000275553, -0.000258849", \
-            "-0.000466159, -0.00048691, -0.000433362, -0.000378534, -0.000331997, -0.00029752, -0.000273788", \
-            "5.79428e-05, -0.00036131, -0.000376862, -0.000363607, -0.000335667, -0.000306343, -0.00028219", \
-            "0.00129628, 0.000217147, 3.61946e-05, -9.49247e-05, -0.000174309, -0.000213488, -0.000229361", \
-            "0.00401729, 0.0018932, 0.00140042, 0.000951248, 0.000574882, 0.000292661, 9.88868e-05", \
-            "0.00975371, 0.0061058, 0.00505326, 0.00399907, 0.00299423, 0.00210932, 0.00139163" \
+            "-0.000620549, -0.000300046, -0.000274805, -0.000258262, -0.000247922, -0.000241633, -0.000237805", \
+            "-0.000659193, -0.000455634, -0.00039051, -0.00033827, -0.000300208, -0.000274573, -0.000257869", \
+            "-0.000465203, -0.000485928, -0.000432381, -0.000377554, -0.000331017, -0.00029654, -0.000272809", \
+            "5.88616e-05, -0.000360334, -0.000375884, -0.000362628, -0.000334688, -0.000305364, -0.000281211", \
+            "0.00129714, 0.000218113, 3.71676e-05, -9.39483e-05, -0.000173331, -0.00021251, -0.000228382", \
+            "0.00401809, 0.00189415, 0.00140138, 0.000952218, 0.000575856, 0.000293638, 9.98638e-05", \
+            "0.00975443, 0.00610671, 0.0050542, 0.00400002, 0.00299519, 0.00211029, 0.00139261" \
+          );
+        }
+      }
+    }
+  }
+  cell (icvara_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 129.725;
+    leakage_power () {
+      value : 81.2423;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 178.207;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00609127;
+      rise_capacitance : 0.0060903;
+      fall_capacitance : 0.00609223;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0179169, 0.0493201, 0.0706884, 0.105869, 0.164652, 0.262536, 0.425615", \
+            "0.0365542, 0.0825406, 0.103935, 0.139193, 0.198089, 0.296084, 0.459249", \
+            "0.0458979, 0.110533, 0.136967, 0.172655, 0.231527, 0.329528, 0.492719", \
+            "0.0576461, 0.149505, 0.187972, 0.236499, 0.298964, 0.396927, 0.560078", \
+            "0.07127, 0.200281, 0.256512, 0.328189, 0.418888, 0.532253, 0.695475", \
+            "0.084956, 0.263106, 0.343405, 0.448002, 0.582524, 0.751221, 0.960975", \
+            "0.0945561, 0.337047, 0.449063, 0.597455, 0.792588, 1.04245, 1.35594" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0105791, 0.0541614, 0.0849517, 0.13587, 0.221136, 0.363248, 0.600098", \
+            "0.0275828, 0.0608144, 0.087193, 0.135899, 0.221154, 0.363257, 0.6001", \
+            "0.039403, 0.0794144, 0.10048, 0.142211, 0.221616, 0.363258, 0.600104", \
+            "0.0578392, 0.115733, 0.139515, 0.17303, 0.238966, 0.366555, 0.600104", \
+            "0.0873664, 0.171981, 0.206838, 0.250893, 0.308566, 0.411267, 0.614436", \
+            "0.136065, 0.257211, 0.309264, 0.375047, 0.45783, 0.562811, 0.723066", \
+            "0.220373, 0.389435, 0.464937, 0.562538, 0.687085, 0.841908, 1.03522" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0167395, 0.0417798, 0.0587774, 0.0867798, 0.133586, 0.21154, 0.341427", \
+            "0.0361331, 0.0765972, 0.0938551, 0.121911, 0.16879, 0.246806, 0.376742", \
+            "0.0468604, 0.104384, 0.127518, 0.157133, 0.203947, 0.281943, 0.411876", \
+            "0.0614815, 0.144558, 0.178603, 0.221246, 0.274939, 0.352761, 0.482584", \
+            "0.0807862, 0.199787, 0.25029, 0.314024, 0.394003, 0.493231, 0.624847", \
+            "0.105651, 0.273216, 0.346799, 0.441371, 0.56155, 0.710814, 0.89494", \
+            "0.137352, 0.369221, 0.474029, 0.61103, 0.788601, 1.01292, 1.29131" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00815503, 0.0402303, 0.0631004, 0.100926, 0.164259, 0.26982, 0.445753", \
+            "0.0240114, 0.0480539, 0.0664169, 0.101297, 0.164267, 0.269827, 0.445762", \
+            "0.0353028, 0.0667619, 0.0809134, 0.109456, 0.165875, 0.269833, 0.445757", \
+            "0.0535157, 0.100218, 0.118664, 0.142583, 0.18658, 0.276266, 0.445762", \
+            "0.083067, 0.15363, 0.181315, 0.215708, 0.259621, 0.327022, 0.467734", \
+            "0.132142, 0.237095, 0.279637, 0.332275, 0.397365, 0.478368, 0.587155", \
+            "0.217067, 0.369179, 0.433369, 0.514118, 0.614639, 0.7372, 0.887475" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00766743, 0.00824483, 0.00834225, 0.00841262, 0.00846341, 0.00849006, 0.00850948", \
+            "0.00776797, 0.00785992, 0.00797024, 0.00809861, 0.0082274, 0.00832805, 0.00840147", \
+            "0.00821898, 0.00796421, 0.00797773, 0.0080456, 0.00814639, 0.00825004, 0.00834446", \
+            "0.00933789, 0.00852638, 0.00837141, 0.00826858, 0.00823337, 0.00826002, 0.00831944", \
+            "0.0118999, 0.0102012, 0.00974927, 0.00932354, 0.00896433, 0.00871098, 0.00856839", \
+            "0.017434, 0.0143978, 0.0134386, 0.0124415, 0.0114582, 0.0105739, 0.00985631", \
+            "0.0290022, 0.0241539, 0.0223575, 0.0203673, 0.0182611, 0.0161597, 0.0141951" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000876942, -0.000302701, -0.000223101, -0.000167314, -0.000129541, -0.000105772, -9.12409e-05", \
+            "-0.000892234, -0.00067825, -0.000548723, -0.00041883, -0.00030765, -0.000224238, -0.000166728", \
+            "-0.000475324, -0.000642464, -0.000586861, -0.000493261, -0.00038588, -0.000289173, -0.000214448", \
+            "0.000613903, -0.000154086, -0.000273187, -0.000331273, -0.000326967, -0.000282597, -0.000226709", \
+            "0.00314699, 0.00143324, 0.00100163, 0.000615053, 0.0003112, 0.000112711, 5.24834e-06", \
+            "0.0086592, 0.00553198, 0.00455919, 0.00357239, 0.00263181, 0.00181745, 0.00118169", \
+            "0.0202124, 0.0151985, 0.0133377, 0.0112915, 0.0091669, 0.00710494, 0.00523564" \
           );
         }
       }

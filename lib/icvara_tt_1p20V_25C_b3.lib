@@ -85,9 +85,9 @@ library (icvara_tt_1p20V_25C_b3) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00314148;
-      rise_capacitance : 0.00314103;
-      fall_capacitance : 0.00314193;
+      capacitance : 0.00314178;
+      rise_capacitance : 0.00314132;
+      fall_capacitance : 0.00314223;
     }
     pin (Y) {
       direction : output;
@@ -105,52 +105,52 @@ library (icvara_tt_1p20V_25C_b3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018703, 0.0791456, 0.120572, 0.18897, 0.303417, 0.494109, 0.811895", \
-            "0.03801, 0.111952, 0.153468, 0.221977, 0.336527, 0.527296, 0.845134", \
-            "0.0477302, 0.144964, 0.186471, 0.254962, 0.369524, 0.560317, 0.878179", \
-            "0.0600473, 0.198649, 0.251602, 0.321506, 0.43601, 0.626763, 0.944609", \
-            "0.0743978, 0.270964, 0.348794, 0.446042, 0.56963, 0.760332, 1.07803", \
-            "0.0890161, 0.362894, 0.476211, 0.619884, 0.801065, 1.02697, 1.34533", \
-            "0.0996164, 0.475147, 0.635692, 0.843786, 1.11135, 1.44719, 1.86499" \
+            "0.018705, 0.0791475, 0.120574, 0.188972, 0.303419, 0.494111, 0.811897", \
+            "0.0380146, 0.111954, 0.15347, 0.221979, 0.336529, 0.527298, 0.845136", \
+            "0.0477367, 0.144966, 0.186473, 0.254964, 0.369526, 0.560319, 0.878181", \
+            "0.0600559, 0.198651, 0.251604, 0.321508, 0.436012, 0.626765, 0.944611", \
+            "0.0744097, 0.270968, 0.348797, 0.446044, 0.569632, 0.760334, 1.07803", \
+            "0.0890323, 0.3629, 0.476215, 0.619887, 0.801068, 1.02697, 1.34533", \
+            "0.0996379, 0.475155, 0.635699, 0.843791, 1.11135, 1.4472, 1.86499" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0116533, 0.0974086, 0.157468, 0.256797, 0.423121, 0.700326, 1.16233", \
-            "0.0289702, 0.0988, 0.157487, 0.256811, 0.423125, 0.700331, 1.16232", \
-            "0.0409774, 0.110492, 0.161768, 0.256811, 0.423127, 0.700331, 1.16233", \
-            "0.0599529, 0.148499, 0.189349, 0.270022, 0.424252, 0.70033, 1.16233", \
-            "0.0901077, 0.218495, 0.267495, 0.333815, 0.461055, 0.708117, 1.16233", \
-            "0.139594, 0.324849, 0.397125, 0.487379, 0.603625, 0.802038, 1.19482", \
-            "0.224666, 0.485926, 0.59252, 0.726909, 0.895587, 1.10817, 1.42085" \
+            "0.0116555, 0.0974113, 0.15747, 0.2568, 0.423124, 0.700329, 1.16234", \
+            "0.0289734, 0.0988025, 0.15749, 0.256814, 0.423127, 0.700334, 1.16233", \
+            "0.0409817, 0.110494, 0.16177, 0.256814, 0.42313, 0.700334, 1.16233", \
+            "0.0599586, 0.148501, 0.189351, 0.270025, 0.424255, 0.700333, 1.16233", \
+            "0.090116, 0.218497, 0.267497, 0.333817, 0.461057, 0.708119, 1.16233", \
+            "0.139605, 0.324852, 0.397128, 0.487381, 0.603627, 0.80204, 1.19482", \
+            "0.224681, 0.485932, 0.592524, 0.726912, 0.895589, 1.10817, 1.42085" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0173756, 0.0655756, 0.0986005, 0.153143, 0.244421, 0.396516, 0.649988", \
-            "0.0374928, 0.100253, 0.133333, 0.187944, 0.279278, 0.431416, 0.684916", \
-            "0.0486456, 0.134477, 0.168129, 0.222681, 0.313998, 0.466134, 0.719637", \
-            "0.063966, 0.188055, 0.234452, 0.292823, 0.383964, 0.535993, 0.789437", \
-            "0.0843575, 0.263417, 0.332375, 0.417861, 0.524776, 0.676533, 0.929662", \
-            "0.110895, 0.365277, 0.467224, 0.595043, 0.754815, 0.952531, 1.21101", \
-            "0.145198, 0.500301, 0.647731, 0.836075, 1.07516, 1.37228, 1.73895" \
+            "0.0173772, 0.065577, 0.098602, 0.153145, 0.244422, 0.396518, 0.64999", \
+            "0.0374972, 0.100255, 0.133335, 0.187945, 0.279279, 0.431417, 0.684918", \
+            "0.0486516, 0.134479, 0.16813, 0.222683, 0.314, 0.466135, 0.719639", \
+            "0.063974, 0.188057, 0.234454, 0.292825, 0.383966, 0.535994, 0.789438", \
+            "0.0843686, 0.263421, 0.332378, 0.417863, 0.524778, 0.676534, 0.929664", \
+            "0.11091, 0.365282, 0.467228, 0.595046, 0.754818, 0.952532, 1.21102", \
+            "0.145218, 0.500308, 0.647737, 0.836079, 1.07516, 1.37228, 1.73895" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00892198, 0.0723749, 0.117003, 0.190808, 0.314395, 0.520371, 0.863664", \
-            "0.0250643, 0.0747073, 0.117047, 0.190827, 0.314401, 0.520377, 0.863658", \
-            "0.0366529, 0.0877022, 0.123282, 0.191369, 0.314406, 0.520376, 0.863656", \
-            "0.055344, 0.125504, 0.153373, 0.208314, 0.317811, 0.520375, 0.863656", \
-            "0.0857099, 0.190444, 0.228468, 0.27674, 0.361248, 0.534622, 0.863658", \
-            "0.135825, 0.292289, 0.349732, 0.420245, 0.50923, 0.640235, 0.911652", \
-            "0.22196, 0.451393, 0.538777, 0.646399, 0.779072, 0.943232, 1.15853" \
+            "0.00892355, 0.0723769, 0.117005, 0.19081, 0.314397, 0.520373, 0.863666", \
+            "0.0250664, 0.0747091, 0.117049, 0.190829, 0.314403, 0.520379, 0.86366", \
+            "0.0366559, 0.0877036, 0.123284, 0.191371, 0.314408, 0.520378, 0.863658", \
+            "0.0553491, 0.125505, 0.153374, 0.208316, 0.317813, 0.520377, 0.863658", \
+            "0.085717, 0.190446, 0.228469, 0.276741, 0.361249, 0.534623, 0.86366", \
+            "0.135836, 0.292292, 0.349734, 0.420246, 0.509231, 0.640236, 0.911654", \
+            "0.221974, 0.451398, 0.53878, 0.646402, 0.779073, 0.943233, 1.15853" \
           );
         }
       }
@@ -161,26 +161,162 @@ library (icvara_tt_1p20V_25C_b3) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00389937, 0.0042395, 0.00427325, 0.00429567, 0.00431065, 0.00431743, 0.00432308", \
-            "0.00395921, 0.00406119, 0.00412644, 0.00418587, 0.00423564, 0.00426943, 0.00429107", \
-            "0.00421504, 0.00407078, 0.00410314, 0.00415296, 0.00420363, 0.00424342, 0.00427507", \
-            "0.00484854, 0.00429057, 0.00422932, 0.00420785, 0.00421662, 0.00424141, 0.00426806", \
-            "0.00629559, 0.00506504, 0.0048176, 0.00461372, 0.0044696, 0.00438638, 0.00434703", \
-            "0.00941756, 0.00714279, 0.00656265, 0.00600257, 0.00549954, 0.00509633, 0.00480698", \
-            "0.0159405, 0.0121668, 0.011014, 0.00981257, 0.00861244, 0.00749823, 0.00654788" \
+            "0.00389953, 0.0042396, 0.00427335, 0.00429577, 0.00431065, 0.00431743, 0.00432308", \
+            "0.00395932, 0.00406129, 0.00412654, 0.00418597, 0.00423564, 0.00426943, 0.00429107", \
+            "0.00421512, 0.00407098, 0.00410334, 0.00415306, 0.00420363, 0.00424342, 0.00427507", \
+            "0.00484859, 0.00429067, 0.00422942, 0.00420795, 0.00421662, 0.00424141, 0.00426806", \
+            "0.00629559, 0.00506514, 0.0048178, 0.00461382, 0.0044696, 0.00438638, 0.00434703", \
+            "0.00941756, 0.00714289, 0.00656275, 0.00600267, 0.00550054, 0.00509633, 0.00480698", \
+            "0.0159404, 0.0121669, 0.0110141, 0.00981257, 0.00861244, 0.00749823, 0.00654788" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000624207, -0.000300031, -0.000273661, -0.000256372, -0.000245459, -0.000238839, -0.000234814", \
-            "-0.000627873, -0.000452155, -0.000388375, -0.000336359, -0.000298061, -0.000272102, -0.000255165", \
-            "-0.000391755, -0.000465299, -0.000419074, -0.000368815, -0.000324836, -0.000291707, -0.000268721", \
-            "0.000224832, -0.000288057, -0.000323606, -0.000326574, -0.000310457, -0.000289025, -0.000269949", \
-            "0.00165661, 0.000424234, 0.00020073, 2.90657e-05, -8.55353e-05, -0.000152201, -0.000187964", \
-            "0.00476794, 0.00242094, 0.00184739, 0.00131379, 0.000854335, 0.000497649, 0.000242869", \
-            "0.0112842, 0.00736011, 0.00616948, 0.00495701, 0.00378285, 0.00272921, 0.00185585" \
+            "-0.000623266, -0.000299137, -0.000272769, -0.000255479, -0.000244568, -0.000237948, -0.000233923", \
+            "-0.000626982, -0.00045126, -0.000387481, -0.000335467, -0.000297169, -0.00027121, -0.000254274", \
+            "-0.000390893, -0.000464405, -0.000418181, -0.000367923, -0.000323945, -0.000290816, -0.000267828", \
+            "0.000225655, -0.000287169, -0.000322716, -0.000325683, -0.000309566, -0.000288134, -0.000269059", \
+            "0.00165738, 0.00042511, 0.000201614, 2.9953e-05, -8.4646e-05, -0.00015131, -0.000187072", \
+            "0.00476864, 0.0024218, 0.00184826, 0.00131467, 0.000855221, 0.000498537, 0.000243759", \
+            "0.0112848, 0.00736093, 0.00617033, 0.00495788, 0.00378373, 0.00273009, 0.00185674" \
+          );
+        }
+      }
+    }
+  }
+  cell (icvara_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 167.54;
+    leakage_power () {
+      value : 98.128;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 236.951;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00610374;
+      rise_capacitance : 0.00610276;
+      fall_capacitance : 0.00610472;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.01759, 0.0481856, 0.0690129, 0.1033, 0.160586, 0.255974, 0.414894", \
+            "0.0353365, 0.0809725, 0.101816, 0.136176, 0.193566, 0.289059, 0.448063", \
+            "0.0441597, 0.107849, 0.134151, 0.1692, 0.226562, 0.322055, 0.481079", \
+            "0.0552151, 0.144972, 0.183055, 0.231294, 0.29311, 0.38857, 0.547542", \
+            "0.0678836, 0.192998, 0.24818, 0.318965, 0.408992, 0.521875, 0.681167", \
+            "0.0802624, 0.252154, 0.330247, 0.432558, 0.565057, 0.732207, 0.940858", \
+            "0.088039, 0.321231, 0.42951, 0.573505, 0.763857, 1.00927, 1.31927" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0105003, 0.0528763, 0.0829058, 0.13257, 0.215729, 0.354332, 0.585337", \
+            "0.0274333, 0.0600788, 0.0855442, 0.132651, 0.215746, 0.354343, 0.585341", \
+            "0.0387402, 0.0790395, 0.0994205, 0.139683, 0.216482, 0.354344, 0.585343", \
+            "0.0567252, 0.114549, 0.138551, 0.171546, 0.235176, 0.358519, 0.585343", \
+            "0.0856379, 0.169226, 0.204273, 0.2487, 0.306513, 0.405734, 0.601993", \
+            "0.133462, 0.252061, 0.303682, 0.369574, 0.453016, 0.558854, 0.715136", \
+            "0.21655, 0.381069, 0.455185, 0.551617, 0.675824, 0.831585, 1.0266" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0164719, 0.0409055, 0.0574966, 0.0848259, 0.130504, 0.206578, 0.333331", \
+            "0.0350895, 0.0751968, 0.0921785, 0.119547, 0.165289, 0.241423, 0.368221", \
+            "0.0454076, 0.102036, 0.125069, 0.154379, 0.200049, 0.276151, 0.402941", \
+            "0.0595017, 0.140629, 0.174319, 0.216694, 0.270183, 0.346179, 0.472837", \
+            "0.0781892, 0.193558, 0.243101, 0.306012, 0.385364, 0.484137, 0.613526", \
+            "0.102511, 0.264089, 0.33563, 0.428101, 0.546413, 0.694244, 0.877333", \
+            "0.133969, 0.356698, 0.457973, 0.590877, 0.764043, 0.984263, 1.2594" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00810894, 0.0392852, 0.0615989, 0.0985031, 0.160294, 0.263282, 0.434928", \
+            "0.0236855, 0.0476163, 0.0653009, 0.099014, 0.160315, 0.263295, 0.434935", \
+            "0.0347925, 0.0664622, 0.0803512, 0.1078, 0.162301, 0.263292, 0.434936", \
+            "0.0527121, 0.0993063, 0.117908, 0.141891, 0.184223, 0.270776, 0.434937", \
+            "0.0817823, 0.151486, 0.179288, 0.213977, 0.258218, 0.323749, 0.459399", \
+            "0.130187, 0.23306, 0.27527, 0.32796, 0.393558, 0.475258, 0.582868", \
+            "0.214242, 0.362644, 0.425722, 0.50553, 0.605752, 0.729013, 0.880658" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0077083, 0.00828329, 0.0083837, 0.00845755, 0.00850929, 0.00853787, 0.00855816", \
+            "0.00788706, 0.00792638, 0.00802639, 0.00814853, 0.00827428, 0.00837486, 0.00844915", \
+            "0.00842677, 0.00808897, 0.00807917, 0.00812652, 0.00821327, 0.00830884, 0.00839814", \
+            "0.00973327, 0.00879224, 0.00859425, 0.0084465, 0.00837124, 0.00836582, 0.00840311", \
+            "0.0126819, 0.0107949, 0.0102685, 0.00975944, 0.00931319, 0.00897677, 0.00876506", \
+            "0.0189933, 0.0157158, 0.0146371, 0.0134963, 0.0123491, 0.0112907, 0.010405", \
+            "0.0321159, 0.0270025, 0.02504, 0.0228251, 0.0204409, 0.0180205, 0.0157128" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000892001, -0.000315923, -0.000233371, -0.000175186, -0.000135827, -0.00011071, -9.54072e-05", \
+            "-0.000835869, -0.000671092, -0.000549097, -0.000423061, -0.000313062, -0.000229498, -0.000171434", \
+            "-0.000331626, -0.00058328, -0.000548341, -0.000471145, -0.000374829, -0.000284572, -0.00021335", \
+            "0.000944709, 3.81714e-05, -0.000123115, -0.000222225, -0.0002534, -0.000235845, -0.000198381", \
+            "0.00386589, 0.00194285, 0.00143328, 0.000963249, 0.000575994, 0.000302583, 0.000134513", \
+            "0.0101587, 0.00676113, 0.00565516, 0.00451392, 0.00340583, 0.00242283, 0.00163085", \
+            "0.0232704, 0.0179627, 0.0159155, 0.0136168, 0.011187, 0.00879187, 0.00658259" \
           );
         }
       }

@@ -85,9 +85,9 @@ library (icvara_tt_1p20V_25C_b4) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00314474;
-      rise_capacitance : 0.00314429;
-      fall_capacitance : 0.00314518;
+      capacitance : 0.00314503;
+      rise_capacitance : 0.00314458;
+      fall_capacitance : 0.00314548;
     }
     pin (Y) {
       direction : output;
@@ -105,52 +105,52 @@ library (icvara_tt_1p20V_25C_b4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0185225, 0.0781728, 0.119059, 0.186562, 0.299511, 0.487705, 0.801328", \
-            "0.0373823, 0.110741, 0.151718, 0.219328, 0.332378, 0.520648, 0.834322", \
-            "0.04681, 0.143488, 0.184497, 0.252085, 0.365138, 0.55343, 0.867126", \
-            "0.0587522, 0.196066, 0.248868, 0.318167, 0.431163, 0.619405, 0.93308", \
-            "0.0726127, 0.266556, 0.343933, 0.440844, 0.563847, 0.752048, 1.06556", \
-            "0.0865444, 0.355893, 0.467999, 0.610648, 0.791056, 1.01642, 1.33101", \
-            "0.0962037, 0.464727, 0.622883, 0.828468, 1.09375, 1.42785, 1.8444" \
+            "0.0185244, 0.0781746, 0.119061, 0.186564, 0.299513, 0.487706, 0.80133", \
+            "0.0373871, 0.110743, 0.151719, 0.21933, 0.332379, 0.52065, 0.834323", \
+            "0.0468164, 0.14349, 0.184498, 0.252086, 0.36514, 0.553432, 0.867128", \
+            "0.0587609, 0.196069, 0.24887, 0.318169, 0.431165, 0.619406, 0.933082", \
+            "0.0726243, 0.26656, 0.343936, 0.440846, 0.563849, 0.75205, 1.06557", \
+            "0.08656, 0.355899, 0.468004, 0.610651, 0.791058, 1.01642, 1.33101", \
+            "0.0962247, 0.464735, 0.62289, 0.828473, 1.09376, 1.42785, 1.8444" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0116015, 0.0962035, 0.155503, 0.253576, 0.417796, 0.691494, 1.14766", \
-            "0.0287615, 0.0977537, 0.155525, 0.253592, 0.417804, 0.691499, 1.14765", \
-            "0.0406623, 0.10973, 0.160129, 0.253635, 0.417805, 0.691499, 1.14765", \
-            "0.0593742, 0.147974, 0.188299, 0.267557, 0.419196, 0.691499, 1.14765", \
-            "0.0892065, 0.217177, 0.26638, 0.332354, 0.457365, 0.700197, 1.14765", \
-            "0.138255, 0.32193, 0.39431, 0.484928, 0.601532, 0.796619, 1.18257", \
-            "0.22271, 0.480778, 0.586765, 0.721072, 0.89033, 1.10383, 1.41306" \
+            "0.0116037, 0.0962061, 0.155506, 0.253579, 0.417798, 0.691497, 1.14766", \
+            "0.0287651, 0.0977561, 0.155527, 0.253595, 0.417806, 0.691502, 1.14765", \
+            "0.0406659, 0.109732, 0.160131, 0.253637, 0.417807, 0.691502, 1.14765", \
+            "0.0593803, 0.147976, 0.188301, 0.26756, 0.419198, 0.691501, 1.14765", \
+            "0.0892146, 0.217179, 0.266382, 0.332356, 0.457367, 0.700199, 1.14765", \
+            "0.138266, 0.321934, 0.394313, 0.48493, 0.601534, 0.796621, 1.18257", \
+            "0.222725, 0.480783, 0.586769, 0.721075, 0.890332, 1.10383, 1.41306" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0172295, 0.0648356, 0.0974544, 0.151325, 0.241477, 0.391696, 0.642041", \
-            "0.0369196, 0.0992997, 0.131971, 0.185904, 0.276113, 0.426372, 0.676745", \
-            "0.0478459, 0.133201, 0.166561, 0.220436, 0.310618, 0.460874, 0.711247", \
-            "0.0628902, 0.185802, 0.232071, 0.290173, 0.380168, 0.530306, 0.780612", \
-            "0.0829432, 0.259613, 0.328153, 0.41333, 0.520025, 0.67002, 0.91999", \
-            "0.109159, 0.359303, 0.460158, 0.58704, 0.746104, 0.943314, 1.1997", \
-            "0.143236, 0.491619, 0.63687, 0.822937, 1.05995, 1.35546, 1.72099" \
+            "0.0172311, 0.064837, 0.0974559, 0.151327, 0.241478, 0.391697, 0.642042", \
+            "0.0369239, 0.0993012, 0.131973, 0.185906, 0.276114, 0.426374, 0.676747", \
+            "0.0478517, 0.133203, 0.166563, 0.220438, 0.310619, 0.460875, 0.711248", \
+            "0.0628982, 0.185805, 0.232073, 0.290175, 0.380169, 0.530308, 0.780614", \
+            "0.0829543, 0.259616, 0.328156, 0.413332, 0.520027, 0.670021, 0.919991", \
+            "0.109174, 0.359308, 0.460162, 0.587043, 0.746106, 0.943315, 1.1997", \
+            "0.143256, 0.491627, 0.636875, 0.822941, 1.05995, 1.35546, 1.72099" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0088852, 0.0714931, 0.115564, 0.18845, 0.310496, 0.513906, 0.852921", \
-            "0.0249748, 0.073988, 0.115637, 0.188469, 0.310505, 0.51391, 0.85292", \
-            "0.0364429, 0.0872993, 0.122218, 0.18914, 0.310507, 0.513913, 0.852922", \
-            "0.0549503, 0.125111, 0.152809, 0.206714, 0.31431, 0.513913, 0.852922", \
-            "0.0850407, 0.189425, 0.227607, 0.276045, 0.358951, 0.529231, 0.852931", \
-            "0.134811, 0.290051, 0.347553, 0.418346, 0.507688, 0.637057, 0.903489", \
-            "0.220542, 0.447456, 0.534364, 0.641885, 0.774968, 0.939853, 1.15437" \
+            "0.00888682, 0.0714951, 0.115566, 0.188452, 0.310498, 0.513908, 0.852923", \
+            "0.0249771, 0.0739897, 0.115639, 0.188471, 0.310507, 0.513912, 0.852922", \
+            "0.0364461, 0.0873007, 0.12222, 0.189142, 0.310509, 0.513915, 0.852924", \
+            "0.0549549, 0.125112, 0.15281, 0.206716, 0.314312, 0.513915, 0.852924", \
+            "0.0850479, 0.189427, 0.227608, 0.276047, 0.358953, 0.529232, 0.852933", \
+            "0.134821, 0.290054, 0.347555, 0.418348, 0.507689, 0.637059, 0.903491", \
+            "0.220556, 0.447461, 0.534368, 0.641887, 0.77497, 0.939854, 1.15438" \
           );
         }
       }
@@ -161,26 +161,162 @@ library (icvara_tt_1p20V_25C_b4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00390709, 0.00424768, 0.00428213, 0.00430505, 0.0043206, 0.00432737, 0.00433297", \
-            "0.00398862, 0.00407318, 0.00413682, 0.00419564, 0.0042446, 0.00427836, 0.00430097", \
-            "0.00426889, 0.00409477, 0.00412172, 0.00416773, 0.00421559, 0.00425535, 0.00428596", \
-            "0.00495451, 0.00434745, 0.0042738, 0.00424132, 0.00424158, 0.00426034, 0.00428295", \
-            "0.0065091, 0.00520333, 0.00493187, 0.00470359, 0.00453655, 0.00443431, 0.00438192", \
-            "0.00984754, 0.00746847, 0.00684682, 0.00624023, 0.00568849, 0.00523825, 0.00490886", \
-            "0.0168034, 0.0129032, 0.0116849, 0.0104045, 0.00911238, 0.00790214, 0.00685675" \
+            "0.00390729, 0.00424788, 0.00428233, 0.00430525, 0.0043206, 0.00432737, 0.00433297", \
+            "0.00398877, 0.00407328, 0.00413692, 0.00419574, 0.0042456, 0.00427936, 0.00430097", \
+            "0.00426902, 0.00409497, 0.00412182, 0.00416793, 0.00421559, 0.00425535, 0.00428596", \
+            "0.0049546, 0.00434765, 0.0042739, 0.00424142, 0.00424158, 0.00426034, 0.00428295", \
+            "0.00650914, 0.00520343, 0.00493207, 0.00470369, 0.00453655, 0.00443531, 0.00438192", \
+            "0.00984754, 0.00746867, 0.00684692, 0.00624033, 0.00568849, 0.00523925, 0.00490986", \
+            "0.0168034, 0.0129033, 0.011685, 0.0104045, 0.00911338, 0.00790214, 0.00685675" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000625095, -0.000299377, -0.000272422, -0.000254744, -0.000243542, -0.00023674, -0.000232612", \
-            "-0.000608938, -0.000448882, -0.000386072, -0.00033437, -0.000296081, -0.000270035, -0.000253066", \
-            "-0.000348879, -0.000451782, -0.000409924, -0.000362523, -0.000320248, -0.000288081, -0.00026569", \
-            "0.00031975, -0.000244465, -0.000291442, -0.000303888, -0.00029486, -0.000278284, -0.00026244", \
-            "0.00185956, 0.000544844, 0.000297489, 0.000102774, -3.21869e-05, -0.000115035, -0.000162748", \
-            "0.00518832, 0.00272447, 0.00210632, 0.00152553, 0.00101904, 0.00061959, 0.000329207", \
-            "0.012139, 0.00807379, 0.00680922, 0.00550988, 0.00424145, 0.00309268, 0.00213033" \
+            "-0.000624199, -0.000298528, -0.000271573, -0.000253894, -0.000242694, -0.000235893, -0.000231764", \
+            "-0.000608093, -0.00044803, -0.000385222, -0.000333522, -0.000295233, -0.000269188, -0.000252215", \
+            "-0.000348064, -0.000450934, -0.000409075, -0.000361675, -0.000319401, -0.000287234, -0.000264842", \
+            "0.000320525, -0.000243623, -0.000290596, -0.000303041, -0.000294013, -0.000277438, -0.000261594", \
+            "0.00186028, 0.000545674, 0.000298327, 0.000103617, -3.13419e-05, -0.000114189, -0.0001619", \
+            "0.00518898, 0.00272528, 0.00210715, 0.00152637, 0.00101989, 0.000620433, 0.000330051", \
+            "0.0121395, 0.00807457, 0.00681002, 0.0055107, 0.00424228, 0.00309352, 0.00213117" \
+          );
+        }
+      }
+    }
+  }
+  cell (icvara_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 193.696;
+    leakage_power () {
+      value : 109.556;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 277.836;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00611023;
+      rise_capacitance : 0.00610924;
+      fall_capacitance : 0.00611122;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0174232, 0.047615, 0.0681723, 0.102013, 0.15855, 0.252689, 0.409527", \
+            "0.0347342, 0.0801615, 0.100751, 0.134647, 0.191289, 0.285531, 0.44245", \
+            "0.0432868, 0.106469, 0.132704, 0.167446, 0.224058, 0.318293, 0.475229", \
+            "0.0539963, 0.142667, 0.180532, 0.228608, 0.290143, 0.384348, 0.541226", \
+            "0.0662106, 0.189344, 0.243959, 0.314251, 0.403902, 0.516516, 0.673926", \
+            "0.0779806, 0.24672, 0.323668, 0.424768, 0.556156, 0.722445, 0.930477", \
+            "0.0848784, 0.313447, 0.419837, 0.561577, 0.749424, 0.992434, 1.30048" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0104618, 0.0522353, 0.0818835, 0.130921, 0.213027, 0.349877, 0.577959", \
+            "0.027296, 0.059685, 0.0847204, 0.131036, 0.213043, 0.349884, 0.577965", \
+            "0.0384369, 0.078845, 0.0989003, 0.138435, 0.213945, 0.349882, 0.577964", \
+            "0.0562254, 0.113928, 0.138014, 0.170818, 0.233317, 0.354542, 0.577962", \
+            "0.0848048, 0.167786, 0.202891, 0.247496, 0.305482, 0.403023, 0.59586", \
+            "0.132213, 0.249445, 0.300812, 0.36668, 0.450415, 0.556701, 0.711242", \
+            "0.214734, 0.376911, 0.450291, 0.546038, 0.669941, 0.826061, 1.02192" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0163375, 0.0404675, 0.0568557, 0.0838496, 0.128965, 0.204102, 0.32929", \
+            "0.0345755, 0.0744848, 0.0913264, 0.118352, 0.163531, 0.238723, 0.363958", \
+            "0.0446749, 0.100847, 0.123793, 0.15299, 0.198084, 0.273241, 0.398462", \
+            "0.0584899, 0.138637, 0.172133, 0.214356, 0.26774, 0.342856, 0.467934", \
+            "0.0769102, 0.190436, 0.239466, 0.301927, 0.380932, 0.479454, 0.607803", \
+            "0.100954, 0.259545, 0.330046, 0.421419, 0.538717, 0.685758, 0.868276", \
+            "0.13227, 0.350471, 0.449983, 0.580818, 0.751708, 0.969741, 1.2431" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00809399, 0.0388154, 0.0608514, 0.0972947, 0.158317, 0.26002, 0.429528", \
+            "0.0236364, 0.0474466, 0.0647876, 0.0978754, 0.158329, 0.260034, 0.429531", \
+            "0.0345828, 0.0662905, 0.0800663, 0.107005, 0.160566, 0.260027, 0.429537", \
+            "0.0522854, 0.0988553, 0.117507, 0.141548, 0.183062, 0.268075, 0.42956", \
+            "0.0811611, 0.150383, 0.178226, 0.213047, 0.257461, 0.322166, 0.455314", \
+            "0.129251, 0.231071, 0.273071, 0.325733, 0.391534, 0.473594, 0.58079", \
+            "0.212921, 0.359483, 0.421981, 0.501255, 0.601215, 0.72471, 0.877004" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00773058, 0.00830367, 0.00840556, 0.00848049, 0.00853421, 0.00856274, 0.00858395", \
+            "0.00795368, 0.00796405, 0.00805795, 0.00817648, 0.0083002, 0.00840072, 0.00847493", \
+            "0.0085434, 0.00816034, 0.00813744, 0.00817347, 0.00825118, 0.00834071, 0.00842692", \
+            "0.00995486, 0.00894441, 0.00872271, 0.00855044, 0.00845115, 0.00842768, 0.00845089", \
+            "0.0131191, 0.0111333, 0.0105664, 0.0100114, 0.0095151, 0.00913262, 0.00887983", \
+            "0.0198634, 0.0164621, 0.0153198, 0.0141013, 0.012864, 0.0117085, 0.0107267", \
+            "0.0338519, 0.0286042, 0.026556, 0.024223, 0.0216888, 0.0190943, 0.0165955" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000898594, -0.000322246, -0.000238203, -0.000178779, -0.000138597, -0.000112821, -9.70666e-05", \
+            "-0.000801584, -0.000664382, -0.000546941, -0.000423489, -0.00031455, -0.000231212, -0.000173057", \
+            "-0.000247995, -0.000546299, -0.000523139, -0.000455587, -0.000366053, -0.00027998, -0.000211173", \
+            "0.00113324, 0.000151668, -3.32065e-05, -0.000155603, -0.000207334, -0.0002057, -0.000179459", \
+            "0.00427093, 0.00223741, 0.00168482, 0.00116821, 0.000733781, 0.000417324, 0.000213807", \
+            "0.0109985, 0.00746233, 0.00628482, 0.00505878, 0.00385745, 0.00277945, 0.0018982", \
+            "0.0249784, 0.019523, 0.0173795, 0.0149469, 0.0123508, 0.00977108, 0.00737092" \
           );
         }
       }

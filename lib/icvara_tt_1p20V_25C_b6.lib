@@ -85,9 +85,9 @@ library (icvara_tt_1p20V_25C_b6) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00315154;
-      rise_capacitance : 0.0031511;
-      fall_capacitance : 0.00315198;
+      capacitance : 0.00315183;
+      rise_capacitance : 0.00315138;
+      fall_capacitance : 0.00315227;
     }
     pin (Y) {
       direction : output;
@@ -105,52 +105,52 @@ library (icvara_tt_1p20V_25C_b6) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0181551, 0.0762185, 0.116022, 0.181733, 0.291679, 0.47487, 0.780152", \
-            "0.0360682, 0.108311, 0.148183, 0.213991, 0.324033, 0.507297, 0.81263", \
-            "0.0450062, 0.140446, 0.180487, 0.246263, 0.3563, 0.539576, 0.844928", \
-            "0.0561992, 0.190748, 0.243224, 0.311383, 0.421355, 0.604564, 0.909878", \
-            "0.0690914, 0.257593, 0.333949, 0.430107, 0.552085, 0.735271, 1.04039", \
-            "0.0817207, 0.341855, 0.451369, 0.59175, 0.770426, 0.994574, 1.30197", \
-            "0.0895522, 0.444041, 0.597283, 0.797569, 1.05788, 1.38806, 1.80182" \
+            "0.018157, 0.0762203, 0.116024, 0.181734, 0.291681, 0.474871, 0.780154", \
+            "0.0360728, 0.108312, 0.148185, 0.213992, 0.324035, 0.507299, 0.812632", \
+            "0.0450122, 0.140448, 0.180488, 0.246265, 0.356301, 0.539578, 0.844929", \
+            "0.0562074, 0.190751, 0.243226, 0.311385, 0.421357, 0.604565, 0.90988", \
+            "0.0691025, 0.257597, 0.333952, 0.43011, 0.552087, 0.735272, 1.0404", \
+            "0.0817357, 0.341861, 0.451374, 0.591754, 0.770429, 0.994576, 1.30197", \
+            "0.0895722, 0.444049, 0.597289, 0.797574, 1.05788, 1.38806, 1.80183" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0114739, 0.0937927, 0.151572, 0.247129, 0.407137, 0.673816, 1.11828", \
-            "0.0284885, 0.0956709, 0.151586, 0.247142, 0.407146, 0.673821, 1.11827", \
-            "0.0400494, 0.108343, 0.156923, 0.247295, 0.407146, 0.673821, 1.11827", \
-            "0.0582062, 0.146909, 0.18626, 0.262702, 0.409197, 0.673822, 1.11828", \
-            "0.0874205, 0.214316, 0.263939, 0.329455, 0.450103, 0.684554, 1.11827", \
-            "0.135656, 0.315889, 0.388311, 0.479623, 0.597181, 0.785963, 1.1584", \
-            "0.21897, 0.470405, 0.574976, 0.708797, 0.879002, 1.09437, 1.39768" \
+            "0.011476, 0.0937953, 0.151575, 0.247132, 0.40714, 0.673819, 1.11828", \
+            "0.0284909, 0.0956732, 0.151589, 0.247145, 0.407148, 0.673823, 1.11828", \
+            "0.0400537, 0.108345, 0.156925, 0.247298, 0.407149, 0.673824, 1.11828", \
+            "0.0582117, 0.14691, 0.186262, 0.262704, 0.4092, 0.673825, 1.11828", \
+            "0.0874282, 0.214318, 0.263941, 0.329457, 0.450105, 0.684556, 1.11828", \
+            "0.135666, 0.315892, 0.388314, 0.479626, 0.597182, 0.785965, 1.15841", \
+            "0.218985, 0.47041, 0.57498, 0.7088, 0.879004, 1.09437, 1.39769" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0169336, 0.063354, 0.0951621, 0.147691, 0.235595, 0.382068, 0.626168", \
-            "0.0357928, 0.0973795, 0.129226, 0.18181, 0.269765, 0.416277, 0.660403", \
-            "0.0462853, 0.130545, 0.163393, 0.215904, 0.303823, 0.450321, 0.694444", \
-            "0.0607531, 0.181194, 0.227165, 0.284795, 0.372503, 0.518861, 0.7629", \
-            "0.0801624, 0.251894, 0.319512, 0.404011, 0.510215, 0.656849, 0.900504", \
-            "0.105697, 0.347328, 0.445875, 0.570713, 0.728208, 0.924309, 1.1768", \
-            "0.139302, 0.474313, 0.61513, 0.796473, 1.02902, 1.32099, 1.68399" \
+            "0.0169352, 0.0633554, 0.0951635, 0.147693, 0.235597, 0.382069, 0.626169", \
+            "0.0357969, 0.0973809, 0.129227, 0.181811, 0.269766, 0.416278, 0.660405", \
+            "0.0462908, 0.130547, 0.163395, 0.215905, 0.303824, 0.450323, 0.694445", \
+            "0.0607607, 0.181196, 0.227167, 0.284797, 0.372504, 0.518863, 0.762901", \
+            "0.0801728, 0.251898, 0.319515, 0.404013, 0.510216, 0.65685, 0.900505", \
+            "0.105711, 0.347333, 0.445878, 0.570716, 0.72821, 0.924311, 1.1768", \
+            "0.139322, 0.47432, 0.615136, 0.796477, 1.02902, 1.32099, 1.68399" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00881315, 0.0697317, 0.112692, 0.183743, 0.302712, 0.500996, 0.831469", \
-            "0.0247004, 0.0726209, 0.112832, 0.183753, 0.30272, 0.501001, 0.83147", \
-            "0.0359156, 0.0864986, 0.120083, 0.184743, 0.302725, 0.501002, 0.831472", \
-            "0.0541273, 0.124301, 0.151753, 0.203591, 0.307427, 0.500999, 0.83147", \
-            "0.083744, 0.187262, 0.225746, 0.274549, 0.354466, 0.518615, 0.831663", \
-            "0.132934, 0.285529, 0.343014, 0.414288, 0.504367, 0.630893, 0.887461", \
-            "0.217891, 0.439718, 0.525546, 0.632611, 0.766302, 0.932583, 1.14629" \
+            "0.00881485, 0.0697336, 0.112694, 0.183745, 0.302714, 0.500998, 0.831471", \
+            "0.0247031, 0.0726227, 0.112835, 0.183755, 0.302722, 0.501003, 0.831472", \
+            "0.0359194, 0.0864999, 0.120084, 0.184745, 0.302727, 0.501004, 0.831474", \
+            "0.054132, 0.124302, 0.151754, 0.203593, 0.307429, 0.501001, 0.831472", \
+            "0.0837508, 0.187264, 0.225747, 0.27455, 0.354468, 0.518617, 0.831665", \
+            "0.132944, 0.285533, 0.343016, 0.41429, 0.504368, 0.630894, 0.887463", \
+            "0.217905, 0.439722, 0.525549, 0.632614, 0.766304, 0.932585, 1.14629" \
           );
         }
       }
@@ -161,26 +161,162 @@ library (icvara_tt_1p20V_25C_b6) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00392472, 0.00426555, 0.00430148, 0.00432537, 0.00434149, 0.00434818, 0.00435467", \
-            "0.00405559, 0.00410114, 0.00416067, 0.00421766, 0.00426648, 0.00430017, 0.00432266", \
-            "0.0043915, 0.00415123, 0.00416546, 0.00420235, 0.00424447, 0.00428116, 0.00431066", \
-            "0.00519461, 0.00448101, 0.00437895, 0.00432094, 0.00430145, 0.00430615, 0.00431964", \
-            "0.00699059, 0.00552448, 0.00519971, 0.004916, 0.00469642, 0.00455111, 0.0044656", \
-            "0.0108143, 0.0082174, 0.00750524, 0.00679553, 0.00613434, 0.00557704, 0.00515453", \
-            "0.0187416, 0.0145813, 0.0132238, 0.0117714, 0.0102802, 0.00885289, 0.00759138" \
+            "0.00392501, 0.00426585, 0.00430168, 0.00432557, 0.00434149, 0.00434918, 0.00435467", \
+            "0.00405583, 0.00410134, 0.00416097, 0.00421786, 0.00426648, 0.00430017, 0.00432266", \
+            "0.00439171, 0.00415153, 0.00416566, 0.00420265, 0.00424447, 0.00428116, 0.00431066", \
+            "0.00519479, 0.00448131, 0.00437925, 0.00432124, 0.00430145, 0.00430615, 0.00431964", \
+            "0.00699071, 0.00552468, 0.00519991, 0.0049162, 0.00469742, 0.00455111, 0.0044656", \
+            "0.0108144, 0.0082176, 0.00750544, 0.00679553, 0.00613434, 0.00557804, 0.00515553", \
+            "0.0187415, 0.0145814, 0.013224, 0.0117724, 0.0102812, 0.00885289, 0.00759138" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000625717, -0.000297634, -0.000269469, -0.000250994, -0.000239206, -0.000231986, -0.00022764", \
-            "-0.000564237, -0.000439635, -0.000379506, -0.000328949, -0.000291012, -0.000265, -0.000248047", \
-            "-0.000249451, -0.000417945, -0.000386515, -0.000346243, -0.000308444, -0.000278942, -0.000258195", \
-            "0.000536822, -0.000140134, -0.000213325, -0.000248012, -0.00025604, -0.00025145, -0.000243676", \
-            "0.00231931, 0.000827519, 0.000526495, 0.00027915, 9.68845e-05, -2.42605e-05, -0.000100688", \
-            "0.00613565, 0.00342684, 0.00271011, 0.00202349, 0.00141005, 0.000911884, 0.000538052", \
-            "0.0140602, 0.00970673, 0.00828422, 0.00679419, 0.00531518, 0.00395111, 0.00278443" \
+            "-0.000624911, -0.000296872, -0.000268709, -0.000250235, -0.000238447, -0.000231226, -0.000226881", \
+            "-0.000563485, -0.000438872, -0.000378745, -0.000328189, -0.000290253, -0.000264241, -0.000247288", \
+            "-0.000248731, -0.000417185, -0.000385755, -0.000345484, -0.000307685, -0.000278183, -0.000257436", \
+            "0.0005375, -0.000139382, -0.000212569, -0.000247254, -0.000255282, -0.000250691, -0.000242918", \
+            "0.00231993, 0.000828259, 0.000527244, 0.000279903, 9.76407e-05, -2.35031e-05, -9.99308e-05", \
+            "0.00613621, 0.00342756, 0.00271085, 0.00202423, 0.0014108, 0.000912638, 0.000538808", \
+            "0.0140607, 0.00970741, 0.00828493, 0.00679491, 0.00531592, 0.00395186, 0.00278518" \
+          );
+        }
+      }
+    }
+  }
+  cell (icvara_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 268.784;
+    leakage_power () {
+      value : 141.652;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 395.916;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00612382;
+      rise_capacitance : 0.00612283;
+      fall_capacitance : 0.00612482;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0170952, 0.0464686, 0.0664828, 0.0994275, 0.154464, 0.246102, 0.398771", \
+            "0.0335377, 0.0784599, 0.0985711, 0.131573, 0.186697, 0.278431, 0.43118", \
+            "0.0415815, 0.103631, 0.129704, 0.163895, 0.218984, 0.310703, 0.463458", \
+            "0.051635, 0.137969, 0.175363, 0.22307, 0.284102, 0.375796, 0.528473", \
+            "0.0629542, 0.182011, 0.235399, 0.304607, 0.393406, 0.505418, 0.659239", \
+            "0.0735201, 0.235926, 0.310517, 0.409049, 0.53801, 0.702368, 0.909014", \
+            "0.0787278, 0.298097, 0.400676, 0.5378, 0.720416, 0.958228, 1.26195" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0103951, 0.0509516, 0.0798413, 0.12762, 0.207621, 0.340961, 0.563193", \
+            "0.0268556, 0.0589984, 0.0830821, 0.127857, 0.207635, 0.340968, 0.563198", \
+            "0.0378077, 0.0783141, 0.0978971, 0.135989, 0.208909, 0.340969, 0.563199", \
+            "0.0550979, 0.112537, 0.136846, 0.169387, 0.229686, 0.346696, 0.5632", \
+            "0.0831313, 0.164774, 0.199941, 0.244903, 0.30335, 0.397687, 0.58376", \
+            "0.129798, 0.24418, 0.294904, 0.360578, 0.4448, 0.552018, 0.703556", \
+            "0.211285, 0.368692, 0.440472, 0.534689, 0.657675, 0.814242, 1.01176" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0160652, 0.0395893, 0.0555722, 0.0818958, 0.125889, 0.199152, 0.321219", \
+            "0.0335611, 0.0730131, 0.0896088, 0.115955, 0.159997, 0.233311, 0.355419", \
+            "0.0431881, 0.0983739, 0.121197, 0.150167, 0.194117, 0.267381, 0.38947", \
+            "0.0565219, 0.134588, 0.167658, 0.209544, 0.262687, 0.336137, 0.458058", \
+            "0.0743599, 0.184179, 0.232113, 0.293591, 0.371832, 0.469798, 0.596217", \
+            "0.0978492, 0.250487, 0.318863, 0.407945, 0.523067, 0.668362, 0.849623", \
+            "0.128844, 0.338086, 0.434067, 0.560717, 0.726926, 0.940316, 1.20977" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00805899, 0.0378786, 0.0593571, 0.0948825, 0.154368, 0.253508, 0.418744", \
+            "0.0235291, 0.0470164, 0.06369, 0.095696, 0.15439, 0.253522, 0.418753", \
+            "0.0341672, 0.0659042, 0.0795506, 0.10543, 0.157095, 0.253521, 0.418752", \
+            "0.0515266, 0.0978223, 0.116633, 0.140853, 0.180828, 0.26276, 0.418907", \
+            "0.0799406, 0.148153, 0.176015, 0.211067, 0.255849, 0.319095, 0.447295", \
+            "0.127534, 0.227146, 0.268663, 0.321136, 0.387258, 0.470003, 0.576767", \
+            "0.210519, 0.353369, 0.414669, 0.492781, 0.591992, 0.715702, 0.86919" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00777977, 0.0083473, 0.00845216, 0.00853035, 0.00858498, 0.00861537, 0.00863835", \
+            "0.00810411, 0.00805018, 0.00812995, 0.00823833, 0.00835696, 0.00845535, 0.00852933", \
+            "0.00880685, 0.00832506, 0.00827233, 0.00828131, 0.00833794, 0.00841433, 0.00849231", \
+            "0.0104546, 0.00929552, 0.00902099, 0.00879227, 0.00863991, 0.00857129, 0.00856227", \
+            "0.0141025, 0.0119094, 0.0112545, 0.0105982, 0.00999183, 0.00950022, 0.0091542", \
+            "0.0218174, 0.0181617, 0.0168843, 0.0154971, 0.0140627, 0.0126901, 0.0114901", \
+            "0.0377479, 0.0322265, 0.030002, 0.0274198, 0.0245634, 0.0215878, 0.0186648" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.00090929, -0.000334037, -0.000247004, -0.000185031, -0.000143109, -0.000115993, -9.92826e-05", \
+            "-0.000718039, -0.000643067, -0.000536612, -0.00041993, -0.000314298, -0.000232206, -0.000174359", \
+            "-5.28903e-05, -0.0004541, -0.000457895, -0.000413078, -0.000340164, -0.000264841, -0.000202567", \
+            "0.00156495, 0.000420927, 0.000183112, 7.63585e-06, -9.19231e-05, -0.000128228, -0.000129422", \
+            "0.00518882, 0.00292222, 0.00227451, 0.00165353, 0.00111201, 0.000696179, 0.000409338", \
+            "0.0128913, 0.00907068, 0.00773993, 0.00632759, 0.00491811, 0.00362516, 0.00253901", \
+            "0.0288177, 0.0230643, 0.0207226, 0.018007, 0.015049, 0.0120591, 0.00922884" \
           );
         }
       }

@@ -85,9 +85,9 @@ library (icvara_tt_1p20V_25C_b7) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00315512;
-      rise_capacitance : 0.00315468;
-      fall_capacitance : 0.00315556;
+      capacitance : 0.00315541;
+      rise_capacitance : 0.00315497;
+      fall_capacitance : 0.00315585;
     }
     pin (Y) {
       direction : output;
@@ -105,52 +105,52 @@ library (icvara_tt_1p20V_25C_b7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0179732, 0.0752369, 0.114497, 0.17931, 0.287753, 0.468436, 0.76954", \
-            "0.0354188, 0.107069, 0.146391, 0.211302, 0.319836, 0.500591, 0.801744", \
-            "0.0440742, 0.138866, 0.178449, 0.243318, 0.351842, 0.532606, 0.833774", \
-            "0.0549388, 0.188014, 0.240301, 0.307934, 0.416388, 0.597074, 0.898196", \
-            "0.0673668, 0.253038, 0.328828, 0.424562, 0.546097, 0.726765, 1.02768", \
-            "0.0793525, 0.334816, 0.442953, 0.582087, 0.759789, 0.983254, 1.28722", \
-            "0.0863127, 0.433776, 0.584495, 0.781996, 1.0396, 1.3676, 1.77979" \
+            "0.0179751, 0.0752387, 0.114499, 0.179312, 0.287755, 0.468438, 0.769541", \
+            "0.0354233, 0.107071, 0.146393, 0.211303, 0.319838, 0.500593, 0.801746", \
+            "0.0440803, 0.138868, 0.17845, 0.24332, 0.351844, 0.532608, 0.833776", \
+            "0.054947, 0.188017, 0.240303, 0.307936, 0.41639, 0.597076, 0.898197", \
+            "0.0673779, 0.253042, 0.328831, 0.424565, 0.546099, 0.726767, 1.02768", \
+            "0.0793672, 0.334821, 0.442958, 0.58209, 0.759792, 0.983256, 1.28722", \
+            "0.0863322, 0.433783, 0.584501, 0.782001, 1.03961, 1.3676, 1.77979" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0114255, 0.0925861, 0.149604, 0.243902, 0.401801, 0.664965, 1.10357", \
-            "0.0283721, 0.0946483, 0.149628, 0.243913, 0.401805, 0.664969, 1.10356", \
-            "0.0396495, 0.107653, 0.155338, 0.244161, 0.401808, 0.66497, 1.10356", \
-            "0.057627, 0.146302, 0.185246, 0.260304, 0.40424, 0.664971, 1.10357", \
-            "0.0865405, 0.212798, 0.262616, 0.327995, 0.446533, 0.676813, 1.10356", \
-            "0.134384, 0.312761, 0.385138, 0.476747, 0.594815, 0.780722, 1.14648", \
-            "0.217215, 0.465196, 0.568952, 0.702364, 0.872912, 1.08922, 1.39007" \
+            "0.0114275, 0.0925887, 0.149607, 0.243905, 0.401803, 0.664968, 1.10357", \
+            "0.0283748, 0.0946507, 0.14963, 0.243916, 0.401808, 0.664971, 1.10357", \
+            "0.0396542, 0.107655, 0.15534, 0.244164, 0.40181, 0.664973, 1.10357", \
+            "0.057633, 0.146304, 0.185248, 0.260307, 0.404243, 0.664974, 1.10357", \
+            "0.0865487, 0.2128, 0.262618, 0.327997, 0.446535, 0.676815, 1.10357", \
+            "0.134395, 0.312765, 0.385141, 0.47675, 0.594817, 0.780724, 1.14648", \
+            "0.217229, 0.465201, 0.568956, 0.702367, 0.872915, 1.08922, 1.39008" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0167839, 0.0626119, 0.0940151, 0.145874, 0.232655, 0.377257, 0.618238", \
-            "0.0352387, 0.0964095, 0.127842, 0.179751, 0.266579, 0.411219, 0.652226", \
-            "0.045523, 0.129189, 0.161791, 0.213617, 0.300404, 0.445024, 0.686024", \
-            "0.0597124, 0.178835, 0.224632, 0.282069, 0.368629, 0.513096, 0.754002", \
-            "0.0787659, 0.247981, 0.315092, 0.399209, 0.50515, 0.650183, 0.890678", \
-            "0.103964, 0.341325, 0.438655, 0.562387, 0.719012, 0.914501, 1.16519", \
-            "0.137327, 0.465679, 0.604249, 0.783141, 1.0133, 1.30332, 1.66491" \
+            "0.0167854, 0.0626133, 0.0940165, 0.145875, 0.232657, 0.377259, 0.61824", \
+            "0.0352427, 0.0964109, 0.127843, 0.179753, 0.26658, 0.41122, 0.652227", \
+            "0.0455283, 0.129191, 0.161793, 0.213618, 0.300405, 0.445026, 0.686025", \
+            "0.0597198, 0.178838, 0.224634, 0.282071, 0.36863, 0.513097, 0.754004", \
+            "0.0787763, 0.247984, 0.315094, 0.399211, 0.505151, 0.650184, 0.890679", \
+            "0.103978, 0.34133, 0.438659, 0.56239, 0.719014, 0.914503, 1.16519", \
+            "0.137346, 0.465686, 0.604255, 0.783145, 1.0133, 1.30332, 1.66491" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00879095, 0.0688522, 0.111258, 0.181391, 0.298824, 0.494547, 0.820752", \
-            "0.0245332, 0.0719114, 0.111471, 0.1814, 0.298833, 0.494554, 0.820756", \
-            "0.0356326, 0.0861028, 0.119049, 0.182566, 0.298832, 0.494549, 0.820755", \
-            "0.053723, 0.123858, 0.151229, 0.202058, 0.304021, 0.494554, 0.820756", \
-            "0.0831368, 0.186139, 0.224755, 0.273744, 0.35229, 0.513394, 0.821127", \
-            "0.132039, 0.283263, 0.340657, 0.412123, 0.502585, 0.6279, 0.879599", \
-            "0.216693, 0.435942, 0.521161, 0.627875, 0.76174, 0.928684, 1.14235" \
+            "0.00879236, 0.0688541, 0.11126, 0.181393, 0.298826, 0.494549, 0.820754", \
+            "0.0245358, 0.071913, 0.111473, 0.181402, 0.298835, 0.494556, 0.820758", \
+            "0.0356354, 0.0861042, 0.119051, 0.182568, 0.298834, 0.494551, 0.820757", \
+            "0.0537278, 0.123859, 0.151231, 0.202059, 0.304022, 0.494556, 0.820758", \
+            "0.0831438, 0.186141, 0.224757, 0.273745, 0.352292, 0.513396, 0.821129", \
+            "0.132049, 0.283266, 0.340659, 0.412125, 0.502586, 0.627902, 0.879601", \
+            "0.216707, 0.435947, 0.521164, 0.627878, 0.761741, 0.928686, 1.14235" \
           );
         }
       }
@@ -161,26 +161,162 @@ library (icvara_tt_1p20V_25C_b7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00393487, 0.00427532, 0.00431195, 0.00433632, 0.00435341, 0.00436005, 0.00436646", \
-            "0.00409387, 0.00411751, 0.00417454, 0.00423021, 0.0042784, 0.00431204, 0.00433445", \
-            "0.00446142, 0.0041846, 0.00419143, 0.0042227, 0.00426139, 0.00429603, 0.00432344", \
-            "0.00533084, 0.00455938, 0.0044412, 0.00436838, 0.00433636, 0.00433301, 0.00434042", \
-            "0.00726262, 0.00571104, 0.00535656, 0.00504163, 0.00479232, 0.00462097, 0.00451537", \
-            "0.0113592, 0.00864825, 0.00788688, 0.00712045, 0.00639724, 0.00577988, 0.00530229", \
-            "0.0198324, 0.0155383, 0.0141071, 0.0125623, 0.0109611, 0.00941271, 0.00802712" \
+            "0.0039352, 0.00427562, 0.00431225, 0.00433662, 0.00435341, 0.00436105, 0.00436646", \
+            "0.00409415, 0.00411781, 0.00417484, 0.00423051, 0.0042784, 0.00431204, 0.00433445", \
+            "0.00446167, 0.0041849, 0.00419173, 0.004223, 0.00426139, 0.00429603, 0.00432444", \
+            "0.00533106, 0.00455968, 0.0044415, 0.00436868, 0.00433736, 0.00433301, 0.00434042", \
+            "0.00726278, 0.00571124, 0.00535686, 0.00504193, 0.00479232, 0.00462097, 0.00451537", \
+            "0.0113593, 0.00864855, 0.00788708, 0.00712045, 0.00639724, 0.00577988, 0.00530329", \
+            "0.0198325, 0.0155385, 0.0141073, 0.0125623, 0.0109621, 0.00941271, 0.00802812" \
           );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000625271, -0.000296461, -0.000267671, -0.000248786, -0.000236686, -0.00022925, -0.00022479", \
-            "-0.000537813, -0.000433328, -0.000374981, -0.00032531, -0.000287761, -0.000261899, -0.000245037", \
-            "-0.000191765, -0.000396909, -0.000371679, -0.00033581, -0.000300895, -0.00027318, -0.000253555", \
-            "0.000661043, -7.77774e-05, -0.000165998, -0.000213709, -0.000231964, -0.000234723, -0.000231989", \
-            "0.00258011, 0.000993217, 0.000662007, 0.000384622, 0.000174898, 3.1121e-05, -6.25557e-05", \
-            "0.00667054, 0.00383349, 0.00306233, 0.00231637, 0.00164215, 0.00108703, 0.000664311", \
-            "0.0151426, 0.0106416, 0.00913509, 0.00754063, 0.00594411, 0.00445818, 0.0031742" \
+            "-0.00062451, -0.000295744, -0.000266955, -0.00024807, -0.00023597, -0.000228535, -0.000224075", \
+            "-0.000537108, -0.000432609, -0.000374264, -0.000324594, -0.000287046, -0.000261184, -0.000244321", \
+            "-0.000191093, -0.000396194, -0.000370964, -0.000335094, -0.00030018, -0.000272465, -0.000252842", \
+            "0.000661673, -7.70695e-05, -0.000165286, -0.000212996, -0.00023125, -0.000234009, -0.000231273", \
+            "0.00258068, 0.00099391, 0.00066271, 0.00038533, 0.00017561, 3.18342e-05, -6.18433e-05", \
+            "0.00667105, 0.00383416, 0.00306302, 0.00231707, 0.00164286, 0.00108774, 0.000665023", \
+            "0.015143, 0.0106422, 0.00913575, 0.00754131, 0.0059448, 0.00445889, 0.00317491" \
+          );
+        }
+      }
+    }
+  }
+  cell (icvara_inv_2) {
+    area : 10.8864;
+    cell_leakage_power : 323.057;
+    leakage_power () {
+      value : 164.446;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 481.668;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00613097;
+      rise_capacitance : 0.00612997;
+      fall_capacitance : 0.00613197;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!A";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0169275, 0.0458913, 0.0656336, 0.0981295, 0.152415, 0.242799, 0.393379", \
+            "0.0329029, 0.0775839, 0.0974797, 0.130013, 0.184386, 0.274859, 0.425517", \
+            "0.0407325, 0.102172, 0.128152, 0.16209, 0.216422, 0.306872, 0.457532", \
+            "0.0504485, 0.135588, 0.172703, 0.220208, 0.281027, 0.371461, 0.522033", \
+            "0.0613541, 0.178332, 0.231065, 0.299674, 0.387998, 0.499669, 0.651782", \
+            "0.0713307, 0.230568, 0.303942, 0.401123, 0.528761, 0.692042, 0.897908", \
+            "0.0757393, 0.290529, 0.391184, 0.525952, 0.705843, 0.940868, 1.24219" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0103595, 0.0503092, 0.0788192, 0.125968, 0.204914, 0.336497, 0.5558", \
+            "0.0267092, 0.0586264, 0.0822808, 0.126274, 0.204925, 0.336507, 0.555807", \
+            "0.0374446, 0.0780437, 0.0973545, 0.134796, 0.206436, 0.336506, 0.555806", \
+            "0.054561, 0.111833, 0.136211, 0.168678, 0.227894, 0.342813, 0.555804", \
+            "0.0823267, 0.163218, 0.198372, 0.243479, 0.302191, 0.39507, 0.577788", \
+            "0.128618, 0.241523, 0.291874, 0.357383, 0.441786, 0.549462, 0.699758", \
+            "0.209644, 0.364626, 0.435565, 0.528933, 0.651308, 0.807944, 1.00623" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0159289, 0.0391481, 0.0549292, 0.0809178, 0.12435, 0.196678, 0.317185", \
+            "0.0330144, 0.0722427, 0.0887421, 0.114737, 0.158215, 0.230591, 0.351139", \
+            "0.0424641, 0.0971266, 0.119847, 0.148737, 0.192112, 0.264431, 0.384952", \
+            "0.0555638, 0.132534, 0.165358, 0.207074, 0.26008, 0.332736, 0.453076", \
+            "0.0730996, 0.181032, 0.228393, 0.28934, 0.367152, 0.464818, 0.590346", \
+            "0.0962955, 0.24597, 0.313268, 0.40116, 0.515112, 0.659443, 0.840006", \
+            "0.127115, 0.33192, 0.426132, 0.550666, 0.714474, 0.92541, 1.19273" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00804129, 0.0374114, 0.0586132, 0.0936788, 0.152395, 0.250255, 0.413358", \
+            "0.023434, 0.0468607, 0.0631754, 0.0945991, 0.152413, 0.250266, 0.413367", \
+            "0.0339163, 0.0657098, 0.0792911, 0.104682, 0.1554, 0.250271, 0.413362", \
+            "0.0511645, 0.0972868, 0.11613, 0.140457, 0.179733, 0.260152, 0.413638", \
+            "0.0793959, 0.147009, 0.174855, 0.210018, 0.254974, 0.317602, 0.443357", \
+            "0.126705, 0.225233, 0.266461, 0.318787, 0.384995, 0.468076, 0.574811", \
+            "0.209421, 0.35042, 0.411101, 0.488596, 0.587325, 0.711008, 0.865017" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00780712, 0.00837075, 0.00847709, 0.00855624, 0.00861281, 0.0086441, 0.00866692", \
+            "0.00818933, 0.00809983, 0.00817127, 0.00827422, 0.00838879, 0.00848508, 0.0085589", \
+            "0.00895583, 0.00842031, 0.00835085, 0.0083442, 0.00838777, 0.00845606, 0.00852888", \
+            "0.0107369, 0.00949826, 0.00919451, 0.00893416, 0.00875073, 0.00865602, 0.00862783", \
+            "0.0146569, 0.012355, 0.0116523, 0.0109391, 0.0102706, 0.00971793, 0.00931675", \
+            "0.0229174, 0.0191307, 0.0177815, 0.0163039, 0.0147605, 0.0132658, 0.0119426", \
+            "0.0399398, 0.0342784, 0.0319628, 0.0292496, 0.0262211, 0.0230364, 0.0198782" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "-0.000912996, -0.000339316, -0.000250795, -0.000187523, -0.000144702, -0.000116875, -9.96861e-05", \
+            "-0.000667524, -0.000627585, -0.000527717, -0.000415367, -0.000312108, -0.000231128, -0.000173755", \
+            "6.06917e-05, -0.000397128, -0.00041633, -0.000384873, -0.000322069, -0.000253555, -0.000195582", \
+            "0.00181222, 0.000580423, 0.000312904, 0.000107186, -2.01577e-05, -7.90115e-05, -9.68862e-05", \
+            "0.0057097, 0.00332038, 0.00262011, 0.00194071, 0.00133838, 0.000865229, 0.000529463", \
+            "0.0139601, 0.00999364, 0.00858108, 0.00706664, 0.00554104, 0.00412653, 0.0029228", \
+            "0.0309808, 0.025077, 0.022633, 0.0197682, 0.0166139, 0.0133963, 0.0103239" \
           );
         }
       }

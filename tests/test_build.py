@@ -165,3 +165,34 @@ def test_place_unknown_orientation_fails():
     script.group("cells")
     with pytest.raises(LayoutError, match="unknown orientation R90"):
         script.place("icvara_inv_1", "R90", 0, 0, 1.44, 7.56)
+
+
+# -----------------------------------------------------------------------------
+#  X2 inverter
+# -----------------------------------------------------------------------------
+
+def test_inv2_joins_its_halves_across_the_vdd_rail():
+    text = build.script("icvara_inv_2", ROOT / "cells")
+    crossing = [box for box in _rects(text, "poly") if box[1] < 3.56 and box[3] > 4.00]
+    assert crossing == [(0.64, 0.22, 0.77, 7.34)]
+    vias = _rects(text, "via1")
+    assert [round((via[1] + via[3]) / 2, 3) for via in vias] == [3.235, 4.325]
+    assert (0.855, 3.09, 1.065, 4.47) in _rects(text, "m2")
+
+
+# Magic shrinks a pin label that covers a Via1, so the Y pins must clear both
+def test_inv2_output_pins_clear_the_vias():
+    text = build.script("icvara_inv_2", ROOT / "cells")
+    pins = [tuple(float(v) for v in line.split()[3:7]) for line in text.splitlines()
+            if line.split()[:2] == ["pin", "Y"]]
+    assert len(pins) == 2
+    for pin in pins:
+        for via in _rects(text, "via1"):
+            assert pin[3] <= via[1] or pin[1] >= via[3]
+
+
+def test_inv2_with_one_pmos_fails(schematics, capsys):
+    folder = schematics("inv2_one_pmos.cdl", "icvara_inv_2")
+    assert build.main(["--out", str(folder / "out"), "--schematics", str(folder),
+                       "icvara_inv_2"]) == 1
+    assert "needs two sg13_lv_pmos, it has 1" in capsys.readouterr().err

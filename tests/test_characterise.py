@@ -690,9 +690,10 @@ def test_liberty_without_the_cell_fails(tmp_path, capsys):
 
 
 def test_cell_without_cell_fall_fails(tmp_path):
-    text, count = re.subn(r"\n +cell_fall \(\w+\) \{.*?\n +\}(?=\n)", "", LIB.read_text(),
+    committed = LIB.read_text()
+    text, count = re.subn(r"\n +cell_fall \(\w+\) \{.*?\n +\}(?=\n)", "", committed,
                           flags=re.S)
-    assert count == 1 and "cell_fall" not in text
+    assert count == committed.count("cell_fall (") and "cell_fall" not in text
     lib = tmp_path / LIB.name
     lib.write_text(text)
     with pytest.raises(LibertyError) as error:
@@ -707,12 +708,16 @@ def test_cell_without_cell_fall_fails(tmp_path):
 def test_committed_liberty_is_the_characterisers_output(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
-    if not NETLIST.is_file():
+    # the file holds every logic cell, so each is characterised again
+    cells = list(characterise.FUNCTIONS)
+    if not all((NETLIST.parent / f"{cell}.spice").is_file() for cell in cells):
         if shutil.which("signoff") is None:
-            pytest.fail(f"{NETLIST} is missing and signoff is not on the PATH to extract it")
-        subprocess.run(["signoff", "extract", "signoff/icvara.toml", CELL], cwd=ROOT, check=True)
-    code, _, message = cli("icvara.characterise", CELL, "--corner", "tt_b3", "--jobs", 2,
-                           "--out", tmp_path / "lib", "--work", tmp_path / "work")
+            pytest.fail(f"a netlist in {NETLIST.parent} is missing and signoff is not on the "
+                        f"PATH to extract it")
+        subprocess.run(["signoff", "extract", "signoff/icvara.toml", *cells], cwd=ROOT,
+                       check=True)
+    code, _, message = cli("icvara.characterise", *cells, "--corner", "tt_b3",
+                           "--jobs", 2, "--out", tmp_path / "lib", "--work", tmp_path / "work")
     if code != 0:
         pytest.fail(f"the characteriser failed: {message}")
     written = tmp_path / "lib" / LIB.name

@@ -2,6 +2,7 @@
 #  __init__.py : layout recipes of the library, by cell name
 # =============================================================================
 
-from . import corner, endcap, fill, inv, island, tap, wellcap
+from . import corner, endcap, fill, inv, inv2, island, tap, wellcap
 
-RECIPES = {recipe.CELL: recipe for recipe in (inv, tap, endcap, fill, wellcap, corner, island)}
+RECIPES = {recipe.CELL: recipe
+           for recipe in (inv, inv2, tap, endcap, fill, wellcap, corner, island)}

@@ -94,3 +94,22 @@ def contact_strip(span):
     centre = round((span[0] + span[1]) / 2 / GRID) * GRID
     low = round(centre - length / 2, 3)
     return low, round(low + length, 3)
+
+
+def jumper(template, x):
+    """Metal2 jumper at x across the VDD rail: the Via1 boxes as Magic paints
+    them, their Metal1 landings and the Metal2 strip, lower side first."""
+    t = template
+    via = RULES["V1.a"].value
+    cap = RULES["V1.c1"].value
+    # Magic's via1 box is 5 nm larger than the cut on each side, and both
+    # metals keep 0.01 um past the cut on the long sides
+    box = via / 2 + 0.005
+    side = via / 2 + 0.01
+    reach = via / 2 + cap
+    low = t.mid - t.rail_width / 2 - RULES["M1.b"].value - reach
+    centres = (low, t.mirror(low))
+    vias = [(x - box, y - box, x + box, y + box) for y in centres]
+    landings = [(x - side, y - reach, x + side, y + reach) for y in centres]
+    strip = (x - side, landings[0][1], x + side, landings[1][3])
+    return vias, landings, strip

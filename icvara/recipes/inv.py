@@ -2,6 +2,8 @@
 #  inv.py : icvara_inv_1, biased inverter in the lower half
 # =============================================================================
 
+from dataclasses import dataclass
+
 from ..magic import LayoutError
 from ..template import GRID, RULES, TEMPLATE
 from .frame import contact_strip, frame
@@ -11,25 +13,62 @@ TITLE = "biased inverter, one NMOS and one PMOS"
 PORTS = ["A", "Y", "VDD", "VSS", "VBP", "VBN"]
 SITES = 3
 
+COUNTS = {1: "one", 2: "two"}
 
-def _device(schematic, model):
+
+def devices(cell, schematic, model, count=1):
     found = [d for d in schematic.devices if d.model == model]
-    if len(found) != 1:
-        raise LayoutError(f"{CELL}: the schematic needs one {model}, it has {len(found)}")
-    return found[0]
+    if len(found) != count:
+        raise LayoutError(f"{cell}: the schematic needs {COUNTS[count]} {model}, "
+                          f"it has {len(found)}")
+    return found
 
 
-def draw(schematic, template=TEMPLATE):
+# -----------------------------------------------------------------------------
+#  One inverter in the lower half
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Half:
+    diffusions: tuple
+    gate: tuple
+    input_poly: tuple
+    sources: tuple
+    output: tuple
+    input_pad: tuple
+    contacts: tuple
+    input_contact: tuple
+
+    def mirrored(self, template):
+        """The same shapes flipped about the VDD rail into the upper half."""
+        def flip(box):
+            x1, y1, x2, y2 = box
+            return (x1, template.mirror(y2), x2, template.mirror(y1))
+
+        return Half(
+            diffusions=tuple((layer, flip(box)) for layer, box in self.diffusions),
+            gate=flip(self.gate),
+            input_poly=flip(self.input_poly),
+            sources=tuple(flip(box) for box in self.sources),
+            output=flip(self.output),
+            input_pad=flip(self.input_pad),
+            contacts=tuple((layer, flip(box)) for layer, box in self.contacts),
+            input_contact=flip(self.input_contact),
+        )
+
+
+def half(cell, nmos, pmos, template=TEMPLATE, landing=None):
+    """NMOS against the VSS rail and PMOS against the VDD rail on one gate,
+    drain strip under the Y column, input contact one site to its left.  The
+    drain strip reaches up to cover landing, a Metal1 box, when one is given."""
     t = template
-    nmos = _device(schematic, "sg13_lv_nmos")
-    pmos = _device(schematic, "sg13_lv_pmos")
     for device, row in ((nmos, t.nmos_row), (pmos, t.pmos_row)):
         room = round(row[1] - row[0], 6)
         if device.um("w") > room:
-            raise LayoutError(f"{CELL}: {device.name} w = {device.um('w')} um exceeds the "
+            raise LayoutError(f"{cell}: {device.name} w = {device.um('w')} um exceeds the "
                               f"template row of {room} um")
     if nmos.um("l") != pmos.um("l"):
-        raise LayoutError(f"{CELL}: one gate line needs equal lengths, "
+        raise LayoutError(f"{cell}: one gate line needs equal lengths, "
                           f"got {nmos.um('l')} and {pmos.um('l')} um")
 
     cont = RULES["Cnt.a"].value
@@ -50,18 +89,10 @@ def draw(schematic, template=TEMPLATE):
     n_act = (t.nmos_row[0], t.nmos_row[0] + nmos.um("w"))
     p_act = (t.pmos_row[1] - pmos.um("w"), t.pmos_row[1])
 
-    script = frame(CELL, __name__, TITLE, SITES, t)
-
-    script.group("devices")
-    script.rect("ndiff", active_x[0], n_act[0], active_x[1], n_act[1])
-    script.rect("pdiff", active_x[0], p_act[0], active_x[1], p_act[1])
-    script.rect("poly", gate[0], n_act[0] - poly_cap, gate[1], p_act[1] + poly_cap)
-
     # input contact between the rows
     gap = round((n_act[1] + p_act[0]) / 2 / GRID) * GRID
     pc = (round(gap - cont / 2, 3), round(gap + cont / 2, 3))
     poly_enc = RULES["Cnt.d"].value
-    script.rect("poly", a_col - cont / 2 - poly_enc, pc[0] - poly_enc, gate[1], pc[1] + poly_enc)
 
     # contact strips: as many cuts as fit, each strip ending in Metal1 end caps
     gap_m1 = RULES["M1.b"].value
@@ -72,24 +103,56 @@ def draw(schematic, template=TEMPLATE):
     p_source = contact_strip(p_span)
     p_drain = contact_strip((p_span[0], min(p_span[1], t.mid - rail - gap_m1)))
 
-    script.group("metal1")
-    script.rect("m1", source[0], 0, source[1], n_strip[1])
-    script.rect("m1", source[0], p_source[0], source[1], t.mid)
     y_half = 0.105
-    y_strip = (y_col - y_half, n_strip[0], y_col + y_half, p_drain[1])
-    script.rect("m1", *y_strip)
-    # input pad 0.36 by 0.26, so its area meets M1.d (0.09 um2)
-    a_pad = (a_col - 0.18, pc[0] - 0.05, a_col + 0.18, pc[1] + 0.05)
-    script.rect("m1", *a_pad)
+    top = p_drain[1] if landing is None else max(p_drain[1], landing[3])
+    return Half(
+        diffusions=(("ndiff", (active_x[0], n_act[0], active_x[1], n_act[1])),
+                    ("pdiff", (active_x[0], p_act[0], active_x[1], p_act[1]))),
+        gate=(gate[0], n_act[0] - poly_cap, gate[1], p_act[1] + poly_cap),
+        input_poly=(a_col - cont / 2 - poly_enc, pc[0] - poly_enc, gate[1], pc[1] + poly_enc),
+        sources=((source[0], 0, source[1], n_strip[1]),
+                 (source[0], p_source[0], source[1], t.mid)),
+        output=(y_col - y_half, n_strip[0], y_col + y_half, top),
+        # input pad 0.36 by 0.26, so its area meets M1.d (0.09 um2)
+        input_pad=(a_col - 0.18, pc[0] - 0.05, a_col + 0.18, pc[1] + 0.05),
+        contacts=(("ndc", (source[0], n_strip[0], source[1], n_strip[1])),
+                  ("ndc", (drain[0], n_strip[0], drain[1], n_strip[1])),
+                  ("pdc", (source[0], p_source[0], source[1], p_source[1])),
+                  ("pdc", (drain[0], p_drain[0], drain[1], p_drain[1]))),
+        input_contact=(a_col - cont / 2, pc[0], a_col + cont / 2, pc[1]),
+    )
+
+
+# -----------------------------------------------------------------------------
+#  icvara_inv_1
+# -----------------------------------------------------------------------------
+
+def draw(schematic, template=TEMPLATE):
+    t = template
+    nmos, = devices(CELL, schematic, "sg13_lv_nmos")
+    pmos, = devices(CELL, schematic, "sg13_lv_pmos")
+    shapes = half(CELL, nmos, pmos, t)
+
+    script = frame(CELL, __name__, TITLE, SITES, t)
+
+    script.group("devices")
+    for layer, box in shapes.diffusions:
+        script.rect(layer, *box)
+    script.rect("poly", *shapes.gate)
+    script.rect("poly", *shapes.input_poly)
+
+    script.group("metal1")
+    for box in shapes.sources:
+        script.rect("m1", *box)
+    script.rect("m1", *shapes.output)
+    script.rect("m1", *shapes.input_pad)
 
     script.group("contacts")
-    script.rect("ndc", source[0], n_strip[0], source[1], n_strip[1])
-    script.rect("ndc", drain[0], n_strip[0], drain[1], n_strip[1])
-    script.rect("pdc", source[0], p_source[0], source[1], p_source[1])
-    script.rect("pdc", drain[0], p_drain[0], drain[1], p_drain[1])
-    script.rect("pc", a_col - cont / 2, pc[0], a_col + cont / 2, pc[1])
+    for layer, box in shapes.contacts:
+        script.rect(layer, *box)
+    script.rect("pc", *shapes.input_contact)
 
     script.group("signal pins")
-    script.pin("A", "m1", *a_pad, "input", "signal")
-    script.pin("Y", "m1", *y_strip, "output", "signal")
+    script.pin("A", "m1", *shapes.input_pad, "input", "signal")
+    script.pin("Y", "m1", *shapes.output, "output", "signal")
     return script

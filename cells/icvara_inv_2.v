@@ -1,0 +1,26 @@
+// ============================================================================
+//  icvara_inv_2.v : functional model with specify delays
+// ============================================================================
+//  Written by icvara.verilog from icvara_tt_1p20V_25C_b3.lib; delays are the
+//  tables' values at 0.0966 ns input slew and 0.0234 pF load.
+
+`timescale 1ns / 1ps
+
+module icvara_inv_2 (
+`ifdef USE_POWER_PINS
+    inout  VDD,
+    inout  VSS,
+    inout  VBP,
+    inout  VBN,
+`endif
+    input  A,
+    output Y
+);
+
+    assign Y = ~A;
+
+    specify
+        (A => Y) = (0.0810, 0.0752);
+    endspecify
+
+endmodule

@@ -1,0 +1,7 @@
+* icvara_inv_2 with one PMOS, which leaves the upper half without its pair
+.SUBCKT icvara_inv_2 A Y VDD VSS VBP VBN
+*.PININFO A:I Y:O VDD:B VSS:B VBP:B VBN:B
+MN0 Y A VSS VBN sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 Y A VSS VBN sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 Y A VDD VBP sg13_lv_pmos m=1 w=2.24u l=0.13u ng=1
+.ENDS
