@@ -176,6 +176,13 @@ The cells below are drawn on the template. Areas are the figures of
      - 10.886
      - one NMOS 0.74/0.13 and one PMOS 1.12/0.13 in each half, one gate line
        under the VDD rail, drains joined by a Metal2 jumper
+   * - icvara_nand2_1
+     - 3
+     - 1.44 x 7.56
+     - 10.886
+     - two NMOS 0.74/0.13 in series in the lower half, one PMOS 1.12/0.13 in
+       each half, outer gate line across the VDD rail on poly, drains joined
+       by a Metal2 jumper
    * - icvara_tap_1
      - 2
      - 0.96 x 7.56
@@ -281,9 +288,11 @@ technology gives. None of them moves a template value.
 - Magic generates pSD only around P+ diffusion. The pSD band and the pSD
   around the p-taps are therefore given as mask hints (the MASKHINTS_PSD
   property), which Magic adds to its pSD output.
-- The pSD around a p-tap runs across the whole tap cell and 0.15 um above and
-  below the tie. Two tap cells then abut without a pSD gap (pSD.b), and the
-  area meets pSD.k (0.25 um2).
+- The pSD around a p-tap ends 0.155 um inside each side of the tap cell and
+  0.15 um above and below the tie. Two tap cells then abut with a pSD gap of
+  exactly pSD.b (0.31 um), the area meets pSD.k (0.25 um2), and N+ Activ that
+  a neighbouring cell draws 0.025 um or more from its side keeps pSD.d
+  (0.18 um). icvara_nand2_1 draws its NMOS stack 0.16 um from each side.
 - icvara_tap_1 is two sites wide. A one-site tap abutted with another put the
   ties 0.18 um apart, under Act.b (0.21 um).
 - Each contact strip holds the most cuts that leave the Metal1 end cap of

@@ -25,6 +25,7 @@ from icvara.spice import NUMBER
 FUNCTIONS = {
     "icvara_inv_1": {"Y": "!A"},
     "icvara_inv_2": {"Y": "!A"},
+    "icvara_nand2_1": {"Y": "!(A*B)"},
 }
 
 SLEW_SHARE   = 0.6               # 20 to 80 % of a straight ramp

@@ -322,4 +322,245 @@ library (icvara_ss_1p08V_125C_b0) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 311.815;
+    leakage_power () {
+      value : 41.9994;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 135.923;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 119.349;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 949.99;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00305381;
+      rise_capacitance : 0.00305333;
+      fall_capacitance : 0.0030543;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00309122;
+      rise_capacitance : 0.00311642;
+      fall_capacitance : 0.00306603;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0327748, 0.130626, 0.198, 0.309328, 0.495672, 0.806203, 1.32373", \
+            "0.0644719, 0.16574, 0.233322, 0.344811, 0.531268, 0.841871, 1.35944", \
+            "0.0855071, 0.200881, 0.268523, 0.38009, 0.566618, 0.877276, 1.39488", \
+            "0.113899, 0.271787, 0.339524, 0.451117, 0.637695, 0.948405, 1.46606", \
+            "0.149308, 0.387045, 0.477826, 0.593942, 0.780489, 1.09117, 1.60881", \
+            "0.189923, 0.544197, 0.68297, 0.854083, 1.06639, 1.37708, 1.89452", \
+            "0.230608, 0.745778, 0.956751, 1.21923, 1.54418, 1.94189, 2.46705" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0262045, 0.164548, 0.260904, 0.420261, 0.687089, 1.1318, 1.87299", \
+            "0.0391254, 0.164569, 0.260919, 0.420269, 0.687089, 1.13179, 1.87298", \
+            "0.0576391, 0.166423, 0.260921, 0.420269, 0.687087, 1.13179, 1.87298", \
+            "0.087818, 0.189126, 0.269615, 0.420433, 0.687088, 1.13179, 1.87298", \
+            "0.135297, 0.266429, 0.326982, 0.450249, 0.691458, 1.13179, 1.87298", \
+            "0.209276, 0.409858, 0.485815, 0.585322, 0.774595, 1.15574, 1.87298", \
+            "0.327911, 0.635774, 0.752059, 0.894907, 1.0766, 1.36499, 1.96186" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0468207, 0.199602, 0.304976, 0.479112, 0.770596, 1.25634, 2.06588", \
+            "0.0768252, 0.230504, 0.336185, 0.510561, 0.802221, 1.28808, 2.0977", \
+            "0.10044, 0.261818, 0.36754, 0.542007, 0.833758, 1.3197, 2.12936", \
+            "0.134121, 0.325867, 0.431238, 0.605575, 0.897319, 1.38329, 2.193", \
+            "0.180007, 0.448694, 0.56104, 0.734383, 1.02555, 1.51125, 2.32083", \
+            "0.241431, 0.626992, 0.787493, 0.993737, 1.28461, 1.76871, 2.57734", \
+            "0.323848, 0.86956, 1.10297, 1.40189, 1.78618, 2.28952, 3.09424" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.038308, 0.238157, 0.377317, 0.607462, 0.992822, 1.63509, 2.70552", \
+            "0.0459449, 0.238165, 0.377325, 0.607467, 0.992827, 1.63508, 2.70552", \
+            "0.0639083, 0.238169, 0.377321, 0.607469, 0.992827, 1.63508, 2.70552", \
+            "0.0938978, 0.248942, 0.378348, 0.607465, 0.992826, 1.63508, 2.70552", \
+            "0.141341, 0.307753, 0.412824, 0.616146, 0.992825, 1.63508, 2.70552", \
+            "0.215049, 0.450788, 0.549447, 0.708167, 1.02894, 1.63606, 2.70552", \
+            "0.332752, 0.679438, 0.818419, 0.998089, 1.25348, 1.75269, 2.72334" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0359426, 0.133797, 0.201236, 0.312626, 0.499026, 0.809602, 1.32716", \
+            "0.0694561, 0.169142, 0.236685, 0.348158, 0.534615, 0.845232, 1.36282", \
+            "0.0934202, 0.204484, 0.272049, 0.383553, 0.570041, 0.88068, 1.39828", \
+            "0.126518, 0.275661, 0.343289, 0.454777, 0.641261, 0.951906, 1.46951", \
+            "0.168859, 0.393578, 0.482555, 0.597869, 0.784281, 1.09484, 1.61238", \
+            "0.219151, 0.55501, 0.690912, 0.859766, 1.07046, 1.381, 1.89828", \
+            "0.273792, 0.763367, 0.969921, 1.22879, 1.55093, 1.94658, 2.47109" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0299135, 0.168575, 0.265026, 0.424489, 0.691433, 1.13627, 1.87758", \
+            "0.0403404, 0.168593, 0.265033, 0.424496, 0.691437, 1.13626, 1.87758", \
+            "0.0587422, 0.1702, 0.265038, 0.424491, 0.691437, 1.13626, 1.87758", \
+            "0.0892324, 0.191957, 0.273259, 0.424637, 0.691435, 1.13626, 1.87758", \
+            "0.137392, 0.267762, 0.329394, 0.453724, 0.695632, 1.13626, 1.87758", \
+            "0.211072, 0.411322, 0.487262, 0.587247, 0.777848, 1.15986, 1.87758", \
+            "0.325073, 0.637208, 0.753556, 0.896444, 1.07821, 1.36795, 1.96586" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0514207, 0.203464, 0.308779, 0.482876, 0.774336, 1.26007, 2.0696", \
+            "0.0821649, 0.235124, 0.340657, 0.514918, 0.806496, 1.29231, 2.10188", \
+            "0.106726, 0.265267, 0.370931, 0.545317, 0.836993, 1.32287, 2.1325", \
+            "0.143308, 0.325775, 0.431638, 0.606212, 0.898053, 1.38406, 2.19378", \
+            "0.193088, 0.440399, 0.553253, 0.728237, 1.02037, 1.5066, 2.31648", \
+            "0.259554, 0.617054, 0.766858, 0.969055, 1.26466, 1.75142, 2.56162", \
+            "0.353402, 0.870871, 1.08546, 1.36196, 1.73031, 2.24036, 3.05172" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0383081, 0.238157, 0.377317, 0.607463, 0.992822, 1.63509, 2.70552", \
+            "0.0416774, 0.23817, 0.377326, 0.607466, 0.992827, 1.63508, 2.70552", \
+            "0.0533518, 0.238172, 0.377324, 0.607468, 0.992826, 1.63508, 2.70552", \
+            "0.07696, 0.245342, 0.378091, 0.607467, 0.992825, 1.63508, 2.70552", \
+            "0.120306, 0.287379, 0.402529, 0.614036, 0.992827, 1.63508, 2.70552", \
+            "0.191757, 0.397471, 0.503808, 0.681155, 1.02006, 1.63638, 2.70552", \
+            "0.300363, 0.590668, 0.717744, 0.900473, 1.18678, 1.72355, 2.72105" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00382529, 0.00399846, 0.00401139, 0.00401977, 0.00402585, 0.00402648, 0.00402753", \
+            "0.00362798, 0.00389314, 0.00393978, 0.00397375, 0.00399883, 0.00401346, 0.00402251", \
+            "0.00362817, 0.00383202, 0.00389056, 0.00393974, 0.00397481, 0.00399844, 0.00401449", \
+            "0.00373271, 0.00378149, 0.00383583, 0.0038918, 0.00393878, 0.00397441, 0.00399846", \
+            "0.00406898, 0.00384542, 0.00384806, 0.00387443, 0.00391271, 0.00395034, 0.00398139", \
+            "0.00490791, 0.00423898, 0.00412102, 0.0040397, 0.00399958, 0.00399021, 0.00399726", \
+            "0.00683049, 0.00542491, 0.00508355, 0.00477092, 0.0045113, 0.00432293, 0.00420198" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000728727, 0.000870084, 0.000881292, 0.000888494, 0.000892966, 0.000895507, 0.000896665", \
+            "0.000545721, 0.000772398, 0.00081343, 0.000843693, 0.000864844, 0.000878347, 0.000886197", \
+            "0.0005494, 0.000716219, 0.000767083, 0.000809203, 0.000840924, 0.000862364, 0.000875685", \
+            "0.000662025, 0.000681707, 0.000723978, 0.000769205, 0.000809512, 0.000839988, 0.000860656", \
+            "0.00101011, 0.000771746, 0.000760517, 0.000771679, 0.000796931, 0.000824528, 0.000847577", \
+            "0.00186587, 0.00121053, 0.00107847, 0.000977928, 0.000916026, 0.000887695, 0.000879507", \
+            "0.00380587, 0.00247824, 0.00212808, 0.00179426, 0.00150385, 0.00128115, 0.00112861" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0048073, 0.00490799, 0.00492553, 0.00494193, 0.00495894, 0.00497162, 0.00498676", \
+            "0.00466867, 0.00483687, 0.00487222, 0.00490261, 0.00493092, 0.00495361, 0.00497275", \
+            "0.00467257, 0.00480735, 0.0048477, 0.0048865, 0.00491891, 0.00494459, 0.00496873", \
+            "0.00476924, 0.00479472, 0.00482937, 0.00486797, 0.00490388, 0.00493556, 0.0049617", \
+            "0.00508548, 0.00489146, 0.00488211, 0.0048908, 0.00491082, 0.0049365, 0.00496064", \
+            "0.00587546, 0.00530534, 0.00518729, 0.00509748, 0.00504069, 0.00501338, 0.00500652", \
+            "0.00766253, 0.00650679, 0.00617594, 0.00586403, 0.00559644, 0.00539313, 0.00525327" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000583044, 0.000662663, 0.000669105, 0.000673239, 0.00067576, 0.000677094, 0.000677515", \
+            "0.000441822, 0.000599539, 0.000625604, 0.000644656, 0.000658004, 0.000666394, 0.000671015", \
+            "0.000407729, 0.000555601, 0.00059095, 0.000619405, 0.000640567, 0.000654634, 0.00066311", \
+            "0.00041615, 0.000511261, 0.000548717, 0.00058455, 0.000614724, 0.000636717, 0.000651186", \
+            "0.000573114, 0.00052627, 0.000540913, 0.000564936, 0.000593055, 0.000618299, 0.000637538", \
+            "0.00117589, 0.000773516, 0.000711353, 0.000669576, 0.00064928, 0.000645413, 0.000649536", \
+            "0.00279924, 0.00170025, 0.00144895, 0.00122443, 0.00103912, 0.000902313, 0.000811011" \
+          );
+        }
+      }
+    }
+  }
 }

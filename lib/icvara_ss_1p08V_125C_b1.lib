@@ -322,4 +322,245 @@ library (icvara_ss_1p08V_125C_b1) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 346.377;
+    leakage_power () {
+      value : 47.9216;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 154.46;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 136.147;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 1046.98;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00305689;
+      rise_capacitance : 0.00305641;
+      fall_capacitance : 0.00305738;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00309442;
+      rise_capacitance : 0.00311894;
+      fall_capacitance : 0.0030699;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0324355, 0.128961, 0.195414, 0.305221, 0.489017, 0.795299, 1.30574", \
+            "0.0637298, 0.163853, 0.230509, 0.340479, 0.524389, 0.830744, 1.34124", \
+            "0.0842607, 0.198774, 0.265497, 0.375539, 0.559519, 0.865928, 1.37646", \
+            "0.111825, 0.269154, 0.336066, 0.446134, 0.63016, 0.936619, 1.44719", \
+            "0.145968, 0.382145, 0.472767, 0.588086, 0.772087, 1.07851, 1.58907", \
+            "0.184788, 0.535302, 0.673521, 0.844239, 1.05622, 1.36269, 1.87304", \
+            "0.222826, 0.730491, 0.93977, 1.20092, 1.52492, 1.922, 2.44209" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.025933, 0.162432, 0.257505, 0.414741, 0.678017, 1.11681, 1.84813", \
+            "0.03917, 0.162459, 0.257523, 0.41475, 0.678021, 1.1168, 1.84812", \
+            "0.0575489, 0.164547, 0.257518, 0.414746, 0.67802, 1.1168, 1.84812", \
+            "0.0874649, 0.18798, 0.26688, 0.415036, 0.678022, 1.1168, 1.84812", \
+            "0.134328, 0.265864, 0.325549, 0.446328, 0.683122, 1.1168, 1.84812", \
+            "0.207411, 0.408153, 0.484444, 0.58368, 0.76907, 1.14297, 1.84812", \
+            "0.324812, 0.631346, 0.748157, 0.89173, 1.07407, 1.3575, 1.94262" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0463225, 0.197001, 0.300915, 0.472633, 0.760067, 1.23907, 2.03736", \
+            "0.0761158, 0.227726, 0.331942, 0.5039, 0.79151, 1.27063, 2.06899", \
+            "0.0993618, 0.258879, 0.363128, 0.535171, 0.82287, 1.30206, 2.10047", \
+            "0.13249, 0.322642, 0.426516, 0.598409, 0.886088, 1.3653, 2.16376", \
+            "0.177682, 0.444138, 0.555747, 0.726606, 1.01367, 1.49258, 2.29089", \
+            "0.238508, 0.619467, 0.778984, 0.984185, 1.27154, 1.74877, 2.54607", \
+            "0.320709, 0.857836, 1.08903, 1.38587, 1.76811, 2.26724, 3.06048" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.037894, 0.235012, 0.37227, 0.59927, 0.979362, 1.61285, 2.66866", \
+            "0.0458126, 0.235018, 0.372279, 0.599272, 0.979366, 1.61284, 2.66865", \
+            "0.0637501, 0.235027, 0.372277, 0.599275, 0.979366, 1.61284, 2.66865", \
+            "0.0933669, 0.246404, 0.373539, 0.599274, 0.979367, 1.61284, 2.66865", \
+            "0.140158, 0.306165, 0.409186, 0.608792, 0.979367, 1.61284, 2.66865", \
+            "0.212934, 0.448317, 0.546929, 0.702977, 1.01769, 1.61429, 2.66865", \
+            "0.32943, 0.674036, 0.81322, 0.993048, 1.24608, 1.73565, 2.68895" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0355784, 0.132101, 0.198618, 0.308484, 0.492334, 0.79866, 1.30914", \
+            "0.0687221, 0.167225, 0.233845, 0.343795, 0.527703, 0.834068, 1.34457", \
+            "0.0921832, 0.202353, 0.268995, 0.378971, 0.562908, 0.869298, 1.37982", \
+            "0.124406, 0.273063, 0.339802, 0.449763, 0.633693, 0.940085, 1.45061", \
+            "0.165379, 0.388711, 0.477524, 0.591982, 0.775847, 1.08215, 1.59261", \
+            "0.21377, 0.546144, 0.681497, 0.849954, 1.06025, 1.36657, 1.87677", \
+            "0.265775, 0.748122, 0.952996, 1.21053, 1.53171, 1.92673, 2.4461" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0296225, 0.166436, 0.261603, 0.418944, 0.682335, 1.12125, 1.85269", \
+            "0.0402776, 0.166457, 0.261615, 0.418952, 0.682338, 1.12124, 1.85269", \
+            "0.058663, 0.168319, 0.261617, 0.418948, 0.682339, 1.12124, 1.85269", \
+            "0.0889465, 0.190752, 0.270505, 0.419197, 0.682338, 1.12124, 1.85269", \
+            "0.136495, 0.267238, 0.327924, 0.449757, 0.687256, 1.12124, 1.85269", \
+            "0.209141, 0.409678, 0.48593, 0.585557, 0.772263, 1.14704, 1.85269", \
+            "0.321694, 0.632747, 0.749657, 0.893284, 1.0757, 1.3604, 1.94657" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0508929, 0.200838, 0.304692, 0.476372, 0.763782, 1.24276, 2.04104", \
+            "0.0813343, 0.232201, 0.336272, 0.508118, 0.795647, 1.27471, 2.07304", \
+            "0.105405, 0.262084, 0.366287, 0.538256, 0.825884, 1.30502, 2.10339", \
+            "0.141105, 0.322093, 0.42649, 0.598642, 0.886432, 1.36569, 2.16416", \
+            "0.189633, 0.435128, 0.547127, 0.719679, 1.00775, 1.48722, 2.28584", \
+            "0.254933, 0.608394, 0.75719, 0.957974, 1.2501, 1.73006, 2.52898", \
+            "0.347714, 0.856847, 1.06947, 1.34395, 1.70975, 2.21518, 3.01519" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0378944, 0.235012, 0.37227, 0.59927, 0.979362, 1.61285, 2.66866", \
+            "0.0414681, 0.23502, 0.372279, 0.599273, 0.979366, 1.61284, 2.66865", \
+            "0.0532211, 0.235028, 0.372273, 0.599276, 0.979367, 1.61284, 2.66865", \
+            "0.0768116, 0.242664, 0.373231, 0.599275, 0.979367, 1.61284, 2.66865", \
+            "0.119951, 0.285612, 0.398613, 0.606511, 0.979366, 1.61284, 2.66865", \
+            "0.190455, 0.395484, 0.501049, 0.675451, 1.00838, 1.61462, 2.66865", \
+            "0.297518, 0.586774, 0.713667, 0.895507, 1.17846, 1.7055, 2.68627" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00385197, 0.00402732, 0.00404064, 0.00404919, 0.00405472, 0.00405627, 0.00405718", \
+            "0.00365832, 0.0039208, 0.00396792, 0.00400237, 0.0040277, 0.00404225, 0.00405216", \
+            "0.00366463, 0.00386068, 0.0039189, 0.00396835, 0.00400368, 0.00402723, 0.00404414", \
+            "0.00378359, 0.00381574, 0.00386776, 0.00392231, 0.00396964, 0.00400419, 0.0040281", \
+            "0.00415218, 0.00389816, 0.00389378, 0.00391443, 0.00394856, 0.00398411, 0.00401303", \
+            "0.00506129, 0.00434021, 0.00420703, 0.00411107, 0.0040574, 0.00403895, 0.00403887", \
+            "0.00712939, 0.00564289, 0.00527281, 0.00492956, 0.00463909, 0.00442264, 0.00428056" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000713523, 0.000856842, 0.000868409, 0.000875799, 0.000880385, 0.000882982, 0.000884148", \
+            "0.00053338, 0.000757863, 0.000799386, 0.000830135, 0.000851617, 0.00086545, 0.000873446", \
+            "0.000543091, 0.000702691, 0.000753361, 0.000795648, 0.000827593, 0.000849355, 0.000862845", \
+            "0.000669593, 0.000673942, 0.000713841, 0.000757674, 0.000797253, 0.000827528, 0.000848097", \
+            "0.00104889, 0.000782476, 0.000764351, 0.000769782, 0.000790834, 0.000815826, 0.000837262", \
+            "0.00197269, 0.00126949, 0.00112284, 0.00100786, 0.000933086, 0.000894692, 0.000879345", \
+            "0.00405528, 0.00265204, 0.00227512, 0.00191191, 0.00159152, 0.00134126, 0.00116592" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00482971, 0.00493125, 0.00494898, 0.00496545, 0.00498182, 0.00499543, 0.00501045", \
+            "0.00469371, 0.00485983, 0.00489536, 0.00492593, 0.0049538, 0.00497641, 0.00499643", \
+            "0.00470321, 0.00483161, 0.00487155, 0.00491002, 0.00494178, 0.00496739, 0.00499141", \
+            "0.00481365, 0.00482478, 0.00485711, 0.00489398, 0.00492875, 0.00495936, 0.00498538", \
+            "0.00516128, 0.00493961, 0.00492354, 0.00492651, 0.00494268, 0.00496529, 0.00498731", \
+            "0.00601905, 0.00540217, 0.0052691, 0.00516467, 0.00509554, 0.00505815, 0.00504317", \
+            "0.00794505, 0.00672218, 0.00636272, 0.00601989, 0.00572125, 0.00548987, 0.00532689" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000579496, 0.000660506, 0.000667193, 0.000671435, 0.000674021, 0.000675379, 0.000675787", \
+            "0.00043737, 0.00059601, 0.000622605, 0.000642098, 0.000655716, 0.000664376, 0.000669104", \
+            "0.000405059, 0.000551788, 0.000587532, 0.000616449, 0.000637967, 0.000652394, 0.000661049", \
+            "0.00042074, 0.00050957, 0.00054642, 0.000582083, 0.000612278, 0.000634499, 0.000649104", \
+            "0.000603433, 0.000536098, 0.000546954, 0.000568031, 0.000594085, 0.000618158, 0.000636678", \
+            "0.00127553, 0.000822728, 0.000748802, 0.000696364, 0.000667115, 0.000656498, 0.000655896", \
+            "0.00303955, 0.00185744, 0.00157879, 0.00132686, 0.00111561, 0.000956378, 0.000847233" \
+          );
+        }
+      }
+    }
+  }
 }

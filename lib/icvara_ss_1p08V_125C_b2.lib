@@ -322,4 +322,245 @@ library (icvara_ss_1p08V_125C_b2) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 390.581;
+    leakage_power () {
+      value : 57.467;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 178.852;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 158.503;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 1167.5;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00306005;
+      rise_capacitance : 0.00305956;
+      fall_capacitance : 0.00306054;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00309769;
+      rise_capacitance : 0.00312151;
+      fall_capacitance : 0.00307387;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0320953, 0.127298, 0.192834, 0.301123, 0.482376, 0.784422, 1.2878", \
+            "0.062982, 0.16196, 0.227702, 0.336151, 0.517518, 0.819637, 1.32307", \
+            "0.0829967, 0.196669, 0.262463, 0.370985, 0.552423, 0.854593, 1.35806", \
+            "0.109723, 0.266471, 0.33259, 0.441135, 0.622614, 0.924833, 1.42834", \
+            "0.142639, 0.377161, 0.467607, 0.582195, 0.763652, 1.06583, 1.56932", \
+            "0.179686, 0.526302, 0.663913, 0.834206, 1.04591, 1.34823, 1.8515", \
+            "0.215103, 0.715145, 0.922624, 1.18234, 1.50531, 1.90171, 2.41698" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0256589, 0.160325, 0.25412, 0.409241, 0.668977, 1.10187, 1.82336", \
+            "0.0392145, 0.160351, 0.254137, 0.409252, 0.668983, 1.10186, 1.82335", \
+            "0.0574571, 0.162698, 0.254129, 0.409246, 0.668983, 1.10186, 1.82335", \
+            "0.0870313, 0.186852, 0.264197, 0.409688, 0.668984, 1.10186, 1.82335", \
+            "0.13333, 0.265274, 0.324176, 0.442479, 0.67488, 1.10186, 1.82335", \
+            "0.205562, 0.406346, 0.482988, 0.582093, 0.763661, 1.13038, 1.82335", \
+            "0.32177, 0.626762, 0.744046, 0.888359, 1.07141, 1.3502, 1.92368" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0458292, 0.194412, 0.296871, 0.466181, 0.749582, 1.22186, 2.00894", \
+            "0.0754089, 0.224954, 0.327711, 0.497261, 0.780837, 1.25323, 2.04039", \
+            "0.0982922, 0.255947, 0.358726, 0.528354, 0.812016, 1.28448, 2.07169", \
+            "0.130866, 0.319415, 0.421795, 0.591253, 0.874881, 1.34737, 2.13461", \
+            "0.175405, 0.439531, 0.550448, 0.718828, 1.0018, 1.47395, 2.26103", \
+            "0.235664, 0.611898, 0.77039, 0.974523, 1.25845, 1.72884, 2.51484", \
+            "0.317693, 0.846162, 1.07503, 1.36971, 1.74983, 2.24492, 3.0267" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0374837, 0.231882, 0.367245, 0.591112, 0.965958, 1.5907, 2.63194", \
+            "0.045651, 0.231892, 0.367253, 0.591118, 0.965963, 1.5907, 2.63194", \
+            "0.0635306, 0.231898, 0.367255, 0.591115, 0.965963, 1.5907, 2.63194", \
+            "0.0928375, 0.243905, 0.368768, 0.591118, 0.965963, 1.5907, 2.63193", \
+            "0.138976, 0.304614, 0.405602, 0.601518, 0.965964, 1.5907, 2.63194", \
+            "0.210834, 0.44576, 0.544352, 0.697866, 1.00659, 1.59272, 2.63194", \
+            "0.326186, 0.668524, 0.807864, 0.987861, 1.23877, 1.71885, 2.6549" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0352139, 0.130408, 0.196005, 0.304352, 0.485657, 0.787745, 1.29116", \
+            "0.0679861, 0.165308, 0.231006, 0.339434, 0.520798, 0.822925, 1.32637", \
+            "0.0909287, 0.200216, 0.265933, 0.374388, 0.555779, 0.857929, 1.36138", \
+            "0.122274, 0.270404, 0.336297, 0.444734, 0.626116, 0.928265, 1.43173", \
+            "0.161906, 0.383757, 0.472393, 0.58606, 0.767381, 1.06943, 1.57282", \
+            "0.208422, 0.53717, 0.671924, 0.839952, 1.04994, 1.35208, 1.8552", \
+            "0.257863, 0.732828, 0.935914, 1.19201, 1.51215, 1.90647, 2.42096" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.029331, 0.164306, 0.258195, 0.41342, 0.673269, 1.10628, 1.82789", \
+            "0.0403069, 0.164321, 0.258209, 0.413428, 0.673272, 1.10628, 1.82789", \
+            "0.0586396, 0.16644, 0.258202, 0.413427, 0.673274, 1.10628, 1.82789", \
+            "0.088657, 0.189593, 0.26778, 0.413821, 0.673274, 1.10628, 1.82789", \
+            "0.135581, 0.266668, 0.326494, 0.445865, 0.67897, 1.10627, 1.82789", \
+            "0.207203, 0.40792, 0.484502, 0.583927, 0.766809, 1.1344, 1.82789", \
+            "0.318347, 0.62811, 0.745546, 0.889926, 1.07304, 1.35304, 1.92759" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0503687, 0.198224, 0.300623, 0.469894, 0.753271, 1.22553, 2.01261", \
+            "0.080493, 0.229281, 0.331897, 0.501336, 0.784833, 1.25717, 2.0443", \
+            "0.104057, 0.258899, 0.361647, 0.531207, 0.814803, 1.28721, 2.07439", \
+            "0.138905, 0.3184, 0.421333, 0.591073, 0.874827, 1.34736, 2.13463", \
+            "0.186211, 0.429799, 0.540976, 0.711101, 0.995119, 1.46785, 2.25526", \
+            "0.250426, 0.599672, 0.747422, 0.946773, 1.23549, 1.70869, 2.49635", \
+            "0.342145, 0.84284, 1.0534, 1.32577, 1.68896, 2.1899, 2.9786" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0374845, 0.231882, 0.367245, 0.591113, 0.965958, 1.5907, 2.63194", \
+            "0.0412854, 0.231889, 0.367252, 0.591118, 0.965963, 1.5907, 2.63194", \
+            "0.0530697, 0.231895, 0.367251, 0.591118, 0.965961, 1.5907, 2.63194", \
+            "0.0767381, 0.240026, 0.368412, 0.591118, 0.965963, 1.5907, 2.63193", \
+            "0.119562, 0.283882, 0.394753, 0.599062, 0.965962, 1.5907, 2.63194", \
+            "0.189113, 0.39345, 0.498264, 0.66982, 0.996813, 1.59304, 2.63194", \
+            "0.294724, 0.582748, 0.709448, 0.890439, 1.17025, 1.68766, 2.65178" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00387942, 0.00405697, 0.00407056, 0.00407927, 0.00408554, 0.00408598, 0.00408773", \
+            "0.00368994, 0.00394924, 0.00399674, 0.00403165, 0.00405752, 0.00407196, 0.0040817", \
+            "0.00370293, 0.00389032, 0.00394832, 0.00399783, 0.00403349, 0.00405694, 0.00407368", \
+            "0.00383761, 0.00385198, 0.00390127, 0.00395418, 0.00400045, 0.00403489, 0.00405863", \
+            "0.00424134, 0.00395489, 0.00394278, 0.00395699, 0.00398636, 0.0040188, 0.00404554", \
+            "0.00522623, 0.0044503, 0.0043007, 0.00418871, 0.00412118, 0.00409162, 0.00408336", \
+            "0.0074507, 0.00588064, 0.00547984, 0.00510365, 0.00477981, 0.00453326, 0.004366" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000698479, 0.000843728, 0.000855657, 0.000863239, 0.000867942, 0.000870594, 0.000871759", \
+            "0.000521602, 0.000743511, 0.000785493, 0.00081671, 0.000838527, 0.000852652, 0.00086082", \
+            "0.000537863, 0.000689586, 0.000739946, 0.000782324, 0.000814455, 0.000836492, 0.000850146", \
+            "0.000679427, 0.000667344, 0.000704573, 0.000746755, 0.000785425, 0.000815359, 0.000835769", \
+            "0.00109254, 0.000796317, 0.000770675, 0.000769754, 0.00078606, 0.000808012, 0.000827558", \
+            "0.0020898, 0.00133616, 0.00117384, 0.00104319, 0.000954254, 0.000904622, 0.000881203", \
+            "0.00432575, 0.0028439, 0.0024384, 0.00204367, 0.00169082, 0.0014104, 0.00120986" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00485285, 0.0049553, 0.00497321, 0.00498965, 0.00500666, 0.00501917, 0.00503403", \
+            "0.00471995, 0.00488368, 0.00491929, 0.00494993, 0.00497864, 0.00500015, 0.00502001", \
+            "0.00473557, 0.00485706, 0.00489637, 0.00493451, 0.00496662, 0.00499213, 0.00501599", \
+            "0.00486112, 0.00485672, 0.00488633, 0.00492127, 0.00495457, 0.00498509, 0.00500995", \
+            "0.00524297, 0.00499174, 0.00496825, 0.00496488, 0.00497649, 0.00499501, 0.00501487", \
+            "0.00617416, 0.00550807, 0.00535868, 0.00523832, 0.00515433, 0.00510584, 0.0050827", \
+            "0.00825006, 0.00695784, 0.00656806, 0.00619179, 0.005859, 0.00559651, 0.00540837" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000576208, 0.000658619, 0.000665545, 0.000669904, 0.000672553, 0.000673933, 0.000674321", \
+            "0.000433277, 0.000592713, 0.000619839, 0.000639781, 0.000653678, 0.000662581, 0.000667444", \
+            "0.000403023, 0.000548291, 0.000584397, 0.00061376, 0.000635628, 0.000650395, 0.00065924", \
+            "0.000427104, 0.000508696, 0.000544766, 0.000580116, 0.000610247, 0.000632607, 0.000647323", \
+            "0.000638791, 0.000548508, 0.000555018, 0.00057265, 0.000596226, 0.000618809, 0.000636415", \
+            "0.00138651, 0.000879427, 0.000792413, 0.000728007, 0.00068859, 0.000670182, 0.000664076", \
+            "0.00330178, 0.00203321, 0.00172505, 0.0014431, 0.00120319, 0.00101887, 0.000889572" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -322,4 +322,245 @@ library (icvara_ss_1p08V_125C_b3) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 448.113;
+    leakage_power () {
+      value : 73.0313;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 212.028;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 189.273;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 1318.12;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.0030633;
+      rise_capacitance : 0.00306281;
+      fall_capacitance : 0.00306379;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00310102;
+      rise_capacitance : 0.0031241;
+      fall_capacitance : 0.00307794;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0317572, 0.125638, 0.190257, 0.29703, 0.475745, 0.77356, 1.26989", \
+            "0.0622267, 0.160066, 0.224888, 0.33182, 0.510648, 0.808537, 1.30492", \
+            "0.0817315, 0.194544, 0.25942, 0.366424, 0.545321, 0.84326, 1.33968", \
+            "0.10763, 0.263731, 0.329094, 0.436115, 0.61505, 0.913034, 1.40949", \
+            "0.139318, 0.372085, 0.462334, 0.576253, 0.755173, 1.05311, 1.54954", \
+            "0.174613, 0.517185, 0.654141, 0.823966, 1.03536, 1.33367, 1.82988", \
+            "0.207421, 0.699728, 0.905301, 1.16348, 1.48532, 1.88097, 2.39168" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0253916, 0.158226, 0.250744, 0.403756, 0.659961, 1.08697, 1.79864", \
+            "0.0392756, 0.158243, 0.250758, 0.403767, 0.659967, 1.08696, 1.79864", \
+            "0.0573723, 0.160906, 0.250762, 0.403764, 0.659966, 1.08696, 1.79864", \
+            "0.0866335, 0.185765, 0.261562, 0.404406, 0.659967, 1.08696, 1.79864", \
+            "0.132299, 0.264632, 0.32283, 0.438709, 0.666735, 1.08696, 1.79864", \
+            "0.203713, 0.404435, 0.481435, 0.58056, 0.758374, 1.11794, 1.79864", \
+            "0.318763, 0.622033, 0.739731, 0.884783, 1.06858, 1.34308, 1.90504" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0453411, 0.191835, 0.292845, 0.459756, 0.73914, 1.20472, 1.98064", \
+            "0.0747047, 0.222189, 0.323493, 0.490642, 0.770201, 1.2359, 2.0119", \
+            "0.0972314, 0.253018, 0.354331, 0.521552, 0.801192, 1.26696, 2.043", \
+            "0.129244, 0.316186, 0.417076, 0.584105, 0.863696, 1.32947, 2.10555", \
+            "0.17316, 0.434876, 0.545139, 0.711044, 0.989939, 1.45534, 2.23123", \
+            "0.232905, 0.60429, 0.761713, 0.964744, 1.24534, 1.7089, 2.48364", \
+            "0.314813, 0.834546, 1.06101, 1.35341, 1.73133, 2.22255, 2.9929" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0370774, 0.228767, 0.362242, 0.582988, 0.952608, 1.56864, 2.59536", \
+            "0.0454561, 0.228779, 0.362246, 0.582994, 0.952613, 1.56864, 2.59536", \
+            "0.063246, 0.228782, 0.362252, 0.582993, 0.952611, 1.56864, 2.59536", \
+            "0.0922685, 0.241454, 0.364048, 0.582995, 0.952612, 1.56864, 2.59536", \
+            "0.137776, 0.303066, 0.402069, 0.594327, 0.952612, 1.56864, 2.59536", \
+            "0.208777, 0.443119, 0.541696, 0.692825, 0.995611, 1.57133, 2.59536", \
+            "0.323023, 0.662915, 0.802343, 0.982507, 1.23155, 1.70226, 2.62118" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0348505, 0.128717, 0.193396, 0.300225, 0.47899, 0.776846, 1.27321", \
+            "0.0672464, 0.163384, 0.228164, 0.335072, 0.513896, 0.811791, 1.30818", \
+            "0.0896783, 0.198066, 0.26286, 0.369797, 0.548646, 0.846561, 1.34296", \
+            "0.120135, 0.267693, 0.33277, 0.439685, 0.618521, 0.916432, 1.41284", \
+            "0.158436, 0.378705, 0.467151, 0.580087, 0.75887, 1.05668, 1.553", \
+            "0.203117, 0.52808, 0.662188, 0.829748, 1.03942, 1.3375, 1.83355", \
+            "0.250045, 0.717475, 0.918662, 1.1732, 1.4922, 1.88576, 2.39563" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0290386, 0.162183, 0.254796, 0.407911, 0.664227, 1.09135, 1.80315", \
+            "0.0403925, 0.162187, 0.254808, 0.407917, 0.664231, 1.09135, 1.80315", \
+            "0.0586272, 0.164573, 0.254804, 0.407918, 0.664232, 1.09135, 1.80315", \
+            "0.0883079, 0.188451, 0.265077, 0.408496, 0.664232, 1.09135, 1.80315", \
+            "0.134638, 0.266068, 0.325108, 0.442045, 0.670777, 1.09135, 1.80315", \
+            "0.205252, 0.406054, 0.482992, 0.582336, 0.761472, 1.12192, 1.80315", \
+            "0.31505, 0.623297, 0.741208, 0.886353, 1.07022, 1.34587, 1.9089" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0498482, 0.195621, 0.296571, 0.463443, 0.742802, 1.20836, 1.98428", \
+            "0.0796082, 0.226362, 0.327531, 0.494572, 0.774053, 1.2397, 2.01566", \
+            "0.102698, 0.255712, 0.357008, 0.52417, 0.803749, 1.26947, 2.04548", \
+            "0.136685, 0.314693, 0.416167, 0.583502, 0.863235, 1.32907, 2.10517", \
+            "0.182828, 0.424415, 0.53479, 0.702502, 0.982479, 1.4485, 2.22474", \
+            "0.246032, 0.590891, 0.737559, 0.93545, 1.22084, 1.68728, 2.46373", \
+            "0.336704, 0.828867, 1.03726, 1.30744, 1.66795, 2.16453, 2.94192" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0370786, 0.228767, 0.362242, 0.582988, 0.952608, 1.56864, 2.59536", \
+            "0.0410599, 0.228778, 0.362247, 0.582995, 0.952613, 1.56864, 2.59536", \
+            "0.053011, 0.228773, 0.362251, 0.582993, 0.952613, 1.56864, 2.59536", \
+            "0.0765948, 0.23743, 0.363636, 0.582994, 0.952611, 1.56864, 2.59536", \
+            "0.119137, 0.282167, 0.390948, 0.591679, 0.952611, 1.56864, 2.59536", \
+            "0.187731, 0.391344, 0.49544, 0.664257, 0.985365, 1.57162, 2.59536", \
+            "0.291995, 0.5786, 0.705091, 0.885259, 1.16214, 1.67002, 2.61759" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00390775, 0.0040875, 0.00410136, 0.00411032, 0.0041163, 0.0041176, 0.0041191", \
+            "0.00372299, 0.00397857, 0.00402653, 0.00406189, 0.00408827, 0.00410357, 0.00411308", \
+            "0.0037433, 0.00392124, 0.00397881, 0.00402827, 0.00406425, 0.00408755, 0.00410405", \
+            "0.00389515, 0.00389039, 0.00393655, 0.00398751, 0.00403219, 0.00406649, 0.00409", \
+            "0.00433709, 0.00401608, 0.00399545, 0.0040026, 0.00402708, 0.00405539, 0.00407989", \
+            "0.00540391, 0.00457026, 0.00440303, 0.00427359, 0.00418987, 0.00414817, 0.00413067", \
+            "0.00779668, 0.00614043, 0.005707, 0.00529526, 0.00493544, 0.00465574, 0.00446024" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000683643, 0.000830759, 0.000843052, 0.00085084, 0.00085566, 0.000858362, 0.00085952", \
+            "0.000510464, 0.000729378, 0.000771783, 0.000803458, 0.000825595, 0.000839981, 0.000848342", \
+            "0.000533847, 0.000676974, 0.000726892, 0.000769272, 0.000801539, 0.000823781, 0.000837614", \
+            "0.000691786, 0.000662082, 0.000696301, 0.000736549, 0.000774102, 0.00080356, 0.000823711", \
+            "0.00114161, 0.000813674, 0.000779832, 0.000771869, 0.00078282, 0.000801263, 0.000818567", \
+            "0.00221828, 0.00141148, 0.00123229, 0.00108462, 0.000980106, 0.000917951, 0.00088539", \
+            "0.00461941, 0.00305578, 0.00261985, 0.00219129, 0.00180329, 0.00148985, 0.00126137" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00487686, 0.00498024, 0.00499822, 0.00501481, 0.00503144, 0.00504382, 0.00505945", \
+            "0.00474754, 0.00490851, 0.00494409, 0.00497478, 0.00500341, 0.00502579, 0.00504443", \
+            "0.00476991, 0.00488369, 0.00492227, 0.00496006, 0.00499139, 0.00501677, 0.00504041", \
+            "0.00491201, 0.00489074, 0.00491722, 0.00495001, 0.00498234, 0.00501072, 0.00503536", \
+            "0.00533119, 0.00504834, 0.00501662, 0.00500621, 0.00501224, 0.00502662, 0.00504426", \
+            "0.00634199, 0.00562404, 0.00545713, 0.00531921, 0.00522004, 0.00515842, 0.00512506", \
+            "0.00857998, 0.00721625, 0.00679403, 0.00638152, 0.00601265, 0.00571503, 0.00549867" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000573231, 0.000657029, 0.000664203, 0.000668683, 0.000671396, 0.000672791, 0.000673151", \
+            "0.000429607, 0.000589687, 0.000617347, 0.000637746, 0.000651924, 0.000661048, 0.000666069", \
+            "0.000401734, 0.000545171, 0.000581598, 0.000611382, 0.00063359, 0.00064866, 0.000657722", \
+            "0.000435532, 0.000508793, 0.000543871, 0.000578746, 0.00060869, 0.000631126, 0.000645894", \
+            "0.000679858, 0.000563918, 0.000565445, 0.000579056, 0.000599683, 0.000620426, 0.000636855", \
+            "0.00151, 0.000944631, 0.000843078, 0.00076524, 0.00071428, 0.000686925, 0.000674387", \
+            "0.00358821, 0.00222975, 0.00188982, 0.00157504, 0.00130343, 0.00109109, 0.000938986" \
+          );
+        }
+      }
+    }
+  }
 }

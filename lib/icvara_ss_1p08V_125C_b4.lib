@@ -322,4 +322,245 @@ library (icvara_ss_1p08V_125C_b4) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 524.889;
+    leakage_power () {
+      value : 99.0491;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 259.126;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 233.492;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 1507.89;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00306665;
+      rise_capacitance : 0.00306617;
+      fall_capacitance : 0.00306713;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00310443;
+      rise_capacitance : 0.00312675;
+      fall_capacitance : 0.00308211;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0314171, 0.123979, 0.187684, 0.292943, 0.469124, 0.762716, 1.25201", \
+            "0.0614613, 0.158161, 0.222068, 0.327487, 0.503783, 0.797448, 1.28679", \
+            "0.0804448, 0.192414, 0.256368, 0.361854, 0.538214, 0.83193, 1.32131", \
+            "0.105505, 0.260926, 0.325574, 0.431075, 0.607468, 0.901224, 1.39064", \
+            "0.136006, 0.366909, 0.456952, 0.570265, 0.746649, 1.04035, 1.52972", \
+            "0.169569, 0.507953, 0.6442, 0.813519, 1.02457, 1.31903, 1.80818", \
+            "0.19978, 0.684249, 0.887808, 1.14432, 1.46494, 1.85978, 2.36619" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0251263, 0.156133, 0.247379, 0.398288, 0.65097, 1.07211, 1.774", \
+            "0.0393467, 0.156151, 0.247388, 0.398297, 0.650976, 1.07209, 1.77399", \
+            "0.0572263, 0.159115, 0.247398, 0.398298, 0.650975, 1.0721, 1.77399", \
+            "0.086174, 0.184711, 0.25896, 0.39917, 0.650974, 1.0721, 1.77399", \
+            "0.13128, 0.263943, 0.321536, 0.435003, 0.658678, 1.07209, 1.77399", \
+            "0.201889, 0.402409, 0.479774, 0.579063, 0.753201, 1.10568, 1.77412", \
+            "0.31582, 0.617163, 0.735212, 0.880988, 1.06558, 1.33615, 1.88671" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0448604, 0.189271, 0.288836, 0.453357, 0.728737, 1.18764, 1.95244", \
+            "0.0740034, 0.219432, 0.319287, 0.484044, 0.759598, 1.21862, 1.9835", \
+            "0.09615, 0.250091, 0.349945, 0.514764, 0.790396, 1.24948, 2.01441", \
+            "0.127651, 0.312957, 0.412357, 0.576963, 0.852528, 1.31162, 2.07657", \
+            "0.17096, 0.430173, 0.539818, 0.703253, 0.978075, 1.43676, 2.20149", \
+            "0.230224, 0.596646, 0.752949, 0.954845, 1.23221, 1.68896, 2.45247", \
+            "0.312067, 0.822997, 1.04694, 1.33698, 1.71262, 2.20013, 2.95907" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0366749, 0.225666, 0.35726, 0.574896, 0.939308, 1.54666, 2.55891", \
+            "0.0452318, 0.22568, 0.35727, 0.574899, 0.939311, 1.54666, 2.55891", \
+            "0.0630346, 0.225676, 0.357265, 0.574902, 0.939312, 1.54666, 2.55891", \
+            "0.0916699, 0.239021, 0.359382, 0.574902, 0.939312, 1.54666, 2.55891", \
+            "0.136552, 0.301533, 0.398586, 0.587212, 0.93931, 1.54666, 2.55891", \
+            "0.206732, 0.440389, 0.53897, 0.687854, 0.984764, 1.55012, 2.55891", \
+            "0.319933, 0.657207, 0.796659, 0.976986, 1.22439, 1.68589, 2.58778" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0344867, 0.127029, 0.190791, 0.296105, 0.472335, 0.765965, 1.25529", \
+            "0.0665023, 0.161456, 0.225317, 0.330709, 0.506997, 0.800667, 1.29001", \
+            "0.0883982, 0.195906, 0.259779, 0.365197, 0.541508, 0.835196, 1.32456", \
+            "0.117966, 0.264915, 0.32922, 0.434615, 0.610908, 0.904589, 1.39395", \
+            "0.154974, 0.373562, 0.461797, 0.574069, 0.750315, 1.04388, 1.53316", \
+            "0.197863, 0.518881, 0.652286, 0.819332, 1.02866, 1.32282, 1.81181", \
+            "0.242323, 0.702078, 0.901253, 1.15411, 1.47187, 1.86461, 2.37011" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0287563, 0.160068, 0.251408, 0.402418, 0.655211, 1.07646, 1.77847", \
+            "0.0404428, 0.160085, 0.251417, 0.402421, 0.655214, 1.07646, 1.77847", \
+            "0.058524, 0.162754, 0.251424, 0.402427, 0.655216, 1.07646, 1.77847", \
+            "0.0879804, 0.187342, 0.262455, 0.403217, 0.655216, 1.07646, 1.77847", \
+            "0.133655, 0.265421, 0.323776, 0.438299, 0.662686, 1.07646, 1.77847", \
+            "0.203298, 0.404071, 0.48137, 0.58078, 0.756258, 1.10962, 1.77859", \
+            "0.311787, 0.618312, 0.736648, 0.882552, 1.06723, 1.33888, 1.89052" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0493326, 0.19303, 0.292536, 0.457017, 0.732371, 1.19126, 1.95605", \
+            "0.0787194, 0.22345, 0.323173, 0.487825, 0.763302, 1.22227, 1.98712", \
+            "0.101336, 0.252522, 0.35237, 0.517142, 0.792717, 1.25176, 2.01665", \
+            "0.134461, 0.310972, 0.410991, 0.575926, 0.851651, 1.31081, 2.07579", \
+            "0.17949, 0.418968, 0.528509, 0.693876, 0.969823, 1.42915, 2.19425", \
+            "0.241747, 0.582055, 0.727591, 0.923998, 1.20613, 1.66582, 2.4311", \
+            "0.331375, 0.81493, 1.02105, 1.28893, 1.64671, 2.13904, 2.90516" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0366768, 0.225666, 0.35726, 0.574896, 0.939308, 1.54666, 2.55891", \
+            "0.0407835, 0.22568, 0.357269, 0.5749, 0.939311, 1.54666, 2.55891", \
+            "0.052875, 0.225681, 0.35727, 0.574897, 0.93931, 1.54666, 2.55891", \
+            "0.0764781, 0.234849, 0.358905, 0.574901, 0.939312, 1.54666, 2.55891", \
+            "0.118688, 0.280502, 0.387189, 0.584365, 0.939311, 1.54666, 2.55891", \
+            "0.186313, 0.389172, 0.492571, 0.658775, 0.974039, 1.55036, 2.55891", \
+            "0.289324, 0.574331, 0.700586, 0.87996, 1.15412, 1.65257, 2.58368" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00393706, 0.004119, 0.00413312, 0.0041423, 0.00414896, 0.00414906, 0.00415122", \
+            "0.00375762, 0.00400896, 0.00405738, 0.00409307, 0.00411893, 0.00413503, 0.00414419", \
+            "0.00378596, 0.00395363, 0.00401055, 0.00405984, 0.00409589, 0.00411999, 0.00413616", \
+            "0.00395656, 0.00393116, 0.00397378, 0.00402257, 0.00406583, 0.00409993, 0.00412309", \
+            "0.00444009, 0.00408233, 0.00405245, 0.00405154, 0.0040697, 0.00409479, 0.00411696", \
+            "0.00559555, 0.00470127, 0.00451499, 0.00436637, 0.00426543, 0.00420953, 0.00418269", \
+            "0.00816966, 0.00642464, 0.00595636, 0.00550644, 0.0051069, 0.004791, 0.00456416" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000669116, 0.000817967, 0.000830629, 0.000838667, 0.000843605, 0.000846353, 0.00084749", \
+            "0.000500103, 0.000715548, 0.000758333, 0.000790444, 0.000812894, 0.000827528, 0.00083607", \
+            "0.000531226, 0.000664979, 0.000714309, 0.000756592, 0.000788927, 0.000811326, 0.000825312", \
+            "0.000706981, 0.000658385, 0.00068922, 0.000727215, 0.000763406, 0.000792183, 0.000812008", \
+            "0.00119668, 0.000835021, 0.000792232, 0.00077647, 0.000781373, 0.000795775, 0.000810437", \
+            "0.00235929, 0.00149648, 0.00129915, 0.00113296, 0.00101132, 0.000935194, 0.000892293", \
+            "0.00493857, 0.00328991, 0.00282137, 0.0023567, 0.0019306, 0.00158098, 0.00132155" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00490183, 0.00500614, 0.00502408, 0.0050407, 0.00505712, 0.00507031, 0.00508463", \
+            "0.00477661, 0.00493431, 0.00496995, 0.00500057, 0.00502909, 0.00505128, 0.0050706", \
+            "0.00480645, 0.00491168, 0.00494942, 0.00498664, 0.00501806, 0.00504325, 0.00506657", \
+            "0.00496671, 0.00492712, 0.00495026, 0.00498048, 0.005011, 0.00503819, 0.00506251", \
+            "0.00542665, 0.00511, 0.00506924, 0.00505096, 0.00504987, 0.00506007, 0.00507438", \
+            "0.00652384, 0.00575136, 0.0055653, 0.00540822, 0.00529163, 0.00521482, 0.00517114", \
+            "0.00893725, 0.00749957, 0.00704301, 0.00659133, 0.00618215, 0.00584734, 0.00559866" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000570655, 0.000655787, 0.000663224, 0.000667852, 0.000670625, 0.000672031, 0.000672347", \
+            "0.000426485, 0.000587013, 0.000615206, 0.000636066, 0.000650528, 0.000659873, 0.000665047", \
+            "0.000401363, 0.000542535, 0.000579232, 0.00060941, 0.00063194, 0.000647291, 0.000656562", \
+            "0.000446388, 0.000510073, 0.000543915, 0.000578117, 0.000607737, 0.000630105, 0.000644904", \
+            "0.000727393, 0.000582833, 0.000578655, 0.000587591, 0.000604713, 0.000623202, 0.000638147", \
+            "0.00164723, 0.00101953, 0.00090184, 0.000808936, 0.000744882, 0.000707249, 0.000687216", \
+            "0.00390133, 0.0024495, 0.00207533, 0.00172447, 0.00141813, 0.00117447, 0.000996588" \
+          );
+        }
+      }
+    }
+  }
 }

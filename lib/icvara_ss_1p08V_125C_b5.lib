@@ -322,4 +322,245 @@ library (icvara_ss_1p08V_125C_b5) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 630.772;
+    leakage_power () {
+      value : 143.642;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 329.225;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 300.08;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 1750.14;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00307011;
+      rise_capacitance : 0.00306963;
+      fall_capacitance : 0.00307059;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00310794;
+      rise_capacitance : 0.00312947;
+      fall_capacitance : 0.0030864;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0310803, 0.122322, 0.185113, 0.288861, 0.462512, 0.751886, 1.23415", \
+            "0.0606604, 0.156258, 0.219245, 0.323152, 0.496917, 0.786364, 1.26867", \
+            "0.0791325, 0.190266, 0.253302, 0.357273, 0.531099, 0.820597, 1.30294", \
+            "0.103394, 0.258061, 0.322026, 0.426008, 0.599862, 0.889395, 1.37177", \
+            "0.132689, 0.361636, 0.451452, 0.564218, 0.738073, 1.02754, 1.50987", \
+            "0.164537, 0.498606, 0.634086, 0.802847, 1.01354, 1.30428, 1.78638", \
+            "0.192168, 0.668702, 0.87014, 1.12485, 1.44415, 1.8381, 2.34047" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0248601, 0.154053, 0.244024, 0.392833, 0.642, 1.05728, 1.7494", \
+            "0.0393727, 0.154074, 0.244037, 0.392839, 0.642006, 1.05727, 1.7494", \
+            "0.057103, 0.157341, 0.244041, 0.392845, 0.642005, 1.05727, 1.7494", \
+            "0.0857052, 0.183675, 0.256402, 0.393981, 0.642003, 1.05727, 1.7494", \
+            "0.13025, 0.263229, 0.320286, 0.431369, 0.650715, 1.05727, 1.7494", \
+            "0.200069, 0.400275, 0.478021, 0.577605, 0.748156, 1.09359, 1.74979", \
+            "0.312918, 0.61216, 0.730483, 0.876967, 1.06239, 1.3294, 1.86868" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0443871, 0.186719, 0.284845, 0.446984, 0.718373, 1.17063, 1.92434", \
+            "0.073298, 0.216683, 0.315091, 0.477464, 0.749027, 1.2014, 1.95519", \
+            "0.0950732, 0.247168, 0.345564, 0.507991, 0.779625, 1.23206, 1.9859", \
+            "0.126052, 0.309725, 0.407638, 0.569825, 0.841375, 1.2938, 2.04765", \
+            "0.168806, 0.425422, 0.534486, 0.695454, 0.96621, 1.41819, 2.1718", \
+            "0.227628, 0.58897, 0.7441, 0.944824, 1.21906, 1.669, 2.4213", \
+            "0.309456, 0.811528, 1.03286, 1.32041, 1.69367, 2.17764, 2.92519" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0362784, 0.222577, 0.352296, 0.566832, 0.926053, 1.52475, 2.52259", \
+            "0.0451353, 0.222592, 0.352306, 0.566836, 0.926057, 1.52476, 2.52259", \
+            "0.0628133, 0.222602, 0.352303, 0.566838, 0.926054, 1.52476, 2.52259", \
+            "0.0910923, 0.236633, 0.354755, 0.566837, 0.926055, 1.52476, 2.52259", \
+            "0.135364, 0.300016, 0.39515, 0.580171, 0.926057, 1.52476, 2.52259", \
+            "0.204737, 0.437574, 0.536149, 0.682949, 0.974048, 1.5291, 2.52259", \
+            "0.316924, 0.651415, 0.790823, 0.971286, 1.21729, 1.66972, 2.5547" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.034125, 0.125343, 0.188189, 0.29199, 0.465688, 0.755099, 1.23739", \
+            "0.0657522, 0.159523, 0.222464, 0.326344, 0.5001, 0.78955, 1.27187", \
+            "0.0870863, 0.193733, 0.256687, 0.360586, 0.534362, 0.82383, 1.30616", \
+            "0.115806, 0.262079, 0.325645, 0.429518, 0.603271, 0.892728, 1.37505", \
+            "0.151521, 0.368324, 0.456329, 0.567991, 0.741708, 1.03104, 1.51327", \
+            "0.19264, 0.509571, 0.642212, 0.808699, 1.01766, 1.30804, 1.78998", \
+            "0.234689, 0.686635, 0.883683, 1.13472, 1.45114, 1.84297, 2.34437" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0284736, 0.15796, 0.248029, 0.396939, 0.646216, 1.06161, 1.75385", \
+            "0.0404479, 0.157984, 0.248034, 0.396944, 0.646218, 1.0616, 1.75385", \
+            "0.0584698, 0.160934, 0.248049, 0.396948, 0.646221, 1.0616, 1.75385", \
+            "0.0875592, 0.186273, 0.259859, 0.397995, 0.64622, 1.0616, 1.75385", \
+            "0.132637, 0.264721, 0.322465, 0.434622, 0.65468, 1.0616, 1.75385", \
+            "0.201345, 0.401966, 0.479636, 0.579258, 0.751155, 1.09748, 1.75422", \
+            "0.308602, 0.613166, 0.731862, 0.878512, 1.06404, 1.33207, 1.87243" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0488228, 0.190451, 0.288516, 0.450614, 0.721978, 1.17422, 1.92792", \
+            "0.0778255, 0.220539, 0.318822, 0.481093, 0.75258, 1.2049, 1.95866", \
+            "0.0999458, 0.249326, 0.347731, 0.51012, 0.781705, 1.2341, 1.9879", \
+            "0.132236, 0.307236, 0.405802, 0.568344, 0.840071, 1.29258, 2.04647", \
+            "0.176201, 0.413461, 0.522151, 0.685221, 0.957146, 1.4098, 2.1638", \
+            "0.237571, 0.573165, 0.717527, 0.912413, 1.19136, 1.64432, 2.39845", \
+            "0.326164, 0.801042, 1.00479, 1.27026, 1.62522, 2.11342, 2.86828" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0362794, 0.222577, 0.352296, 0.566832, 0.926053, 1.52475, 2.52259", \
+            "0.0406014, 0.222592, 0.352306, 0.566834, 0.926057, 1.52476, 2.52259", \
+            "0.0527433, 0.222606, 0.352305, 0.566836, 0.926057, 1.52476, 2.52259", \
+            "0.0763429, 0.232313, 0.354214, 0.566838, 0.926057, 1.52476, 2.52259", \
+            "0.118223, 0.278846, 0.383471, 0.577128, 0.92611, 1.52476, 2.52259", \
+            "0.18488, 0.386928, 0.489649, 0.653358, 0.962823, 1.52926, 2.52259", \
+            "0.286715, 0.569952, 0.695937, 0.874537, 1.14619, 1.6353, 2.55004" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00396751, 0.00415165, 0.0041659, 0.00417528, 0.00418145, 0.00418225, 0.00418391", \
+            "0.00379404, 0.0040406, 0.00408926, 0.00412544, 0.00415241, 0.00416721, 0.00417687", \
+            "0.00383121, 0.00398756, 0.00404362, 0.00409279, 0.00412937, 0.00415217, 0.00416882", \
+            "0.0040223, 0.00397468, 0.00401343, 0.00405941, 0.00410129, 0.00413408, 0.00415674", \
+            "0.00455115, 0.00415421, 0.00411406, 0.00410444, 0.00411612, 0.00413591, 0.00415457", \
+            "0.00580261, 0.00484477, 0.00463783, 0.0044684, 0.00434878, 0.00427658, 0.00423723", \
+            "0.00857242, 0.0067359, 0.00623065, 0.00573963, 0.00529811, 0.0049409, 0.00467956" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000655017, 0.000805473, 0.000818485, 0.000826791, 0.000831845, 0.000834632, 0.000835733", \
+            "0.000490667, 0.000702117, 0.000745224, 0.000777746, 0.000800487, 0.000815365, 0.00082407", \
+            "0.000530206, 0.000653749, 0.000702315, 0.000744379, 0.000776698, 0.000799214, 0.000813311", \
+            "0.000725369, 0.000656518, 0.000683549, 0.000718925, 0.000753485, 0.000781387, 0.000800747", \
+            "0.00125843, 0.000860919, 0.000808368, 0.000783956, 0.000782042, 0.000791752, 0.000803341", \
+            "0.00251421, 0.00159236, 0.00137552, 0.00118919, 0.00104868, 0.000956968, 0.000902363", \
+            "0.0052859, 0.00354887, 0.00304574, 0.00254215, 0.00207474, 0.00168547, 0.0013917" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0049279, 0.0050331, 0.00505108, 0.00506769, 0.00508464, 0.00509654, 0.00511138", \
+            "0.00480742, 0.00496136, 0.00499684, 0.00502755, 0.0050556, 0.0050775, 0.00509634", \
+            "0.00484548, 0.00494132, 0.004978, 0.00501452, 0.00504556, 0.00506946, 0.0050933", \
+            "0.00502568, 0.00496624, 0.00498552, 0.00501284, 0.00504148, 0.00506738, 0.00509022", \
+            "0.00553017, 0.00517729, 0.00512667, 0.00509948, 0.00509232, 0.00509623, 0.00510707", \
+            "0.00672123, 0.00589138, 0.00568466, 0.00550657, 0.00537001, 0.00527792, 0.00522176", \
+            "0.00932482, 0.00781105, 0.00731783, 0.00682405, 0.00637039, 0.0059943, 0.00571113" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00056859, 0.000655025, 0.000662689, 0.000667496, 0.000670327, 0.000671734, 0.000671992", \
+            "0.000424039, 0.000584782, 0.000613501, 0.000634831, 0.000649581, 0.000659148, 0.000664459", \
+            "0.000402118, 0.000540518, 0.000577413, 0.000607941, 0.000630762, 0.000646385, 0.000655847", \
+            "0.000460105, 0.00051279, 0.000545104, 0.000578399, 0.000607525, 0.000629713, 0.000644452", \
+            "0.000782268, 0.000605853, 0.000595151, 0.000598656, 0.000611633, 0.000627354, 0.000640475", \
+            "0.00179966, 0.00110547, 0.00096989, 0.00086011, 0.000781216, 0.00073178, 0.000703024", \
+            "0.00424401, 0.00269529, 0.00228433, 0.00189433, 0.0015494, 0.00127076, 0.00106372" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -322,4 +322,245 @@ library (icvara_ss_1p08V_125C_b6) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 782.564;
+    leakage_power () {
+      value : 221.683;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 438.553;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 404.981;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 2065.04;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00307369;
+      rise_capacitance : 0.00307321;
+      fall_capacitance : 0.00307418;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00311154;
+      rise_capacitance : 0.00313226;
+      fall_capacitance : 0.00309082;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0307425, 0.120665, 0.182544, 0.284783, 0.455906, 0.741066, 1.2163", \
+            "0.0598552, 0.154338, 0.216417, 0.318811, 0.490047, 0.775282, 1.25057", \
+            "0.077821, 0.188107, 0.250221, 0.352678, 0.523974, 0.809257, 1.28458", \
+            "0.10125, 0.255132, 0.318449, 0.420911, 0.592228, 0.877542, 1.35289", \
+            "0.129379, 0.356263, 0.445824, 0.558113, 0.729437, 1.01467, 1.48997", \
+            "0.159524, 0.489142, 0.623787, 0.791943, 1.00223, 1.2894, 1.76446", \
+            "0.184574, 0.653083, 0.852295, 1.10508, 1.42293, 1.81591, 2.31452" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0246033, 0.151974, 0.240677, 0.38739, 0.633048, 1.04248, 1.72486", \
+            "0.0393473, 0.151994, 0.240694, 0.387398, 0.633053, 1.04247, 1.72485", \
+            "0.0569863, 0.155609, 0.240687, 0.387402, 0.633054, 1.04247, 1.72485", \
+            "0.0852263, 0.182674, 0.253903, 0.388853, 0.633053, 1.04247, 1.72485", \
+            "0.129196, 0.262444, 0.319054, 0.427821, 0.642852, 1.04247, 1.72485", \
+            "0.198283, 0.398022, 0.476149, 0.576138, 0.743222, 1.08166, 1.72567", \
+            "0.310095, 0.607048, 0.725548, 0.872706, 1.059, 1.32281, 1.85094" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0439236, 0.184181, 0.280871, 0.440634, 0.708045, 1.15367, 1.89632", \
+            "0.0725799, 0.213939, 0.310906, 0.470901, 0.738483, 1.18422, 1.92696", \
+            "0.0940114, 0.24425, 0.341189, 0.501228, 0.768877, 1.21467, 1.95746", \
+            "0.124485, 0.30649, 0.402918, 0.562689, 0.830233, 1.27601, 2.0188", \
+            "0.166698, 0.420623, 0.529062, 0.687642, 0.954337, 1.39962, 2.14214", \
+            "0.225128, 0.581268, 0.735169, 0.934675, 1.20587, 1.64901, 2.39012", \
+            "0.306988, 0.80015, 1.01878, 1.30372, 1.6745, 2.15508, 2.89124" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0358873, 0.2195, 0.347351, 0.558795, 0.912839, 1.50291, 2.48637", \
+            "0.0450277, 0.219516, 0.347355, 0.558801, 0.912841, 1.50292, 2.48637", \
+            "0.0625188, 0.219602, 0.34736, 0.558798, 0.912843, 1.50292, 2.48637", \
+            "0.0904465, 0.234259, 0.350175, 0.558798, 0.912843, 1.50292, 2.48637", \
+            "0.13414, 0.298488, 0.391757, 0.573202, 0.912845, 1.50292, 2.48637", \
+            "0.202768, 0.434661, 0.533251, 0.678098, 0.963455, 1.50825, 2.48637", \
+            "0.314009, 0.645544, 0.784825, 0.965397, 1.21023, 1.65376, 2.52193" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0337636, 0.123659, 0.18559, 0.28788, 0.459048, 0.744244, 1.21951", \
+            "0.064964, 0.157583, 0.219609, 0.321975, 0.4932, 0.778433, 1.25372", \
+            "0.0857818, 0.191544, 0.25358, 0.355963, 0.527205, 0.812457, 1.28776", \
+            "0.113602, 0.259179, 0.322039, 0.424392, 0.595608, 0.880843, 1.35614", \
+            "0.148073, 0.362978, 0.450732, 0.561858, 0.733042, 1.01815, 1.49334", \
+            "0.187457, 0.500141, 0.631958, 0.797836, 1.00638, 1.29314, 1.76803", \
+            "0.22714, 0.671149, 0.865952, 1.11504, 1.42998, 1.82082, 2.31839" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0281914, 0.155858, 0.244659, 0.391473, 0.637239, 1.04678, 1.72928", \
+            "0.0404688, 0.155877, 0.244669, 0.39148, 0.637241, 1.04678, 1.72927", \
+            "0.0584106, 0.159157, 0.24468, 0.391481, 0.637244, 1.04678, 1.72928", \
+            "0.0871957, 0.185224, 0.257293, 0.39283, 0.637241, 1.04678, 1.72927", \
+            "0.13162, 0.263991, 0.321198, 0.431015, 0.646772, 1.04677, 1.72927", \
+            "0.199396, 0.399736, 0.477787, 0.57776, 0.746171, 1.0855, 1.73006", \
+            "0.305472, 0.607866, 0.726841, 0.874221, 1.06064, 1.32542, 1.85464" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0483196, 0.187883, 0.284512, 0.444236, 0.71162, 1.15722, 1.89987", \
+            "0.0769198, 0.21763, 0.314477, 0.474373, 0.741883, 1.18757, 1.93028", \
+            "0.0985509, 0.246125, 0.34309, 0.503102, 0.770708, 1.21647, 1.95922", \
+            "0.130003, 0.303483, 0.400597, 0.560752, 0.828491, 1.27436, 2.01719", \
+            "0.172962, 0.407897, 0.51572, 0.676534, 0.944443, 1.39044, 2.13336", \
+            "0.2335, 0.564226, 0.707359, 0.900692, 1.17652, 1.62276, 2.36575", \
+            "0.321074, 0.787208, 0.988484, 1.25144, 1.60349, 2.08766, 2.83126" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0358864, 0.2195, 0.347351, 0.558795, 0.912839, 1.50291, 2.48637", \
+            "0.0404655, 0.219515, 0.347358, 0.558801, 0.912841, 1.50292, 2.48637", \
+            "0.0526839, 0.219551, 0.347357, 0.558801, 0.91284, 1.50292, 2.48637", \
+            "0.0761667, 0.229806, 0.34956, 0.558801, 0.912841, 1.50292, 2.48637", \
+            "0.117714, 0.277214, 0.379804, 0.569949, 0.913007, 1.50292, 2.48637", \
+            "0.183421, 0.384607, 0.486671, 0.647999, 0.951721, 1.50831, 2.48637", \
+            "0.284178, 0.565474, 0.691139, 0.868968, 1.13832, 1.61822, 2.51667" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00399932, 0.00418541, 0.00419997, 0.00420947, 0.00421567, 0.00421699, 0.00421786", \
+            "0.00383252, 0.00407366, 0.00412251, 0.00415902, 0.00418561, 0.00420193, 0.0042108", \
+            "0.00387938, 0.0040234, 0.00407845, 0.00412706, 0.00416355, 0.00418688, 0.00420275", \
+            "0.00409292, 0.00402139, 0.00405564, 0.00409855, 0.00413844, 0.00416976, 0.00419164", \
+            "0.00467119, 0.00423246, 0.00418121, 0.00416162, 0.00416522, 0.00417954, 0.00419441", \
+            "0.00602677, 0.00500221, 0.00477306, 0.00458087, 0.00443977, 0.00435009, 0.00429796", \
+            "0.00900815, 0.00707761, 0.00653286, 0.00599767, 0.00550986, 0.00510819, 0.00480806" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000641528, 0.000793371, 0.000806738, 0.00081531, 0.000820482, 0.000823298, 0.00082434", \
+            "0.000482359, 0.00068922, 0.000732584, 0.000765478, 0.000788484, 0.000803594, 0.000812413", \
+            "0.000531049, 0.00064347, 0.000691069, 0.000732774, 0.000764984, 0.000787553, 0.000801696", \
+            "0.000747373, 0.000656806, 0.000679568, 0.000711917, 0.000744514, 0.000771322, 0.000790053", \
+            "0.00132765, 0.000892031, 0.000828826, 0.000794822, 0.000785204, 0.000789502, 0.000797501", \
+            "0.00268456, 0.00170055, 0.0014627, 0.00125447, 0.00109314, 0.000984023, 0.000916154", \
+            "0.00566449, 0.00383567, 0.00329572, 0.00275029, 0.00223805, 0.00180527, 0.00147334" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00495529, 0.00506128, 0.00507936, 0.00509601, 0.00511288, 0.00512433, 0.00513841", \
+            "0.00484022, 0.00498982, 0.0050252, 0.00505576, 0.00508383, 0.00510528, 0.00512436", \
+            "0.00488735, 0.00497277, 0.00500815, 0.0050439, 0.00507377, 0.00509823, 0.00512031", \
+            "0.00508948, 0.00500857, 0.00502345, 0.0050474, 0.00507367, 0.00509712, 0.0051192", \
+            "0.0056427, 0.00525116, 0.00518954, 0.00515259, 0.00513646, 0.00513591, 0.00514199", \
+            "0.00693593, 0.00604584, 0.00581672, 0.00561557, 0.00545704, 0.00534749, 0.00527657", \
+            "0.0097462, 0.0081537, 0.00762168, 0.00708253, 0.0065812, 0.00615865, 0.00583573" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000567195, 0.00065486, 0.000662754, 0.000667737, 0.000670626, 0.000672023, 0.000672199", \
+            "0.000422454, 0.000583137, 0.000612374, 0.000634167, 0.000649199, 0.000658987, 0.000664398", \
+            "0.000404283, 0.000539297, 0.000576299, 0.000607123, 0.0006302, 0.000646069, 0.000655677", \
+            "0.000477207, 0.000517268, 0.000547715, 0.000579826, 0.000608243, 0.000630107, 0.000644675", \
+            "0.000845459, 0.000633687, 0.000615542, 0.00061275, 0.000620834, 0.000633183, 0.000644068", \
+            "0.00196892, 0.00120406, 0.00104867, 0.000919988, 0.000824274, 0.000761284, 0.000722375", \
+            "0.0046196, 0.00297036, 0.00251989, 0.00208735, 0.00169968, 0.00138202, 0.00114195" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -322,4 +322,245 @@ library (icvara_ss_1p08V_125C_b7) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 1009.8;
+    leakage_power () {
+      value : 360.691;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 616.66;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 577.176;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 2484.66;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00307742;
+      rise_capacitance : 0.00307694;
+      fall_capacitance : 0.0030779;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00311528;
+      rise_capacitance : 0.00313516;
+      fall_capacitance : 0.0030954;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0304071, 0.11901, 0.179977, 0.280708, 0.449305, 0.730254, 1.19847", \
+            "0.0590449, 0.152422, 0.213579, 0.314463, 0.483174, 0.764199, 1.23247", \
+            "0.0764912, 0.185931, 0.247123, 0.348068, 0.516835, 0.797905, 1.26621", \
+            "0.099118, 0.25213, 0.314839, 0.415784, 0.584563, 0.865659, 1.33399", \
+            "0.126074, 0.350777, 0.440069, 0.551938, 0.720735, 1.00174, 1.47", \
+            "0.154525, 0.479553, 0.613303, 0.780797, 0.990643, 1.2744, 1.74241", \
+            "0.176984, 0.637389, 0.834266, 1.08499, 1.40126, 1.79319, 2.2883" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0243448, 0.1499, 0.237338, 0.381958, 0.624111, 1.0277, 1.70034", \
+            "0.0392996, 0.149914, 0.237357, 0.381969, 0.624117, 1.02769, 1.70034", \
+            "0.0567748, 0.153884, 0.237363, 0.381971, 0.624117, 1.02769, 1.70034", \
+            "0.0846824, 0.18171, 0.251435, 0.383778, 0.624118, 1.02769, 1.70034", \
+            "0.128151, 0.261613, 0.317876, 0.424333, 0.635073, 1.02769, 1.70034", \
+            "0.196511, 0.39565, 0.474149, 0.574566, 0.738398, 1.0699, 1.70175", \
+            "0.307335, 0.601824, 0.720416, 0.868191, 1.05539, 1.31638, 1.8335" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0434728, 0.181657, 0.276915, 0.434309, 0.697751, 1.13676, 1.86839", \
+            "0.0718721, 0.211205, 0.306733, 0.464356, 0.727968, 1.16709, 1.8988", \
+            "0.0929658, 0.241335, 0.33682, 0.494476, 0.758149, 1.19733, 1.92908", \
+            "0.122943, 0.303254, 0.398195, 0.555554, 0.819099, 1.25824, 1.98999", \
+            "0.164652, 0.415778, 0.523569, 0.679817, 0.942456, 1.38106, 2.1125", \
+            "0.222716, 0.573548, 0.72616, 0.924396, 1.19265, 1.62899, 2.35893", \
+            "0.304677, 0.788878, 1.00471, 1.2869, 1.65509, 2.13245, 2.85721" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0355008, 0.216436, 0.342422, 0.550783, 0.899664, 1.48113, 2.45025", \
+            "0.0448841, 0.216451, 0.34243, 0.550788, 0.899668, 1.48113, 2.45025", \
+            "0.0622341, 0.216618, 0.342432, 0.550787, 0.899666, 1.48114, 2.45024", \
+            "0.0897957, 0.231922, 0.345641, 0.550785, 0.899665, 1.48114, 2.45024", \
+            "0.132913, 0.296976, 0.388405, 0.566313, 0.899755, 1.48113, 2.45024", \
+            "0.200828, 0.431653, 0.530249, 0.6733, 0.952982, 1.48757, 2.45025", \
+            "0.311173, 0.639608, 0.778673, 0.959309, 1.20319, 1.63798, 2.48946" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0334051, 0.121977, 0.182994, 0.283774, 0.452414, 0.733398, 1.20164", \
+            "0.0641591, 0.155637, 0.216747, 0.3176, 0.486295, 0.767317, 1.23559", \
+            "0.0844532, 0.189345, 0.250456, 0.351324, 0.520037, 0.801074, 1.26936", \
+            "0.111422, 0.256207, 0.318402, 0.419238, 0.587914, 0.868929, 1.3372", \
+            "0.144622, 0.357528, 0.445009, 0.555654, 0.724312, 1.00519, 1.47334", \
+            "0.18232, 0.4906, 0.621524, 0.78673, 0.99483, 1.2781, 1.74595", \
+            "0.219671, 0.65562, 0.848063, 1.09506, 1.40839, 1.79814, 2.29214" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0279193, 0.153762, 0.241296, 0.386016, 0.628277, 1.03198, 1.70474", \
+            "0.0404815, 0.15377, 0.24131, 0.386026, 0.628279, 1.03197, 1.70474", \
+            "0.0582708, 0.15742, 0.241321, 0.386024, 0.628282, 1.03197, 1.70474", \
+            "0.0867353, 0.184197, 0.25479, 0.387712, 0.62828, 1.03197, 1.70474", \
+            "0.130568, 0.263187, 0.319972, 0.427489, 0.638956, 1.03197, 1.70474", \
+            "0.197459, 0.397381, 0.475814, 0.576215, 0.741298, 1.0737, 1.7061", \
+            "0.30242, 0.602417, 0.721589, 0.869665, 1.05702, 1.31892, 1.83715" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0478261, 0.185329, 0.280526, 0.437879, 0.701296, 1.14028, 1.87191", \
+            "0.0760099, 0.214723, 0.31014, 0.467667, 0.731209, 1.17028, 1.90196", \
+            "0.0971596, 0.242918, 0.338448, 0.496089, 0.759726, 1.19887, 1.9306", \
+            "0.127791, 0.299715, 0.395379, 0.553148, 0.816909, 1.25616, 1.98796", \
+            "0.16979, 0.402269, 0.509212, 0.667811, 0.931708, 1.37105, 2.10293", \
+            "0.229535, 0.555248, 0.697096, 0.888829, 1.16161, 1.60113, 2.333", \
+            "0.316102, 0.77344, 0.972141, 1.23246, 1.5815, 2.06159, 2.7941" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0354981, 0.216436, 0.342422, 0.550782, 0.899664, 1.48113, 2.45025", \
+            "0.04028, 0.216449, 0.342427, 0.550789, 0.899668, 1.48114, 2.45024", \
+            "0.0525254, 0.21656, 0.342426, 0.550789, 0.899668, 1.48114, 2.45024", \
+            "0.0760343, 0.22732, 0.344944, 0.550789, 0.899668, 1.48114, 2.45024", \
+            "0.117175, 0.275567, 0.376191, 0.562841, 0.899993, 1.48114, 2.45024", \
+            "0.181941, 0.382207, 0.483636, 0.6427, 0.940724, 1.48751, 2.45024", \
+            "0.281699, 0.560905, 0.686198, 0.863255, 1.13052, 1.60131, 2.48357" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00403273, 0.00422053, 0.00423542, 0.00424515, 0.00425138, 0.00425294, 0.00425352", \
+            "0.00387339, 0.00410835, 0.00415734, 0.00419407, 0.0042213, 0.00423686, 0.00424645", \
+            "0.0039309, 0.00406137, 0.00411516, 0.00416319, 0.00419922, 0.00422178, 0.00423837", \
+            "0.00416905, 0.00407181, 0.004101, 0.00414023, 0.00417806, 0.00420762, 0.00422821", \
+            "0.00480123, 0.0043181, 0.00425468, 0.00422411, 0.00421875, 0.0042263, 0.00423689", \
+            "0.00626993, 0.00517546, 0.00492235, 0.00470528, 0.00454111, 0.00443067, 0.00436325", \
+            "0.00948047, 0.00745329, 0.00686668, 0.00628391, 0.00574484, 0.00529439, 0.00495198" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000628895, 0.00078181, 0.000795533, 0.000804347, 0.000809665, 0.000812491, 0.000813445", \
+            "0.000475444, 0.000677047, 0.000720584, 0.000753801, 0.000777096, 0.000792356, 0.000801226", \
+            "0.000534074, 0.000634393, 0.000680793, 0.000721972, 0.000754009, 0.000776496, 0.000790581", \
+            "0.000773494, 0.000659666, 0.000677637, 0.000706488, 0.000736808, 0.000762189, 0.000780061", \
+            "0.00140528, 0.000929147, 0.000854307, 0.00080966, 0.000791409, 0.000789411, 0.000793199", \
+            "0.00287213, 0.00182271, 0.00156222, 0.00133012, 0.00114588, 0.00101724, 0.00093434", \
+            "0.00607787, 0.00415377, 0.00357464, 0.00298396, 0.00242325, 0.00194265, 0.00156831" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00498426, 0.00509101, 0.00510903, 0.00512561, 0.00514164, 0.00515434, 0.00516719", \
+            "0.00487533, 0.00502003, 0.00505505, 0.00508544, 0.00511356, 0.00513427, 0.00515311", \
+            "0.00493249, 0.00500646, 0.00504038, 0.00507496, 0.00510449, 0.0051282, 0.00515004", \
+            "0.00515874, 0.00505451, 0.00506453, 0.00508462, 0.00510734, 0.00513005, 0.00514989", \
+            "0.00576534, 0.00533241, 0.00525883, 0.00521082, 0.00518604, 0.00517775, 0.00517859", \
+            "0.00716995, 0.00621661, 0.00596313, 0.00573672, 0.00555444, 0.00542415, 0.00533799", \
+            "0.0102051, 0.00853161, 0.00795833, 0.00737032, 0.00681624, 0.00634295, 0.00597579" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0005667, 0.000655473, 0.000663593, 0.000668724, 0.000671696, 0.000673064, 0.000673126", \
+            "0.000421987, 0.000582266, 0.000612004, 0.000634254, 0.00064962, 0.00065956, 0.000665019", \
+            "0.000408225, 0.00053912, 0.000576113, 0.000607158, 0.00063049, 0.000646515, 0.00065619", \
+            "0.000498324, 0.000523927, 0.000552105, 0.0005827, 0.000610206, 0.000631506, 0.000645736", \
+            "0.000918104, 0.000667195, 0.000640552, 0.000630468, 0.000632844, 0.000641076, 0.00064921", \
+            "0.00215689, 0.00131717, 0.00113988, 0.000990028, 0.00087528, 0.000796698, 0.000745975", \
+            "0.00503191, 0.00327849, 0.00278567, 0.00230678, 0.00187189, 0.00151061, 0.00123321" \
+          );
+        }
+      }
+    }
+  }
 }

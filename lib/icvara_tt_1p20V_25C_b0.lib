@@ -322,4 +322,245 @@ library (icvara_tt_1p20V_25C_b0) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 73.6585;
+    leakage_power () {
+      value : 41.1213;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 61.2113;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 35.2723;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 157.029;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00317211;
+      rise_capacitance : 0.00317158;
+      fall_capacitance : 0.00317264;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00321232;
+      rise_capacitance : 0.00323889;
+      fall_capacitance : 0.00318574;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0231561, 0.085886, 0.128918, 0.199989, 0.318922, 0.517098, 0.847362", \
+            "0.0476083, 0.119341, 0.162518, 0.233727, 0.352766, 0.551012, 0.881324", \
+            "0.0610338, 0.152911, 0.196115, 0.267351, 0.38643, 0.584717, 0.915057", \
+            "0.0781108, 0.211105, 0.263372, 0.335102, 0.454189, 0.652481, 0.982837", \
+            "0.0981147, 0.290677, 0.368244, 0.465219, 0.59029, 0.788588, 1.11887", \
+            "0.118345, 0.392377, 0.507275, 0.652236, 0.834303, 1.06075, 1.39124", \
+            "0.132113, 0.515177, 0.681193, 0.895078, 1.1677, 1.50729, 1.92762" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0165401, 0.106046, 0.168383, 0.271488, 0.444128, 0.731861, 1.21141", \
+            "0.0339068, 0.106699, 0.168399, 0.271503, 0.444134, 0.73185, 1.2114", \
+            "0.0487563, 0.116549, 0.171248, 0.271498, 0.444137, 0.731848, 1.2114", \
+            "0.0721468, 0.152741, 0.196128, 0.281901, 0.444502, 0.731851, 1.21141", \
+            "0.10883, 0.226948, 0.274038, 0.341699, 0.476493, 0.736932, 1.2114", \
+            "0.167627, 0.341972, 0.411297, 0.498511, 0.613357, 0.822657, 1.23677", \
+            "0.265024, 0.517795, 0.621951, 0.752517, 0.916307, 1.12424, 1.44885" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.030444, 0.122763, 0.186227, 0.291055, 0.466493, 0.758831, 1.24602", \
+            "0.0564276, 0.153149, 0.216795, 0.321796, 0.497372, 0.78981, 1.27707", \
+            "0.072897, 0.184085, 0.247612, 0.352592, 0.528192, 0.820664, 1.30795", \
+            "0.0958874, 0.245427, 0.31041, 0.41502, 0.590426, 0.882818, 1.37008", \
+            "0.127593, 0.33756, 0.426488, 0.54184, 0.716326, 1.00811, 1.49503", \
+            "0.171225, 0.463122, 0.590215, 0.75435, 0.967354, 1.2609, 1.74629", \
+            "0.231813, 0.632194, 0.811117, 1.04573, 1.3512, 1.74297, 2.25392" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0227426, 0.143951, 0.228346, 0.367924, 0.601635, 0.991152, 1.64035", \
+            "0.0367118, 0.143969, 0.228363, 0.367933, 0.60164, 0.991155, 1.64034", \
+            "0.0512315, 0.148104, 0.228432, 0.367933, 0.601639, 0.991156, 1.64034", \
+            "0.0742535, 0.174345, 0.242122, 0.369963, 0.601637, 0.991154, 1.64034", \
+            "0.110376, 0.245223, 0.30416, 0.408279, 0.612596, 0.991156, 1.64034", \
+            "0.168439, 0.360069, 0.440242, 0.545868, 0.709219, 1.03177, 1.64219", \
+            "0.265142, 0.535395, 0.650925, 0.799373, 0.993109, 1.26129, 1.76638" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0253971, 0.0880013, 0.131053, 0.202146, 0.321099, 0.519293, 0.849572", \
+            "0.0525405, 0.121726, 0.164848, 0.236002, 0.355003, 0.553232, 0.883532", \
+            "0.0684826, 0.155451, 0.198586, 0.269746, 0.388756, 0.586991, 0.9173", \
+            "0.0892898, 0.214945, 0.266168, 0.337669, 0.456653, 0.654862, 0.985149", \
+            "0.114694, 0.296921, 0.37285, 0.468535, 0.592953, 0.79113, 1.12131", \
+            "0.14319, 0.402467, 0.514851, 0.657746, 0.838208, 1.06351, 1.39386", \
+            "0.17064, 0.531956, 0.693972, 0.904465, 1.17436, 1.51192, 1.93082" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0191934, 0.10888, 0.171273, 0.274433, 0.447132, 0.734927, 1.21454", \
+            "0.0350965, 0.10945, 0.171282, 0.274446, 0.447137, 0.734931, 1.21454", \
+            "0.0502497, 0.118836, 0.173959, 0.274443, 0.447137, 0.734929, 1.21454", \
+            "0.0741914, 0.154041, 0.198228, 0.284535, 0.447481, 0.734931, 1.21454", \
+            "0.110879, 0.228314, 0.275317, 0.343565, 0.479023, 0.739901, 1.21454", \
+            "0.167599, 0.343422, 0.412675, 0.499836, 0.614923, 0.825052, 1.23968", \
+            "0.258576, 0.517485, 0.622481, 0.753478, 0.917489, 1.12553, 1.45103" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0337146, 0.125481, 0.188893, 0.293686, 0.469101, 0.761426, 1.24861", \
+            "0.0591712, 0.154316, 0.217914, 0.32286, 0.498389, 0.790792, 1.27803", \
+            "0.076136, 0.182498, 0.246204, 0.351256, 0.526875, 0.819346, 1.30663", \
+            "0.0995845, 0.237136, 0.303038, 0.408284, 0.584053, 0.876638, 1.364", \
+            "0.131172, 0.323127, 0.406769, 0.522339, 0.698678, 0.99149, 1.479", \
+            "0.17612, 0.447093, 0.562625, 0.714645, 0.922244, 1.2209, 1.70885", \
+            "0.239533, 0.619407, 0.783764, 0.997138, 1.2771, 1.65018, 2.16786" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0227397, 0.14395, 0.228345, 0.367924, 0.601635, 0.991152, 1.64035", \
+            "0.0309087, 0.143976, 0.228358, 0.367928, 0.601641, 0.991156, 1.64034", \
+            "0.0422253, 0.146912, 0.228485, 0.367929, 0.601641, 0.991156, 1.64034", \
+            "0.063273, 0.165524, 0.238503, 0.369851, 0.601641, 0.991156, 1.64034", \
+            "0.0988406, 0.218795, 0.284215, 0.398074, 0.610839, 0.991156, 1.64034", \
+            "0.153825, 0.313917, 0.389351, 0.500724, 0.682523, 1.02356, 1.64325", \
+            "0.240407, 0.468047, 0.567363, 0.702229, 0.896753, 1.19517, 1.73829" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00470518, 0.00501062, 0.00503788, 0.00505603, 0.00506873, 0.00507257, 0.0050773", \
+            "0.00456711, 0.00482502, 0.00490058, 0.00496132, 0.00500772, 0.00503756, 0.00505629", \
+            "0.00470106, 0.00477231, 0.00484178, 0.00491242, 0.00497072, 0.00501156, 0.00504229", \
+            "0.00511729, 0.0048456, 0.00485587, 0.00489441, 0.00494371, 0.00498855, 0.00502428", \
+            "0.00614947, 0.00532118, 0.00518045, 0.00508819, 0.00504569, 0.00503853, 0.00504826", \
+            "0.00847986, 0.00677274, 0.00635181, 0.00596985, 0.00565765, 0.00543549, 0.00529422", \
+            "0.0134789, 0.0104681, 0.00955703, 0.00863367, 0.00775057, 0.00698141, 0.00637014" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000612732, 0.000859107, 0.000882524, 0.000897538, 0.000907228, 0.000913264, 0.000916944", \
+            "0.000472272, 0.000700251, 0.000764335, 0.000816031, 0.000853964, 0.000880094, 0.000896674", \
+            "0.000593494, 0.00065261, 0.000711379, 0.000769625, 0.000818599, 0.000855245, 0.000879931", \
+            "0.000983795, 0.000728808, 0.000732088, 0.000759472, 0.00079786, 0.000835128, 0.000864224", \
+            "0.00196785, 0.0011867, 0.00104871, 0.000953954, 0.000904468, 0.00088903, 0.00089052", \
+            "0.00423407, 0.0025784, 0.00217496, 0.00180492, 0.00149863, 0.00127656, 0.0011321", \
+            "0.00916324, 0.00612849, 0.00525403, 0.00436679, 0.00351395, 0.00276556, 0.00216844" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00600621, 0.00617002, 0.00619409, 0.00621544, 0.00623475, 0.00624859, 0.00626534", \
+            "0.00591466, 0.00606302, 0.00611099, 0.00615323, 0.00619174, 0.00622059, 0.00624433", \
+            "0.00603904, 0.00605792, 0.00609588, 0.00613943, 0.00617874, 0.00621058, 0.00623933", \
+            "0.00643542, 0.00617601, 0.00616267, 0.00617152, 0.00619173, 0.00621758, 0.00624232", \
+            "0.0074249, 0.00668559, 0.00653536, 0.0064222, 0.00635071, 0.00631356, 0.0063003", \
+            "0.0096408, 0.00817545, 0.00775382, 0.00735976, 0.00702567, 0.00677252, 0.00659927", \
+            "0.014341, 0.0119283, 0.0110445, 0.0101107, 0.0092016, 0.00839845, 0.00774919" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000464867, 0.000612236, 0.000626522, 0.000635542, 0.000641394, 0.000645038, 0.00064725", \
+            "0.000295145, 0.000497707, 0.000543129, 0.000578851, 0.000604679, 0.000622461, 0.000633587", \
+            "0.000297323, 0.000440935, 0.000491652, 0.000537763, 0.000574754, 0.000601819, 0.000619686", \
+            "0.000471291, 0.000443447, 0.00047144, 0.000508633, 0.000546913, 0.000579786, 0.000603895", \
+            "0.00118167, 0.000707173, 0.000645676, 0.000610316, 0.00059911, 0.00060385, 0.000614263", \
+            "0.0031516, 0.00175504, 0.00146503, 0.00121455, 0.00101564, 0.000874803, 0.000783972", \
+            "0.00759702, 0.00478598, 0.00402007, 0.00328159, 0.00260553, 0.00203351, 0.00158621" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -322,4 +322,245 @@ library (icvara_tt_1p20V_25C_b1) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 80.6445;
+    leakage_power () {
+      value : 41.9022;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 64.3631;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 38.1056;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 178.207;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00317512;
+      rise_capacitance : 0.00317458;
+      fall_capacitance : 0.00317565;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.0032155;
+      rise_capacitance : 0.00324148;
+      fall_capacitance : 0.00318951;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0229345, 0.0848822, 0.127375, 0.197551, 0.314987, 0.510667, 0.836772", \
+            "0.0469461, 0.118117, 0.16076, 0.231067, 0.348609, 0.54436, 0.870511", \
+            "0.05998, 0.151472, 0.194138, 0.264479, 0.382057, 0.577845, 0.904026", \
+            "0.0765339, 0.20863, 0.260793, 0.331797, 0.449384, 0.645177, 0.971368", \
+            "0.0957639, 0.28632, 0.363559, 0.460295, 0.584615, 0.780422, 1.10654", \
+            "0.11483, 0.385117, 0.499072, 0.643272, 0.824774, 1.0508, 1.37718", \
+            "0.126809, 0.503787, 0.667764, 0.879599, 1.15048, 1.48876, 1.90817" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0163782, 0.104792, 0.166368, 0.268215, 0.438748, 0.722969, 1.19667", \
+            "0.0338308, 0.10555, 0.166392, 0.26823, 0.438756, 0.722958, 1.19666", \
+            "0.048448, 0.115739, 0.169516, 0.268228, 0.438758, 0.722958, 1.19666", \
+            "0.0715711, 0.152389, 0.195, 0.279284, 0.439287, 0.72296, 1.19666", \
+            "0.107943, 0.225918, 0.273174, 0.340163, 0.472611, 0.728768, 1.19666", \
+            "0.166174, 0.339542, 0.409033, 0.496584, 0.611313, 0.816998, 1.22412", \
+            "0.262786, 0.51322, 0.617019, 0.747722, 0.912109, 1.12075, 1.44082" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0301185, 0.121167, 0.183753, 0.287127, 0.46013, 0.74841, 1.22884", \
+            "0.055791, 0.151379, 0.214139, 0.317684, 0.490823, 0.779201, 1.2597", \
+            "0.0719684, 0.182165, 0.244796, 0.348308, 0.521465, 0.809874, 1.2904", \
+            "0.0946379, 0.242933, 0.307295, 0.410416, 0.58336, 0.871674, 1.35216", \
+            "0.126042, 0.333527, 0.421905, 0.536641, 0.708631, 0.996303, 1.47641", \
+            "0.16952, 0.456944, 0.582818, 0.745814, 0.957652, 1.24786, 1.72636", \
+            "0.230313, 0.623681, 0.800102, 1.03212, 1.33517, 1.72464, 2.23156" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.022489, 0.142054, 0.225306, 0.362992, 0.593535, 0.977774, 1.61817", \
+            "0.0366196, 0.142081, 0.225324, 0.362996, 0.593542, 0.977777, 1.61817", \
+            "0.050937, 0.146483, 0.225442, 0.363003, 0.593539, 0.977778, 1.61817", \
+            "0.0736767, 0.173257, 0.23975, 0.365344, 0.59354, 0.977778, 1.61817", \
+            "0.109435, 0.24386, 0.302582, 0.404787, 0.605422, 0.977778, 1.61817", \
+            "0.167072, 0.357282, 0.437447, 0.543033, 0.704086, 1.0207, 1.62064", \
+            "0.263179, 0.530438, 0.645399, 0.793707, 0.987475, 1.25372, 1.74948" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0251574, 0.0869773, 0.129487, 0.199684, 0.31714, 0.512837, 0.838956", \
+            "0.0518656, 0.120489, 0.163061, 0.23332, 0.350823, 0.546554, 0.872695", \
+            "0.067399, 0.153997, 0.196593, 0.266848, 0.384359, 0.580097, 0.906243", \
+            "0.0876539, 0.212484, 0.263608, 0.334345, 0.451828, 0.647533, 0.973656", \
+            "0.112234, 0.292577, 0.368183, 0.463624, 0.587257, 0.782942, 1.10895", \
+            "0.139624, 0.395235, 0.506682, 0.648809, 0.828699, 1.05355, 1.37978", \
+            "0.165576, 0.520768, 0.680697, 0.889093, 1.15721, 1.49344, 1.9114" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0190215, 0.107609, 0.169242, 0.271144, 0.441736, 0.726019, 1.19978", \
+            "0.0350661, 0.108274, 0.169256, 0.271154, 0.441739, 0.726023, 1.19978", \
+            "0.050065, 0.117948, 0.172189, 0.271157, 0.441743, 0.72602, 1.19978", \
+            "0.0737068, 0.153655, 0.197058, 0.281882, 0.44224, 0.726023, 1.19978", \
+            "0.10992, 0.227318, 0.274476, 0.342005, 0.475111, 0.731712, 1.19978", \
+            "0.166018, 0.340966, 0.410412, 0.497917, 0.612842, 0.819362, 1.22701", \
+            "0.256169, 0.512628, 0.617376, 0.74859, 0.913243, 1.12203, 1.44295" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0333494, 0.123853, 0.186386, 0.289726, 0.462706, 0.750971, 1.23139", \
+            "0.0583955, 0.152407, 0.215122, 0.318615, 0.49171, 0.780054, 1.26053", \
+            "0.0749347, 0.180336, 0.243157, 0.346754, 0.519937, 0.808349, 1.28887", \
+            "0.0977835, 0.234242, 0.299501, 0.403285, 0.576609, 0.86513, 1.34573", \
+            "0.128847, 0.318593, 0.401597, 0.516254, 0.690256, 0.978984, 1.45971", \
+            "0.173297, 0.439999, 0.554403, 0.705188, 0.911156, 1.20647, 1.68759", \
+            "0.236064, 0.608988, 0.771042, 0.982035, 1.25954, 1.62966, 2.14279" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0224906, 0.142054, 0.225306, 0.362992, 0.593535, 0.977773, 1.61817", \
+            "0.0307653, 0.142075, 0.225321, 0.363001, 0.59354, 0.977776, 1.61817", \
+            "0.0421459, 0.145236, 0.225516, 0.363, 0.593541, 0.977776, 1.61817", \
+            "0.0631018, 0.164283, 0.235974, 0.365175, 0.593542, 0.977778, 1.61817", \
+            "0.0982941, 0.217501, 0.282412, 0.394256, 0.603466, 0.977802, 1.61817", \
+            "0.152659, 0.311735, 0.386853, 0.497495, 0.676724, 1.01196, 1.62173", \
+            "0.238619, 0.464088, 0.562923, 0.697321, 0.890872, 1.1864, 1.72015" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00473383, 0.00504171, 0.00506948, 0.00508811, 0.00510071, 0.00510553, 0.00511024", \
+            "0.0046091, 0.00485661, 0.00493197, 0.00499281, 0.0050397, 0.00506953, 0.00508923", \
+            "0.00475998, 0.0048107, 0.00487726, 0.0049463, 0.0050037, 0.00504452, 0.00507423", \
+            "0.00521321, 0.00490519, 0.00490705, 0.00493889, 0.00498369, 0.00502551, 0.00505922", \
+            "0.00632459, 0.00543627, 0.00527773, 0.00516837, 0.00511166, 0.00509249, 0.0050942", \
+            "0.00881688, 0.00702103, 0.00656689, 0.00614933, 0.00580162, 0.00554845, 0.00538115", \
+            "0.0141404, 0.0110169, 0.0100503, 0.00906164, 0.00810754, 0.00726636, 0.00658907" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000593464, 0.000842287, 0.000866318, 0.000881707, 0.000891639, 0.000897828, 0.000901599", \
+            "0.000464522, 0.000683673, 0.000747607, 0.000799536, 0.000837815, 0.000864184, 0.000881052", \
+            "0.000601147, 0.000641941, 0.000698265, 0.000755155, 0.000803529, 0.000839903, 0.000864612", \
+            "0.00102642, 0.000737551, 0.000733237, 0.000754628, 0.000788868, 0.000823488, 0.000851121", \
+            "0.00208765, 0.00124741, 0.00109266, 0.000981926, 0.000918803, 0.000893069, 0.000887438", \
+            "0.00451512, 0.0027651, 0.00232977, 0.00192586, 0.00158616, 0.00133453, 0.00116647", \
+            "0.00976924, 0.00660453, 0.00567357, 0.00472286, 0.00380148, 0.00298453, 0.00232469" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00602934, 0.00619442, 0.00621868, 0.00624012, 0.00625973, 0.00627356, 0.00629029", \
+            "0.00594937, 0.00608931, 0.00613658, 0.00617842, 0.00621672, 0.00624556, 0.00626928", \
+            "0.00609011, 0.00609091, 0.00612597, 0.00616761, 0.00620572, 0.00623655, 0.00626528", \
+            "0.00652325, 0.0062301, 0.00620866, 0.0062108, 0.00622671, 0.00624754, 0.00627027", \
+            "0.00759119, 0.00679608, 0.00662794, 0.00649748, 0.00641069, 0.00636252, 0.00634025", \
+            "0.00996679, 0.00842344, 0.0079678, 0.00753674, 0.00716665, 0.00688148, 0.00668121", \
+            "0.0149874, 0.0124827, 0.0115468, 0.0105457, 0.00956157, 0.0086834, 0.00796513" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000459047, 0.00060863, 0.000623346, 0.000632617, 0.000638625, 0.000642367, 0.000644636", \
+            "0.000290734, 0.00049237, 0.000538377, 0.00057472, 0.000601073, 0.000619174, 0.000630621", \
+            "0.000301699, 0.000437905, 0.000488096, 0.000534154, 0.000571336, 0.000598583, 0.000616719", \
+            "0.000505574, 0.000453043, 0.00047684, 0.000510918, 0.000547159, 0.000578762, 0.000602247", \
+            "0.00129758, 0.000760497, 0.000685503, 0.000638205, 0.000617273, 0.000614811, 0.000620273", \
+            "0.00343387, 0.00193017, 0.00160752, 0.00132523, 0.00109716, 0.000931679, 0.000821649", \
+            "0.00820281, 0.00525053, 0.00442296, 0.00361755, 0.00287328, 0.00223675, 0.00173296" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -322,4 +322,245 @@ library (icvara_tt_1p20V_25C_b2) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 89.2413;
+    leakage_power () {
+      value : 42.8684;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 68.1774;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 41.5403;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 204.379;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.0031782;
+      rise_capacitance : 0.00317767;
+      fall_capacitance : 0.00317872;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00321872;
+      rise_capacitance : 0.00324408;
+      fall_capacitance : 0.00319336;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.022714, 0.0838772, 0.125829, 0.195112, 0.31105, 0.504234, 0.826178", \
+            "0.0462804, 0.116895, 0.158985, 0.228401, 0.344442, 0.537697, 0.859688", \
+            "0.0589313, 0.150025, 0.192148, 0.26159, 0.377667, 0.570956, 0.892976", \
+            "0.0749584, 0.20611, 0.258162, 0.328464, 0.44455, 0.637843, 0.959867", \
+            "0.0934045, 0.281905, 0.35879, 0.455266, 0.578888, 0.772202, 1.09415", \
+            "0.111328, 0.377814, 0.490777, 0.634163, 0.815056, 1.04065, 1.36301", \
+            "0.121521, 0.492395, 0.654286, 0.863987, 1.133, 1.46989, 1.88832" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.016213, 0.103539, 0.164354, 0.264943, 0.433371, 0.714083, 1.18193", \
+            "0.0337009, 0.104439, 0.164376, 0.264959, 0.433381, 0.714071, 1.18193", \
+            "0.0482346, 0.114952, 0.167786, 0.26496, 0.43338, 0.714072, 1.18193", \
+            "0.0710705, 0.151997, 0.193886, 0.276685, 0.434099, 0.714075, 1.18193", \
+            "0.107008, 0.224831, 0.272256, 0.338673, 0.468779, 0.720661, 1.18193", \
+            "0.16473, 0.337037, 0.406675, 0.494549, 0.609285, 0.811414, 1.2116", \
+            "0.260608, 0.508617, 0.611994, 0.742754, 0.907697, 1.11708, 1.4329" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0297935, 0.119575, 0.181286, 0.283211, 0.453786, 0.738018, 1.2117", \
+            "0.0551577, 0.149611, 0.211487, 0.313578, 0.484287, 0.768616, 1.24236", \
+            "0.0710531, 0.180245, 0.241978, 0.344026, 0.514745, 0.799102, 1.27288", \
+            "0.0934054, 0.240407, 0.304173, 0.405808, 0.576294, 0.860541, 1.33427", \
+            "0.124537, 0.329466, 0.417274, 0.531403, 0.700924, 0.984488, 1.4578", \
+            "0.167851, 0.450784, 0.575389, 0.737194, 0.94783, 1.23479, 1.70642", \
+            "0.228891, 0.615279, 0.789156, 1.0185, 1.31902, 1.7061, 2.20915" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0222385, 0.140162, 0.222275, 0.358074, 0.585457, 0.96443, 1.59605", \
+            "0.0364919, 0.140183, 0.222292, 0.358084, 0.585462, 0.964435, 1.59605", \
+            "0.0505911, 0.144924, 0.222491, 0.358081, 0.585464, 0.964434, 1.59605", \
+            "0.0730732, 0.172158, 0.237387, 0.360753, 0.585464, 0.964434, 1.59605", \
+            "0.108515, 0.242452, 0.301019, 0.401333, 0.59831, 0.964433, 1.59605", \
+            "0.165732, 0.354444, 0.434577, 0.540107, 0.699002, 1.00974, 1.59925", \
+            "0.261296, 0.525524, 0.639816, 0.787893, 0.981667, 1.2462, 1.73276" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0249177, 0.0859515, 0.127919, 0.197221, 0.313178, 0.506378, 0.828335", \
+            "0.0511913, 0.119238, 0.161271, 0.230628, 0.346633, 0.539868, 0.861846", \
+            "0.0663276, 0.152528, 0.194578, 0.263939, 0.379946, 0.573185, 0.895168", \
+            "0.0859729, 0.209975, 0.260986, 0.330992, 0.446974, 0.640174, 0.962131", \
+            "0.109762, 0.288176, 0.36343, 0.458609, 0.58151, 0.774699, 1.09653", \
+            "0.136096, 0.38797, 0.498425, 0.639729, 0.819003, 1.04341, 1.36559", \
+            "0.160585, 0.509611, 0.667396, 0.873602, 1.13981, 1.47462, 1.89156" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0188416, 0.10634, 0.167213, 0.267856, 0.436343, 0.717116, 1.18503", \
+            "0.0349877, 0.107127, 0.167232, 0.267865, 0.43635, 0.717119, 1.18503", \
+            "0.0498589, 0.117166, 0.170448, 0.26787, 0.43635, 0.717117, 1.18503", \
+            "0.0731819, 0.153262, 0.195924, 0.279277, 0.437025, 0.71712, 1.18503", \
+            "0.108947, 0.226268, 0.273581, 0.34048, 0.471252, 0.723581, 1.18503", \
+            "0.164444, 0.338419, 0.408048, 0.495889, 0.610774, 0.813751, 1.21446", \
+            "0.253823, 0.507732, 0.612147, 0.743509, 0.908782, 1.11834, 1.43499" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0329823, 0.122227, 0.183885, 0.285775, 0.456327, 0.740545, 1.21422", \
+            "0.0576122, 0.150487, 0.21233, 0.314372, 0.48504, 0.769338, 1.24306", \
+            "0.0737395, 0.178162, 0.240105, 0.342248, 0.513003, 0.797367, 1.27114", \
+            "0.0960202, 0.231318, 0.295948, 0.398271, 0.569156, 0.853622, 1.32747", \
+            "0.126564, 0.314024, 0.396372, 0.510102, 0.681804, 0.966457, 1.44041", \
+            "0.170511, 0.432912, 0.546135, 0.695639, 0.899948, 1.19198, 1.66628", \
+            "0.232643, 0.598646, 0.758358, 0.966884, 1.24182, 1.60892, 2.11759" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.022238, 0.140163, 0.222275, 0.358073, 0.585457, 0.96443, 1.59605", \
+            "0.0306948, 0.140173, 0.222292, 0.358085, 0.58546, 0.964435, 1.59605", \
+            "0.0420048, 0.143572, 0.222561, 0.358085, 0.585461, 0.964435, 1.59605", \
+            "0.0628856, 0.163036, 0.23345, 0.360535, 0.585464, 0.964433, 1.59605", \
+            "0.0977386, 0.216178, 0.280564, 0.390469, 0.596152, 0.964535, 1.59605", \
+            "0.151512, 0.309508, 0.384296, 0.494218, 0.670981, 1.00045, 1.60034", \
+            "0.236902, 0.460134, 0.558426, 0.692291, 0.884863, 1.17769, 1.70215" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00476327, 0.00507361, 0.00510186, 0.00512089, 0.00513368, 0.00513849, 0.00514317", \
+            "0.00465313, 0.0048894, 0.00496426, 0.00502509, 0.00507167, 0.00510248, 0.00512216", \
+            "0.00482233, 0.00485099, 0.00491435, 0.00498148, 0.00503767, 0.00507848, 0.00510816", \
+            "0.00531551, 0.00496898, 0.00496174, 0.00498617, 0.00502566, 0.00506446, 0.00509614", \
+            "0.00651196, 0.00556086, 0.00538312, 0.00525515, 0.00518163, 0.00515044, 0.00514312", \
+            "0.00917767, 0.00729031, 0.00680097, 0.0063453, 0.00595959, 0.0056714, 0.00547608", \
+            "0.0148484, 0.0116107, 0.0105861, 0.00952861, 0.0084985, 0.0075793, 0.00682998" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000574254, 0.000825455, 0.00085001, 0.000865891, 0.000876075, 0.000882421, 0.000886284", \
+            "0.000457933, 0.000667439, 0.000731095, 0.000783178, 0.000821756, 0.000848347, 0.000865489", \
+            "0.000611273, 0.000632396, 0.000685934, 0.000741206, 0.000788795, 0.000824797, 0.000849446", \
+            "0.00107442, 0.00074946, 0.000736844, 0.000751571, 0.0007811, 0.000812661, 0.000838543", \
+            "0.00221884, 0.00131623, 0.00114343, 0.00101531, 0.000937176, 0.000899943, 0.000886267", \
+            "0.00481913, 0.00297106, 0.00250171, 0.00206143, 0.00168553, 0.00140151, 0.00120733", \
+            "0.010421, 0.00712381, 0.00613317, 0.00511506, 0.00412025, 0.0032292, 0.00250094" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00605318, 0.00621941, 0.00624397, 0.00626551, 0.0062857, 0.00629952, 0.00631622", \
+            "0.00598597, 0.00611661, 0.00616307, 0.0062045, 0.0062427, 0.00627052, 0.00629522", \
+            "0.00614456, 0.0061258, 0.00615766, 0.006197, 0.00623369, 0.00626351, 0.00629121", \
+            "0.0066175, 0.00628839, 0.00625805, 0.00625279, 0.00626268, 0.0062805, 0.0063002", \
+            "0.00776999, 0.00691627, 0.00672883, 0.00657967, 0.00647666, 0.00641548, 0.00638318", \
+            "0.0103173, 0.00869323, 0.00820159, 0.00773172, 0.00732161, 0.00700043, 0.00677114", \
+            "0.0156822, 0.0130835, 0.0120935, 0.0110226, 0.00995853, 0.00899835, 0.00820505" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000453309, 0.000605156, 0.000620249, 0.000629853, 0.000636027, 0.000639869, 0.000642195", \
+            "0.00028696, 0.000487264, 0.000533821, 0.000570768, 0.000597645, 0.000616071, 0.000627843", \
+            "0.000307961, 0.000435638, 0.000485113, 0.00053097, 0.000568247, 0.000595623, 0.000613994", \
+            "0.000545518, 0.000465335, 0.000484303, 0.000514718, 0.000548482, 0.000578505, 0.000601151", \
+            "0.00142636, 0.000821837, 0.000731835, 0.000671145, 0.000639161, 0.000628416, 0.000628103", \
+            "0.00374062, 0.00212573, 0.0017677, 0.00145061, 0.00119028, 0.000997272, 0.000865583", \
+            "0.00885709, 0.00576093, 0.00486825, 0.00399104, 0.0031729, 0.00246575, 0.00189951" \
+          );
+        }
+      }
+    }
+  }
 }

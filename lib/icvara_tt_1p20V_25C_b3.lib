@@ -322,4 +322,245 @@ library (icvara_tt_1p20V_25C_b3) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 99.8989;
+    leakage_power () {
+      value : 44.0757;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 72.8311;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 45.7378;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 236.951;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00318135;
+      rise_capacitance : 0.00318082;
+      fall_capacitance : 0.00318188;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.003222;
+      rise_capacitance : 0.00324669;
+      fall_capacitance : 0.0031973;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0224928, 0.0828705, 0.124282, 0.19267, 0.307111, 0.497799, 0.815582", \
+            "0.0456105, 0.115658, 0.157208, 0.225723, 0.340267, 0.531025, 0.848855", \
+            "0.0578886, 0.148561, 0.190142, 0.258683, 0.373261, 0.564053, 0.881909", \
+            "0.0733705, 0.203547, 0.255478, 0.325108, 0.439691, 0.630479, 0.948336", \
+            "0.0910609, 0.277431, 0.353938, 0.450134, 0.573106, 0.763926, 1.0817", \
+            "0.107839, 0.370471, 0.482393, 0.624907, 0.805147, 1.03028, 1.34874", \
+            "0.116246, 0.481001, 0.640767, 0.848244, 1.11528, 1.45067, 1.86804" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0160568, 0.102287, 0.162342, 0.261675, 0.427999, 0.705204, 1.16721", \
+            "0.0336443, 0.103287, 0.162353, 0.261689, 0.428007, 0.705195, 1.1672", \
+            "0.0480076, 0.114123, 0.166054, 0.261691, 0.428006, 0.705197, 1.1672", \
+            "0.0705288, 0.151613, 0.192805, 0.274146, 0.428946, 0.705198, 1.1672", \
+            "0.106122, 0.223692, 0.271286, 0.337187, 0.464994, 0.712628, 1.1672", \
+            "0.163324, 0.334474, 0.404219, 0.492417, 0.607261, 0.805916, 1.19919", \
+            "0.258491, 0.504009, 0.606893, 0.737613, 0.903069, 1.11322, 1.42509" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0294712, 0.117988, 0.178824, 0.279304, 0.447457, 0.727653, 1.19461", \
+            "0.0545276, 0.147843, 0.208836, 0.309476, 0.477761, 0.758053, 1.22507", \
+            "0.0701509, 0.17832, 0.239157, 0.339745, 0.508033, 0.788347, 1.25539", \
+            "0.0922026, 0.237851, 0.301045, 0.401194, 0.569227, 0.849415, 1.3164", \
+            "0.123055, 0.325379, 0.412593, 0.526085, 0.693203, 0.972664, 1.4392", \
+            "0.166241, 0.444648, 0.567931, 0.728491, 0.937888, 1.22168, 1.68645", \
+            "0.227537, 0.606988, 0.778289, 1.00487, 1.30274, 1.68733, 2.18667" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.021983, 0.138277, 0.219251, 0.353167, 0.577399, 0.951117, 1.57398", \
+            "0.0363232, 0.138293, 0.219267, 0.353177, 0.577404, 0.95112, 1.57398", \
+            "0.0503002, 0.143353, 0.219565, 0.353174, 0.577406, 0.951122, 1.57398", \
+            "0.0724991, 0.171075, 0.235076, 0.356216, 0.577406, 0.951122, 1.57398", \
+            "0.107581, 0.241002, 0.299452, 0.397918, 0.591267, 0.951121, 1.57398", \
+            "0.164423, 0.351561, 0.431614, 0.537104, 0.693969, 0.998887, 1.57801", \
+            "0.259483, 0.52065, 0.634196, 0.781942, 0.975679, 1.2387, 1.71621" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0246762, 0.0849239, 0.12635, 0.194756, 0.309215, 0.499918, 0.817713", \
+            "0.050517, 0.117981, 0.15947, 0.227933, 0.342435, 0.533172, 0.850988", \
+            "0.065268, 0.151036, 0.192556, 0.261015, 0.375517, 0.566257, 0.884078", \
+            "0.0843207, 0.207426, 0.258313, 0.327612, 0.442091, 0.632787, 0.950576", \
+            "0.107328, 0.283714, 0.358593, 0.453492, 0.575705, 0.766401, 1.08406", \
+            "0.132609, 0.380677, 0.490085, 0.630508, 0.809118, 1.03306, 1.3513", \
+            "0.155652, 0.498495, 0.654083, 0.858002, 1.12218, 1.45545, 1.87131" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0186733, 0.105072, 0.165185, 0.264572, 0.430954, 0.70822, 1.17029", \
+            "0.0348538, 0.105979, 0.165201, 0.264578, 0.430962, 0.708223, 1.17029", \
+            "0.0496442, 0.116333, 0.168701, 0.264585, 0.430962, 0.708221, 1.17029", \
+            "0.0726958, 0.15284, 0.194812, 0.276703, 0.431852, 0.708224, 1.17029", \
+            "0.107993, 0.225159, 0.272629, 0.338964, 0.467441, 0.715519, 1.17029", \
+            "0.162884, 0.335805, 0.405568, 0.493753, 0.608712, 0.808215, 1.20203", \
+            "0.251542, 0.502797, 0.606811, 0.738234, 0.904097, 1.11445, 1.42715" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.032616, 0.120605, 0.181388, 0.281833, 0.449963, 0.730145, 1.19709", \
+            "0.0568018, 0.148569, 0.209534, 0.310131, 0.478377, 0.758639, 1.22564", \
+            "0.0725296, 0.17598, 0.237044, 0.337737, 0.506068, 0.786394, 1.25344", \
+            "0.0942544, 0.228358, 0.292376, 0.39324, 0.561692, 0.842112, 1.30923", \
+            "0.124338, 0.30942, 0.391089, 0.503883, 0.67332, 0.953904, 1.4211", \
+            "0.167765, 0.42583, 0.537823, 0.686, 0.888614, 1.17742, 1.64492", \
+            "0.229261, 0.588382, 0.745712, 0.951688, 1.22396, 1.58796, 2.09226" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0219844, 0.138276, 0.219251, 0.353167, 0.577399, 0.951117, 1.57398", \
+            "0.0306392, 0.138303, 0.219269, 0.353175, 0.577405, 0.95112, 1.57398", \
+            "0.0419394, 0.141904, 0.219619, 0.353178, 0.577403, 0.951121, 1.57398", \
+            "0.0626594, 0.161808, 0.230977, 0.355932, 0.577405, 0.951122, 1.57398", \
+            "0.0971792, 0.214833, 0.278701, 0.38671, 0.588892, 0.951338, 1.57398", \
+            "0.150375, 0.307226, 0.381658, 0.490878, 0.665276, 0.989033, 1.57907", \
+            "0.235226, 0.456193, 0.553878, 0.687139, 0.878716, 1.16901, 1.6843" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00479359, 0.0051062, 0.00513505, 0.00515437, 0.00516765, 0.00517243, 0.00517708", \
+            "0.00469937, 0.00492349, 0.00499764, 0.00505847, 0.00510564, 0.00513643, 0.00515607", \
+            "0.00488843, 0.00489358, 0.00495324, 0.00501806, 0.00507363, 0.00511342, 0.00514307", \
+            "0.00542478, 0.00503737, 0.00502022, 0.00503645, 0.00506962, 0.00510441, 0.00513406", \
+            "0.00671267, 0.00569584, 0.0054976, 0.00534932, 0.0052576, 0.00521338, 0.00519603", \
+            "0.00956426, 0.00758259, 0.00705595, 0.00655947, 0.00613254, 0.00580633, 0.00557998", \
+            "0.0156069, 0.0122536, 0.0111684, 0.0100386, 0.00892744, 0.00792423, 0.00709588" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000555155, 0.000808667, 0.000833752, 0.000850125, 0.000860567, 0.000867076, 0.000871034", \
+            "0.000452659, 0.000651635, 0.000714863, 0.000767014, 0.000805838, 0.000832619, 0.000850021", \
+            "0.000624162, 0.000624152, 0.000674531, 0.00072789, 0.000774484, 0.00080996, 0.000834479", \
+            "0.00112836, 0.000764946, 0.000743257, 0.000750576, 0.000774765, 0.000802798, 0.0008266", \
+            "0.00236246, 0.00139408, 0.00120185, 0.00105482, 0.000960143, 0.000910037, 0.000887305", \
+            "0.0051482, 0.00319831, 0.00269271, 0.00221335, 0.00179818, 0.00147866, 0.00125556", \
+            "0.0111229, 0.00769062, 0.00663714, 0.00554727, 0.00447378, 0.00350263, 0.00269968" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00607778, 0.0062452, 0.00626986, 0.00629159, 0.00631167, 0.00632547, 0.00634214", \
+            "0.00602466, 0.0061451, 0.00619065, 0.00623148, 0.00626866, 0.00629747, 0.00632114", \
+            "0.0062027, 0.00616289, 0.00619115, 0.00622778, 0.00626266, 0.00629146, 0.00631913", \
+            "0.00671879, 0.00635138, 0.00631134, 0.00629777, 0.00630165, 0.00631445, 0.00633112", \
+            "0.00796244, 0.00704725, 0.00683901, 0.00666924, 0.00654762, 0.00647243, 0.0064301", \
+            "0.0106945, 0.00898711, 0.00845726, 0.00794469, 0.00749158, 0.00713138, 0.00687105", \
+            "0.0164298, 0.0137351, 0.0126891, 0.0115446, 0.0103945, 0.00934528, 0.00846995" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000447699, 0.000601878, 0.000617327, 0.000627291, 0.000633636, 0.000637584, 0.000639967", \
+            "0.000284051, 0.000482473, 0.000529525, 0.000567052, 0.000594447, 0.000613197, 0.000625288", \
+            "0.000316489, 0.000434325, 0.000482838, 0.000528318, 0.000565571, 0.000593001, 0.000611557", \
+            "0.000591843, 0.000480749, 0.000494179, 0.000520303, 0.000551088, 0.000579163, 0.000600713", \
+            "0.0015692, 0.000892249, 0.000785576, 0.000709871, 0.000665361, 0.000645081, 0.000638071", \
+            "0.00407413, 0.00234397, 0.0019477, 0.00159254, 0.00129656, 0.00107282, 0.000916718", \
+            "0.00956435, 0.00632184, 0.00536043, 0.00440643, 0.00350823, 0.00272379, 0.00208849" \
+          );
+        }
+      }
+    }
+  }
 }

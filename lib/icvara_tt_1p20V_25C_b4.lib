@@ -322,4 +322,245 @@ library (icvara_tt_1p20V_25C_b4) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 113.228;
+    leakage_power () {
+      value : 45.6014;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 78.5605;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 50.9154;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 277.836;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.0031846;
+      rise_capacitance : 0.00318408;
+      fall_capacitance : 0.00318513;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00322534;
+      rise_capacitance : 0.00324934;
+      fall_capacitance : 0.00320134;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0222687, 0.0818612, 0.122733, 0.190226, 0.303168, 0.491358, 0.804978", \
+            "0.0449066, 0.114405, 0.155416, 0.223035, 0.336079, 0.524341, 0.838005", \
+            "0.0568434, 0.147079, 0.188122, 0.255762, 0.368837, 0.557128, 0.870818", \
+            "0.0718009, 0.200924, 0.252728, 0.321719, 0.434797, 0.623079, 0.936766", \
+            "0.0887209, 0.272896, 0.348998, 0.444892, 0.567261, 0.755588, 1.06918", \
+            "0.104356, 0.363085, 0.473916, 0.615496, 0.795033, 1.01968, 1.33434", \
+            "0.110965, 0.469596, 0.627191, 0.832363, 1.0973, 1.43108, 1.8473" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0158945, 0.101035, 0.160331, 0.258407, 0.422627, 0.696326, 1.15249", \
+            "0.0335676, 0.102181, 0.160351, 0.258418, 0.422632, 0.696327, 1.15248", \
+            "0.0477124, 0.113389, 0.16439, 0.258421, 0.422631, 0.696327, 1.15248", \
+            "0.0699834, 0.151174, 0.191735, 0.271619, 0.423836, 0.696328, 1.15248", \
+            "0.105222, 0.222513, 0.270275, 0.335731, 0.461252, 0.704666, 1.15248", \
+            "0.161954, 0.331847, 0.401661, 0.490166, 0.605237, 0.800501, 1.1869", \
+            "0.256435, 0.499393, 0.601714, 0.732306, 0.898226, 1.10915, 1.41739" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0291493, 0.116404, 0.176369, 0.275407, 0.441144, 0.717313, 1.17756", \
+            "0.0539006, 0.146071, 0.206184, 0.305378, 0.471244, 0.747507, 1.20781", \
+            "0.0692623, 0.176394, 0.236336, 0.335462, 0.501324, 0.777604, 1.23793", \
+            "0.0910132, 0.235271, 0.297909, 0.396571, 0.562155, 0.838291, 1.29855", \
+            "0.121606, 0.321267, 0.407861, 0.5207, 0.685464, 0.960826, 1.4206", \
+            "0.164679, 0.438539, 0.560448, 0.719706, 0.927818, 1.20854, 1.66645", \
+            "0.226262, 0.598811, 0.767509, 0.991237, 1.28634, 1.66834, 2.16412" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0217385, 0.136396, 0.216235, 0.348271, 0.569357, 0.937832, 1.55196", \
+            "0.0361074, 0.136425, 0.21625, 0.348275, 0.569364, 0.937837, 1.55196", \
+            "0.049977, 0.141779, 0.216644, 0.348282, 0.569361, 0.937835, 1.55196", \
+            "0.0719345, 0.169991, 0.232783, 0.351713, 0.569363, 0.937836, 1.55196", \
+            "0.10671, 0.239499, 0.297866, 0.394542, 0.584287, 0.937853, 1.55196", \
+            "0.163172, 0.348632, 0.428571, 0.533998, 0.688978, 0.988137, 1.55692", \
+            "0.257734, 0.515827, 0.628543, 0.775855, 0.9695, 1.2312, 1.69983" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0244326, 0.0838945, 0.124778, 0.192288, 0.305247, 0.493451, 0.807083", \
+            "0.0498411, 0.116721, 0.157659, 0.225224, 0.338225, 0.526461, 0.840114", \
+            "0.064161, 0.149538, 0.19051, 0.258071, 0.371069, 0.559308, 0.872963", \
+            "0.0826601, 0.204815, 0.255582, 0.3242, 0.437175, 0.625365, 0.938983", \
+            "0.104897, 0.279191, 0.353669, 0.448268, 0.569843, 0.758041, 1.07152", \
+            "0.129158, 0.373354, 0.481659, 0.621139, 0.79903, 1.02247, 1.33688", \
+            "0.150785, 0.487414, 0.640752, 0.842289, 1.10431, 1.43591, 1.85061" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0184984, 0.103807, 0.163159, 0.261289, 0.425566, 0.699325, 1.15555", \
+            "0.0348137, 0.104836, 0.163162, 0.261293, 0.425573, 0.699327, 1.15555", \
+            "0.0494009, 0.115529, 0.166981, 0.2613, 0.425572, 0.699327, 1.15555", \
+            "0.0721207, 0.152451, 0.193706, 0.274139, 0.426715, 0.699328, 1.15555", \
+            "0.106998, 0.223985, 0.271641, 0.337476, 0.463674, 0.707524, 1.15555", \
+            "0.161377, 0.333108, 0.402986, 0.491497, 0.606648, 0.802761, 1.18971", \
+            "0.249331, 0.497829, 0.601373, 0.732776, 0.899173, 1.11037, 1.4194" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0322482, 0.118985, 0.178896, 0.277899, 0.443613, 0.719768, 1.18", \
+            "0.0559871, 0.14664, 0.206733, 0.305889, 0.47172, 0.747955, 1.20824", \
+            "0.0713011, 0.173787, 0.233972, 0.333219, 0.49913, 0.775428, 1.23576", \
+            "0.0925158, 0.225363, 0.288785, 0.388189, 0.554211, 0.830594, 1.29099", \
+            "0.12214, 0.304781, 0.385749, 0.497588, 0.664799, 0.941316, 1.40177", \
+            "0.165063, 0.418755, 0.52947, 0.676266, 0.877149, 1.16279, 1.62349", \
+            "0.225921, 0.578186, 0.733109, 0.936451, 1.20595, 1.56676, 2.0667" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0217388, 0.136396, 0.216235, 0.348271, 0.569357, 0.937832, 1.55196", \
+            "0.0305588, 0.136425, 0.216252, 0.348279, 0.569364, 0.937837, 1.55196", \
+            "0.041821, 0.140294, 0.216699, 0.348279, 0.569363, 0.937837, 1.55196", \
+            "0.0624613, 0.160594, 0.228518, 0.351356, 0.569363, 0.937836, 1.55196", \
+            "0.0965733, 0.213443, 0.276797, 0.382984, 0.581676, 0.938206, 1.55196", \
+            "0.149275, 0.304903, 0.378954, 0.487471, 0.659601, 0.977694, 1.55792", \
+            "0.233603, 0.452274, 0.549288, 0.681882, 0.872433, 1.16036, 1.66657" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00482486, 0.00513958, 0.00516903, 0.00518885, 0.0052026, 0.00520737, 0.00521197", \
+            "0.0047481, 0.00495888, 0.00503222, 0.00509284, 0.0051406, 0.00517036, 0.00519097", \
+            "0.00495869, 0.00493857, 0.00499422, 0.00505633, 0.00510959, 0.00514935, 0.00517796", \
+            "0.00554173, 0.00511105, 0.005083, 0.00509012, 0.00511658, 0.00514734, 0.00517395", \
+            "0.00692805, 0.00584253, 0.00562207, 0.00545179, 0.00534055, 0.00528031, 0.00525192", \
+            "0.00997914, 0.00790047, 0.00733422, 0.00679363, 0.00632249, 0.00595425, 0.00569386", \
+            "0.0164211, 0.0129506, 0.0118025, 0.0105965, 0.00939838, 0.00830414, 0.00738975" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000536208, 0.000791976, 0.00081756, 0.000834424, 0.000845135, 0.000851811, 0.000855865", \
+            "0.000448862, 0.000636346, 0.000698985, 0.000751089, 0.000790093, 0.00081703, 0.000834669", \
+            "0.000640133, 0.0006174, 0.000664209, 0.000715318, 0.000760675, 0.00079548, 0.000819757", \
+            "0.00118889, 0.000784474, 0.000752861, 0.000751942, 0.000770087, 0.000794046, 0.000815398", \
+            "0.00251978, 0.00148206, 0.00126887, 0.00110125, 0.000988349, 0.000923863, 0.000890894", \
+            "0.00550483, 0.00344928, 0.002905, 0.00238363, 0.00192584, 0.00156741, 0.00131222", \
+            "0.0118797, 0.00830998, 0.00719038, 0.00602414, 0.00486628, 0.00380846, 0.00292391" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00610327, 0.00627179, 0.00629654, 0.00631856, 0.00633863, 0.00635241, 0.00636905", \
+            "0.00606566, 0.00617498, 0.00621934, 0.00625956, 0.00629663, 0.00632441, 0.00634904", \
+            "0.00626498, 0.00620248, 0.00622663, 0.00626025, 0.00629262, 0.0063204, 0.00634703", \
+            "0.00682785, 0.00641966, 0.00636892, 0.00634614, 0.00634261, 0.00635039, 0.00636402", \
+            "0.00816996, 0.00719024, 0.00695949, 0.00676771, 0.00662558, 0.00653436, 0.00647999", \
+            "0.0111013, 0.00930779, 0.00873734, 0.00817866, 0.00767953, 0.00727631, 0.00697994", \
+            "0.0172358, 0.0144429, 0.0133387, 0.0121166, 0.0108744, 0.0097302, 0.00876484" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000442261, 0.000598863, 0.000614639, 0.00062496, 0.000631484, 0.00063554, 0.000637984", \
+            "0.00028221, 0.000478069, 0.000525547, 0.000563614, 0.000591504, 0.000610572, 0.000622983", \
+            "0.000327701, 0.000434143, 0.000481415, 0.000526307, 0.000563386, 0.000590774, 0.000609458", \
+            "0.00064536, 0.000499776, 0.000506858, 0.000527972, 0.000555198, 0.000580885, 0.000601047", \
+            "0.00172744, 0.000972979, 0.000847796, 0.00075526, 0.000696547, 0.000665296, 0.000650525", \
+            "0.00443705, 0.00258754, 0.00214997, 0.0017532, 0.00141783, 0.00115981, 0.000976152", \
+            "0.01033, 0.00693863, 0.00590489, 0.00486861, 0.00388375, 0.00301476, 0.0023031" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -322,4 +322,245 @@ library (icvara_tt_1p20V_25C_b5) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 130.063;
+    leakage_power () {
+      value : 47.5547;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 85.6878;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 57.3679;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 329.641;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00318795;
+      rise_capacitance : 0.00318743;
+      fall_capacitance : 0.00318848;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00322875;
+      rise_capacitance : 0.003252;
+      fall_capacitance : 0.00320549;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0220427, 0.0808494, 0.12118, 0.187777, 0.299218, 0.484908, 0.79436", \
+            "0.0441961, 0.113158, 0.153615, 0.220337, 0.331877, 0.517636, 0.827133", \
+            "0.0557646, 0.145581, 0.186081, 0.252822, 0.364389, 0.550176, 0.859696", \
+            "0.0702073, 0.198252, 0.249916, 0.318295, 0.429865, 0.615637, 0.925148", \
+            "0.0863755, 0.268299, 0.343965, 0.439532, 0.56135, 0.747177, 1.05658", \
+            "0.100873, 0.355653, 0.46534, 0.605925, 0.784702, 1.00881, 1.31981", \
+            "0.105673, 0.458167, 0.613552, 0.816336, 1.07904, 1.41109, 1.82608" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0157562, 0.0997848, 0.15832, 0.255139, 0.417253, 0.687443, 1.13776", \
+            "0.0334499, 0.101033, 0.158347, 0.255145, 0.41726, 0.687447, 1.13775", \
+            "0.0473677, 0.112601, 0.162718, 0.255181, 0.41726, 0.687447, 1.13775", \
+            "0.0694323, 0.150692, 0.190667, 0.269103, 0.418752, 0.687447, 1.13775", \
+            "0.104341, 0.221272, 0.2692, 0.33428, 0.457563, 0.69675, 1.13775", \
+            "0.160602, 0.329164, 0.399008, 0.487801, 0.603223, 0.795153, 1.17472", \
+            "0.254455, 0.494767, 0.596468, 0.726833, 0.893154, 1.10487, 1.40979" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.02883, 0.114824, 0.173919, 0.271518, 0.434844, 0.706995, 1.16054", \
+            "0.053263, 0.144303, 0.203535, 0.301282, 0.464735, 0.736978, 1.19059", \
+            "0.0683582, 0.174461, 0.233509, 0.331177, 0.494616, 0.76687, 1.2205", \
+            "0.0898313, 0.232653, 0.294764, 0.391941, 0.555075, 0.827167, 1.28071", \
+            "0.120205, 0.317131, 0.403074, 0.515242, 0.677706, 0.948972, 1.40199", \
+            "0.163172, 0.432464, 0.552946, 0.710839, 0.91762, 1.19536, 1.64641", \
+            "0.225078, 0.590755, 0.756823, 0.977616, 1.26982, 1.64912, 2.14148" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0214884, 0.134519, 0.213225, 0.343385, 0.56133, 0.92457, 1.52997", \
+            "0.0359019, 0.134545, 0.213238, 0.343395, 0.561335, 0.924574, 1.52997", \
+            "0.0496576, 0.140257, 0.213765, 0.343396, 0.561334, 0.924575, 1.52997", \
+            "0.0713281, 0.168938, 0.230511, 0.347238, 0.561334, 0.924574, 1.52997", \
+            "0.10584, 0.237939, 0.296279, 0.391199, 0.577365, 0.924677, 1.52997", \
+            "0.161957, 0.345663, 0.425447, 0.530799, 0.684017, 0.977493, 1.53597", \
+            "0.256062, 0.511059, 0.622871, 0.76964, 0.963124, 1.22371, 1.68361" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0241891, 0.0828624, 0.123203, 0.189816, 0.301273, 0.486976, 0.796439", \
+            "0.0491323, 0.115443, 0.155838, 0.222499, 0.334001, 0.519735, 0.829217", \
+            "0.0630478, 0.148013, 0.188452, 0.255106, 0.3666, 0.552333, 0.861816", \
+            "0.0809903, 0.202156, 0.252781, 0.320753, 0.43222, 0.6179, 0.927341", \
+            "0.102476, 0.274607, 0.348655, 0.442923, 0.563909, 0.749608, 1.0589", \
+            "0.125734, 0.365993, 0.473142, 0.611609, 0.78873, 1.01163, 1.32233", \
+            "0.145975, 0.476361, 0.627393, 0.826455, 1.08617, 1.41599, 1.82943" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0183279, 0.102541, 0.161132, 0.258004, 0.420176, 0.690426, 1.1408", \
+            "0.0347541, 0.103686, 0.161151, 0.258013, 0.42018, 0.690427, 1.1408", \
+            "0.0491985, 0.114752, 0.1653, 0.258045, 0.42018, 0.690427, 1.1408", \
+            "0.0716108, 0.152, 0.192636, 0.271616, 0.421603, 0.690427, 1.1408", \
+            "0.106046, 0.222753, 0.270583, 0.336005, 0.459946, 0.699581, 1.1408", \
+            "0.159884, 0.330341, 0.400292, 0.489122, 0.604579, 0.797377, 1.17749", \
+            "0.247191, 0.492848, 0.595839, 0.727124, 0.894002, 1.10604, 1.41174" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.031881, 0.117367, 0.176408, 0.273972, 0.437276, 0.709412, 1.16295", \
+            "0.0551694, 0.144711, 0.203931, 0.301647, 0.465067, 0.737284, 1.19087", \
+            "0.0700839, 0.17158, 0.230887, 0.328691, 0.492189, 0.764467, 1.2181", \
+            "0.0907951, 0.222335, 0.285174, 0.383119, 0.546713, 0.819064, 1.27275", \
+            "0.120004, 0.300112, 0.380353, 0.49122, 0.656237, 0.928691, 1.38242", \
+            "0.162392, 0.411694, 0.521077, 0.66644, 0.865549, 1.14808, 1.60198", \
+            "0.222625, 0.568065, 0.720549, 0.921182, 1.1878, 1.54532, 2.04082" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0214895, 0.134519, 0.213225, 0.343385, 0.56133, 0.92457, 1.52997", \
+            "0.0304098, 0.134541, 0.21324, 0.343396, 0.561334, 0.924574, 1.52997", \
+            "0.0416926, 0.138679, 0.213788, 0.34339, 0.561337, 0.924573, 1.52997", \
+            "0.062222, 0.159374, 0.226062, 0.346806, 0.561335, 0.924574, 1.52997", \
+            "0.0960109, 0.212013, 0.274869, 0.37929, 0.574511, 0.925143, 1.52997", \
+            "0.148185, 0.302542, 0.376192, 0.483994, 0.653961, 0.966431, 1.53688", \
+            "0.232047, 0.448383, 0.544677, 0.676518, 0.866002, 1.15171, 1.64896" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00485722, 0.00517397, 0.00520391, 0.00522411, 0.00523755, 0.00524329, 0.00524784", \
+            "0.0047996, 0.00499586, 0.0050682, 0.00512851, 0.00517555, 0.00520628, 0.00522683", \
+            "0.00503358, 0.00498645, 0.00503749, 0.0050965, 0.00514854, 0.00518627, 0.00521482", \
+            "0.00566719, 0.00519064, 0.00515068, 0.00514778, 0.00516652, 0.00519225, 0.00521481", \
+            "0.00715962, 0.0060021, 0.00575795, 0.00556385, 0.00543149, 0.00535322, 0.00531178", \
+            "0.0104253, 0.00824664, 0.00763848, 0.00705159, 0.00653143, 0.00611816, 0.00581971", \
+            "0.0172969, 0.0137073, 0.0124937, 0.0112065, 0.0099163, 0.00872503, 0.00771658" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000517467, 0.000775346, 0.000801459, 0.000818815, 0.000829802, 0.000836651, 0.000840803", \
+            "0.000446726, 0.00062167, 0.00068353, 0.000735462, 0.000774564, 0.000801617, 0.000819423", \
+            "0.000659555, 0.000612369, 0.000655147, 0.000703626, 0.000747467, 0.000781409, 0.000805312", \
+            "0.00125673, 0.000808587, 0.000766113, 0.000756041, 0.000767337, 0.000786616, 0.000805072", \
+            "0.00269227, 0.00158141, 0.00134563, 0.00115556, 0.00102255, 0.000942001, 0.000897442", \
+            "0.0058919, 0.0037267, 0.00314115, 0.00257457, 0.00207049, 0.00166933, 0.00137855", \
+            "0.0126973, 0.00898768, 0.00779844, 0.00655096, 0.00530257, 0.00415092, 0.00317711" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00612973, 0.00629928, 0.00632422, 0.00634634, 0.00636659, 0.00638034, 0.00639693", \
+            "0.00610929, 0.00620647, 0.00624942, 0.00628883, 0.00632558, 0.00635333, 0.00637692", \
+            "0.00633186, 0.00624476, 0.00626431, 0.00629462, 0.00632457, 0.00635032, 0.00637691", \
+            "0.00694557, 0.00649385, 0.00643139, 0.00639851, 0.00638756, 0.00638931, 0.0063989", \
+            "0.00839418, 0.00734672, 0.00709166, 0.00687568, 0.00671153, 0.00660128, 0.00653387", \
+            "0.0115406, 0.00965816, 0.0090448, 0.00843762, 0.00788647, 0.00743722, 0.00710081", \
+            "0.0181066, 0.0152128, 0.0140486, 0.0127445, 0.0114043, 0.0101571, 0.00909269" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000437053, 0.000596088, 0.000612212, 0.000622899, 0.00062961, 0.00063378, 0.000636283", \
+            "0.000281646, 0.000474139, 0.000521952, 0.000560508, 0.000588863, 0.000608244, 0.000620933", \
+            "0.000342059, 0.000435315, 0.000481018, 0.000525065, 0.000561793, 0.000589016, 0.00060775", \
+            "0.000706995, 0.000522997, 0.000522817, 0.000538105, 0.000561092, 0.000583891, 0.000602298", \
+            "0.00190266, 0.00106534, 0.000919675, 0.000808294, 0.000733501, 0.000689672, 0.000665897", \
+            "0.00483248, 0.00285955, 0.00237735, 0.00193511, 0.00155623, 0.00125992, 0.00104518", \
+            "0.0111602, 0.00761753, 0.00650774, 0.00538353, 0.00430476, 0.0033432, 0.00254701" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -322,4 +322,245 @@ library (icvara_tt_1p20V_25C_b6) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 151.545;
+    leakage_power () {
+      value : 50.0952;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 94.6619;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 65.5087;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 395.916;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00319141;
+      rise_capacitance : 0.00319088;
+      fall_capacitance : 0.00319193;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00323223;
+      rise_capacitance : 0.0032547;
+      fall_capacitance : 0.00320975;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0218187, 0.079835, 0.119623, 0.185324, 0.295264, 0.478449, 0.783729", \
+            "0.0434845, 0.111892, 0.151803, 0.217622, 0.32766, 0.510915, 0.81624", \
+            "0.0546931, 0.14404, 0.184022, 0.249858, 0.359917, 0.543197, 0.848543", \
+            "0.0686224, 0.19553, 0.247041, 0.314833, 0.424893, 0.608151, 0.913482", \
+            "0.0840446, 0.263634, 0.33883, 0.434048, 0.555365, 0.738691, 1.04391", \
+            "0.0973879, 0.348174, 0.456665, 0.596187, 0.774149, 0.997688, 1.30513", \
+            "0.100366, 0.446714, 0.59985, 0.800165, 1.06052, 1.3907, 1.80437" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0156272, 0.0985341, 0.156309, 0.251869, 0.411877, 0.678557, 1.12302", \
+            "0.0332947, 0.0999838, 0.15633, 0.25188, 0.411887, 0.678562, 1.12301", \
+            "0.0471203, 0.111859, 0.16105, 0.251967, 0.411886, 0.678562, 1.12301", \
+            "0.0689044, 0.150199, 0.189638, 0.266651, 0.413697, 0.678561, 1.12301", \
+            "0.103452, 0.219964, 0.268069, 0.332841, 0.453922, 0.688901, 1.12301", \
+            "0.159282, 0.326436, 0.396243, 0.485315, 0.601163, 0.789875, 1.16265", \
+            "0.252533, 0.490152, 0.591174, 0.721209, 0.887852, 1.10036, 1.40227" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0285125, 0.113247, 0.171473, 0.267636, 0.428556, 0.696696, 1.14356", \
+            "0.0526068, 0.142527, 0.200884, 0.297187, 0.458229, 0.726459, 1.17338", \
+            "0.0674585, 0.172528, 0.230677, 0.326889, 0.487908, 0.756142, 1.20308", \
+            "0.0886817, 0.230007, 0.291607, 0.387299, 0.547985, 0.816036, 1.26287", \
+            "0.118822, 0.312973, 0.398236, 0.509709, 0.669924, 0.937094, 1.38336", \
+            "0.161729, 0.426427, 0.545429, 0.701892, 0.907284, 1.18213, 1.62633", \
+            "0.223982, 0.582819, 0.746234, 0.964011, 1.25319, 1.62967, 2.11874" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0212432, 0.132647, 0.210219, 0.338506, 0.553314, 0.911327, 1.50801", \
+            "0.0358101, 0.132658, 0.21023, 0.338517, 0.553318, 0.911331, 1.50802", \
+            "0.0493041, 0.138741, 0.210893, 0.338511, 0.553321, 0.911329, 1.50802", \
+            "0.0707304, 0.167884, 0.228266, 0.342804, 0.553317, 0.911332, 1.50802", \
+            "0.104997, 0.236327, 0.294612, 0.387886, 0.570499, 0.911573, 1.50802", \
+            "0.16078, 0.342661, 0.422233, 0.527488, 0.679087, 0.966943, 1.51516", \
+            "0.254453, 0.50635, 0.617192, 0.7633, 0.956554, 1.21619, 1.66754" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0239437, 0.0818274, 0.121624, 0.187339, 0.297294, 0.480493, 0.785782", \
+            "0.0483945, 0.114154, 0.154003, 0.219768, 0.329762, 0.51299, 0.818298", \
+            "0.0619485, 0.146472, 0.18637, 0.252124, 0.362109, 0.545332, 0.850639", \
+            "0.0793494, 0.199448, 0.249917, 0.317273, 0.427229, 0.610393, 0.915651", \
+            "0.10009, 0.269962, 0.343546, 0.437459, 0.557908, 0.741101, 1.0462", \
+            "0.122333, 0.358601, 0.464537, 0.601925, 0.77821, 1.00052, 1.30763", \
+            "0.141224, 0.465336, 0.614016, 0.810509, 1.06779, 1.39568, 1.80776" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0181579, 0.101274, 0.159105, 0.254719, 0.414784, 0.681523, 1.12605", \
+            "0.0347261, 0.102567, 0.159127, 0.254732, 0.414787, 0.681525, 1.12604", \
+            "0.0489233, 0.113977, 0.163608, 0.254811, 0.414787, 0.681524, 1.12604", \
+            "0.0710547, 0.151511, 0.191568, 0.26913, 0.416526, 0.681524, 1.12604", \
+            "0.105084, 0.22147, 0.269458, 0.334536, 0.456284, 0.691703, 1.12604", \
+            "0.158416, 0.327505, 0.397487, 0.486612, 0.602485, 0.792064, 1.1654", \
+            "0.245125, 0.487853, 0.590224, 0.721294, 0.888584, 1.10148, 1.40417" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0315127, 0.11575, 0.173924, 0.27005, 0.430948, 0.699073, 1.14593", \
+            "0.0543472, 0.142769, 0.201122, 0.2974, 0.458413, 0.726619, 1.17352", \
+            "0.0688696, 0.169364, 0.227793, 0.324152, 0.485239, 0.753503, 1.20045", \
+            "0.0890877, 0.219271, 0.281539, 0.378024, 0.539191, 0.807516, 1.25451", \
+            "0.117887, 0.295405, 0.374895, 0.484772, 0.647629, 0.916021, 1.36302", \
+            "0.159755, 0.404649, 0.512647, 0.656518, 0.853806, 1.13328, 1.58038", \
+            "0.219369, 0.558005, 0.708028, 0.905883, 1.1695, 1.52362, 2.01461" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.021242, 0.132646, 0.210219, 0.338506, 0.553314, 0.911327, 1.50801", \
+            "0.0303216, 0.132669, 0.210232, 0.338517, 0.553319, 0.911331, 1.50802", \
+            "0.0416119, 0.137069, 0.210918, 0.338516, 0.55332, 0.911332, 1.50802", \
+            "0.0619966, 0.158185, 0.22364, 0.342283, 0.553319, 0.911332, 1.50802", \
+            "0.0953854, 0.210563, 0.272908, 0.375622, 0.567386, 0.912139, 1.50802", \
+            "0.14715, 0.300142, 0.373356, 0.480443, 0.648351, 0.955243, 1.51596", \
+            "0.230532, 0.444528, 0.540044, 0.671055, 0.859428, 1.14295, 1.63146" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0048908, 0.00520935, 0.00523988, 0.00526057, 0.00527449, 0.00528018, 0.00528567", \
+            "0.00485417, 0.00503464, 0.00510577, 0.00516546, 0.00521248, 0.00524317, 0.00526366", \
+            "0.00511357, 0.00503743, 0.00508326, 0.00513885, 0.00518847, 0.00522516, 0.00525265", \
+            "0.00580202, 0.00527671, 0.00522395, 0.00520984, 0.00522045, 0.00524015, 0.00525864", \
+            "0.00740901, 0.00617618, 0.00590651, 0.0056865, 0.00553042, 0.00543311, 0.0053766", \
+            "0.010906, 0.0086243, 0.00797174, 0.00733453, 0.00676134, 0.00629904, 0.00595753", \
+            "0.0182407, 0.0145301, 0.0132483, 0.0118764, 0.0104872, 0.00919089, 0.00807938" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000499035, 0.000758835, 0.000785488, 0.000803321, 0.000814628, 0.000821655, 0.000825905", \
+            "0.000446489, 0.000607756, 0.000668623, 0.000720233, 0.000759345, 0.000786456, 0.000804373", \
+            "0.000682864, 0.000609355, 0.00064758, 0.000693005, 0.000735005, 0.000767865, 0.000791213", \
+            "0.00133271, 0.000837926, 0.000783563, 0.000763312, 0.000766857, 0.000780747, 0.000795779", \
+            "0.00288149, 0.00169354, 0.0014334, 0.00121885, 0.00106364, 0.00096513, 0.00090745", \
+            "0.00631249, 0.00403364, 0.00340404, 0.00278882, 0.00223444, 0.00178632, 0.00145599", \
+            "0.0135819, 0.00972995, 0.00846758, 0.00713349, 0.00578806, 0.00453474, 0.00346326" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0061573, 0.00632776, 0.0063529, 0.0063751, 0.00639553, 0.00640924, 0.00642577", \
+            "0.00615583, 0.00623965, 0.00628099, 0.00631939, 0.00635552, 0.00638324, 0.00640576", \
+            "0.00640383, 0.00629024, 0.00630468, 0.00633098, 0.00635851, 0.00638223, 0.00640676", \
+            "0.00707285, 0.00657463, 0.00649946, 0.00645536, 0.00643449, 0.00643021, 0.00643574", \
+            "0.00863688, 0.00751819, 0.00723693, 0.00699363, 0.00680646, 0.00667618, 0.00659271", \
+            "0.0120161, 0.0100417, 0.00938286, 0.00872256, 0.00811739, 0.00761511, 0.00723564", \
+            "0.019049, 0.0160516, 0.014825, 0.0134344, 0.0119903, 0.010631, 0.0094585" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.000432172, 0.000593625, 0.000610124, 0.000621155, 0.000628086, 0.000632373, 0.000634936", \
+            "0.000282574, 0.000470799, 0.00051884, 0.000557821, 0.00058661, 0.000606273, 0.000619202", \
+            "0.000360095, 0.000438128, 0.000481878, 0.000524781, 0.000560936, 0.000587861, 0.00060649", \
+            "0.000777782, 0.00055111, 0.00054263, 0.000551154, 0.000569118, 0.00058843, 0.000604638", \
+            "0.00209655, 0.00117104, 0.00100262, 0.00087015, 0.00077716, 0.000718941, 0.000684711", \
+            "0.00526381, 0.00316337, 0.00263309, 0.00214122, 0.00171427, 0.00137521, 0.00112537", \
+            "0.0120619, 0.00836535, 0.00717575, 0.00595757, 0.00477702, 0.00371425, 0.00282453" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -322,4 +322,245 @@ library (icvara_tt_1p20V_25C_b7) {
       }
     }
   }
+  cell (icvara_nand2_1) {
+    area : 10.8864;
+    cell_leakage_power : 179.295;
+    leakage_power () {
+      value : 53.4634;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 106.122;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 75.9283;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 481.667;
+      when : "A&B";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00319498;
+      rise_capacitance : 0.00319446;
+      fall_capacitance : 0.00319551;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.0032358;
+      rise_capacitance : 0.00325747;
+      fall_capacitance : 0.00321414;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      function : "!(A*B)";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0215917, 0.0788169, 0.118063, 0.182865, 0.291301, 0.471979, 0.77308", \
+            "0.0427704, 0.110605, 0.149974, 0.214893, 0.323425, 0.504172, 0.805316", \
+            "0.0536267, 0.142453, 0.181941, 0.246868, 0.355419, 0.536188, 0.837351", \
+            "0.0670382, 0.192739, 0.244093, 0.31133, 0.419878, 0.600615, 0.901758", \
+            "0.081689, 0.258901, 0.333596, 0.428438, 0.549302, 0.730121, 1.03114", \
+            "0.0938862, 0.340643, 0.447887, 0.586277, 0.763356, 0.986279, 1.29029", \
+            "0.095018, 0.435221, 0.586068, 0.783838, 1.0417, 1.36988, 1.78212" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.015499, 0.0972828, 0.154299, 0.248597, 0.406496, 0.66966, 1.10827", \
+            "0.0331598, 0.0988769, 0.154305, 0.24861, 0.406507, 0.669667, 1.10826", \
+            "0.0468461, 0.111126, 0.159415, 0.248758, 0.406506, 0.669667, 1.10826", \
+            "0.0683493, 0.149668, 0.188611, 0.264213, 0.408683, 0.669663, 1.10826", \
+            "0.102608, 0.218604, 0.266878, 0.331427, 0.450323, 0.681111, 1.10826", \
+            "0.158017, 0.323664, 0.393401, 0.482698, 0.598969, 0.784663, 1.1507", \
+            "0.250692, 0.48555, 0.585832, 0.715441, 0.882311, 1.09559, 1.39483" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0281972, 0.111673, 0.169032, 0.26376, 0.422278, 0.686413, 1.1266", \
+            "0.0519578, 0.140757, 0.198229, 0.293092, 0.451728, 0.71595, 1.1562", \
+            "0.066577, 0.170585, 0.227841, 0.322595, 0.481196, 0.745416, 1.18567", \
+            "0.0875653, 0.227334, 0.288438, 0.382645, 0.540882, 0.804895, 1.24504", \
+            "0.117483, 0.308796, 0.393347, 0.504102, 0.662115, 0.925188, 1.36471", \
+            "0.160337, 0.420433, 0.537901, 0.692863, 0.896811, 1.16885, 1.60618", \
+            "0.222982, 0.575011, 0.735754, 0.950437, 1.23645, 1.60997, 2.09589" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0209988, 0.130777, 0.207217, 0.333633, 0.545308, 0.898099, 1.48608", \
+            "0.0356816, 0.130806, 0.207226, 0.333637, 0.545315, 0.898103, 1.48609", \
+            "0.0489937, 0.137227, 0.208037, 0.333643, 0.545315, 0.898103, 1.48609", \
+            "0.0701683, 0.166819, 0.226026, 0.3384, 0.545313, 0.898101, 1.48608", \
+            "0.104147, 0.234677, 0.292873, 0.384599, 0.563697, 0.898551, 1.48608", \
+            "0.159627, 0.339631, 0.418945, 0.524082, 0.674176, 0.956487, 1.49449", \
+            "0.252925, 0.501714, 0.611515, 0.756857, 0.949783, 1.20863, 1.65161" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.023696, 0.0807896, 0.120042, 0.184858, 0.293307, 0.473998, 0.775107", \
+            "0.0476588, 0.112862, 0.152159, 0.217019, 0.325505, 0.506222, 0.807351", \
+            "0.0608511, 0.144907, 0.184271, 0.249117, 0.35759, 0.538299, 0.839423", \
+            "0.0776626, 0.19667, 0.246985, 0.313751, 0.422193, 0.602836, 0.903904", \
+            "0.09768, 0.265255, 0.338334, 0.431869, 0.551824, 0.73251, 1.03341", \
+            "0.118962, 0.351177, 0.455844, 0.592074, 0.767457, 0.989138, 1.29277", \
+            "0.136524, 0.454336, 0.600613, 0.794444, 1.04914, 1.37495, 1.78556" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0179847, 0.100007, 0.157076, 0.25143, 0.409386, 0.67261, 1.11128", \
+            "0.034644, 0.101468, 0.157093, 0.251444, 0.409394, 0.672613, 1.11127", \
+            "0.048606, 0.113206, 0.161949, 0.251572, 0.409392, 0.672612, 1.11127", \
+            "0.0704766, 0.151024, 0.190508, 0.266655, 0.411489, 0.672612, 1.11127", \
+            "0.104127, 0.220113, 0.268279, 0.333085, 0.452659, 0.683888, 1.11127", \
+            "0.157008, 0.324598, 0.394573, 0.48397, 0.600293, 0.786811, 1.15342", \
+            "0.243144, 0.482853, 0.584531, 0.715286, 0.882906, 1.09665, 1.39667" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0311449, 0.114135, 0.171441, 0.266134, 0.424629, 0.688749, 1.12892", \
+            "0.0535182, 0.140825, 0.198304, 0.293148, 0.451758, 0.715959, 1.15619", \
+            "0.0676251, 0.167129, 0.224684, 0.319599, 0.478278, 0.742533, 1.1828", \
+            "0.0874229, 0.216167, 0.277878, 0.372902, 0.531643, 0.795945, 1.23625", \
+            "0.115829, 0.290668, 0.369378, 0.478241, 0.638972, 0.9033, 1.34358", \
+            "0.157158, 0.397619, 0.504185, 0.646501, 0.841917, 1.11838, 1.55868", \
+            "0.216154, 0.548012, 0.695546, 0.890559, 1.15106, 1.50168, 1.98807" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.021, 0.130777, 0.207217, 0.333633, 0.545308, 0.898099, 1.48608", \
+            "0.0302398, 0.130822, 0.207227, 0.333637, 0.545315, 0.898103, 1.48609", \
+            "0.041472, 0.135477, 0.208046, 0.333645, 0.545312, 0.898101, 1.48609", \
+            "0.0617544, 0.156992, 0.221244, 0.337791, 0.545312, 0.898101, 1.48609", \
+            "0.0947998, 0.20906, 0.270897, 0.371971, 0.560311, 0.899192, 1.48609", \
+            "0.146105, 0.297726, 0.370463, 0.476815, 0.642753, 0.944119, 1.49513", \
+            "0.229083, 0.440714, 0.535415, 0.665517, 0.85271, 1.13404, 1.61405" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00492579, 0.00524582, 0.00527725, 0.00529822, 0.00531241, 0.00531805, 0.00532346", \
+            "0.0049122, 0.00507551, 0.00514504, 0.00520401, 0.0052514, 0.00528204, 0.00530145", \
+            "0.0051993, 0.0050921, 0.00513213, 0.0051836, 0.00523039, 0.00526603, 0.00529244", \
+            "0.0059473, 0.00537038, 0.0053034, 0.00527708, 0.00527736, 0.00529001, 0.00530442", \
+            "0.00767822, 0.00636654, 0.00606946, 0.00582123, 0.00563832, 0.00551997, 0.00544737", \
+            "0.0114251, 0.00903715, 0.00833748, 0.00764645, 0.00701724, 0.00649988, 0.00611129", \
+            "0.0192599, 0.0154263, 0.0140735, 0.0126113, 0.0111171, 0.00970671, 0.00848412" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00048102, 0.000742503, 0.000769709, 0.000788004, 0.000799668, 0.000806875, 0.000811223", \
+            "0.000448417, 0.000594768, 0.00065439, 0.000705503, 0.000744518, 0.000771614, 0.000789608", \
+            "0.000710547, 0.000608688, 0.000641789, 0.000683664, 0.000723456, 0.00075498, 0.000777604", \
+            "0.00141777, 0.000873236, 0.000805849, 0.000774274, 0.000769044, 0.000776735, 0.000787742", \
+            "0.00308927, 0.00182013, 0.00153366, 0.00129241, 0.00111267, 0.000994062, 0.000921506", \
+            "0.00677035, 0.00437374, 0.00369708, 0.00302948, 0.00242036, 0.00192062, 0.00154628", \
+            "0.0145409, 0.0105443, 0.00920512, 0.0077789, 0.00632919, 0.00496561, 0.00378709" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : "VDD";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00618615, 0.00635734, 0.00638267, 0.00640505, 0.00642545, 0.00643912, 0.00645558", \
+            "0.0062057, 0.00627483, 0.00631436, 0.00635144, 0.00638644, 0.00641311, 0.00643657", \
+            "0.00648155, 0.00633932, 0.00634795, 0.00636983, 0.00639443, 0.0064161, 0.00643956", \
+            "0.00721085, 0.0066631, 0.00657393, 0.00651721, 0.00648641, 0.00647509, 0.00647454", \
+            "0.00890016, 0.00770676, 0.00739719, 0.00712557, 0.00691037, 0.00675705, 0.0066565", \
+            "0.012532, 0.0104624, 0.00975521, 0.00903849, 0.0083723, 0.00781397, 0.00738442", \
+            "0.0200711, 0.0169673, 0.015676, 0.0141953, 0.0126391, 0.0111578, 0.00986726" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00042772, 0.000591549, 0.000608435, 0.000619811, 0.000626988, 0.000631394, 0.000634017", \
+            "0.000285248, 0.000468196, 0.000516332, 0.000555658, 0.000584833, 0.000604752, 0.000617907", \
+            "0.000382357, 0.000442912, 0.000484262, 0.00052567, 0.000560995, 0.000587433, 0.000605857", \
+            "0.000858889, 0.000584926, 0.000566973, 0.000567656, 0.00057969, 0.000594813, 0.000608297", \
+            "0.00231111, 0.00129196, 0.00109836, 0.000942285, 0.000828681, 0.000753962, 0.000707603", \
+            "0.00573506, 0.00350301, 0.0029209, 0.00237487, 0.00189482, 0.00150802, 0.00121853", \
+            "0.013043, 0.00919012, 0.00791691, 0.00659839, 0.00530782, 0.00413405, 0.00314069" \
+          );
+        }
+      }
+    }
+  }
 }

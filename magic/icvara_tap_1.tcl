@@ -30,7 +30,7 @@ property FIXED_BBOX  "0 0 0.960 7.560"
 property LEFclass    "CORE WELLTAP"
 property LEFsite     "icvara_dh"
 property LEFsymmetry "X Y"
-property MASKHINTS_PSD "0.000 0.250 0.960 0.970 0.000 6.590 0.960 7.310"
+property MASKHINTS_PSD "0.155 0.250 0.805 0.970 0.155 6.590 0.805 7.310"
 
 # supply rails
 rect m1   0.000 -0.220 0.960 0.220

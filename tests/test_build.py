@@ -49,8 +49,8 @@ def test_missing_recipe_input_fails(tmp_path, capsys):
 
 
 def test_unknown_cell_fails(tmp_path, capsys):
-    assert build.main(["--out", str(tmp_path), "icvara_nand2_1"]) == 1
-    assert "no recipe for icvara_nand2_1" in capsys.readouterr().err
+    assert build.main(["--out", str(tmp_path), "icvara_unknown_1"]) == 1
+    assert "no recipe for icvara_unknown_1" in capsys.readouterr().err
 
 
 def test_broken_template_stops_the_build():
@@ -196,3 +196,36 @@ def test_inv2_with_one_pmos_fails(schematics, capsys):
     assert build.main(["--out", str(folder / "out"), "--schematics", str(folder),
                        "icvara_inv_2"]) == 1
     assert "needs two sg13_lv_pmos, it has 1" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+#  NAND2
+# -----------------------------------------------------------------------------
+
+# the outer gate line crosses the VDD rail on poly with a jog under it, and
+# Y crosses on the jumper
+def test_nand2_joins_its_halves_across_the_vdd_rail():
+    text = build.script("icvara_nand2_1", ROOT / "cells")
+    poly = _rects(text, "poly")
+    assert (0.27, 1.21, 0.40, 3.83) in poly
+    assert (0.27, 3.70, 0.63, 3.83) in poly
+    assert (0.50, 3.70, 0.63, 5.53) in poly
+    vias = _rects(text, "via1")
+    assert [round((via[1] + via[3]) / 2, 3) for via in vias] == [3.235, 4.325]
+    assert (1.025, 3.09, 1.235, 4.47) in _rects(text, "m2")
+
+
+# the NMOS stack keeps 0.16 um to each side, where a tap's p-tap pSD starts
+# 0.155 um further on
+def test_nand2_stack_fills_the_cell_evenly():
+    text = build.script("icvara_nand2_1", ROOT / "cells")
+    assert _rects(text, "ndiff") == [(0.16, 0.40, 1.28, 1.14)]
+    tap = build.script("icvara_tap_1", ROOT / "cells")
+    assert 'MASKHINTS_PSD "0.155 0.250 0.805 0.970' in tap
+
+
+def test_nand2_with_parallel_nmos_fails(schematics, capsys):
+    folder = schematics("nand2_parallel_nmos.cdl", "icvara_nand2_1")
+    assert build.main(["--out", str(folder / "out"), "--schematics", str(folder),
+                       "icvara_nand2_1"]) == 1
+    assert "the NMOS must run in series from Y to VSS" in capsys.readouterr().err

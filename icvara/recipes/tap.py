@@ -12,6 +12,7 @@ PORTS = ["VDD", "VSS", "VBP", "VBN"]
 SITES = 2
 TIE = (0.30, 0.42)
 PSD_ENCLOSURE = 0.15
+PSD_SIDE = 0.155         # half of pSD.b (0.31)
 
 
 def _tie(script, t, active, contact, x, y, rail):
@@ -50,6 +51,9 @@ def draw(schematic, template=TEMPLATE):
     ptap_y = t.nmos_row[0] + TIE[1] / 2
     for y, rail in zip((ptap_y, t.mirror(ptap_y)), t.vbn_rails):
         x1, y1, x2, y2 = _tie(script, t, "ptap", "ptapc", x, y, rail)
-        # pSD runs to both sides, so that taps abut without a pSD gap
-        script.hint("PSD", 0, y1 - PSD_ENCLOSURE, t.width(SITES), y2 + PSD_ENCLOSURE)
+        # pSD stops half of pSD.b inside each side, so that two taps leave a
+        # legal gap and the N+ Activ of icvara_nand2_1, 0.16 um from its side,
+        # keeps pSD.d (0.18 um)
+        script.hint("PSD", PSD_SIDE, y1 - PSD_ENCLOSURE, t.width(SITES) - PSD_SIDE,
+                    y2 + PSD_ENCLOSURE)
     return script
