@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS   := icvara_inv_1 icvara_inv_2 icvara_tap_1 icvara_endcap_1 icvara_fill_1 \
-           icvara_wellcap_1 icvara_corner_1
-LOGIC   := icvara_inv_1 icvara_inv_2
+CELLS   := icvara_inv_1 icvara_inv_2 icvara_nand2_1 icvara_tap_1 icvara_endcap_1 \
+           icvara_fill_1 icvara_wellcap_1 icvara_corner_1
+LOGIC   := icvara_inv_1 icvara_inv_2 icvara_nand2_1
 ARRAYS  := icvara_island_array
 BLOCK   := icvara_biasring
 LIBRARY := $(CELLS) $(ARRAYS)
@@ -109,7 +109,7 @@ isolation-arrays: cells
 
 isolation-block: block
 	$(PYTHON) -m icvara.isolation --gds build/gds/$(BLOCK).gds --cell $(BLOCK) \
-	  --schematic build/block/$(BLOCK).cdl --include cells/icvara_inv_1.cdl \
+	  --schematic build/block/$(BLOCK).cdl $(LOGIC:%=--inline cells/%.cdl) \
 	  --include $(KIT_CDL) --out build/isolation/$(BLOCK)
 
 signoff: cells block

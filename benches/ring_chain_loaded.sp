@@ -2,8 +2,9 @@
 * ============================================================================
 
 * Wiring capacitance of each ring net beyond the cells' own, and the input
-* pin of the kit buffer on stage10. The test sets them from the extracted
-* block and the kit Liberty, and with all of them at 0 the deck is a bare chain.
+* pin of the icvara_inv_2 driver on stage10. The test sets them from the
+* extracted block and the Liberty, and with all of them at 0 the deck is a
+* bare chain.
 .param wire0      = 0
 .param wire1      = 0
 .param wire2      = 0
@@ -15,7 +16,7 @@
 .param wire8      = 0
 .param wire9      = 0
 .param wire10     = 0
-.param buffer_pin = 0
+.param driver_pin = 0
 
 * supply and code 0 bias
 vsupply VDD 0 {vdd}
@@ -28,10 +29,10 @@ vin in 0 pwl(0 0 200p 0 250p {vdd} 1.5n {vdd} 1.55n 0)
 
 xshaper in start VDD VSS VBP VBN icvara_inv_1
 
-* first lap
+* first lap, the NAND2 with B held high as stage0
 * Its stage10 drives the second lap, so every measured stage sees the input
 * edge that it sees in the ring.
-xa0   start a0   VDD VSS VBP VBN icvara_inv_1
+xa0   start VDD a0 VDD VSS VBP VBN icvara_nand2_1
 ca0   a0    0    {wire0}
 xa1   a0    a1   VDD VSS VBP VBN icvara_inv_1
 ca1   a1    0    {wire1}
@@ -53,10 +54,10 @@ xa9   a8    a9   VDD VSS VBP VBN icvara_inv_1
 ca9   a9    0    {wire9}
 xa10  a9    a10  VDD VSS VBP VBN icvara_inv_1
 ca10  a10   0    {wire10}
-cabuf a10   0    {buffer_pin}
+cadrv a10   0    {driver_pin}
 
 * second lap, measured from a10 to b10
-xb0   a10   b0   VDD VSS VBP VBN icvara_inv_1
+xb0   a10   VDD b0 VDD VSS VBP VBN icvara_nand2_1
 cb0   b0    0    {wire0}
 xb1   b0    b1   VDD VSS VBP VBN icvara_inv_1
 cb1   b1    0    {wire1}
@@ -78,10 +79,10 @@ xb9   b8    b9   VDD VSS VBP VBN icvara_inv_1
 cb9   b9    0    {wire9}
 xb10  b9    b10  VDD VSS VBP VBN icvara_inv_1
 cb10  b10   0    {wire10}
-cbbuf b10   0    {buffer_pin}
+cbdrv b10   0    {driver_pin}
 
 * third lap's stage0 as the load on b10
-xc0   b10   c0   VDD VSS VBP VBN icvara_inv_1
+xc0   b10   VDD c0 VDD VSS VBP VBN icvara_nand2_1
 cc0   c0    0    {wire0}
 
 .control

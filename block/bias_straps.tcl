@@ -17,7 +17,7 @@ foreach via {via2 via3} {
 
 # rails of each net in a double row, and strap centres at both island ends
 set bias_rails   [dict create VBN {1.26 6.30} VBP {2.78 4.78}]
-set bias_straps  [dict create VBN {3.60 14.64} VBP {4.40 13.84}]
+set bias_straps  [dict create VBN {3.60 15.12} VBP {4.40 14.32}]
 set strap_width  0.40
 set landing      {0.80 0.20}
 

@@ -11,13 +11,13 @@ set row_height  3.78
 
 set core_x1     1.92
 set core_y1     3.78
-set core_x2     16.32
+set core_x2     16.80
 set core_y2     41.58
-set die_x2      18.24
+set die_x2      18.72
 set die_y2      45.36
 
 set island_x1   3.36
-set island_x2   14.88
+set island_x2   15.36
 set island_y1   11.34
 set island_y2   26.46
 set ring_below  7.56
@@ -91,3 +91,4 @@ proc report_rows {} {
 # kit buffer start and output pin, above the island on the right
 set buffer_start [list 12.00 [expr {$ring_above + $row_height}]]
 set out_pin_y    32.13
+set en_pin_y     15.21

@@ -23,8 +23,8 @@ proc lap {step} {
 read_lef $kit/lef/sg13g2_tech.lef
 read_lef $kit/lef/sg13g2_stdcell.lef
 read_lef $root/lef/icvara_site.lef
-foreach cell {icvara_inv_1 icvara_tap_1 icvara_endcap_1 icvara_fill_1 icvara_wellcap_1
-              icvara_corner_1} {
+foreach cell {icvara_inv_1 icvara_inv_2 icvara_nand2_1 icvara_tap_1 icvara_endcap_1
+              icvara_fill_1 icvara_wellcap_1 icvara_corner_1} {
     read_lef $root/build/lef/$cell.lef
 }
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -69,6 +69,8 @@ lap supplies
 # ----------------------------------------------------------------------------
 
 place_pin -pin_name OUT -layer Metal3 -location [list $die_x2 $out_pin_y] \
+    -pin_size {0.40 0.40} -force_to_die_boundary
+place_pin -pin_name EN -layer Metal3 -location [list 0 $en_pin_y] \
     -pin_size {0.40 0.40} -force_to_die_boundary
 
 place_inst -name buffer -location $buffer_start -orientation MX -status PLACED

@@ -1,5 +1,5 @@
 // ============================================================================
-//  icvara_biasring.v : bias ring block, eleven-stage ring oscillator
+//  icvara_biasring.v : bias ring block, enabled eleven-stage ring
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -11,17 +11,20 @@ module icvara_biasring (
     input  VBP,
     input  VBN,
 `endif
+    input  EN,
     output OUT
 );
 
     wire [10:0] ring;
+    wire        drive;
 
-    // ring, eleven inversions in the island
-    icvara_inv_1 stage0 (
+    // ring, eleven inversions in the island; the NAND2 holds ring[0] high
+    // while EN is low
+    icvara_nand2_1 enable (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS), .VBP(VBP), .VBN(VBN),
 `endif
-        .A(ring[10]), .Y(ring[0]));
+        .A(ring[10]), .B(EN), .Y(ring[0]));
     icvara_inv_1 stage1 (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS), .VBP(VBP), .VBN(VBN),
@@ -73,11 +76,17 @@ module icvara_biasring (
 `endif
         .A(ring[9]), .Y(ring[10]));
 
-    // output, kit buffer outside the island
+    // output, X2 inverter in the island, then the kit buffer outside it
+    icvara_inv_2 driver (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS), .VBP(VBP), .VBN(VBN),
+`endif
+        .A(ring[10]), .Y(drive));
+
     sg13g2_buf_1 buffer (
 `ifdef USE_POWER_PINS
         .VDD(VDD), .VSS(VSS),
 `endif
-        .A(ring[10]), .X(OUT));
+        .A(drive), .X(OUT));
 
 endmodule

@@ -4,7 +4,10 @@
 
 # Each row is a list of instance, master and orientation, from the left end.
 # Stages run left to right in the lower double row and back in the upper one,
-# which flips them (MY) so each output faces the next input.
+# which flips them (MY) so each output faces the next input.  The VDD strap
+# of pdn.tcl (x = 9.44 to 10.24 um) drops a via stack on every VDD rail, so no
+# cell with a Metal2 jumper across the VDD rail (icvara_inv_2,
+# icvara_nand2_1) may stand under it.
 proc ring_row {prefix orient_left orient orient_right} {
     set row [list [list ${prefix}_left icvara_corner_1 $orient_left]]
     for {set site 0} {$site < $::ring_sites - 2} {incr site} {
@@ -17,12 +20,13 @@ proc ring_row {prefix orient_left orient orient_right} {
 set row_a {
     {end_a_left   icvara_endcap_1 MX}
     {tap_a_left   icvara_tap_1    MX}
-    {stage0       icvara_inv_1    MX}
+    {enable       icvara_nand2_1  MX}
     {stage1       icvara_inv_1    MX}
     {stage2       icvara_inv_1    MX}
     {stage3       icvara_inv_1    MX}
     {stage4       icvara_inv_1    MX}
     {stage5       icvara_inv_1    MX}
+    {fill_a_0     icvara_fill_1   MX}
     {tap_a_right  icvara_tap_1    MX}
     {end_a_right  icvara_endcap_1 R180}
 }
@@ -30,11 +34,10 @@ set row_b {
     {end_b_left   icvara_endcap_1 R0}
     {tap_b_left   icvara_tap_1    R0}
     {stage10      icvara_inv_1    MY}
+    {driver       icvara_inv_2    MY}
     {stage9       icvara_inv_1    MY}
     {stage8       icvara_inv_1    MY}
     {fill_b_0     icvara_fill_1   R0}
-    {fill_b_1     icvara_fill_1   R0}
-    {fill_b_2     icvara_fill_1   R0}
     {stage7       icvara_inv_1    MY}
     {stage6       icvara_inv_1    MY}
     {tap_b_right  icvara_tap_1    R0}

@@ -9,13 +9,15 @@ icvara Bias Ring Block
 1 Design
 ========
 
-icvara_biasring is the first placed and routed block of the library. Eleven
-icvara_inv_1 stages form a ring oscillator in one island of two double rows,
-closed by the island ring cells, and the last stage also drives a kit
-sg13g2_buf_1 in the kit rows above the island to the OUT port. In this first
-form VBP and VBN are block inputs. The Vbb generator, the NAND2 enable and the
-X2 output driver join the same block later, and VBP and VBN then become
-internal nets.
+icvara_biasring is the first placed and routed block of the library. An
+icvara_nand2_1 and ten icvara_inv_1 stages form a ring oscillator of eleven
+inversions in one island of two double rows, closed by the island ring cells.
+The NAND2 takes the ring on its inner input A and the enable EN on B, so the
+ring runs while EN is high and rests with OUT low while EN is low. The last
+stage also drives an icvara_inv_2 in the island, which drives a kit
+sg13g2_buf_1 in the kit rows above the island to the OUT port. VBP and VBN
+are block inputs. The Vbb generator joins the same block later, and VBP and
+VBN then become internal nets.
 
 The block's ports are listed below.
 
@@ -26,9 +28,13 @@ The block's ports are listed below.
    * - Port
      - Direction
      - Function
+   * - EN
+     - input
+     - ring enable, high to run, Metal3 on the left die edge
    * - OUT
      - output
-     - ring output through the kit buffer, Metal3 on the right die edge
+     - ring output through icvara_inv_2 and the kit buffer, Metal3 on the
+       right die edge
    * - VBP
      - input
      - n-well bias of the island, Metal4 on the lower die edge
@@ -44,13 +50,13 @@ with the supply and bias connections under USE_POWER_PINS.
 icvara/blockcdl.py writes the block's CDL for LVS from it
 (cells/icvara_biasring.cdl, generated and committed), with each instance's
 nets in the pin order of the cell's own CDL. cells/icvara_biasring.v is the
-behavioural model for users, a free-running square wave at the tt_b0 code-0
-frequency of section 4.
+behavioural model for users, a square wave at the tt_b0 code-0 frequency of
+section 4 while EN is high.
 
 2 Floorplan
 ===========
 
-The die is 18.24 by 45.36 um (827.37 um2, figure icvara_biasring.area_um2 of
+The die is 18.72 by 45.36 um (849.14 um2, figure icvara_biasring.area_um2 of
 ``signoff run signoff/icvara.toml``). Sites are 0.48 um and rows 3.78 um. The
 rows from the bottom of the core are given below.
 
@@ -69,35 +75,45 @@ rows from the bottom of the core are given below.
    * - 7.56
      - icvara_sh
      - MX
-     - ring row: icvara_corner_1, 22 icvara_wellcap_1, icvara_corner_1
+     - ring row: icvara_corner_1, 23 icvara_wellcap_1, icvara_corner_1
    * - 11.34
      - icvara_dh
      - MX
-     - endcap, tap, stage0 to stage5, tap, endcap
+     - endcap, tap, enable (icvara_nand2_1), stage1 to stage5, icvara_fill_1,
+       tap, endcap
    * - 18.90
      - icvara_dh
      - R0
-     - endcap, tap, stage10 to stage8, three icvara_fill_1, stage7, stage6,
-       tap, endcap
+     - endcap, tap, stage10, driver (icvara_inv_2), stage9, stage8,
+       icvara_fill_1, stage7, stage6, tap, endcap
    * - 26.46
      - icvara_sh
      - R0
-     - ring row: icvara_corner_1, 22 icvara_wellcap_1, icvara_corner_1
+     - ring row: icvara_corner_1, 23 icvara_wellcap_1, icvara_corner_1
    * - 30.24 to 41.58
      - CoreSite
      - MX, R0, MX
      - kit rows with the buffer and kit fill cells
 
-The island cells span x = 3.36 to 14.88 um, 24 sites. The endcaps and corners
-carry the ring 1.00 um past that box, so the island's nBuLay box is 13.52 by
+The island cells span x = 3.36 to 15.36 um, 25 sites. The endcaps and corners
+carry the ring 1.00 um past that box, so the island's nBuLay box is 14.00 by
 17.12 um, the size that the ring bench gives to the kit's isolbox. Taps stand
-18 sites apart in every row, against the tap policy's 28. The upper row needs
-three fill sites, because it holds five stages against six in the lower row.
+19 sites apart in every row, against the tap policy's 28. Each row holds one
+icvara_fill_1, so that the block uses every row cell of the library, as
+signoff's routed check asks.
+
+The driver stands next to stage10, clear of the Metal4 VDD strap at x = 9.44
+to 10.24 um. pdngen drops a Via1 to Via3 stack on every VDD rail under that
+strap without regard to the cells' obstructions, and under the strap the
+stack shorted the driver's Metal2 jumper, and so its output, to VDD. The kit
+LVS of ``make isolation-block`` found the short, and the placement check of
+section 3.1 now fails any cell whose Metal2 crosses its VDD rail under a VDD
+strap.
 
 The ring overhead, ring cell area over the area that the ring encloses, is
-101.6 um2 over 159.7 um2, 64 %, and 85 % with the NWell that lies past the
+105.2 um2 over 166.9 um2, 63 %, and 84 % with the NWell that lies past the
 cell boundary (34.2 um2). This follows (W + 2) / (R W) + 2 / W of the well
-study for R = 2 double rows and W = 22 sites between the endcaps.
+study for R = 2 double rows and W = 23 sites between the endcaps.
 
 3 Flow
 ======
@@ -121,7 +137,7 @@ routed DEF with the cells' GDS and the kit's cell GDS in KLayout
    island keeps its single-height CoreSite rows until pdngen has run and gets
    its icvara_dh rows after. pdngen also trims the followpins where they
    cross the island region's left and right edges and adds two short VDD
-   straps on Metal4 at the core's edges (x = 2.40 and 15.84 um). The cells'
+   straps on Metal4 at the core's edges (x = 2.40 and 16.32 um). The cells'
    own rails carry the supplies across the trimmed spans.
 5. block/bias_straps.tcl draws two Metal4 straps for each of VBP and VBN at
    the island's ends, with Via2 and Via3 and a 0.80 by 0.20 um Metal3 landing
@@ -133,9 +149,9 @@ routed DEF with the cells' GDS and the kit's cell GDS in KLayout
 7. The placement check of section 3.1, global_route and detailed_route on
    Metal2 to Metal5. The script fails on any detailed-route violation.
 
-The run of ``make block`` on this machine took 3.2 s in OpenROAD, 2.7 s of it
-in detailed routing. The detailed router reported 4, 2, 2, 1 and 0
-violations after its iterations 0 to 4.
+The run of ``make block`` on this machine took 3.4 s in OpenROAD, 2.9 s of it
+in detailed routing. The detailed router reported 6, 4, 3 and 0 violations
+after its iterations 0 to 3.
 
 3.1 Placement check
 -------------------
@@ -188,18 +204,26 @@ runs and their results are listed below.
    * - ``signoff run signoff/icvara.toml``, drc, lvs, lef and routed
      - pass; routed uses every row cell of the library
    * - ``make isolation-block``, kit DRC (run_drc.py, no density)
-     - 0 violations, 37 s
+     - 0 violations, 45 s
    * - ``make isolation-block``, kit LVS (run_lvs.py, deep) against
-       cells/icvara_biasring.cdl with the kit's and icvara_inv_1's CDL
+       cells/icvara_biasring.cdl, with the icvara cells written in device by
+       device and the kit's CDL for the buffer
      - netlists match, 10 s
    * - ``make isolation-block``, bodies
-     - 11 NMOS on VBN, 11 PMOS on VBP, kit buffer NMOS on VSS and PMOS on VDD
+     - 13 NMOS on VBN, 13 PMOS on VBP, kit buffer NMOS on VSS and PMOS on VDD
+       (the deck merges the parallel devices of icvara_inv_2)
 
-The ring bench (benches/ring.sp) runs the extracted block with the kit's
-isolbox for the island's nBuLay box, applies each code k as VBP = VDD (1 -
-k/33) and VBN = VDD k/33, and measures five periods at OUT after 2 ns. The
-frequencies below are from ``signoff sim signoff/icvara.toml ring --corner
-tt_b0`` and ``--corner ss_b0``, 37 s and 44 s on one thread.
+The kit LVS deck compares cells hierarchically and cannot join the two VSS
+rails or the two p-well halves of icvara_inv_2 inside the cell, where they
+meet only at the block level. The isolation check therefore writes each
+icvara cell of the block's CDL into the top circuit device by device
+(``--inline``), and the deck flattens the layout's cells to match.
+
+The ring bench (benches/ring.sp) runs the extracted block with EN high and
+the kit's isolbox for the island's nBuLay box, applies each code k as VBP =
+VDD (1 - k/33) and VBN = VDD k/33, and measures five periods at OUT after
+2 ns. The frequencies below are from ``signoff sim signoff/icvara.toml ring
+--corner tt_b0`` and ``--corner ss_b0``, about 70 s each on one thread.
 
 .. list-table:: Ring frequency, GHz
    :header-rows: 1
@@ -215,44 +239,46 @@ tt_b0`` and ``--corner ss_b0``, 37 s and 44 s on one thread.
      - 6
      - 7
    * - tt_b0
-     - 1.5346
-     - 1.5567
-     - 1.5794
-     - 1.6028
-     - 1.6268
-     - 1.6516
-     - 1.6770
-     - 1.7032
+     - 1.4246
+     - 1.4450
+     - 1.4660
+     - 1.4875
+     - 1.5096
+     - 1.5324
+     - 1.5558
+     - 1.5799
    * - ss_b0
-     - 0.9513
-     - 0.9651
-     - 0.9793
-     - 0.9938
-     - 1.0087
-     - 1.0239
-     - 1.0395
-     - 1.0555
+     - 0.8836
+     - 0.8963
+     - 0.9094
+     - 0.9227
+     - 0.9364
+     - 0.9505
+     - 0.9648
+     - 0.9795
 
-The speed-up from code 0 to code 7 is 10.99 % at tt_b0 and 10.95 % at ss_b0
-against the specification's 7 %, and the least step between codes is 1.44 %
-and 1.45 % against 0.5 %. The bias error row waits for the Vbb generator.
+The speed-up from code 0 to code 7 is 10.90 % at tt_b0 and 10.86 % at ss_b0
+against the specification's 7 %, and the least step between codes is 1.43 %
+and 1.44 % against 0.5 %. The bias error row waits for the Vbb generator.
 
 tests/test_ring_chain.py compares the tt code-0 frequency with two chains of
-the extracted icvara_inv_1. In the bare chain (benches/ring_chain.sp) each
-stage is loaded by one icvara_inv_1, and its stage delay t of 24.15 ps gives
-1 / (2 N t) = 1.882 GHz for N = 11, and the ring runs at 0.815 of that. The
-18 % is the load that the bare chain does not carry, the routed wiring of the
-ring nets and the kit buffer's input on stage10. The loaded chain
-(benches/ring_chain_loaded.sp) times the second of two laps of eleven stages.
-Each ring net carries a capacitor to ground equal to its total capacitance in
-the extracted block less that of the A and Y pins of the extracted
-icvara_inv_1, and stage10 also carries the pin A capacitance of sg13g2_buf_1
-in the kit's typical Liberty (2.263 fF). That wiring is 0.40 to 0.87 fF on
-ring[0] to ring[9] and 4.87 fF on ring[10], the net that runs from stage10 to
-stage0 and to the buffer. The test holds the ring to 5 % of the loaded chain
-with both loads. The figures below are from one run of
-``pytest -s tests/test_ring_chain.py``, whose ring bench gives the same
-1.5346 GHz as the table above.
+the extracted cells. In the bare chain (benches/ring_chain.sp) each stage is
+loaded by one icvara_inv_1, and four stage delays are timed: an inverter
+between inverters (24.10 ps), the inverter ahead of the NAND2 (24.19 ps), the
+NAND2 with B held high (33.85 ps) and the inverter after it, which takes the
+NAND2's slower edge (28.99 ps). Eight of the first and one of each other
+give a lap T and 1 / (2 T) = 1.787 GHz, and the ring runs at 0.797 of that.
+The loaded chain (benches/ring_chain_loaded.sp) times the second of two laps
+of the ring's eleven stages. Each ring net carries a capacitor to ground
+equal to its total capacitance in the extracted block less that of the pins
+of the extracted cells on it, and stage10 also carries the pin A capacitance
+of icvara_inv_2 in the tt code-0 Liberty (6.085 fF). That wiring is 0.42 to
+1.04 fF on ring[0] to ring[9] and 2.14 fF on ring[10], the net that runs
+from stage10 to the NAND2 and the driver. The test holds the loaded deck with
+no loads to 1 % of the bare chain and the ring to 5 % of the loaded chain
+with both loads. The figures below are from one run of ``pytest -s
+tests/test_ring_chain.py``, whose ring bench gives 1.4246 GHz, as the table
+above.
 
 .. list-table:: Ring against the chains, tt, code 0
    :header-rows: 1
@@ -261,26 +287,26 @@ with both loads. The figures below are from one run of
    * - Chain
      - GHz
      - Ring over chain
-   * - bare, 1 / (2 N t)
-     - 1.8819
-     - 0.815
+   * - bare, 1 / (2 T)
+     - 1.7865
+     - 0.797
    * - loaded, no loads
-     - 1.8825
-     - 0.815
-   * - loaded, buffer pin only
-     - 1.8132
-     - 0.846
+     - 1.7789
+     - 0.801
+   * - loaded, driver pin only
+     - 1.6257
+     - 0.876
    * - loaded, wiring only
-     - 1.6035
-     - 0.957
-   * - loaded, wiring and buffer pin
-     - 1.5570
-     - 0.986
+     - 1.5647
+     - 0.910
+   * - loaded, wiring and driver pin
+     - 1.4466
+     - 0.985
 
-The wiring is most of the difference. The 1.4 % left with both loads is not
-explained by the loaded chain, which puts all wiring capacitance to ground,
-including the coupling between neighbouring ring nets that switch in opposite
-directions.
+The wiring takes somewhat more of the difference than the driver's input.
+The 1.5 % left with both loads is not explained by the loaded chain, which
+puts all wiring capacitance to ground, including the coupling between
+neighbouring ring nets that switch in opposite directions.
 
 5 Faults
 ========
@@ -299,7 +325,7 @@ of the project before it runs ``make isolation-block``.
      - Isolation check
    * - block_ring_cell_removed
      - one wellcap of the upper ring row left out
-     - 11 NMOS bodies on VBN|VSS, kit LVS mismatch, NW.b
+     - 13 NMOS bodies on VBN|VSS, kit LVS mismatch, NW.b
    * - block_island_vss_open
      - the Via1 to Via3 stacks that join the island's VSS rails to the VSS
        strap left out

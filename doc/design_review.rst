@@ -15,22 +15,24 @@ review of the release-1 block change reported DR-12 to DR-16, and a review of
 the release-2 cell and characterisation change reported DR-17 to DR-22. Each
 came with a failing case, and the architecture carries a fix for each.
 
-The library holds the cell template, icvara_inv_1, icvara_tap_1,
-icvara_endcap_1, icvara_fill_1, the ring cells icvara_wellcap_1 and
-icvara_corner_1, the island test array icvara_island_array of the well study,
-and the first form of the bias ring block icvara_biasring, placed and routed
-by OpenROAD. ``signoff run signoff/icvara.toml`` passes drc, lvs, pex, lef,
+The library holds the cell template, icvara_inv_1, icvara_inv_2,
+icvara_nand2_1, icvara_tap_1, icvara_endcap_1, icvara_fill_1, the ring cells
+icvara_wellcap_1 and icvara_corner_1, the island test array
+icvara_island_array of the well study, and the bias ring block
+icvara_biasring with its NAND2 enable and X2 driver, placed and routed by
+OpenROAD. ``signoff run signoff/icvara.toml`` passes drc, lvs, pex, lef,
 original, routed, rebuilt, lock, goals and faults on them, logic on every cell
 but the block, and the rows ring_speedup and ring_monotonic of the block. The
 block's logic item is its stated ring bench, which stays open until the Vbb
 generator gives its bias error row a value. signoff's abutment check fails on
 junctions that place ring cells beside logic cells, which an island never
-does, and stands in signoff/pending with a 'tool:' reason. icvara_inv_1 has
-Liberty at all sixteen corners from the project's characteriser, and liberty
-and arcs pass on it. The bias and junction benches meet the rows
+does, and stands in signoff/pending with a 'tool:' reason. The three logic
+cells have Liberty at all sixteen corners from the project's characteriser,
+and liberty and arcs pass on them. The bias and junction benches meet the rows
 bias_speedup, bias_monotonic and junction_limit at their corners. The spec
-rows without a bench are open in signoff/pending. Five findings (DR-7, DR-8,
-DR-9, DR-11 and DR-13) are covered by runs today, and DR-5 and DR-10 in part.
+rows without a bench are open in signoff/pending. Seven findings (DR-7, DR-8,
+DR-9, DR-11, DR-13, DR-14 and DR-16) are covered by runs today, and DR-5 and
+DR-10 in part.
 The others concern parts
 that are not built yet, and their rows name the release that builds the part
 and the test planned for it.
@@ -190,7 +192,7 @@ severity is the one the design review gives.
      - Every bench that simulates an island adds the kit's isolbox
        subcircuit, sized to its p-well area and perimeter.
      - Built for the ring bench, which adds isolbox for the island's nBuLay
-       box (13.52 by 17.12 um), and for the bias and junction benches, which
+       box (14.00 by 17.12 um), and for the bias and junction benches, which
        add each cell's share of p-well and nBuLay. Vbb slice bench in release
        1, loop bench in release 2.
      - Ring bench (benches/ring.sp), bias and junction benches
@@ -267,8 +269,10 @@ severity is the one the design review gives.
      - icvara_inv_2 and icvara_nand2_1 are budgeted at 1.5 times,
        icvara_delay4_1 at 1.0 times four sg13g2_inv_1, and icvara_udreg_1 at
        1.3 times sg13g2_dfrbp_1.
-     - Not built yet (the cells, releases 1 and 2). DR-19 raised the budget
-       of icvara_udreg_1 to 1.7 times.
+     - Built for icvara_inv_2 and icvara_nand2_1, three sites each
+       (10.886 um2, 1.50 times the kit). icvara_delay4_1 and icvara_udreg_1
+       come with release 2, and DR-19 raised the budget of icvara_udreg_1 to
+       1.7 times.
      - The area goals of each cell in signoff/icvara.toml.
    * - DR-17
      - A 2.2 ns transient of the extracted sg13g2_sdfbbp_1 (48 MOSFETs) takes

@@ -424,31 +424,101 @@ def _body_step(result, netlist, cell):
     result.bodies += bodies.failures
 
 
-def joined_schematic(schematic, includes, out):
-    """The schematic with the subcircuits it instantiates, as one CDL file."""
-    if not includes:
+def cdl_subckts(text, source):
+    """Body lines of each subcircuit of a CDL text, with its ports."""
+    found, current = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{source}:{number}"
+        if words[0].startswith("+"):
+            raise NetlistError(f"{where}: continued line in a schematic to inline")
+        if words[0].upper() == ".SUBCKT":
+            if current or len(words) < 2:
+                raise NetlistError(f"{where}: .SUBCKT inside {current[0]} or without a name"
+                                   if current else f"{where}: .SUBCKT without a name")
+            current = (words[1], words[2:], [])
+        elif words[0].upper() == ".ENDS":
+            if not current:
+                raise NetlistError(f"{where}: .ENDS without .SUBCKT")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current:
+            current[2].append(words)
+    if current:
+        raise NetlistError(f"{source}: subcircuit {current[0]} has no .ENDS")
+    return found
+
+
+def inline(text, cells, source):
+    """The CDL text with every instance of cells replaced by the cell's devices.
+
+    A device keeps its parameters and takes the instance's name ahead of its
+    own, and a net inside the cell does too."""
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            out.append(line)
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        if not nets or nets[-1] not in cells:
+            out.append(line)
+            continue
+        ports, body = cells[nets[-1]]
+        if len(nets) - 1 != len(ports):
+            raise NetlistError(f"{source}: instance {words[0]} gives {len(nets) - 1} nets to the "
+                               f"{len(ports)} ports of {nets[-1]}")
+        prefix = words[0][1:]
+        wiring = dict(zip(ports, nets[:-1]))
+        for device in body:
+            if device[0][0] not in "Mm":
+                raise NetlistError(f"{source}: {nets[-1]} holds '{' '.join(device)}', which "
+                                   f"cannot be inlined")
+            terminals = [wiring.get(net, f"{prefix}_{net}") for net in device[1:5]]
+            out.append(" ".join([f"M{prefix}_{device[0][1:]}", *terminals, *device[5:]]))
+    return "\n".join(out) + "\n"
+
+
+def joined_schematic(schematic, includes, out, inlined=()):
+    """The schematic with the subcircuits it instantiates, as one CDL file.
+
+    The cells of inlined are written into the top circuit device by device,
+    because their nets join only at the level above, such as the two VSS
+    rails and the two p-well halves of a cell that uses both halves."""
+    if not includes and not inlined:
         return schematic
     out.mkdir(parents=True, exist_ok=True)
     joined = out / f"{schematic.stem}.joined.cdl"
-    parts = [path.read_text() for path in includes] + [schematic.read_text()]
+    text = schematic.read_text()
+    if inlined:
+        cells = {}
+        for path in inlined:
+            cells.update(cdl_subckts(path.read_text(), str(path)))
+        text = inline(text, cells, str(schematic))
+    parts = [path.read_text() for path in includes] + [text]
     joined.write_text("\n".join(parts))
     return joined
 
 
-def check(gds, cell, schematic, out, includes=()):
+def check(gds, cell, schematic, out, includes=(), inlined=()):
     """Run kit DRC, kit LVS and the body check; return the result."""
     gds, schematic, out = Path(gds).resolve(), Path(schematic).resolve(), Path(out).resolve()
     includes = [Path(path).resolve() for path in includes]
+    inlined = [Path(path).resolve() for path in inlined]
     result = Result(cell)
     result.lines += [f"isolation check of {cell}",
                      f"  layout     {gds}",
                      f"  schematic  {schematic}"]
     result.lines += [f"  include    {path}" for path in includes]
+    result.lines += [f"  inline     {path}" for path in inlined]
     result.lines += [f"  folder     {out}"]
 
     # inputs and tools
     for path, what in [(gds, "layout"), (schematic, "schematic")] + \
-            [(path, "included schematic") for path in includes]:
+            [(path, "included schematic") for path in includes] + \
+            [(path, "inlined schematic") for path in inlined]:
         if not path.is_file():
             result.broken.append(f"{what} {path} not found")
     try:
@@ -457,7 +527,11 @@ def check(gds, cell, schematic, out, includes=()):
         result.broken.append(str(error))
     if result.broken:
         return result
-    schematic = joined_schematic(schematic, includes, out)
+    try:
+        schematic = joined_schematic(schematic, includes, out, inlined)
+    except NetlistError as error:
+        result.broken.append(str(error))
+        return result
 
     # kit DRC, kit LVS, bodies
     try:
@@ -483,9 +557,12 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="run folder, e.g. build/isolation/CELL")
     parser.add_argument("--include", action="append", default=[],
                         help="CDL of subcircuits that the schematic instantiates (repeatable)")
+    parser.add_argument("--inline", action="append", default=[],
+                        help="CDL of cells whose instances are written into the top circuit "
+                             "device by device (repeatable)")
     args = parser.parse_args(argv)
 
-    result = check(args.gds, args.cell, args.schematic, args.out, args.include)
+    result = check(args.gds, args.cell, args.schematic, args.out, args.include, args.inline)
     report = result.report()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -9,13 +9,21 @@ END UNITS
 MACRO icvara_biasring
   FOREIGN icvara_biasring 0 0 ;
   CLASS BLOCK ;
-  SIZE 18.24 BY 45.36 ;
+  SIZE 18.72 BY 45.36 ;
+  PIN EN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal3 ;
+        RECT  0 14.92 0.4 15.32 ;
+    END
+  END EN
   PIN OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT  17.84 32.14 18.24 32.54 ;
+        RECT  18.32 32.14 18.72 32.54 ;
     END
   END OUT
   PIN VBN
@@ -39,9 +47,9 @@ MACRO icvara_biasring
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT  15.64 3.56 16.04 15.34 ;
+        RECT  16.12 3.56 16.52 15.34 ;
         RECT  2 22.46 2.8 38.02 ;
-        RECT  15.64 22.46 16.04 38.02 ;
+        RECT  16.12 22.46 16.52 38.02 ;
         RECT  2 3.56 2.8 15.34 ;
         RECT  9.44 45.16 10.24 45.36 ;
         RECT  9.44 0 10.24 0.2 ;
@@ -60,15 +68,15 @@ MACRO icvara_biasring
   END VSS
   OBS
     LAYER GatPoly ;
-     RECT  1.92 0 18.24 45.36 ;
+     RECT  0 0 18.72 45.36 ;
     LAYER Metal1 ;
-     RECT  1.92 0 18.24 45.36 ;
+     RECT  0 0 18.72 45.36 ;
     LAYER Metal2 ;
-     RECT  1.92 0 18.24 45.36 ;
+     RECT  0 0 18.72 45.36 ;
     LAYER Metal3 ;
-     RECT  1.92 0 18.24 45.36 ;
+     RECT  0 0 18.72 45.36 ;
     LAYER Metal4 ;
-     RECT  1.92 0 18.24 45.36 ;
+     RECT  0 0 18.72 45.36 ;
   END
 END icvara_biasring
 END LIBRARY

@@ -93,11 +93,11 @@ def test_routed_block_passes(tmp_path):
 
 def test_stage_out_of_island_fails(tmp_path):
     # a free place in the kit row below the island
-    change = "set inst [$block findInst stage0]; $inst setPlacementStatus PLACED; $inst setLocation 12960 34020"
+    change = "set inst [$block findInst stage1]; $inst setPlacementStatus PLACED; $inst setLocation 12960 34020"
     code, log = run_check(tmp_path, change)
     assert code == 1 and "CHECK FAILED" in log
-    assert "stage0 lies in the island" not in log
-    assert "Region_placement_failures stage0" in log
+    assert "stage1 lies in the island" not in log
+    assert "Region_placement_failures stage1" in log
 
 
 def test_kit_cell_in_island_fails(tmp_path):
@@ -132,8 +132,8 @@ def test_cell_outside_the_group_fails(tmp_path):
 # endcap (DPL-0008) and misses the corners.
 @pytest.mark.parametrize("name, x, y", [
     ("ring_above_left",  2880,  26460),
-    ("ring_above_right", 14880, 26460),
-    ("end_a_right",      14880, 11340),
+    ("ring_above_right", 15360, 26460),
+    ("end_a_right",      15360, 11340),
 ])
 def test_member_one_site_past_edge_fails(tmp_path, name, x, y):
     change = f"""
@@ -166,7 +166,7 @@ def test_kit_cell_touching_edge_passes(tmp_path, x, y, inward, orient, fillers):
 
 # No kit row meets the island's left and right edges, so there the buffer
 # fails the row test, and only the intruder message is compared.
-@pytest.mark.parametrize("x, inward", [(1440, 1441), (14880, 14879)])
+@pytest.mark.parametrize("x, inward", [(1440, 1441), (15360, 15359)])
 def test_kit_cell_touching_side_is_no_intruder(tmp_path, x, inward):
     code, log = run_check(tmp_path, buffer_at(x, 26460, "R0"))
     assert "CHECK FAILED: check_placement:" in log and "placement failures" in log
@@ -212,3 +212,22 @@ def test_other_check_placement_error_fails(tmp_path):
     code, log = run_check(tmp_path, change)
     assert code == 1
     assert "CHECK FAILED: check_placement: DPL-0012" in log
+
+
+# the driver's jumper under the VDD strap at x = 9.44 to 10.24 um, where
+# pdngen's via stack on the VDD rail would short it
+def test_jumper_under_vdd_strap_fails(tmp_path):
+    change = "set inst [$block findInst driver]; $inst setPlacementStatus PLACED; " \
+             "$inst setLocation 9120 18900"
+    code, log = run_check(tmp_path, change)
+    assert code == 1
+    assert "check_placement: driver has Metal2 across its VDD rail under a VDD strap" in log
+
+
+# one site to the left, the jumper (0.855 to 1.065 um in the cell, mirrored)
+# ends at the strap's edge
+def test_jumper_beside_vdd_strap_passes_that_test(tmp_path):
+    change = "set inst [$block findInst driver]; $inst setPlacementStatus PLACED; " \
+             "$inst setLocation 8640 18900"
+    code, log = run_check(tmp_path, change)
+    assert "driver has Metal2 across its VDD rail" not in log

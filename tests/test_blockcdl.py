@@ -19,11 +19,13 @@ def at_root(monkeypatch):
 
 def test_bias_ring_pin_order(at_root):
     lines = blockcdl.render(NETLIST).splitlines()
-    assert ".SUBCKT icvara_biasring VDD VSS VBP VBN OUT" in lines
-    assert "*.PININFO VBP:I VBN:I OUT:O VDD:B VSS:B" in lines
-    assert "Xstage0 ring[10] ring[0] VDD VSS VBP VBN icvara_inv_1" in lines
-    assert "Xbuffer OUT ring[10] VDD VSS sg13g2_buf_1" in lines
-    assert len([line for line in lines if line.startswith("X")]) == 12
+    assert ".SUBCKT icvara_biasring VDD VSS VBP VBN EN OUT" in lines
+    assert "*.PININFO VBP:I VBN:I EN:I OUT:O VDD:B VSS:B" in lines
+    assert "Xenable ring[10] EN ring[0] VDD VSS VBP VBN icvara_nand2_1" in lines
+    assert "Xstage1 ring[0] ring[1] VDD VSS VBP VBN icvara_inv_1" in lines
+    assert "Xdriver ring[10] drive VDD VSS VBP VBN icvara_inv_2" in lines
+    assert "Xbuffer OUT drive VDD VSS sg13g2_buf_1" in lines
+    assert len([line for line in lines if line.startswith("X")]) == 13
 
 
 def test_committed_cdl_is_fresh(at_root, tmp_path):

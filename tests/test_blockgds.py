@@ -16,8 +16,8 @@ from conftest import CASES, ROOT
 
 BLOCK   = "icvara_biasring"
 DEF     = ROOT / "build" / "block" / f"{BLOCK}.def"
-CELLS   = ["icvara_inv_1", "icvara_tap_1", "icvara_endcap_1", "icvara_fill_1",
-           "icvara_wellcap_1", "icvara_corner_1"]
+CELLS   = ["icvara_inv_1", "icvara_inv_2", "icvara_nand2_1", "icvara_tap_1",
+           "icvara_endcap_1", "icvara_fill_1", "icvara_wellcap_1", "icvara_corner_1"]
 KIT     = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 KIT_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 MAP     = KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.map"

@@ -361,3 +361,60 @@ def test_hung_tool_is_stopped(inputs, tmp_path, monkeypatch):
     failures = isolation.check(gds, CELL, schematic, out).failures()
     assert failures == ["run_drc.py still running after 1 s, stopped",
                         "run_lvs.py still running after 1 s, stopped"]
+
+
+# -----------------------------------------------------------------------------
+#  Cells written into the top circuit for the kit LVS
+# -----------------------------------------------------------------------------
+
+TWO_HALF = """.SUBCKT two_half A Y VDD VSS VBP VBN
+*.PININFO A:I Y:O VDD:B VSS:B VBP:B VBN:B
+MN0 Y A N1 VBN sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 N1 A VSS VBN sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+.ENDS
+"""
+
+TOP = """.SUBCKT top IN OUT VDD VSS VBP VBN
+Xcell IN mid VDD VSS VBP VBN two_half
+Xbuffer OUT mid VDD VSS sg13g2_buf_1
+.ENDS
+"""
+
+
+def test_inline_writes_devices_into_the_top():
+    cells = isolation.cdl_subckts(TWO_HALF, "two_half.cdl")
+    lines = isolation.inline(TOP, cells, "top.cdl").splitlines()
+    assert "Mcell_N0 mid IN cell_N1 VBN sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1" in lines
+    assert "Mcell_N1 cell_N1 IN VSS VBN sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1" in lines
+    assert "Xbuffer OUT mid VDD VSS sg13g2_buf_1" in lines
+    assert not [line for line in lines if line.startswith("Xcell")]
+
+
+def test_inline_with_wrong_net_count_fails():
+    cells = isolation.cdl_subckts(TWO_HALF, "two_half.cdl")
+    with pytest.raises(NetlistError, match="gives 5 nets to the 6 ports of two_half"):
+        isolation.inline(TOP.replace("Xcell IN mid", "Xcell mid"), cells, "top.cdl")
+
+
+def test_inline_of_a_cell_with_an_instance_fails():
+    nested = TWO_HALF.replace("MN1 N1 A VSS VBN sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1",
+                              "Xinner N1 A VSS VBN other")
+    cells = isolation.cdl_subckts(nested, "two_half.cdl")
+    with pytest.raises(NetlistError, match="cannot be inlined"):
+        isolation.inline(TOP, cells, "top.cdl")
+
+
+@pytest.mark.parametrize("text, message", [
+    (TWO_HALF.replace(".ENDS\n", ""), "has no .ENDS"),
+    (TWO_HALF.replace("ng=1\n.ENDS", "\n+ ng=1\n.ENDS"), "continued line"),
+    (".ENDS\n", ".ENDS without .SUBCKT"),
+])
+def test_garbled_inlined_schematic_fails(text, message):
+    with pytest.raises(NetlistError, match=message):
+        isolation.cdl_subckts(text, "two_half.cdl")
+
+
+def test_missing_inlined_schematic_fails(inputs, tmp_path):
+    gds, schematic, out = inputs
+    result = isolation.check(gds, CELL, schematic, out, inlined=[tmp_path / "none.cdl"])
+    assert any("inlined schematic" in line and "not found" in line for line in result.broken)

@@ -11,7 +11,9 @@ import time
 
 import pytest
 
+from icvara import liberty
 from icvara.characterise import CharacterisationError, corners, header, kit
+from icvara.liberty import LibertyError
 from icvara.spice import SpiceError, measures
 
 from conftest import ROOT
@@ -19,6 +21,7 @@ from conftest import ROOT
 CONFIG    = ROOT / "signoff" / "icvara.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 CORNERS   = ("tt_b0", "ss_b0")
+LIBERTY   = ROOT / "lib" / "icvara_tt_1p20V_25C_b0.lib"
 TIMEOUT_S = 600                     # ends a hung run; each deck takes about 2 s
 ERROR     = re.compile(r"^\s*(error\b|fatal\b)|failed!?$|no such vector|simulation\(s\) aborted|"
                        r"timestep too small|unable to open|undefined parameter", re.I)
@@ -27,6 +30,7 @@ ERROR     = re.compile(r"^\s*(error\b|fatal\b)|failed!?$|no such vector|simulati
 # driven while the other one is held high
 PAIRS = {
     "inv_2":   ("icvara_inv_2", "sg13g2_inv_2", ("A",), "Y"),
+    "nand2_1": ("icvara_nand2_1", "sg13g2_nand2_1", ("A", "B"), "Y"),
 }
 
 # Each pair holds the same devices, so delays differ by the extracted wiring
@@ -36,6 +40,11 @@ DELAY_BAND = 0.10
 # The same devices with the same bodies at code 0 leak alike; 2 % catches a
 # missing source or a swapped state.
 LEAKAGE_BAND = 0.02
+
+# The Liberty delay at the deck's own input slew and load. The load is four
+# times the Liberty capacitance of the driven pin, so the loads' Miller charge
+# and the slew's shape away from a straight ramp are left out.
+LIBERTY_BAND = 0.10
 
 
 # -----------------------------------------------------------------------------
@@ -137,6 +146,11 @@ def deck(pair, pin, netlists, corner):
 
     # output rises on the first input edge and falls on the second
     lines += ["tran 1p 2.2n"]
+    low, high = 0.2 * vdd, 0.8 * vdd
+    lines += [f"meas tran slew_rise trig v(ai) val={low:g} rise=1 targ v(ai) val={high:g} rise=1",
+              f"meas tran slew_fall trig v(ai) val={high:g} fall=1 targ v(ai) val={low:g} fall=1",
+              "let slew_rise_ps = 1e12 * slew_rise", "let slew_fall_ps = 1e12 * slew_fall",
+              "echo slew_rise_ps = $&slew_rise_ps", "echo slew_fall_ps = $&slew_fall_ps"]
     for side in ("i", "k"):
         lines += [f"meas tran rise_{side} trig v(a{side}) val={vdd / 2:g} fall=1 "
                   f"targ v(y{side}) val={vdd / 2:g} rise=1",
@@ -148,6 +162,7 @@ def deck(pair, pin, netlists, corner):
                   f"echo fall_{side}_ps = $&fall_{side}_ps"]
     lines += ["quit", ".endc", ".end"]
     names = [f"{edge}_{side}_ps" for edge in ("rise", "fall") for side in ("i", "k")]
+    names += ["slew_rise_ps", "slew_fall_ps"]
     names += [f"leak_{side}_{''.join(map(str, state))}_pw" for state in states
               for side in ("i", "k")]
     return "\n".join(lines) + "\n", names
@@ -232,3 +247,97 @@ def test_leakage_against_kit(results, pair, pin, name):
         assert reference > 0, f"{pair} {name} state {state}: kit leakage {reference} pW"
         assert abs(icvara / reference - 1) <= LEAKAGE_BAND, \
             f"{pair} {name} state {state}: {icvara:.2f} pW against {reference:.2f} pW"
+
+
+# -----------------------------------------------------------------------------
+#  Liberty against the FO4 deck
+# -----------------------------------------------------------------------------
+
+def between(points, value):
+    """Index of the grid interval holding value, and the share across it."""
+    if not points[0] <= value <= points[-1]:
+        pytest.fail(f"{value:.5g} lies outside the table's index {points[0]} to {points[-1]}")
+    index = max(k for k in range(len(points) - 1) if points[k] <= value)
+    return index, (value - points[index]) / (points[index + 1] - points[index])
+
+
+def interpolate(table, slew_ns, load_pf):
+    """Bilinear value of a Liberty delay table, in ns."""
+    try:
+        slews = [float(v) for v in table.attributes["index_1"][0][0].split(",")]
+        loads = [float(v) for v in table.attributes["index_2"][0][0].split(",")]
+        rows = liberty.values(table)
+    except (KeyError, IndexError, ValueError, LibertyError) as error:
+        pytest.fail(f"table {table.kind} not read: {error}")
+    i, u = between(slews, slew_ns)
+    j, v = between(loads, load_pf)
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def liberty_delays(cell, pin, output, slews):
+    """Liberty rise and fall delay in ps at the deck's input slews and FO4 load."""
+    if not LIBERTY.is_file():
+        pytest.fail(f"no committed Liberty {LIBERTY}")
+    found = liberty.parse(LIBERTY.read_text()).find("cell", cell)
+    if not found:
+        pytest.fail(f"{LIBERTY.name} holds no cell {cell}")
+    driven = found[0].find("pin", pin)
+    if not driven:
+        pytest.fail(f"{cell} has no pin {pin}")
+    load = 4 * float(driven[0].attributes["capacitance"])
+    arcs = [timing for timing in found[0].find("pin", output)[0].find("timing")
+            if timing.attributes.get("related_pin") == pin]
+    if len(arcs) != 1:
+        pytest.fail(f"{cell}: {len(arcs)} timing groups from {pin} to {output}")
+
+    # a negative-unate arc: the output rises on a falling input
+    delays = {}
+    for edge, slew in (("rise", slews["fall"]), ("fall", slews["rise"])):
+        tables = arcs[0].find(f"cell_{edge}")
+        if not tables:
+            pytest.fail(f"{cell} {pin} to {output} has no cell_{edge}")
+        delays[edge] = interpolate(tables[0], slew / 1e3, load) * 1e3
+    return delays, load
+
+
+@pytest.mark.parametrize("pair, pin", [(pair, pin) for pair, (_, _, inputs, _) in PAIRS.items()
+                                       for pin in inputs])
+def test_liberty_against_fo4_deck(results, pair, pin):
+    icvara, _, _, output = PAIRS[pair]
+    figures = results[pair, pin, "tt_b0"]
+    slews = {"rise": figures["slew_rise_ps"], "fall": figures["slew_fall_ps"]}
+    table, load = liberty_delays(icvara, pin, output, slews)
+    for edge in ("rise", "fall"):
+        deck_ps = figures[f"{edge}_i_ps"]
+        print(f"\n{icvara} {pin} to {output} {edge} at tt_b0: deck {deck_ps:.2f} ps, Liberty "
+              f"{table[edge]:.2f} ps at {slews['fall' if edge == 'rise' else 'rise']:.1f} ps "
+              f"input slew and {load * 1e3:.2f} fF, ratio {table[edge] / deck_ps:.4f}")
+        assert abs(table[edge] / deck_ps - 1) <= LIBERTY_BAND
+
+
+# The datasheet quotes B, the outer input next to VSS, as the slower one. It
+# must discharge the series node as well as Y.
+@pytest.mark.parametrize("name", CORNERS)
+def test_nand2_slower_input(results, name):
+    means = {pin: sum(results["nand2_1", pin, name][f"{edge}_i_ps"]
+                      for edge in ("rise", "fall")) / 2 for pin in ("A", "B")}
+    print(f"\nicvara_nand2_1 FO4 mean delay at {name}: A {means['A']:.2f} ps, "
+          f"B {means['B']:.2f} ps")
+    assert means["B"] > means["A"]
+
+
+def test_interpolation_by_hand():
+    class Table:
+        kind = "cell_rise"
+        attributes = {"index_1": [["0.1, 0.2"]], "index_2": [["0.01, 0.03"]],
+                      "values": [["1.0, 3.0", "2.0, 6.0"]]}
+    # the corners weigh 0.25 0.25 0.25 0.25 at the middle
+    assert interpolate(Table, 0.15, 0.02) == pytest.approx((1 + 3 + 2 + 6) / 4)
+    assert interpolate(Table, 0.2, 0.01) == pytest.approx(2.0)
+    assert interpolate(Table, 0.1, 0.03) == pytest.approx(3.0)
+
+
+def test_point_outside_the_table_fails():
+    with pytest.raises(pytest.fail.Exception, match="outside the table's index"):
+        between([0.1, 0.2], 0.25)

@@ -19,13 +19,21 @@ from conftest import ROOT
 
 KIT       = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 MODELS    = KIT / "libs.tech" / "ngspice" / "models"
-LIBERTY   = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+LIBERTY   = ROOT / "lib" / "icvara_tt_1p20V_25C_b0.lib"
 EXTRACTED = ROOT / "build" / "extracted"
 BENCHES   = ROOT / "benches"
 STAGES    = 11
 CODES     = range(8)
 RING      = [f"ring[{stage}]" for stage in range(STAGES)]
 SUPPLIES  = {"VDD", "VSS"}
+
+# cells on each ring net besides its wiring: the driver's output and the
+# inputs it drives, with stage0 the NAND2 (A from ring[10], B on EN) and the
+# icvara_inv_2 driver on ring[10]
+CELLS     = ("icvara_inv_1", "icvara_nand2_1", "icvara_inv_2")
+PINS      = {0: [("icvara_nand2_1", "Y"), ("icvara_inv_1", "A")],
+             **{stage: [("icvara_inv_1", "Y"), ("icvara_inv_1", "A")] for stage in range(1, 10)},
+             10: [("icvara_inv_1", "Y"), ("icvara_nand2_1", "A"), ("icvara_inv_2", "A")]}
 ERROR     = re.compile(r"^\s*(error\b|fatal\b)|failed!|no such vector|simulation\(s\) aborted|"
                        r"timestep too small|unable to open|undefined parameter", re.I)
 
@@ -49,7 +57,7 @@ def header(process, vdd, temp):
             f".param vdd={vdd}"]
 
 
-def simulate(deck, folder, cells, process="tt", vdd=1.2, temp=25, parameters=None):
+def simulate(deck, folder, netlists, process="tt", vdd=1.2, temp=25, parameters=None):
     """Run a bench deck on one thread in its own folder; return the log."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
@@ -60,7 +68,8 @@ def simulate(deck, folder, cells, process="tt", vdd=1.2, temp=25, parameters=Non
         places = [number for number, text in enumerate(body) if line.match(text)]
         assert len(places) == 1, f"{deck.name} has {len(places)} .param lines for {name}"
         body[places[0]] = f".param {name} = {value:.6g}"
-    lines = [title, *header(process, vdd, temp), f'.include "{cells}"', *body]
+    lines = [title, *header(process, vdd, temp), *[f'.include "{path}"' for path in netlists],
+             *body]
     (folder / deck.name).write_text("\n".join(lines) + "\n")
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
     environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
@@ -122,42 +131,46 @@ def stages(path):
     return found
 
 
-def ring_wiring(block, inverter):
-    """Wiring capacitance of each ring net past the two cells that it joins."""
+def ring_wiring(block, cells):
+    """Wiring capacitance of each ring net past the cells that it joins."""
     devices = stages(block)
     for stage, net in enumerate(RING):
-        drivers = [gate for gate, channel in devices if net in channel]
-        assert drivers == [RING[stage - 1]] * 2, f"{net} is driven from {drivers} in {block.name}"
-    buffer = [channel for gate, channel in devices if gate == RING[-1] and not channel & set(RING)]
-    assert len(buffer) == 2, f"{RING[-1]} drives {len(buffer)} devices besides stage0 in {block.name}"
+        drivers = sorted(gate for gate, channel in devices if net in channel)
+        expected = sorted([RING[-1], RING[-1], "EN"]) if stage == 0 else [RING[stage - 1]] * 2
+        assert drivers == expected, f"{net} is driven from {drivers} in {block.name}"
+    driver = [channel for gate, channel in devices if gate == RING[-1] and "drive" in channel]
+    assert len(driver) == 4, f"{RING[-1]} drives {len(driver)} driver devices in {block.name}"
 
-    block_total, cell = capacitance(block), capacitance(inverter)
+    block_total = capacitance(block)
+    cell = {name: capacitance(path) for name, path in cells.items()}
     missing = [net for net in RING if net not in block_total] + \
-              [pin for pin in ("A", "Y") if pin not in cell]
-    assert not missing, f"no extracted capacitance on {' '.join(missing)}"
-    wiring = {f"wire{stage}": block_total[net] - cell["A"] - cell["Y"] for stage, net in enumerate(RING)}
+              [f"{name}/{pin}" for pins in PINS.values() for name, pin in pins
+               if pin not in cell[name]]
+    assert not missing, f"no extracted capacitance on {' '.join(sorted(set(missing)))}"
+    wiring = {f"wire{stage}": block_total[net] - sum(cell[name][pin] for name, pin in PINS[stage])
+              for stage, net in enumerate(RING)}
     assert all(value > 0 for value in wiring.values()), \
-        f"a ring net carries less than its two cells: {wiring}"
+        f"a ring net carries less than its cells: {wiring}"
     return wiring
 
 
-def buffer_pin():
-    """Input capacitance of sg13g2_buf_1 pin A in the kit's tt Liberty, in farads."""
+def driver_pin():
+    """Input capacitance of icvara_inv_2 pin A in the tt code-0 Liberty, in farads."""
     if not LIBERTY.is_file():
-        pytest.fail(f"no kit Liberty at {LIBERTY}")
+        pytest.fail(f"no Liberty at {LIBERTY}")
     text = LIBERTY.read_text()
     unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", text)
-    cell = re.search(r"cell\s*\(\s*\"?sg13g2_buf_1\"?\s*\)\s*\{(.*?)\n  \}", text, re.S)
+    cell = re.search(r"cell\s*\(\s*\"?icvara_inv_2\"?\s*\)\s*\{(.*?)\n  \}", text, re.S)
     pin = cell and re.search(r"pin\s*\(\s*\"?A\"?\s*\)\s*\{[^}]*?\bcapacitance\s*:\s*([\d.eE+-]+)\s*;",
                              cell.group(1))
     assert unit and unit.group(1).lower() == "pf" and pin, \
-        f"{LIBERTY.name} gives no pin A capacitance in pF for sg13g2_buf_1"
+        f"{LIBERTY.name} gives no pin A capacitance in pF for icvara_inv_2"
     return float(pin.group(1)) * 1e-12
 
 
 @pytest.fixture(scope="module")
-def inverter():
-    return extracted("icvara_inv_1")
+def cells():
+    return {name: extracted(name) for name in CELLS}
 
 
 @pytest.fixture(scope="module")
@@ -171,37 +184,45 @@ def ring_sweep(block, tmp_path_factory):
     """The ring bench at tt, 1.20 V and 25 C: its log and run folder."""
     folder = tmp_path_factory.mktemp("ring")
     start = time.perf_counter()
-    log = simulate(BENCHES / "ring.sp", folder, block)
+    log = simulate(BENCHES / "ring.sp", folder, [block])
     print(f"\nring bench at tt took {time.perf_counter() - start:.1f} s on {block}")
     return log, folder
 
 
 @pytest.fixture(scope="module")
-def bare_chain(inverter, tmp_path_factory):
-    """1/(2 N t) from the stage delay of icvara_inv_1 loaded by one input."""
-    log = simulate(BENCHES / "ring_chain.sp", tmp_path_factory.mktemp("chain"), inverter)
-    delay = measures(log, ["stage_delay_ps"])["stage_delay_ps"]
-    assert math.isfinite(delay) and delay > 0
-    print(f"\nbare chain: stage delay {delay:.3f} ps, 1/(2*{STAGES}*t) = "
-          f"{1e3 / (2 * STAGES * delay):.4f} GHz")
-    return 1e3 / (2 * STAGES * delay)
+def bare_chain(cells, tmp_path_factory):
+    """1 / (2 T) from the stage delays of a chain, each stage loaded by one input:
+    eight inverters between inverters, the inverter ahead of the NAND2, the
+    NAND2 and the inverter after it."""
+    log = simulate(BENCHES / "ring_chain.sp", tmp_path_factory.mktemp("chain"),
+                   [cells["icvara_inv_1"], cells["icvara_nand2_1"]])
+    found = measures(log, ["stage_delay_ps", "before_delay_ps", "nand_delay_ps",
+                           "after_delay_ps"])
+    assert all(math.isfinite(value) and value > 0 for value in found.values())
+    lap = (STAGES - 3) * found["stage_delay_ps"] + found["before_delay_ps"] + \
+        found["nand_delay_ps"] + found["after_delay_ps"]
+    print("\nbare chain, ps: " + ", ".join(f"{name.split('_')[0]} {value:.3f}"
+                                         for name, value in found.items()) +
+          f"; 1/(2 T) = {1e3 / (2 * lap):.4f} GHz")
+    return 1e3 / (2 * lap)
 
 
 @pytest.fixture(scope="module")
-def loaded_chain(inverter, block, tmp_path_factory):
+def loaded_chain(cells, block, tmp_path_factory):
     """Ring frequency of the chain deck with none, some or all of the ring's loads."""
-    wiring, pin = ring_wiring(block, inverter), buffer_pin()
+    wiring, pin = ring_wiring(block, cells), driver_pin()
     print("\nwiring past the cells, fF: " +
           " ".join(f"{value * 1e15:.3f}" for value in wiring.values()) +
-          f"; sg13g2_buf_1 pin A {pin * 1e15:.3f} fF")
+          f"; icvara_inv_2 pin A {pin * 1e15:.3f} fF")
     loads = {"none":   {},
-             "buffer": {"buffer_pin": pin},
+             "driver": {"driver_pin": pin},
              "wiring": wiring,
-             "both":   {**wiring, "buffer_pin": pin}}
+             "both":   {**wiring, "driver_pin": pin}}
     frequency = {}
     for name, parameters in loads.items():
         folder = tmp_path_factory.mktemp(f"loaded_{name}")
-        log = simulate(BENCHES / "ring_chain_loaded.sp", folder, inverter, parameters=parameters)
+        log = simulate(BENCHES / "ring_chain_loaded.sp", folder,
+                       [cells["icvara_inv_1"], cells["icvara_nand2_1"]], parameters=parameters)
         frequency[name] = measures(log, ["chain_ghz"])["chain_ghz"]
         assert math.isfinite(frequency[name]) and frequency[name] > 0
         print(f"loaded chain, {name:<6} {frequency[name]:.4f} GHz")
@@ -214,7 +235,7 @@ def loaded_chain(inverter, block, tmp_path_factory):
 
 def test_unloaded_chain_matches_bare_chain(bare_chain, loaded_chain):
     ratio = loaded_chain["none"] / bare_chain
-    print(f"\nloaded deck with no loads over 1/(2*{STAGES}*t): {ratio:.4f}")
+    print(f"\nloaded deck with no loads over the bare chain: {ratio:.4f}")
     assert abs(ratio - 1) <= AGREEMENT, \
         f"loaded chain deck with no loads gives {loaded_chain['none']:.4f} GHz " \
         f"against {bare_chain:.4f} GHz from the bare chain"

@@ -77,6 +77,10 @@ an area of 10.886 um2. The schematic holds the four devices below.
      - 1.12
      - 0.13
 
+A cell with a jumper across its VDD rail must not stand under a Metal4 VDD
+strap, because a via stack that pdngen drops on the rail there shorts Y to
+VDD. The bias ring block's placement check fails such a cell.
+
 2 Delay against Bias Code
 =========================
 
@@ -159,3 +163,8 @@ about 5 % slower in FO4. Its extracted wiring, 2.71 fF in the pex figures of
 and the jumper. The test holds each edge within 10 % and the leakage within
 2 % of the kit cell's. The area is 1.5 times the kit cell's, the most that the sign-off area
 goal allows.
+
+The same deck gives the input slew at the cell under test and its FO4 load,
+four times the Liberty capacitance of A. The Liberty delay at that slew and
+load in the tt code-0 table is 1.023 times the deck's rise delay and 0.960
+times its fall delay, and the test holds both to 10 %.
