@@ -4,36 +4,27 @@
 # =============================================================================
 
 import math
-import os
 import sys
-from pathlib import Path
+
+from sweep import SweepError, main, rows
 
 CODES = range(8)
 FILE = "bias_delays.txt"
 
 
-class SweepError(ValueError):
-    pass
-
-
 def read(path):
     """Rise and fall delay in ps for each bias code, as the bias deck wrote them."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} does not exist; the bias deck wrote no delays")
     found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words in rows(path, "the bias deck wrote no delays"):
+        line = " ".join(words)
         if not words[0].isdigit():
-            raise SweepError(f"{path}:{number}: '{line.strip()}' is not a code and two delays")
+            raise SweepError(f"{path}:{number}: '{line}' is not a code and two delays")
         code = int(words[0])
         if len(words) < 3:
             raise SweepError(f"{path}:{number}: code {code} has {len(words) - 1} of two delays; "
                              f"a measure failed")
         if len(words) > 3:
-            raise SweepError(f"{path}:{number}: '{line.strip()}' is not a code and two delays")
+            raise SweepError(f"{path}:{number}: '{line}' is not a code and two delays")
         delays = []
         for word in words[1:]:
             try:
@@ -66,24 +57,10 @@ def figures(delays):
     return speedup, least_step
 
 
-def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / FILE
-    else:
-        print("error: give the delay file, or run under signoff with SIGNOFF_DIR set",
-              file=sys.stderr)
-        return 2
-    try:
-        speedup, least_step = figures(read(path))
-    except SweepError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"speedup_pct = {speedup:.6g}")
-    print(f"least_step_pct = {least_step:.6g}")
-    return 0
+def sweep(path):
+    speedup, least_step = figures(read(path))
+    return [("speedup_pct", speedup), ("least_step_pct", least_step)]
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(sys.argv, FILE, "delay", sweep))

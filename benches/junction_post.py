@@ -4,9 +4,10 @@
 # =============================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
+
+from sweep import SweepError, main, rows
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -17,10 +18,6 @@ CELL = "icvara_inv_1"
 CODES = range(8)
 STATES = (0, 1)
 FILE = "junction_currents.txt"
-
-
-class SweepError(ValueError):
-    pass
 
 
 def drawn_width(path, cell=CELL):
@@ -38,16 +35,10 @@ def drawn_width(path, cell=CELL):
 
 def read(path):
     """N-well and p-well current in nA for each code and input state."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} does not exist; the junction deck wrote no currents")
     found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words in rows(path, "the junction deck wrote no currents"):
         if len(words) < 2 or not all(word.isdigit() for word in words[:2]):
-            raise SweepError(f"{path}:{number}: '{line.strip()}' is not a code, a state "
+            raise SweepError(f"{path}:{number}: '{' '.join(words)}' is not a code, a state "
                              f"and two currents")
         code, state = int(words[0]), int(words[1])
         if len(words) != 4:
@@ -90,27 +81,12 @@ def figures(currents, width):
     return per_code
 
 
-def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / FILE
-    else:
-        print("error: give the current file, or run under signoff with SIGNOFF_DIR set",
-              file=sys.stderr)
-        return 2
-    try:
-        width = drawn_width(ROOT / "cells" / f"{CELL}.cdl")
-        per_code = figures(read(path), width)
-    except SweepError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for code, value in per_code.items():
-        print(f"na_per_um_b{code} = {value:.6g}")
-    print(f"width_um = {width:.6g}")
-    print(f"na_per_um = {per_code[CODES[-1]]:.6g}")
-    return 0
+def sweep(path):
+    width = drawn_width(ROOT / "cells" / f"{CELL}.cdl")
+    per_code = figures(read(path), width)
+    return [*((f"na_per_um_b{code}", value) for code, value in per_code.items()),
+            ("width_um", width), ("na_per_um", per_code[CODES[-1]])]
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(sys.argv, FILE, "current", sweep))

@@ -4,32 +4,23 @@
 # =============================================================================
 
 import math
-import os
 import sys
-from pathlib import Path
+
+from sweep import SweepError, main, rows
 
 CODES = range(8)
 FILE = "ring_frequencies.txt"
 
 
-class SweepError(ValueError):
-    pass
-
-
 def read(path):
     """Frequency in GHz for each bias code, as the ring deck wrote them."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} does not exist; the ring deck wrote no frequencies")
     found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words in rows(path, "the ring deck wrote no frequencies"):
+        line = " ".join(words)
         if len(words) == 1 and words[0].isdigit():
             raise SweepError(f"{path}:{number}: code {words[0]} has no frequency; its measure failed")
         if len(words) != 2 or not words[0].isdigit():
-            raise SweepError(f"{path}:{number}: '{line.strip()}' is not a code and a frequency")
+            raise SweepError(f"{path}:{number}: '{line}' is not a code and a frequency")
         code = int(words[0])
         try:
             frequency = float(words[1])
@@ -54,23 +45,10 @@ def figures(frequency):
     return speedup, least_step
 
 
-def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / FILE
-    else:
-        print("error: give the frequency file, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
-    try:
-        speedup, least_step = figures(read(path))
-    except SweepError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"speedup_pct = {speedup:.6g}")
-    print(f"least_step_pct = {least_step:.6g}")
-    return 0
+def sweep(path):
+    speedup, least_step = figures(read(path))
+    return [("speedup_pct", speedup), ("least_step_pct", least_step)]
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(sys.argv, FILE, "frequency", sweep))

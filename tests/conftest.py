@@ -2,7 +2,10 @@
 #  conftest.py : shared fixtures of the icvara tests
 # =============================================================================
 
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -18,3 +21,17 @@ def schematics(tmp_path):
         shutil.copy(CASES / case, tmp_path / f"{cell}.cdl")
         return tmp_path
     return place
+
+
+def run_post(script, *arguments, folder=None):
+    """Run a bench post script; return its exit code, figures and message."""
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, str(script), *map(str, arguments)], cwd=ROOT,
+                            capture_output=True, text=True, env=environment)
+    found = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return result.returncode, found, result.stderr

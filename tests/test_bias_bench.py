@@ -2,33 +2,17 @@
 #  test_bias_bench.py : bias and junction sweep figures and their failures
 # =============================================================================
 
-import os
-import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_post as post
 
 BIAS     = ROOT / "benches" / "bias_post.py"
 JUNCTION = ROOT / "benches" / "junction_post.py"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import junction_post  # noqa: E402
-
-
-def post(script, *arguments, folder=None):
-    """Run a post script; return its exit code, figures and message."""
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, str(script), *map(str, arguments)], cwd=ROOT,
-                            capture_output=True, text=True, env=environment)
-    found = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        found[name] = float(value)
-    return result.returncode, found, result.stderr
 
 
 def bias(case):

@@ -2,29 +2,15 @@
 #  test_ring_bench.py : ring sweep figures and their failures
 # =============================================================================
 
-import os
-import subprocess
-import sys
-
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_post
 
 POST = ROOT / "benches" / "ring_post.py"
 
 
 def post(*arguments, folder=None):
-    """Run the post script; return its exit code, figures and message."""
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, str(POST), *map(str, arguments)], cwd=ROOT,
-                            capture_output=True, text=True, env=environment)
-    found = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        found[name] = float(value)
-    return result.returncode, found, result.stderr
+    return run_post(POST, *arguments, folder=folder)
 
 
 def figures(case):
