@@ -613,7 +613,9 @@ def main(argv=None):
     parser.add_argument("--lef", default="lef/{cell}.lef")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/char")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    # one worker a core the process may run on, which taskset or a container
+    # can hold below os.cpu_count()
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     try:
