@@ -100,11 +100,11 @@ severity is the one the design review gives.
        row at tt and 27 C, five lock runs in all. Each characterisation table
        runs in one ngspice process.
      - Characterisation built, lock benches in release 2. Each table is one
-       ngspice process of 49 points on one thread. icvara_inv_1 takes about
-       320 ngspice seconds over the sixteen corners, 0.41 s a point, and 38
-       to 62 s of wall time on 8 workers (``make lib`` in CI). Pinned to two
-       cores (``taskset -c 0,1 python3 -m icvara.characterise icvara_inv_1
-       --jobs 2``) it took 149 s.
+       ngspice process of 49 points on one thread. The three logic cells take
+       about 2500 ngspice seconds over the sixteen corners (icvara_inv_1 428,
+       icvara_inv_2 680, icvara_nand2_1 1392), and ``make lib`` took 1265 s
+       on two workers in a CI run on a clean clone pinned to two cores
+       (taskset -c 0,1).
      - Timing of each stage in the CI log, measured at every release.
    * - DR-4
      - ss at -40 C. A window of one slice (3.0 to 3.1 %) is narrower than two
@@ -332,8 +332,11 @@ severity is the one the design review gives.
        and DN run is 60 ns, and the characteriser must reach the same tables
        at half of its ngspice time a point. A stage over its share gets a
        repair issue.
-     - Stage times are printed by ``.ci/run``. The characteriser still takes
-       0.41 s a point. Listed as plan:char:throughput.
+     - Stage times are printed by ``.ci/run``. On a clean clone pinned to two
+       cores (taskset -c 0,1) CI took 2249 s: make lib 1265 s, over its
+       15-minute share, pytest 297 s, the isolation check 101 s and signoff
+       564 s. The characteriser's throughput is listed as
+       plan:char:throughput.
      - The stage times of ``.ci/run`` pinned to two cores (taskset -c 0,1),
        measured at each release.
    * - DR-22
