@@ -57,16 +57,22 @@ class Half:
         )
 
 
+def fit_rows(cell, placed):
+    """Refuse a device wider than the template row it is drawn in; placed
+    pairs each device with its row."""
+    for device, row in placed:
+        room = round(row[1] - row[0], 6)
+        if device.um("w") > room:
+            raise LayoutError(f"{cell}: {device.name} w = {device.um('w')} um exceeds the "
+                              f"template row of {room} um")
+
+
 def half(cell, nmos, pmos, template=TEMPLATE, landing=None):
     """NMOS against the VSS rail and PMOS against the VDD rail on one gate,
     drain strip under the Y column, input contact one site to its left.  The
     drain strip reaches up to cover landing, a Metal1 box, when one is given."""
     t = template
-    for device, row in ((nmos, t.nmos_row), (pmos, t.pmos_row)):
-        room = round(row[1] - row[0], 6)
-        if device.um("w") > room:
-            raise LayoutError(f"{cell}: {device.name} w = {device.um('w')} um exceeds the "
-                              f"template row of {room} um")
+    fit_rows(cell, ((nmos, t.nmos_row), (pmos, t.pmos_row)))
     if nmos.um("l") != pmos.um("l"):
         raise LayoutError(f"{cell}: one gate line needs equal lengths, "
                           f"got {nmos.um('l')} and {pmos.um('l')} um")

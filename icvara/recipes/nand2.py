@@ -5,7 +5,7 @@
 from ..magic import LayoutError
 from ..template import GRID, RULES, TEMPLATE
 from .frame import contact_strip, frame, jumper
-from .inv import devices
+from .inv import devices, fit_rows
 
 CELL = "icvara_nand2_1"
 TITLE = "biased NAND2, NMOS stack below, one PMOS in each half"
@@ -60,12 +60,8 @@ def _devices(schematic):
 def draw(schematic, template=TEMPLATE):
     t = template
     inner, outer, p_inner, p_outer = _devices(schematic)
-    for device, row in ((inner, t.nmos_row), (outer, t.nmos_row),
-                        (p_inner, t.pmos_row), (p_outer, t.pmos_row)):
-        room = round(row[1] - row[0], 6)
-        if device.um("w") > room:
-            raise LayoutError(f"{CELL}: {device.name} w = {device.um('w')} um exceeds the "
-                              f"template row of {room} um")
+    fit_rows(CELL, ((inner, t.nmos_row), (outer, t.nmos_row),
+                    (p_inner, t.pmos_row), (p_outer, t.pmos_row)))
     lengths = {d.um("l") for d in (inner, outer, p_inner, p_outer)}
     if len(lengths) != 1:
         raise LayoutError(f"{CELL}: the gate lines need one length, got {sorted(lengths)} um")
