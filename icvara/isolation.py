@@ -435,9 +435,10 @@ def cdl_subckts(text, source):
         if words[0].startswith("+"):
             raise NetlistError(f"{where}: continued line in a schematic to inline")
         if words[0].upper() == ".SUBCKT":
-            if current or len(words) < 2:
-                raise NetlistError(f"{where}: .SUBCKT inside {current[0]} or without a name"
-                                   if current else f"{where}: .SUBCKT without a name")
+            if current:
+                raise NetlistError(f"{where}: .SUBCKT inside {current[0]}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .SUBCKT without a name")
             current = (words[1], words[2:], [])
         elif words[0].upper() == ".ENDS":
             if not current:
