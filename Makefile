@@ -6,7 +6,8 @@ PYTHON  ?= python3
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS   := icvara_inv_1 icvara_inv_2 icvara_nand2_1 icvara_tap_1 icvara_endcap_1 \
-           icvara_fill_1 icvara_wellcap_1 icvara_corner_1
+           icvara_fill_1 icvara_wellcap_1 icvara_corner_1 icvara_vbbhead_1 icvara_vbbslice_1 \
+           icvara_vbbspan_1
 LOGIC   := icvara_inv_1 icvara_inv_2 icvara_nand2_1
 ARRAYS  := icvara_island_array
 BLOCK   := icvara_biasring

@@ -9,6 +9,7 @@ from pathlib import Path
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([munpf]?)$", re.IGNORECASE)
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+RES_MODELS = {"rppd"}
 
 
 class CdlError(ValueError):
@@ -99,6 +100,20 @@ def parse(text, source="<cdl>"):
                 if key not in params:
                     raise CdlError(f"{where}: MOSFET {words[0]} has no {key}=")
             current.devices.append(Device(words[0], nets[:4], nets[4], params))
+        elif line[0] in "Xx":
+            if not current:
+                raise CdlError(f"{where}: device outside a subcircuit")
+            words = line.split()
+            nets = [w for w in words[1:] if "=" not in w]
+            params = {k.lower(): value(v, where)
+                      for k, _, v in (w.partition("=") for w in words[1:] if "=" in w)}
+            if len(nets) != 4 or nets[3] not in RES_MODELS:
+                raise CdlError(f"{where}: resistor needs two ends, a body net and one of "
+                               f"{sorted(RES_MODELS)}, got '{line}'")
+            for key in ("w", "l"):
+                if key not in params:
+                    raise CdlError(f"{where}: resistor {words[0]} has no {key}=")
+            current.devices.append(Device(words[0], nets[:3], nets[3], params))
         elif line.startswith("."):
             continue
         else:
