@@ -61,13 +61,24 @@ def footprint(width, length):
     return width, round(length + 2 * head_length(), 6)
 
 
-def segment(script, x, y, width, length):
-    """Draw one vertical unit segment with its poly's lower left at (x, y).
+def extblock(script, segments):
+    """One EXTBlock mask hint around a row of segments.
 
     Magic writes rppd without EXTBlock (111/0), and without that layer the
-    resistor is no device to either deck, so the segment adds it as a mask
-    hint around its poly.
+    resistor is no device to either deck.  Segments side by side share one
+    box, because their own boxes would leave gaps under EXTB.b (0.31 um).
     """
+    x1 = min(segment.poly[0] for segment in segments)
+    y1 = min(segment.poly[1] for segment in segments)
+    x2 = max(segment.poly[2] for segment in segments)
+    y2 = max(segment.poly[3] for segment in segments)
+    script.hint("EXTBLOCK", x1 - EXTBLOCK_GROW, y1 - EXTBLOCK_GROW, x2 + EXTBLOCK_GROW,
+                y2 + EXTBLOCK_GROW)
+
+
+def segment(script, x, y, width, length, block=True):
+    """Draw one vertical unit segment with its poly's lower left at (x, y),
+    with its own EXTBlock unless block is false."""
     cont = RULES["Cnt.a"].value
     enclosure = RULES["Cnt.d"].value
     cap = RULES["M1.c1"].value
@@ -85,6 +96,7 @@ def segment(script, x, y, width, length):
         script.rect("m1", *pad)
         pads.append(tuple(round(value, 6) for value in pad))
 
-    script.hint("EXTBLOCK", x - EXTBLOCK_GROW, y - EXTBLOCK_GROW, x + width + EXTBLOCK_GROW,
-                top + EXTBLOCK_GROW)
-    return Segment(pads=tuple(pads), poly=(x, y, x + width, top))
+    drawn = Segment(pads=tuple(pads), poly=(x, y, x + width, top))
+    if block:
+        extblock(script, [drawn])
+    return drawn
