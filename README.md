@@ -88,6 +88,26 @@ that a post script of its own turns into the printed figures.
 | bias | benches/bias.sp | FO4 delay of icvara_inv_1 by code, bias.speedup_pct and bias.least_step_pct |
 | junction | benches/junction.sp | well junction current of icvara_inv_1 per um of drawn width by code, junction.na_per_um at code 7 |
 | ring | benches/ring.sp | frequency of the bias ring block by code, ring.speedup_pct and ring.least_step_pct |
+| vbbslice | benches/vbbslice.sp | VBP, VBN and both pass devices' on-resistance by code, vbbslice.tap_error_mv, vbbslice.ron_ohm and vbbslice.off_junction_na |
+
+The vbbslice bench chains icvara_vbbhead_1, seven icvara_vbbslice_1 and
+icvara_vbbspan_1 into one island's ladder, with the kit's isolbox sized as in
+the ring bench. Each slice's VBP and VBN pins reach the bias nets through a
+0 V source of their own. The bench selects every code in turn and takes two
+DC operating points, with 1 uA and then 3 uA drawn from each bias net to
+ground. The tap error is the farthest that VBP or VBN lies from its ideal
+level at 1 uA. A pass device's on-resistance is the change of its
+tap-to-bias drop over the change of the current on its own pin between the
+two loads, so the leakage on that pin cancels. The figure is the worse
+device at the worst code, and the head at code 0 counts as well.
+vbbslice.off_junction_na is the sum of the bias pin currents of the head and
+the six off slices at code 7, each taken by its size. It holds the off pass
+devices' channel leakage as well as their junction current. The datasheet takes it at 125 C with `--at temp=125` at
+tt_b0. tests/test_vbbslice_figures.py holds the taps to a hand calculation
+from the kit's rppd model and the on-resistance to one selected slice run
+alone. It needs the extracted netlists of the three Vbb cells
+(`signoff extract signoff/icvara.toml icvara_vbbhead_1 icvara_vbbslice_1
+icvara_vbbspan_1`) and fails without them.
 
 `signoff sim signoff/icvara.toml BENCH --corner tt_b0` prints what a bench
 prints while working. The datasheets in doc/cells and doc/biasring.rst give
