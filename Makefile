@@ -9,6 +9,7 @@ CELLS   := icvara_inv_1 icvara_inv_2 icvara_nand2_1 icvara_tap_1 icvara_endcap_1
            icvara_fill_1 icvara_wellcap_1 icvara_corner_1 icvara_vbbhead_1 icvara_vbbslice_1 \
            icvara_vbbspan_1
 LOGIC   := icvara_inv_1 icvara_inv_2 icvara_nand2_1
+BIAS    := icvara_vbbhead_1 icvara_vbbslice_1 icvara_vbbspan_1
 ARRAYS  := icvara_island_array
 BLOCK   := icvara_biasring
 LIBRARY := $(CELLS) $(ARRAYS)
@@ -48,10 +49,11 @@ $(ARRAYS:%=build/gds/%.gds): $(CELLS:%=build/gds/%.gds)
 # -----------------------------------------------------------------------------
 
 # Liberty of every corner from ngspice on signoff's extracted netlists, then
-# the Verilog models with delays from the tt code-3 file
+# the Verilog models with delays from the tt code-3 file; the Vbb generator
+# cells get their pins and input capacitance only
 lib: cells
-	signoff extract signoff/icvara.toml $(LOGIC)
-	$(PYTHON) -m icvara.characterise $(LOGIC) --out build/lib --work build/char
+	signoff extract signoff/icvara.toml $(LOGIC) $(BIAS)
+	$(PYTHON) -m icvara.characterise $(LOGIC) $(BIAS) --out build/lib --work build/char
 	$(PYTHON) -m icvara.verilog $(LOGIC) --lib build/lib/icvara_tt_1p20V_25C_b3.lib \
 	  --out build/verilog
 

@@ -28,6 +28,16 @@ FUNCTIONS = {
     "icvara_nand2_1": {"Y": "!(A*B)"},
 }
 
+# Vbb generator cells: ladder ends, each held at the bias level of its own
+# side (P taps at VBP, N taps at VBN) while the select pin is measured.
+# They carry no arcs, and no leakage, because their static current is the
+# ladder's and follows the code of the whole generator.
+LADDER_ENDS = {
+    "icvara_vbbhead_1":  {"PB": "VBP", "NT": "VBN"},
+    "icvara_vbbslice_1": {"PT": "VBP", "PB": "VBP", "NT": "VBN", "NB": "VBN"},
+    "icvara_vbbspan_1":  {"T": "VBP", "B": "VBN"},
+}
+
 SLEW_SHARE   = 0.6               # 20 to 80 % of a straight ramp
 START_NS     = 0.1
 SETTLE_NS    = 0.4
@@ -37,7 +47,7 @@ SETTLED      = 0.01              # output within 1 % of its rail before the next
 CAP_POINT    = (1, 1)            # slew and load index of the pin capacitance
 STEP_NS      = 0.004             # largest time step; 0.5 ps moved no slew by 1 %
 TIMEOUT_S    = 900               # ends a hung ngspice run; a table takes about 25 s
-MEASURE      = re.compile(r"^\s*(p\d+_\d+_\w+|leak_\w+|static_\w+)\s*=\s*(\S+)", re.I)
+MEASURE      = re.compile(r"^\s*(p\d+_\d+_\w+|leak_\w+|static_\w+|pin_\w+)\s*=\s*(\S+)", re.I)
 FATAL        = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                           r"unable to open|undefined parameter|no such vector", re.I)
 
@@ -378,6 +388,55 @@ def leakage_deck(cell, order, netlist, corner, inputs):
     return "\n".join(lines) + "\n"
 
 
+def capacitance_deck(cell, order, netlist, corner, pin, ends):
+    """Charge of one input over a rising and a falling ramp at the table's
+    pin-capacitance slew, the ladder ends held at their bias levels."""
+    vdd = corner.vdd
+    ramp = SLEW_NS[CAP_POINT[0]] / SLEW_SHARE
+    settle = window(ramp, 0)
+    t1 = START_NS
+    t2 = t1 + settle
+    stop = t2 + settle
+    step = min(max(ramp / 40, 0.5e-3), STEP_NS)
+    lines = [f"* {cell} {pin} capacitance at {corner.name}", *header(corner),
+             f".include {Path(netlist).resolve()}", instance(cell, order), *supplies(corner)]
+    lines += [f"vend{end.lower()} {end} 0 {corner.voltages[level]:.6g}"
+              for end, level in ends.items()]
+    lines += [f"vin {pin} 0 pwl(0 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {vdd:.6g} "
+              f"{t2:.6g}n {vdd:.6g} {t2 + ramp:.6g}n 0)",
+              ".control", "set num_threads=1",
+              f"tran {step:.4g}n {stop:.6g}n",
+              "let charge = -i(vin)",
+              f"meas tran pin_q1 integ charge from={t1:.6g}n to={t2:.6g}n",
+              f"meas tran pin_q2 integ charge from={t2:.6g}n to={stop:.6g}n",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+END_HZ = 1e6                         # well below the ends' RC corner of some 10 GHz
+
+
+def ends_deck(cell, order, netlist, corner, ends):
+    """Small-signal capacitance of each ladder end, the others held at
+    their bias levels, from the imaginary part of its source current."""
+    lines = [f"* {cell} ladder end capacitance at {corner.name}", *header(corner),
+             f".include {Path(netlist).resolve()}", instance(cell, order), *supplies(corner)]
+    lines += [f"vend{end.lower()} {end} 0 dc {corner.voltages[level]:.6g} ac 0"
+              for end, level in ends.items()]
+    lines += [f"vin{pin.lower()} {pin} 0 0" for pin in order
+              if pin not in SUPPLIES and pin not in ends]
+    lines += [".control", "set num_threads=1"]
+    for end in ends:
+        source = f"vend{end.lower()}"
+        lines += [f"alter @{source}[acmag] = 1",
+                  f"ac lin 1 {END_HZ:g} {END_HZ:g}",
+                  f"let cap = imag(i({source})) / (2 * pi * {END_HZ:g})",
+                  f"echo pin_c_{end.lower()} = $&cap",
+                  f"alter @{source}[acmag] = 0"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # -----------------------------------------------------------------------------
 #  Runs
 # -----------------------------------------------------------------------------
@@ -503,6 +562,16 @@ def worst(tables_by_case):
 def tasks(cell, netlist, corner, folder):
     """The decks of one cell at one corner, (name, folder, deck, wanted), and its inputs."""
     order = ports(netlist, cell)
+    if cell in LADDER_ENDS:
+        ends = LADDER_ENDS[cell]
+        if missing := [pin for pin in [*ends, *SUPPLIES] if pin not in order]:
+            raise CharacterisationError(f"{netlist}: {cell} lacks pins {' '.join(missing)}")
+        inputs = [pin for pin in order if pin not in SUPPLIES and pin not in ends]
+        work = [("ends", folder / "ends", ends_deck(cell, order, netlist, corner, ends),
+                 [f"pin_c_{end.lower()}" for end in ends])]
+        work += [(pin, folder / pin, capacitance_deck(cell, order, netlist, corner, pin, ends),
+                  ["pin_q1", "pin_q2"]) for pin in inputs]
+        return work, inputs
     functions = FUNCTIONS.get(cell)
     if functions is None:
         raise CharacterisationError(f"{cell} has no logic function to characterise")
@@ -521,8 +590,31 @@ def tasks(cell, netlist, corner, folder):
     return work, inputs
 
 
+def assemble_ladder(cell, corner, lef, inputs, results):
+    """A Liberty cell of the Vbb generator: input capacitance and the ladder
+    ends as inout pins."""
+    pins = []
+    for name in inputs:
+        charge = results[name]
+        pin = liberty.Pin(name, "input", rise_capacitance=charge["pin_q1"] / corner.vdd * 1e12,
+                          fall_capacitance=-charge["pin_q2"] / corner.vdd * 1e12)
+        if min(pin.rise_capacitance, pin.fall_capacitance) <= 0:
+            raise CharacterisationError(f"{cell} {name} at {corner.name}: capacitance is not "
+                                        f"positive")
+        pins.append(pin)
+    for end in LADDER_ENDS[cell]:
+        value = -results["ends"][f"pin_c_{end.lower()}"] * 1e12
+        if value <= 0:
+            raise CharacterisationError(f"{cell} {end} at {corner.name}: capacitance "
+                                        f"{value:.3g} pF is not positive")
+        pins.append(liberty.Pin(end, "inout", rise_capacitance=value, fall_capacitance=value))
+    return liberty.Cell(cell, area(lef, cell), pins, {}, dont_use=True)
+
+
 def assemble(cell, corner, lef, inputs, results):
     """A Liberty cell from the measures of its decks."""
+    if cell in LADDER_ENDS:
+        return assemble_ladder(cell, corner, lef, inputs, results)
     functions = FUNCTIONS[cell]
     leakage_values = results.pop("leakage")
 

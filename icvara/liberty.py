@@ -44,6 +44,7 @@ class Cell:
     area: float
     pins: list
     leakage: dict                    # when -> pW
+    dont_use: bool = False
 
 
 @dataclass
@@ -140,8 +141,12 @@ def header(library, generator):
 
 def cell_lines(cell):
     lines = [f"  cell ({cell.name}) {{",
-             f"    area : {number(cell.area)};",
-             f"    cell_leakage_power : {number(sum(cell.leakage.values()) / len(cell.leakage))};"]
+             f"    area : {number(cell.area)};"]
+    if cell.dont_use:
+        lines.append("    dont_use : true;")
+    if cell.leakage:
+        lines.append(f"    cell_leakage_power : "
+                     f"{number(sum(cell.leakage.values()) / len(cell.leakage))};")
     for when, value in cell.leakage.items():
         lines += ["    leakage_power () {",
                   f"      value : {number(value)};",
@@ -162,7 +167,9 @@ def cell_lines(cell):
                   '      related_power_pin : "VDD";',
                   '      related_ground_pin : "VSS";',
                   '      related_bias_pin : "VBP VBN";']
-        if pin.direction == "input":
+        if pin.direction == "inout":
+            lines.append(f"      capacitance : {number(pin.rise_capacitance)};")
+        elif pin.direction == "input":
             capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
             lines += [f"      max_transition : {number(SLEW_NS[-1])};",
                       f"      capacitance : {number(capacitance)};",
