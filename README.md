@@ -64,6 +64,19 @@ The time step is at most a fortieth of the input ramp and never more than
 than 0.16 % and no slew by more than 0.81 % (STEP_NS set to 0.0005 in
 icvara.characterise, then compared table by table with lib/).
 
+The Vbb generator cells (icvara_vbbhead_1, icvara_vbbslice_1 and
+icvara_vbbspan_1) have no logic, so their Liberty groups hold the area, the
+supply and bias pins, and each pin's direction and capacitance, and carry
+dont_use. SEL's capacitance is the charge over a rising and a falling ramp of
+the pin-capacitance slew (0.0966 ns), as for the logic cells. A ladder end is
+inout, and its capacitance is the imaginary part of its current at 1 MHz with
+every other end held at its bias level. These cells have no leakage groups,
+because their static current is the ladder's and depends on the code of the
+whole generator (its datasheet gives it). tests/test_ladder_liberty.py holds
+the span's end capacitance to the ladder division of the extracted wiring
+and the rppd model's own capacitance, and the slice's SEL capacitance to the
+mean of a small-signal sweep over the swing.
+
 icvara/verilog.py then writes each logic cell's Verilog model with a specify
 block whose delays are the tt code-3 tables at 0.0966 ns input slew and
 0.0234 pF load.
