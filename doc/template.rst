@@ -183,6 +183,22 @@ The cells below are drawn on the template. Areas are the figures of
      - two NMOS 0.74/0.13 in series in the lower half, one PMOS 1.12/0.13 in
        each half, outer gate line across the VDD rail on poly, drains joined
        by a Metal2 jumper
+   * - icvara_vbbslice_1
+     - 12
+     - 5.76 x 7.56
+     - 43.546
+     - N and P unit rppd segments in one column over the NWell band, below
+       and above the VDD rail, a select inverter, a pass PMOS of eight
+       1.12/0.13 fingers, four in each PMOS row on shared gate lines with PT
+       joined by Metal2 jumpers, and a pass NMOS of six 0.74/0.13 fingers in
+       the lower NMOS row
+   * - icvara_vbbhead_1
+     - 12
+     - 5.76 x 7.56
+     - 43.546
+     - code-0 slice, drawn as icvara_vbbslice_1 with the P segment and the
+       pass PMOS on the VDD rail and the N segment and the pass NMOS on the
+       VSS rail
    * - icvara_tap_1
      - 2
      - 0.96 x 7.56
