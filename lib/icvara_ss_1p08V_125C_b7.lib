@@ -563,4 +563,146 @@ library (icvara_ss_1p08V_125C_b7) {
       }
     }
   }
+  cell (icvara_vbbhead_1) {
+    area : 43.5456;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (SEL) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00904947;
+      rise_capacitance : 0.00905107;
+      fall_capacitance : 0.00904787;
+    }
+    pin (PB) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000313118;
+    }
+    pin (NT) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000801881;
+    }
+  }
+  cell (icvara_vbbslice_1) {
+    area : 43.5456;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (SEL) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00877707;
+      rise_capacitance : 0.00877865;
+      fall_capacitance : 0.0087755;
+    }
+    pin (PT) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00868265;
+    }
+    pin (PB) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000313098;
+    }
+    pin (NT) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000801136;
+    }
+    pin (NB) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00487646;
+    }
+  }
+  cell (icvara_vbbspan_1) {
+    area : 90.72;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (T) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00414685;
+    }
+    pin (B) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.0041741;
+    }
+  }
 }

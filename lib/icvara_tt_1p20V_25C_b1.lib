@@ -563,4 +563,146 @@ library (icvara_tt_1p20V_25C_b1) {
       }
     }
   }
+  cell (icvara_vbbhead_1) {
+    area : 43.5456;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (SEL) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00955604;
+      rise_capacitance : 0.00955767;
+      fall_capacitance : 0.00955442;
+    }
+    pin (PB) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000309516;
+    }
+    pin (NT) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000798279;
+    }
+  }
+  cell (icvara_vbbslice_1) {
+    area : 43.5456;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (SEL) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00950438;
+      rise_capacitance : 0.00950617;
+      fall_capacitance : 0.00950258;
+    }
+    pin (PT) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00839836;
+    }
+    pin (PB) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000309499;
+    }
+    pin (NT) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000797536;
+    }
+    pin (NB) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00479666;
+    }
+  }
+  cell (icvara_vbbspan_1) {
+    area : 90.72;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (T) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00414664;
+    }
+    pin (B) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00417389;
+    }
+  }
 }

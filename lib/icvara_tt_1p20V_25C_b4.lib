@@ -563,4 +563,146 @@ library (icvara_tt_1p20V_25C_b4) {
       }
     }
   }
+  cell (icvara_vbbhead_1) {
+    area : 43.5456;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (SEL) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00949708;
+      rise_capacitance : 0.00949875;
+      fall_capacitance : 0.00949542;
+    }
+    pin (PB) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000309517;
+    }
+    pin (NT) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00079828;
+    }
+  }
+  cell (icvara_vbbslice_1) {
+    area : 43.5456;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (SEL) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      max_transition : 2.5074;
+      capacitance : 0.00933208;
+      rise_capacitance : 0.009334;
+      fall_capacitance : 0.00933017;
+    }
+    pin (PT) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00834709;
+    }
+    pin (PB) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000309499;
+    }
+    pin (NT) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.000797536;
+    }
+    pin (NB) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.0047756;
+    }
+  }
+  cell (icvara_vbbspan_1) {
+    area : 90.72;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pg_pin (VBP) {
+      pg_type : nwell;
+      physical_connection : device_layer;
+      voltage_name : "VBP";
+    }
+    pg_pin (VBN) {
+      pg_type : pwell;
+      physical_connection : device_layer;
+      voltage_name : "VBN";
+    }
+    pin (T) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00414664;
+    }
+    pin (B) {
+      direction : inout;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      related_bias_pin : "VBP VBN";
+      capacitance : 0.00417389;
+    }
+  }
 }
