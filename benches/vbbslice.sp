@@ -60,7 +60,8 @@ set num_threads=1
 echo > vbbslice_taps.txt
 
 * per code and load: supply, bias nets and selected taps in V, the selected
-* pass devices' drop in mV and current in uA, the off pins' current in nA
+* pass devices' drop in mV and current in uA, the off pins' current in nA,
+* the supply current in uA
 * The off pins' current is summed by size, since the off PMOS pins feed VBP
 * while the off NMOS pins draw from VBN.
 foreach code 0 1 2 3 4 5 6 7
@@ -86,7 +87,8 @@ foreach code 0 1 2 3 4 5 6 7
         let off_na = off_na + 1e9 * (abs(i(vbp$slice)) + abs(i(vbn$slice)))
       end
     end
-    echo $code $microamps $&v(vdd) $&v(vbp) $&v(vbn) $&ptap $&ntap $&pdrop_mv $&ndrop_mv $&ppass_ua $&npass_ua $&off_na >> vbbslice_taps.txt
+    let supply_ua = -1e6 * i(vsupply)
+    echo $code $microamps $&v(vdd) $&v(vbp) $&v(vbn) $&ptap $&ntap $&pdrop_mv $&ndrop_mv $&ppass_ua $&npass_ua $&off_na $&supply_ua >> vbbslice_taps.txt
   end
 end
 .endc

@@ -14,7 +14,8 @@ LOADS = (1, 3)                      # uA drawn from each bias net, as the deck s
 STEPS = 33
 FILE = "vbbslice_taps.txt"
 
-Point = namedtuple("Point", "vdd vbp vbn ptap ntap pdrop_mv ndrop_mv ppass_ua npass_ua off_na")
+Point = namedtuple("Point", "vdd vbp vbn ptap ntap pdrop_mv ndrop_mv ppass_ua npass_ua off_na "
+                           "supply_ua")
 
 
 def read(path):
@@ -105,7 +106,11 @@ def sweep(path):
                    (f"ron_nmos_b{code}_ohm", ron[code][1])]
     worst_error = max(abs(error) for pair in errors.values() for error in pair)
     worst_ron = max(value for pair in ron.values() for value in pair)
+    supply = max(points[code, LOADS[0]].supply_ua for code in CODES)
+    if supply <= 0:
+        raise SweepError(f"{path}: the supply delivers {supply:g} uA, not a ladder current")
     return [*detail, ("off_junction_na", points[CODES[-1], LOADS[0]].off_na),
+            ("supply_ua", supply),
             ("tap_error_mv", worst_error), ("ron_ohm", worst_ron)]
 
 

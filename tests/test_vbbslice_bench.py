@@ -19,11 +19,12 @@ OFFSET_MV  = 0.004                  # drop that leakage adds at both loads
 ERRORS_MV  = (-0.5, 0.5)            # VBP and VBN error at every code not named
 RON_OHM    = (300.0, 250.0)         # PMOS and NMOS at every code not named
 OFF_NA     = 1.25
+SUPPLY_UA  = 104.0
 
 
-def lines(errors=None, ron=None, vdd=VDD):
-    """Deck lines of a sweep; errors and ron by code override the defaults."""
-    errors, ron = errors or {}, ron or {}
+def lines(errors=None, ron=None, vdd=VDD, supply=None):
+    """Deck lines of a sweep; errors, ron and supply by code override the defaults."""
+    errors, ron, supply = errors or {}, ron or {}, supply or {}
     found = []
     for code in range(8):
         perror, nerror = errors.get(code, ERRORS_MV)
@@ -34,7 +35,8 @@ def lines(errors=None, ron=None, vdd=VDD):
             pdrop = pmos * ppass * 1e-3 + OFFSET_MV
             ndrop = nmos * npass * 1e-3 + OFFSET_MV
             values = (vdd, ptap + 1e-3 * perror, ntap + 1e-3 * nerror, ptap, ntap,
-                      pdrop, ndrop, ppass, npass, OFF_NA * (1 + code / 8))
+                      pdrop, ndrop, ppass, npass, OFF_NA * (1 + code / 8),
+                      supply.get(code, SUPPLY_UA))
             found.append(f"{code} {load} " + " ".join(f"{value:.10g}" for value in values))
     return found
 
@@ -134,7 +136,7 @@ def replaced(number, text):
 
 def test_failed_measure_fails(tmp_path):
     row = lines()[7].split()
-    fails(tmp_path, replaced(7, " ".join(row[:-3])), "code 3 load 3 has 7 of 10 values")
+    fails(tmp_path, replaced(7, " ".join(row[:-3])), "code 3 load 3 has 8 of 11 values")
 
 
 def test_missing_code_fails(tmp_path):
@@ -149,7 +151,7 @@ def test_missing_load_fails(tmp_path):
 def test_garbled_line_fails(tmp_path):
     row = lines()[4].split()
     garbled = " ".join([*row[:4], "V", *row[4:]])
-    fails(tmp_path, replaced(4, garbled), f"'{garbled}' is not a code, a load and 10 values")
+    fails(tmp_path, replaced(4, garbled), f"'{garbled}' is not a code, a load and 11 values")
 
 
 def test_line_without_code_fails(tmp_path):
@@ -210,3 +212,15 @@ def test_no_tap_file_named_fails():
     code, found, message = run_post(POST)
     assert code != 0
     assert "SIGNOFF_DIR" in message
+
+
+# the supply current is the largest over the codes, in either order
+@pytest.mark.parametrize("supply, largest", [({2: 110.0, 6: 105.0}, 110.0),
+                                             ({2: 105.0, 6: 110.0}, 110.0)])
+def test_supply_current_is_the_largest(tmp_path, supply, largest):
+    assert figures(tmp_path, lines(supply=supply))["supply_ua"] == pytest.approx(largest)
+
+
+def test_supply_not_delivering_fails(tmp_path):
+    fails(tmp_path, lines(supply={code: -1.0 for code in range(8)}),
+          "the supply delivers -1 uA, not a ladder current")

@@ -371,6 +371,22 @@ def test_bias_nets_by_hand(runs, known, name):
     assert not wrong, f"{name}: " + "; ".join(wrong)
 
 
+# The supply feeds the 33 segments in series and, through the ladder, the two
+# loads of 1 uA, which add at most 2 % at 104 uA.
+SUPPLY_BAND = 0.03
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_supply_current_by_hand(runs, known, name):
+    segment = segment_ohm(known[name])
+    points = runs[name]["points"]
+    for code in range(8):
+        point = points[code, FIRST]
+        hand = 1e6 * point.vdd / (STEPS * segment)
+        print(f"  {name} code {code}: supply {point.supply_ua:.3f} uA, hand {hand:.3f} uA")
+        assert agrees(point.supply_ua, hand, SUPPLY_BAND), (code, point.supply_ua, hand)
+
+
 # a doubled or halved load, or a P tap read as an N tap, must leave the band
 @pytest.mark.parametrize("name", CORNERS)
 def test_tap_band_rejects_faults(runs, known, name):

@@ -101,7 +101,7 @@ that a post script of its own turns into the printed figures.
 | bias | benches/bias.sp | FO4 delay of icvara_inv_1 by code, bias.speedup_pct and bias.least_step_pct |
 | junction | benches/junction.sp | well junction current of icvara_inv_1 per um of drawn width by code, junction.na_per_um at code 7 |
 | ring | benches/ring.sp | frequency of the bias ring block by code, ring.speedup_pct and ring.least_step_pct |
-| vbbslice | benches/vbbslice.sp | VBP, VBN and both pass devices' on-resistance by code, vbbslice.tap_error_mv, vbbslice.ron_ohm and vbbslice.off_junction_na |
+| vbbslice | benches/vbbslice.sp | VBP, VBN and both pass devices' on-resistance by code, vbbslice.tap_error_mv, vbbslice.ron_ohm, vbbslice.off_junction_na and vbbslice.supply_ua |
 
 The vbbslice bench chains icvara_vbbhead_1, seven icvara_vbbslice_1 and
 icvara_vbbspan_1 into one island's ladder, with the kit's isolbox sized as in
@@ -116,7 +116,8 @@ device at the worst code, and the head at code 0 counts as well.
 vbbslice.off_junction_na is the sum of the bias pin currents of the head and
 the six off slices at code 7, each taken by its size. It holds the off pass
 devices' channel leakage as well as their junction current. The datasheet takes it at 125 C with `--at temp=125` at
-tt_b0. tests/test_vbbslice_figures.py holds the taps to a hand calculation
+tt_b0. vbbslice.supply_ua is the largest supply current over the codes, the
+ladder's static current with the two loads. tests/test_vbbslice_figures.py holds the taps to a hand calculation
 from the kit's rppd model and the on-resistance to one selected slice run
 alone. It needs the extracted netlists of the three Vbb cells
 (`signoff extract signoff/icvara.toml icvara_vbbhead_1 icvara_vbbslice_1
