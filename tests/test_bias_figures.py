@@ -3,20 +3,17 @@
 # =============================================================================
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from icvara.characterise import CharacterisationError, corners, header, kit
+from icvara.characterise import CharacterisationError, corners, header
 from icvara.spice import SpiceError, measures
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_ngspice
 from test_characterise_figures import kit_model, number
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -36,8 +33,6 @@ CODES      = (4, 7)
 WORKERS    = 4
 TIMEOUT_S  = 600                    # ends a hung run; the slowest deck takes about 15 s
 DEVICE     = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
-ERROR      = re.compile(r"^\s*(error\b|fatal\b)|failed!?$|no such vector|simulation\(s\) aborted|"
-                        r"timestep too small|unable to open|undefined parameter", re.I)
 
 # The bench's speed-up was 0.981 of the ring's f7/f0 - 1 at both corners
 # (10.85 against 11.06 % at tt, 10.98 against 11.19 % at ss).
@@ -76,8 +71,6 @@ SUBSTRATE_SHUNTS = 4
 
 def simulate(deck, corner, folder, temp=None):
     """A bench deck on the characteriser's model header, one thread, own folder."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
     if not NETLIST.is_file():
         pytest.fail(f"no extracted netlist {NETLIST}; run signoff extract first")
     try:
@@ -90,25 +83,9 @@ def simulate(deck, corner, folder, temp=None):
             pytest.fail(f"the model header of {corner.name} has {len(places)} .temp lines")
         models[places[0]] = f".temp {temp:g}"
 
-    folder.mkdir(parents=True)
     title, *body = deck.read_text().splitlines()
     lines = [title, *models, f".param vdd={corner.vdd:g}", f'.include "{NETLIST}"', *body]
-    (folder / deck.name).write_text("\n".join(lines) + "\n")
-    shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", folder)
-
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, env=environment, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran past {TIMEOUT_S} s on {deck.name} at {corner.name}; see {folder}")
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        pytest.fail(f"ngspice failed on {deck.name} at {corner.name} (exit {result.returncode}): "
-                    f"{errors[:3]}; see {folder}")
-    return log
+    return run_ngspice(lines, deck.name, folder, corner.name, TIMEOUT_S)
 
 
 def bench_delays(path):

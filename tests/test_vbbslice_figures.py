@@ -2,10 +2,8 @@
 #  test_vbbslice_figures.py : Vbb slice bench figures, second opinions
 # =============================================================================
 
-import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -16,7 +14,7 @@ import pytest
 from icvara import cdl
 from icvara.characterise import CharacterisationError, corners, header, kit, ports
 
-from conftest import ROOT
+from conftest import ROOT, run_ngspice
 
 sys.path.insert(0, str(ROOT / "benches"))
 import vbbslice_post  # noqa: E402
@@ -33,8 +31,6 @@ LOAD_A    = FIRST * 1e-6
 DROPS_V   = (0.3e-3, 0.9e-3)            # forced tap-to-bias drops, about the bench's own
 WORKERS   = 2
 TIMEOUT_S = 300                         # ends a hung run; the bench takes about 6 s
-ERROR     = re.compile(r"^\s*(error\b|fatal\b)|failed!?$|no such vector|simulation\(s\) aborted|"
-                       r"timestep too small|unable to open|undefined parameter", re.I)
 
 # r3_cmc's own reference temperature, which the kit's rppd card leaves at its
 # default
@@ -91,32 +87,12 @@ def simulate(title, body, corner, folder):
 
 def run_deck(title, body, corner, folder):
     """A deck on the characteriser's model header, one thread, own folder."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
     try:
         models = header(corner)
     except CharacterisationError as error:
         pytest.fail(str(error))
-
-    folder.mkdir(parents=True)
     lines = [title, *models, f".param vdd={corner.vdd:g}", *body]
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", folder)
-
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, env=environment, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran past {TIMEOUT_S} s at {corner.name}; see {folder}")
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        pytest.fail(f"ngspice failed at {corner.name} (exit {result.returncode}): "
-                    f"{errors[:3]}; see {folder}")
-    return log
+    return run_ngspice(lines, "deck.sp", folder, corner.name, TIMEOUT_S)
 
 
 def bench_points(folder):
