@@ -9,8 +9,8 @@
 .SUBCKT icvara_vbbhead_1 SEL PB NT VDD VSS VBP VBN
 *.PININFO SEL:I PB:B NT:B VDD:B VSS:B VBP:B VBN:B
 * ladder segments
-XRP VDD PB VBP rppd w=0.8u l=0.815u b=0 m=1
-XRN NT VSS VBP rppd w=0.8u l=0.815u b=0 m=1
+XRP VDD PB VBP rppd w=0.63u l=0.585u b=0 m=1
+XRN NT VSS VBP rppd w=0.63u l=0.585u b=0 m=1
 * select inverter
 MN0 SELB SEL VSS VBN sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MP0 SELB SEL VDD VBP sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1

@@ -16,6 +16,7 @@ def test_span_draws_seventeen_unit_segments():
     text = build.script(CELL, ROOT / "cells")
     assert text.count("rect pres ") == 17
     assert text.count("property MASKHINTS_EXTBLOCK") == 1
+    assert text.count("cut  dnwell") + text.count("cut dnwell") == 1
 
 
 def test_chain_runs_from_t_to_b():
@@ -24,20 +25,21 @@ def test_chain_runs_from_t_to_b():
     assert [device.name for device in order] == [f"XR{k}" for k in range(17)]
 
 
-@pytest.mark.parametrize("case", ["span_w_at.cdl", "span_l_at.cdl"])
+@pytest.mark.parametrize("case", ["span_w_at.cdl", "span_l_at.cdl", "span_l_long.cdl"])
 def test_segment_at_its_limit_draws(schematics, case):
     assert "rect pres " in build.script(CELL, schematics(case, CELL))
 
 
 @pytest.mark.parametrize("case, message", [
     ("span_sixteen.cdl",            "exactly 17 rppd segments"),
-    ("span_mixed_size.cdl",         "must be the unit segment, got 0.8/0.815 0.8/0.82"),
+    ("span_mixed_size.cdl",         "must be the unit segment, got 0.63/0.585 0.63/0.59"),
     ("span_body_vbn.cdl",           "XR3 body must be on VBP"),
     ("span_branch.cdl",             "net S4 breaks it"),
     ("span_bent.cdl",               "XR0 must be one straight segment"),
     ("span_w_under.cdl",            "under Rppd.a"),
-    ("span_w_past.cdl",             "more than 25 sites hold"),
-    ("span_l_past.cdl",             "does not fit over the NWell band"),
+    ("span_w_past.cdl",             "more than 40 sites hold"),
+    ("span_l_short.cdl",            "leaves its end pads within M1.e of the VDD rail"),
+    ("span_l_past.cdl",             "leaves the nBuLay the kit derives under the NWell band"),
     ("garbled_rppd_two_nets.cdl",   "resistor needs two ends, a body net"),
     ("garbled_rppd_no_length.cdl",  "resistor XR0 has no l="),
 ])
@@ -49,4 +51,4 @@ def test_bad_span_schematic_fails(schematics, capsys, case, message):
 
 def test_segment_contacts_keep_the_salblock_space():
     assert ladder.head_length() == pytest.approx(0.43)
-    assert ladder.footprint(0.8, 0.815) == pytest.approx((0.8, 1.675))
+    assert ladder.footprint(0.63, 0.585) == pytest.approx((0.63, 1.445))

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from ..magic import LayoutError
-from ..template import RULES
+from ..template import GRID, RULES, TEMPLATE
 
 MODEL = "rppd"
 
@@ -13,14 +13,24 @@ MODEL = "rppd"
 RPPD_WIDTH     = 0.50    # Rppd.a
 SALBLOCK_CONT  = 0.20    # Rppd.c, SalBlock to Cont, min and max
 EXTBLOCK_GROW  = 0.18    # EXTBlock past the resistor poly, as Magic's own rule draws it
+M1_WIDE_SPACE  = 0.22    # M1.e, a pad and its strap run parallel to the VDD rail
+SPACE          = 0.48    # side by side, as the kit's rppd generator spaces them
+
+# The kit's KLayout LVS deck takes no poly resistor whose body lies over
+# drawn nBuLay (res_derivations.lvs, polyres_exclude), so each body stands in
+# a slot of the cell's nBuLay.  The slot must lie inside the nBuLay that the
+# kit's DRC derives 1.0 um inside the NWell band, so that the derived and
+# drawn layers together leave no notch (NBL.b).
+DERIVED_INSET  = 1.00
 
 
 @dataclass(frozen=True)
 class Segment:
-    """A vertical unit segment whose poly starts at (x, y): the two Metal1
-    end pads, lower first, and the outline of its poly."""
+    """A vertical unit segment across the VDD rail: its two Metal1 end pads,
+    lower first, the outline of its poly and of its body."""
     pads: tuple
     poly: tuple
+    body: tuple
 
     @property
     def bottom(self):
@@ -61,6 +71,31 @@ def footprint(width, length):
     return width, round(length + 2 * head_length(), 6)
 
 
+def fits(cell, length, template=TEMPLATE):
+    """Refuse a body that does not cross the VDD rail with both pads clear of
+    it, or that leaves the nBuLay the kit's DRC derives under the band."""
+    t = template
+    rail = t.rail_width / 2
+    reach = SALBLOCK_CONT - RULES["M1.c1"].value        # body end to its pad's near edge
+    if length / 2 + reach < rail + M1_WIDE_SPACE - 1e-9:
+        raise LayoutError(f"{cell}: a {length} um segment leaves its end pads within "
+                          f"M1.e of the VDD rail")
+    low, high = t.nwell_band
+    if t.mid - length / 2 < low + DERIVED_INSET - 1e-9 or \
+            t.mid + length / 2 > high - DERIVED_INSET + 1e-9:
+        raise LayoutError(f"{cell}: a {length} um segment body leaves the nBuLay the kit "
+                          f"derives under the NWell band")
+
+
+def slot(script, segments, margin=0.0):
+    """Cut nBuLay from under a row of segment bodies, one slot for all."""
+    x1 = min(segment.body[0] for segment in segments) - margin
+    x2 = max(segment.body[2] for segment in segments) + margin
+    y1 = min(segment.body[1] for segment in segments)
+    y2 = max(segment.body[3] for segment in segments)
+    script.cut("dnwell", x1, y1, x2, y2)
+
+
 def extblock(script, segments):
     """One EXTBlock mask hint around a row of segments.
 
@@ -76,27 +111,28 @@ def extblock(script, segments):
                 y2 + EXTBLOCK_GROW)
 
 
-def segment(script, x, y, width, length, block=True):
-    """Draw one vertical unit segment with its poly's lower left at (x, y),
-    with its own EXTBlock unless block is false."""
+def segment(script, x, width, length, template=TEMPLATE):
+    """Draw one vertical unit segment from x, its body centred on the VDD rail
+    so that one end lies in each half of the cell.  The caller draws the
+    EXTBlock and the nBuLay slot for a row of segments."""
+    t = template
     cont = RULES["Cnt.a"].value
     enclosure = RULES["Cnt.d"].value
     cap = RULES["M1.c1"].value
     head = head_length()
-    top = round(y + length + 2 * head, 6)
+    low = round(round((t.mid - length / 2) / GRID) * GRID, 6)
+    high = round(low + length, 6)
+    y1, y2 = round(low - head, 6), round(high + head, 6)
 
-    script.rect("poly", x, y, x + width, y + head)
-    script.rect("pres", x, y + head, x + width, top - head)
-    script.rect("poly", x, top - head, x + width, top)
+    script.rect("poly", x, y1, x + width, low)
+    script.rect("pres", x, low, x + width, high)
+    script.rect("poly", x, high, x + width, y2)
 
     pads = []
-    for low in (y + enclosure, top - enclosure - cont):
-        script.rect("pc", x + enclosure, low, x + width - enclosure, low + cont)
-        pad = (x + enclosure - cap, low - cap, x + width - enclosure + cap, low + cont + cap)
+    for bottom in (y1 + enclosure, y2 - enclosure - cont):
+        script.rect("pc", x + enclosure, bottom, x + width - enclosure, bottom + cont)
+        pad = (x + enclosure - cap, bottom - cap, x + width - enclosure + cap,
+               bottom + cont + cap)
         script.rect("m1", *pad)
         pads.append(tuple(round(value, 6) for value in pad))
-
-    drawn = Segment(pads=tuple(pads), poly=(x, y, x + width, top))
-    if block:
-        extblock(script, [drawn])
-    return drawn
+    return Segment(pads=tuple(pads), poly=(x, y1, x + width, y2), body=(x, low, x + width, high))

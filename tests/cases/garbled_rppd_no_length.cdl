@@ -3,5 +3,5 @@
 ************************************************************************
 .SUBCKT icvara_vbbspan_1 T B VDD VSS VBP VBN
 *.PININFO T:B B:B VDD:B VSS:B VBP:B VBN:B
-XR0 T B VBP rppd w=0.8u
+XR0 T B VBP rppd w=0.63u
 .ENDS

@@ -3,5 +3,5 @@
 ************************************************************************
 .SUBCKT icvara_vbbspan_1 T B VDD VSS VBP VBN
 *.PININFO T:B B:B VDD:B VSS:B VBP:B VBN:B
-XR0 T B rppd w=0.8u l=0.815u
+XR0 T B rppd w=0.63u l=0.585u
 .ENDS
