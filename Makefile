@@ -9,6 +9,7 @@ CELLS   := icvara_inv_1 icvara_inv_2 icvara_nand2_1 icvara_tap_1 icvara_endcap_1
            icvara_fill_1 icvara_wellcap_1 icvara_corner_1 icvara_vbbhead_1 icvara_vbbslice_1 \
            icvara_vbbspan_1
 LOGIC   := icvara_inv_1 icvara_inv_2 icvara_nand2_1
+VBB     := icvara_vbbhead_1 icvara_vbbslice_1 icvara_vbbspan_1
 ARRAYS  := icvara_island_array
 BLOCK   := icvara_biasring
 LIBRARY := $(CELLS) $(ARRAYS)
@@ -71,10 +72,11 @@ build/block/$(BLOCK).def: block/$(BLOCK).v $(wildcard block/*.tcl) lef/icvara_si
 
 build/block/$(BLOCK).odb build/block/$(BLOCK).lef: build/block/$(BLOCK).def
 
-# routed DEF with the drawn cells and the kit's cells, as one GDS
+# routed DEF with the drawn cells and the kit's cells, as one GDS, with the
+# island's bias nets labelled on Metal3
 build/gds/$(BLOCK).gds: build/block/$(BLOCK).def icvara/blockgds.py
 	$(PYTHON) -m icvara.blockgds $< $@ --top $(BLOCK) --lef lef/icvara_site.lef \
-	  $(CELLS:%=--lef build/lef/%.lef) $(CELLS:%=--gds build/gds/%.gds)
+	  $(CELLS:%=--lef build/lef/%.lef) $(CELLS:%=--gds build/gds/%.gds) --label VBP --label VBN
 
 build/lef/$(BLOCK).lef: build/block/$(BLOCK).lef
 	@mkdir -p build/lef
@@ -110,7 +112,7 @@ isolation-arrays: cells
 
 isolation-block: block
 	$(PYTHON) -m icvara.isolation --gds build/gds/$(BLOCK).gds --cell $(BLOCK) \
-	  --schematic build/block/$(BLOCK).cdl $(LOGIC:%=--inline cells/%.cdl) \
+	  --schematic build/block/$(BLOCK).cdl $(LOGIC:%=--inline cells/%.cdl) $(VBB:%=--inline cells/%.cdl) \
 	  --include $(KIT_CDL) --out build/isolation/$(BLOCK)
 
 signoff: cells block

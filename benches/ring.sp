@@ -1,42 +1,70 @@
-* ring.sp : bias ring block frequency at every bias code
+* ring.sp : bias ring block frequency and generated bias at every code
 * ============================================================================
 
-* island nBuLay box, start-up ramp
-.param island_l  = 17.12u
-.param island_w  = 14.00u
-.param ramp      = 20p
-.param bias_code = 0
+* island nBuLay box, start-up ramp, code schedule
+.param island_l = 17.12u
+.param island_w = 40.00u
+.param ramp     = 20p
+.param dwell    = 16n
 
 * block and island isolation
-xdut VDD VSS VBP VBN EN OUT icvara_biasring
-xiso VBN VBP VSS isolbox l={island_l} w={island_w}
+* VBP and VBN are inner nets of the block, labelled in its top cell, so the
+* isolbox is joined to them by their instance path.
+xdut VDD VSS EN code7 code6 code5 code4 code3 code2 code1 code0 OUT icvara_biasring
+xiso xdut.vbn xdut.vbp VSS isolbox l={island_l} w={island_w}
 
-* supply and bias
+* supply, enable and code
 * Every source ramps up from 0 V together, EN with them, which starts the
-* ring.  An initial condition on OUT would not pass back through the buffer,
-* and the inner nets of an extracted block may not be reachable.  The code is
-* bias_code, since signoff sets the corner's own code after the deck.
-vsupply VDD 0 pwl(0 0 {ramp} {vdd})
-vground VSS 0 0
-vnwell  VBP 0 pwl(0 0 {ramp} {vdd*(1 - bias_code/33)})
-vpwell  VBN 0 pwl(0 0 {ramp} {vdd*bias_code/33})
-venable EN  0 pwl(0 0 {ramp} {vdd})
+* ring.  The one-hot code then steps from 0 to 7 on CODE[7:0], one code a
+* dwell, and the block's own generator drives VBP and VBN.
+vsupply VDD   0 pwl(0 0 {ramp} {vdd})
+vground VSS   0 0
+venable EN    0 pwl(0 0 {ramp} {vdd})
+vcode0  code0 0 pwl(0 0 {ramp} {vdd} {dwell} {vdd} {dwell + ramp} 0)
+vcode1  code1 0 pwl(0 0 {dwell} 0 {dwell + ramp} {vdd} {2*dwell} {vdd} {2*dwell + ramp} 0)
+vcode2  code2 0 pwl(0 0 {2*dwell} 0 {2*dwell + ramp} {vdd} {3*dwell} {vdd} {3*dwell + ramp} 0)
+vcode3  code3 0 pwl(0 0 {3*dwell} 0 {3*dwell + ramp} {vdd} {4*dwell} {vdd} {4*dwell + ramp} 0)
+vcode4  code4 0 pwl(0 0 {4*dwell} 0 {4*dwell + ramp} {vdd} {5*dwell} {vdd} {5*dwell + ramp} 0)
+vcode5  code5 0 pwl(0 0 {5*dwell} 0 {5*dwell + ramp} {vdd} {6*dwell} {vdd} {6*dwell + ramp} 0)
+vcode6  code6 0 pwl(0 0 {6*dwell} 0 {6*dwell + ramp} {vdd} {7*dwell} {vdd} {7*dwell + ramp} 0)
+vcode7  code7 0 pwl(0 0 {7*dwell} 0 {7*dwell + ramp} {vdd})
 
 .control
 set num_threads=1
-echo > ring_frequencies.txt
+set wr_singlescale
+echo > ring_codes.txt
 
-* five periods after 2 ns of start-up, codes 0 to 7
+* dwell of each code, given to the sources, and the wait before its periods
+let dwell  = 16n
+let settle = 8n
+let stop   = 8 * dwell
+alterparam dwell = $&dwell
+reset
+tran 2p $&stop
+
+let supply = v(vdd)[length(time) - 1]
+let half   = 0.5 * supply
+echo vdd $&supply >> ring_codes.txt
+
+* five periods at OUT and the mean bias over them, each code
 foreach code 0 1 2 3 4 5 6 7
-  alterparam bias_code=$code
-  reset
-  tran 2p 12n
-  let half = 0.5 * v(vdd)[length(time) - 1]
-  meas tran edge_first when v(out)=$&half rise=1 td=2n
-  meas tran edge_last  when v(out)=$&half rise=6 td=2n
+  let start = $code * dwell + settle
+  let limit = ($code + 1) * dwell
+  meas tran edge_first when v(out)=$&half rise=1 td=$&start
+  meas tran edge_last  when v(out)=$&half rise=6 td=$&start
   let frequency = 5 / (edge_last - edge_first) / 1e9
+  meas tran bias_p avg v(xdut.vbp) from=$&edge_first to=$&edge_last
+  meas tran bias_n avg v(xdut.vbn) from=$&edge_first to=$&edge_last
   echo freq_b{$code}_ghz = $&frequency
-  echo $code $&frequency >> ring_frequencies.txt
+  if edge_last < limit
+    echo $code $&frequency $&bias_p $&bias_n >> ring_codes.txt
+  else
+    echo $code past_dwell >> ring_codes.txt
+  end
 end
+
+* bias waveforms of the run, from which the post script takes the step from
+* code 3 to code 4
+wrdata ring_step.txt v(code4) v(code5) v(xdut.vbp) v(xdut.vbn) v(out)
 .endc
 .end

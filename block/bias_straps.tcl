@@ -3,9 +3,10 @@
 # ============================================================================
 
 # pdngen cannot connect the Metal2 bias rails (PDN-0112), because they are
-# cell pins and not followpins, so the straps, their via stacks and the block
-# pins are drawn here as special wiring.  Each strap runs from the die's lower
-# edge, where its pin is, to the top of the island.
+# cell pins and not followpins, so the straps and their via stacks are drawn
+# here as special wiring.  VBP and VBN are the generator's own nets and no
+# block pins, so each strap spans only the double rows, and blockgds.py
+# labels each net on a Metal3 landing.
 
 set metal3 [$tech findLayer Metal3]
 set metal4 [$tech findLayer Metal4]
@@ -15,9 +16,9 @@ foreach via {via2 via3} {
     if {[set $via] eq "NULL"} { error "bias straps: the tech LEF has no [string toupper $via] via" }
 }
 
-# rails of each net in a double row, and strap centres at both island ends
+# rails of each net in a double row, and strap centres in from both island ends
 set bias_rails   [dict create VBN {1.26 6.30} VBP {2.78 4.78}]
-set bias_straps  [dict create VBN {3.60 15.12} VBP {4.40 14.32}]
+set strap_inset  [dict create VBN 0.24 VBP 1.04]
 set strap_width  0.40
 set landing      {0.80 0.20}
 
@@ -27,9 +28,10 @@ foreach name {VBN VBP} {
     $net setSpecial
     set swire [odb::dbSWire_create $net ROUTED]
 
-    foreach x [dict get $bias_straps $name] {
+    set inset [dict get $strap_inset $name]
+    foreach x [list [expr {$island_x1 + $inset}] [expr {$island_x2 - $inset}]] {
         set half [expr {$strap_width / 2}]
-        odb::dbSBox_create $swire $metal4 [um [expr {$x - $half}]] 0 \
+        odb::dbSBox_create $swire $metal4 [um [expr {$x - $half}]] [um $island_y1] \
             [um [expr {$x + $half}]] [um $island_y2] STRIPE
 
         # Metal3 landing, drawn because the vias' own Metal3 is under the minimum area
@@ -45,14 +47,4 @@ foreach name {VBN VBP} {
             }
         }
     }
-
-    # block pin on the lower end of the left strap
-    set bterm [$block findBTerm $name]
-    $bterm setSigType [$net getSigType]
-    foreach bpin [$bterm getBPins] { odb::dbBPin_destroy $bpin }
-    set bpin [odb::dbBPin_create $bterm]
-    set x [lindex [dict get $bias_straps $name] 0]
-    odb::dbBox_create $bpin $metal4 [um [expr {$x - $strap_width / 2}]] 0 \
-        [um [expr {$x + $strap_width / 2}]] [um $strap_width]
-    $bpin setPlacementStatus FIRM
 }

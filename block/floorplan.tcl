@@ -5,24 +5,25 @@
 # Sites of 0.48 um and rows of 3.78 um.  One kit row lies below the island and
 # three above it.  The island spans two double rows, with a ring row of its
 # own above and below, and its cells start 1.44 um inside the core so the
-# endcaps' ring (1.00 um past their outer edge) stays in the core.
+# endcaps' ring (1.00 um past their outer edge) stays in the core.  Its width
+# is that of its wider double row (island.tcl).
 set site_width  0.48
 set row_height  3.78
 
-set core_x1     1.92
-set core_y1     3.78
-set core_x2     16.80
-set core_y2     41.58
-set die_x2      18.72
-set die_y2      45.36
-
 set island_x1   3.36
-set island_x2   15.36
+set island_x2   [expr {$island_x1 + [island_width]}]
 set island_y1   11.34
 set island_y2   26.46
 set ring_below  7.56
 set ring_above  26.46
 set double_rows [list $island_y1 [expr {$island_y1 + 2 * $row_height}]]
+
+set core_x1     1.92
+set core_y1     3.78
+set core_x2     [expr {$island_x2 + 1.44}]
+set core_y2     41.58
+set die_x2      [expr {$core_x2 + 1.92}]
+set die_y2      45.36
 
 # The domain gap is one row, so it removes the two rows that the ring rows
 # take and keeps the kit rows that abut them.
@@ -66,10 +67,9 @@ proc island_rows {} {
 
 # ring rows on the single-height ring site
 set ring_site  [find_site icvara_sh]
-set ring_sites [expr {round(($island_x2 - $island_x1) / $site_width)}]
 foreach {name y orient} [list RING_BELOW $ring_below MX RING_ABOVE $ring_above R0] {
     odb::dbRow_create $block $name $ring_site [um $island_x1] [um $y] $orient HORIZONTAL \
-        $ring_sites [um $site_width]
+        $island_sites [um $site_width]
 }
 
 # The ring rows join the island's region, so the kit cells are fenced out of them.
@@ -88,7 +88,7 @@ proc report_rows {} {
     }
 }
 
-# kit buffer start and output pin, above the island on the right
-set buffer_start [list 12.00 [expr {$ring_above + $row_height}]]
+# output buffer start above the driver, and the EN and OUT pins on the left
+set buffer_start [list 5.76 [expr {$ring_above + $row_height}]]
 set out_pin_y    32.13
 set en_pin_y     15.21

@@ -24,7 +24,8 @@ read_lef $kit/lef/sg13g2_tech.lef
 read_lef $kit/lef/sg13g2_stdcell.lef
 read_lef $root/lef/icvara_site.lef
 foreach cell {icvara_inv_1 icvara_inv_2 icvara_nand2_1 icvara_tap_1 icvara_endcap_1
-              icvara_fill_1 icvara_wellcap_1 icvara_corner_1} {
+              icvara_fill_1 icvara_wellcap_1 icvara_corner_1 icvara_vbbhead_1
+              icvara_vbbslice_1 icvara_vbbspan_1} {
     read_lef $root/build/lef/$cell.lef
 }
 read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -44,6 +45,7 @@ proc um {value} { return [expr {round($value * $::dbu)}] }
 #  Floorplan
 # ----------------------------------------------------------------------------
 
+source $here/island.tcl
 source $here/floorplan.tcl
 lap floorplan
 
@@ -51,7 +53,7 @@ lap floorplan
 #  Island
 # ----------------------------------------------------------------------------
 
-source $here/island.tcl
+place_island
 lap island
 
 # ----------------------------------------------------------------------------
@@ -68,13 +70,34 @@ lap supplies
 #  Kit cells and pins
 # ----------------------------------------------------------------------------
 
-place_pin -pin_name OUT -layer Metal3 -location [list $die_x2 $out_pin_y] \
-    -pin_size {0.40 0.40} -force_to_die_boundary
+# Each code buffer starts under or over its generator cell, in the kit row
+# next to that cell's double row, and detailed_placement makes it legal.
+place_inst -name buffer -location $buffer_start -orientation MX -status PLACED
+foreach code {0 1 2 3 4 5 6 7} cell {head slice1 slice2 slice3 slice4 slice5 slice6 slice7} {
+    set box [[$block findInst $cell] getBBox]
+    set x [expr {round(([$box xMin] + [$box xMax]) / 2.0 / [um $site_width]) * $site_width}]
+    if {[$box yMin] == [um [lindex $double_rows 0]]} {
+        place_inst -name code$code -location [list $x $core_y1] -orientation R0 -status PLACED
+    } else {
+        place_inst -name code$code -location [list $x [expr {$ring_above + $row_height}]] \
+            -orientation MX -status PLACED
+    }
+}
+detailed_placement
+
+# pins: EN and OUT on the left edge, each code bit on the edge nearest its buffer
 place_pin -pin_name EN -layer Metal3 -location [list 0 $en_pin_y] \
     -pin_size {0.40 0.40} -force_to_die_boundary
+place_pin -pin_name OUT -layer Metal3 -location [list 0 $out_pin_y] \
+    -pin_size {0.40 0.40} -force_to_die_boundary
+foreach code {0 1 2 3 4 5 6 7} {
+    set box [[$block findInst code$code] getBBox]
+    set x [expr {([$box xMin] + [$box xMax]) / 2.0 / $dbu}]
+    set y [expr {[$box yMin] < [um $island_y1] ? 0 : $die_y2}]
+    place_pin -pin_name CODE\[$code\] -layer Metal2 -location [list $x $y] \
+        -pin_size {0.40 0.40} -force_to_die_boundary
+}
 
-place_inst -name buffer -location $buffer_start -orientation MX -status PLACED
-detailed_placement
 filler_placement {sg13g2_fill_2 sg13g2_fill_1}
 source $here/check_placement.tcl
 remove_island_fillers
@@ -102,6 +125,11 @@ lap detailed_route
 write_db  $out/$design.odb
 write_def $out/$design.def
 write_verilog $out/$design.final.v
+
+# The abstract writer gives a supply net with no block pin a PIN of its vias
+# and landings, so VBP and VBN, inner nets of the island, are made signal
+# nets for it and come out as obstructions.
+foreach name {VBN VBP} { [$block findNet $name] setSigType SIGNAL }
 write_abstract_lef -bloat_occupied_layers $out/$design.lef
 lap write
 

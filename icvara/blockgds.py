@@ -13,6 +13,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 STDCELL = KIT / "libs.ref/sg13g2_stdcell"
 TECH = KIT / "libs.tech/klayout/tech"
 
+# inner nets are labelled on this metal, on a wire of their own
+LABEL_METAL = "Metal3"
+NET_KEY     = "net"
+
 
 class BlockGdsError(RuntimeError):
     pass
@@ -32,6 +36,7 @@ def read_routed(def_path, lef_paths):
     config.produce_regions = False
     config.produce_blockages = False
     config.produce_obstructions = False
+    config.net_property_name = NET_KEY
 
     layout = db.Layout()
     try:
@@ -41,11 +46,50 @@ def read_routed(def_path, lef_paths):
     return layout
 
 
-def merge(def_path, top_name, lef_paths, gds_paths):
+def map_layers(metal):
+    """GDS layer and datatype of the metal's routing and of its labels."""
+    path = TECH / "sg13g2.map"
+    if not path.is_file():
+        raise BlockGdsError(f"{path}: layer map not found")
+    wiring = label = None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4 or line.startswith("#"):
+            continue
+        name, purposes, layer, datatype = fields
+        if name == metal and "SPNET" in purposes.split(","):
+            wiring = (int(layer), int(datatype))
+        elif name == "NAME" and purposes == f"{metal}/PIN":
+            label = (int(layer), int(datatype))
+    if wiring is None or label is None:
+        raise BlockGdsError(f"{path}: no special wiring or label layer for {metal}")
+    return wiring, label
+
+
+def net_labels(layout, top, def_path, nets):
+    """A text for each net, at the centre of its lowest, then leftmost, wire
+    on the label metal."""
+    wiring, label = map_layers(LABEL_METAL)
+    index = layout.find_layer(*wiring)
+    texts = []
+    for net in nets:
+        boxes = []
+        if index is not None:
+            boxes = [shape.bbox() for shape in top.shapes(index).each()
+                     if shape.property(NET_KEY) == net]
+        if not boxes:
+            raise BlockGdsError(f"{def_path}: net {net} has no {LABEL_METAL} wire to label")
+        box = min(boxes, key=lambda box: (box.bottom, box.left))
+        texts.append(db.Text(net, db.Trans(box.center().to_v())))
+    return label, texts
+
+
+def merge(def_path, top_name, lef_paths, gds_paths, labels=()):
     layout = read_routed(def_path, lef_paths)
     top = layout.cell(top_name)
     if top is None:
         raise BlockGdsError(f"{def_path}: no top cell {top_name}")
+    label_layer, texts = net_labels(layout, top, def_path, labels)
 
     # abstracts out, drawn cells in (the vias stay as the DEF drew them)
     abstracts = set()
@@ -66,6 +110,9 @@ def merge(def_path, top_name, lef_paths, gds_paths):
                    if cell.name in abstracts and cell.is_empty())
     if empty:
         raise BlockGdsError("no layout for " + ", ".join(empty))
+    texts_layer = merged.layer(*label_layer)
+    for text in texts:
+        merged.top_cell().shapes(texts_layer).insert(text)
     return merged
 
 
@@ -76,6 +123,8 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--lef", type=Path, action="append", default=[])
     parser.add_argument("--gds", type=Path, action="append", default=[])
+    parser.add_argument("--label", action="append", default=[],
+                        help=f"internal net to label on {LABEL_METAL} in the top cell")
     args = parser.parse_args(argv)
 
     lefs = [STDCELL / "lef/sg13g2_tech.lef", STDCELL / "lef/sg13g2_stdcell.lef"] + args.lef
@@ -85,7 +134,7 @@ def main(argv=None):
             print(f"blockgds: missing {path}", file=sys.stderr)
             return 1
     try:
-        layout = merge(args.def_path, args.top, lefs, gds)
+        layout = merge(args.def_path, args.top, lefs, gds, args.label)
     except BlockGdsError as error:
         print(f"blockgds: {error}", file=sys.stderr)
         return 1

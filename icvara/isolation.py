@@ -15,7 +15,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .cdl import logical_lines
+from .cdl import RES_MODELS, logical_lines
 
 # -----------------------------------------------------------------------------
 #  Settings
@@ -474,12 +474,28 @@ def inline(text, cells, source):
         prefix = words[0][1:]
         wiring = dict(zip(ports, nets[:-1]))
         for device in body:
-            if device[0][0] not in "Mm":
-                raise NetlistError(f"{source}: {nets[-1]} holds '{' '.join(device)}', which "
-                                   f"cannot be inlined")
-            terminals = [wiring.get(net, f"{prefix}_{net}") for net in device[1:5]]
-            out.append(" ".join([f"M{prefix}_{device[0][1:]}", *terminals, *device[5:]]))
+            out.append(inlined_device(device, prefix, wiring, nets[-1], source))
     return "\n".join(out) + "\n"
+
+
+def inlined_device(device, prefix, wiring, cell, source):
+    """One MOSFET or poly resistor line of a cell, written into the top.
+
+    The cells call rppd as a subcircuit (X), as ngspice's model is one, and
+    the kit deck reads a poly resistor only as an R element with its body
+    net ahead of the model (R1 A B SUB rppd w=... l=...)."""
+    def net(name):
+        return wiring.get(name, f"{prefix}_{name}")
+
+    if device[0][0] in "Mm":
+        terminals = [net(name) for name in device[1:5]]
+        return " ".join([f"M{prefix}_{device[0][1:]}", *terminals, *device[5:]])
+    nets = [word for word in device[1:] if "=" not in word]
+    if device[0][0] in "Xx" and len(nets) == 4 and nets[3] in RES_MODELS \
+            and device[1:5] == nets:
+        terminals = [net(name) for name in nets[:3]]
+        return " ".join([f"R{prefix}_{device[0][1:]}", *terminals, nets[3], *device[5:]])
+    raise NetlistError(f"{source}: {cell} holds '{' '.join(device)}', which cannot be inlined")
 
 
 def joined_schematic(schematic, includes, out, inlined=()):

@@ -19,13 +19,26 @@ def at_root(monkeypatch):
 
 def test_bias_ring_pin_order(at_root):
     lines = blockcdl.render(NETLIST).splitlines()
-    assert ".SUBCKT icvara_biasring VDD VSS VBP VBN EN OUT" in lines
-    assert "*.PININFO VBP:I VBN:I EN:I OUT:O VDD:B VSS:B" in lines
+    codes = " ".join(f"CODE[{bit}]" for bit in range(7, -1, -1))
+    assert f".SUBCKT icvara_biasring VDD VSS EN {codes} OUT" in lines
+    assert "*.PININFO EN:I " + " ".join(f"CODE[{bit}]:I" for bit in range(7, -1, -1)) + \
+        " OUT:O VDD:B VSS:B" in lines
     assert "Xenable ring[10] EN ring[0] VDD VSS VBP VBN icvara_nand2_1" in lines
     assert "Xstage1 ring[0] ring[1] VDD VSS VBP VBN icvara_inv_1" in lines
     assert "Xdriver ring[10] drive VDD VSS VBP VBN icvara_inv_2" in lines
     assert "Xbuffer OUT drive VDD VSS sg13g2_buf_1" in lines
-    assert len([line for line in lines if line.startswith("X")]) == 13
+    assert len([line for line in lines if line.startswith("X")]) == 13 + 9 + 8
+
+
+def test_generator_ladder_chain(at_root):
+    lines = blockcdl.render(NETLIST).splitlines()
+    assert "Xhead select[0] ladder_p[1] ladder_n[1] VDD VSS VBP VBN icvara_vbbhead_1" in lines
+    for code in range(1, 8):
+        assert (f"Xslice{code} select[{code}] ladder_p[{code}] ladder_p[{code + 1}] "
+                f"ladder_n[{code + 1}] ladder_n[{code}] VDD VSS VBP VBN icvara_vbbslice_1") in lines
+    assert "Xspan ladder_p[8] ladder_n[8] VDD VSS VBP VBN icvara_vbbspan_1" in lines
+    for code in range(8):
+        assert f"Xcode{code} select[{code}] CODE[{code}] VDD VSS sg13g2_buf_1" in lines
 
 
 def test_committed_cdl_is_fresh(at_root, tmp_path):
@@ -70,6 +83,23 @@ def test_bad_netlist_fails(at_root, case, message):
     with pytest.raises(blockcdl.BlockError) as error:
         blockcdl.render(CASES / case)
     assert message in str(error.value)
+
+
+# the span's schematic holds only rppd segments, which the reader must take
+def test_cell_of_resistors(at_root):
+    lines = blockcdl.render(CASES / "blockcdl_ladder.v").splitlines()
+    assert ".SUBCKT blockcdl_ladder VDD VSS TOP BOTTOM" in lines
+    assert "Xspan TOP BOTTOM VDD VSS VBP VBN icvara_vbbspan_1" in lines
+
+
+@pytest.mark.parametrize("case, message", [
+    ("span_resistor_no_l.cdl",    "icvara_vbbspan_1.cdl:5: resistor XR1 has no l="),
+    ("span_resistor_no_body.cdl", "icvara_vbbspan_1.cdl:5: resistor needs two ends, a body net"),
+])
+def test_bad_resistor_line_fails(schematics, case, message, capsys):
+    folder = schematics(case, "icvara_vbbspan_1")
+    assert blockcdl.main([str(CASES / "blockcdl_ladder.v"), "--cells", str(folder)]) == 1
+    assert message in capsys.readouterr().err
 
 
 def test_missing_netlist_fails(tmp_path, capsys):

@@ -17,7 +17,9 @@ from conftest import CASES, ROOT
 BLOCK   = "icvara_biasring"
 DEF     = ROOT / "build" / "block" / f"{BLOCK}.def"
 CELLS   = ["icvara_inv_1", "icvara_inv_2", "icvara_nand2_1", "icvara_tap_1",
-           "icvara_endcap_1", "icvara_fill_1", "icvara_wellcap_1", "icvara_corner_1"]
+           "icvara_endcap_1", "icvara_fill_1", "icvara_wellcap_1", "icvara_corner_1",
+           "icvara_vbbhead_1", "icvara_vbbslice_1", "icvara_vbbspan_1"]
+LABELS  = ["VBP", "VBN"]
 KIT     = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 KIT_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 MAP     = KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.map"
@@ -256,12 +258,14 @@ class Reference:
         return counts
 
 
-def arguments(def_path, gds_path, cells=CELLS):
+def arguments(def_path, gds_path, cells=CELLS, labels=LABELS):
     lefs = ["--lef", str(ROOT / "lef" / "icvara_site.lef")]
     for cell in CELLS:
         lefs += ["--lef", str(ROOT / "build" / "lef" / f"{cell}.lef")]
     for cell in cells:
         lefs += ["--gds", str(ROOT / "build" / "gds" / f"{cell}.gds")]
+    for net in labels:
+        lefs += ["--label", net]
     return [str(def_path), str(gds_path), "--top", BLOCK] + lefs
 
 
@@ -318,7 +322,10 @@ def test_block_matches_def(routed, tmp_path):
         if count:
             info = layout.get_info(index)
             shapes[(info.layer, info.datatype)] = count
-    assert shapes == reference.layer_counts(layer_map())
+    expected = reference.layer_counts(layer_map())
+    for label in layer_map()[("Metal3", "LABEL")]:
+        expected[label] += len(LABELS)
+    assert shapes == expected
 
 
 def test_cell_without_layout_fails(routed, tmp_path, capsys):
@@ -346,3 +353,33 @@ def test_wrong_top_cell_fails(routed, tmp_path, capsys):
     args[args.index("--top") + 1] = "icvara_missing"
     assert blockgds.main(args) == 1
     assert "no top cell icvara_missing" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+#  Labels of the island's bias nets
+# -----------------------------------------------------------------------------
+
+def test_bias_nets_labelled_on_their_metal3(routed, tmp_path):
+    gds = tmp_path / f"{BLOCK}.gds"
+    assert blockgds.main(arguments(routed, gds)) == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    (label_layer,) = layer_map()[("Metal3", "LABEL")]
+    texts = {shape.text.string: shape.text.trans.disp for shape in
+             top.shapes(layout.layer(*label_layer)).each() if shape.is_text()}
+    assert set(LABELS) <= set(texts)
+
+    # each label stands on a Metal3 box of the block's wiring
+    (metal3,) = layer_map()[("Metal3", "SPNET")]
+    region = db.Region(top.begin_shapes_rec(layout.layer(*metal3)))
+    for net in LABELS:
+        point = texts[net]
+        assert region.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
+
+
+def test_label_of_a_missing_net_fails(routed, tmp_path, capsys):
+    gds = tmp_path / "out.gds"
+    assert blockgds.main(arguments(routed, gds, labels=["VBP", "VBQ"])) == 1
+    assert "net VBQ has no Metal3 wire to label" in capsys.readouterr().err
+    assert not gds.exists()

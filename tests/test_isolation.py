@@ -418,3 +418,51 @@ def test_missing_inlined_schematic_fails(inputs, tmp_path):
     gds, schematic, out = inputs
     result = isolation.check(gds, CELL, schematic, out, inlined=[tmp_path / "none.cdl"])
     assert any("inlined schematic" in line and "not found" in line for line in result.broken)
+
+
+# The cells call rppd as a subcircuit, which the kit deck reads only as an
+# R element with its body ahead of the model.
+LADDER = """.SUBCKT ladder T B VDD VSS VBP VBN
+*.PININFO T:B B:B VDD:B VSS:B VBP:B VBN:B
+XR0 T S1 VBP rppd w=0.8u l=0.815u b=0 m=1
+XR1 S1 B VBP rppd w=0.8u l=0.815u b=0 m=1
+.ENDS
+"""
+
+LADDER_TOP = """.SUBCKT top A Z VDD VSS
+Xspan A Z VDD VSS VBP VBN ladder
+.ENDS
+"""
+
+
+def test_inline_writes_resistors_as_r_elements():
+    cells = isolation.cdl_subckts(LADDER, "ladder.cdl")
+    lines = isolation.inline(LADDER_TOP, cells, "top.cdl").splitlines()
+    assert "Rspan_R0 A span_S1 VBP rppd w=0.8u l=0.815u b=0 m=1" in lines
+    assert "Rspan_R1 span_S1 Z VBP rppd w=0.8u l=0.815u b=0 m=1" in lines
+    assert not [line for line in lines if line.startswith("X")]
+
+
+def test_inline_of_the_generator_head():
+    path = ROOT / "cells" / "icvara_vbbhead_1.cdl"
+    cells = isolation.cdl_subckts(path.read_text(), str(path))
+    top = ".SUBCKT top\nXhead select[0] ladder_p[1] ladder_n[1] VDD VSS VBP VBN icvara_vbbhead_1\n.ENDS\n"
+    lines = isolation.inline(top, cells, "top.cdl").splitlines()
+    assert "Rhead_RP VDD ladder_p[1] VBP rppd w=0.8u l=0.815u b=0 m=1" in lines
+    assert "Rhead_RN ladder_n[1] VSS VBP rppd w=0.8u l=0.815u b=0 m=1" in lines
+    assert "Mhead_PP VBP head_SELB VDD VBP sg13_lv_pmos m=8 w=1.12u l=0.13u ng=1" in lines
+    assert len(lines) == 2 + 6
+
+
+@pytest.mark.parametrize("line", [
+    "XR1 S1 B VBP nokit_res w=0.8u l=0.815u",
+    "XR1 S1 B rppd w=0.8u l=0.815u",
+    "XR1 S1 B VBP VSS rppd w=0.8u l=0.815u",
+    "XR1 S1 w=0.8u B VBP rppd l=0.815u",
+    "RR1 S1 B VBP rppd w=0.8u l=0.815u",
+])
+def test_inline_of_an_unknown_resistor_line_fails(line):
+    text = LADDER.replace("XR1 S1 B VBP rppd w=0.8u l=0.815u b=0 m=1", line)
+    cells = isolation.cdl_subckts(text, "ladder.cdl")
+    with pytest.raises(NetlistError, match="cannot be inlined"):
+        isolation.inline(LADDER_TOP, cells, "top.cdl")
