@@ -49,10 +49,12 @@ AGREEMENT = 0.01
 # -----------------------------------------------------------------------------
 
 def header(process, vdd, temp):
-    """The kit's MOS and diode models and the corner, ahead of a deck."""
+    """The kit's MOS, diode and resistor models and the corner, ahead of a deck."""
     diodes = process if process in ("ss", "ff") else "tt"
+    resistors = {"ss": "wcs", "ff": "bcs"}.get(process, "typ")
     return [f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
             f".lib {MODELS}/cornerDIO.lib dio_{diodes}",
+            f".lib {MODELS}/cornerRES.lib res_{resistors}",
             f".temp {temp}",
             f".param vdd={vdd}"]
 
@@ -258,7 +260,8 @@ def test_ring_sweep_post(ring_sweep):
                             capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_DIR": str(folder)})
     assert result.returncode == 0, result.stderr
-    found = measures(result.stdout, ["speedup_pct", "least_step_pct"])
+    found = measures(result.stdout, ["speedup_pct", "least_step_pct", "bias_error_mv",
+                                     "settle_ns"])
     print("\n" + " ".join(f"{printed[f'freq_b{code}_ghz']:.4f}" for code in CODES) + " GHz, "
           f"speed-up {found['speedup_pct']:.2f} %, least step {found['least_step_pct']:.2f} %")
     f0, f7 = printed["freq_b0_ghz"], printed["freq_b7_ghz"]

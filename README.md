@@ -80,14 +80,15 @@ internal power nor leakage per state.
 
 The benches are plain ngspice decks in benches/ that signoff runs at the
 corners of their specification rows, on the netlists that `signoff extract`
-writes. Each sets every bias code itself and writes its figures to a file
-that a post script of its own turns into the printed figures.
+writes. Each sets every bias code itself, the ring bench through the block's
+CODE inputs, and writes its figures to a file that a post script of its own
+turns into the printed figures.
 
 | Bench | Deck | Prints |
 |-------|------|--------|
 | bias | benches/bias.sp | FO4 delay of icvara_inv_1 by code, bias.speedup_pct and bias.least_step_pct |
 | junction | benches/junction.sp | well junction current of icvara_inv_1 per um of drawn width by code, junction.na_per_um at code 7 |
-| ring | benches/ring.sp | frequency of the bias ring block by code, ring.speedup_pct and ring.least_step_pct |
+| ring | benches/ring.sp | frequency and generated VBP and VBN of the bias ring block by code, ring.speedup_pct, ring.least_step_pct, ring.bias_error_mv and ring.settle_ns |
 
 `signoff sim signoff/icvara.toml BENCH --corner tt_b0` prints what a bench
 prints while working. The datasheets in doc/cells and doc/biasring.rst give
