@@ -132,8 +132,8 @@ def test_cell_outside_the_group_fails(tmp_path):
 # endcap (DPL-0008) and misses the corners.
 @pytest.mark.parametrize("name, x, y", [
     ("ring_above_left",  2880,  26460),
-    ("ring_above_right", 15360, 26460),
-    ("end_a_right",      15360, 11340),
+    ("ring_above_right", 47520, 26460),
+    ("end_a_right",      47520, 11340),
 ])
 def test_member_one_site_past_edge_fails(tmp_path, name, x, y):
     change = f"""
@@ -152,7 +152,7 @@ $inst setLocation {x} {y}
 # (its routed place) passes, and one database unit further in it overlaps.
 @pytest.mark.parametrize("x, y, inward, orient, fillers", [
     (5760,  3780,  3781,  "R0", "FILLER_0_8 FILLER_0_10"),
-    (12000, 30240, 30239, "MX", ""),
+    (5760,  30240, 30239, "MX", ""),
 ])
 def test_kit_cell_touching_edge_passes(tmp_path, x, y, inward, orient, fillers):
     code, log = run_check(tmp_path, buffer_at(x, y, orient, fillers))
@@ -166,7 +166,7 @@ def test_kit_cell_touching_edge_passes(tmp_path, x, y, inward, orient, fillers):
 
 # No kit row meets the island's left and right edges, so there the buffer
 # fails the row test, and only the intruder message is compared.
-@pytest.mark.parametrize("x, inward", [(1440, 1441), (15360, 15359)])
+@pytest.mark.parametrize("x, inward", [(1440, 1441), (47520, 47519)])
 def test_kit_cell_touching_side_is_no_intruder(tmp_path, x, inward):
     code, log = run_check(tmp_path, buffer_at(x, 26460, "R0"))
     assert "CHECK FAILED: check_placement:" in log and "placement failures" in log
@@ -214,11 +214,11 @@ def test_other_check_placement_error_fails(tmp_path):
     assert "CHECK FAILED: check_placement: DPL-0012" in log
 
 
-# the driver's jumper under the VDD strap at x = 9.44 to 10.24 um, where
+# the driver's jumper under the VDD strap at x = 10.72 to 11.52 um, where
 # pdngen's via stack on the VDD rail would short it
 def test_jumper_under_vdd_strap_fails(tmp_path):
     change = "set inst [$block findInst driver]; $inst setPlacementStatus PLACED; " \
-             "$inst setLocation 9120 18900"
+             "$inst setLocation 10560 18900"
     code, log = run_check(tmp_path, change)
     assert code == 1
     assert "check_placement: driver has Metal2 across its VDD rail under a VDD strap" in log
@@ -228,6 +228,6 @@ def test_jumper_under_vdd_strap_fails(tmp_path):
 # ends at the strap's edge
 def test_jumper_beside_vdd_strap_passes_that_test(tmp_path):
     change = "set inst [$block findInst driver]; $inst setPlacementStatus PLACED; " \
-             "$inst setLocation 8640 18900"
+             "$inst setLocation 10080 18900"
     code, log = run_check(tmp_path, change)
     assert "driver has Metal2 across its VDD rail" not in log
