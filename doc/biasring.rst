@@ -425,9 +425,51 @@ tests/test_ring_bench.py holds the post script to the closed form of an
 exponential's one-period mean.
 
 tests/test_ring_chain.py compares the tt code-0 frequency with two chains of
-the extracted cells (benches/ring_chain.sp and ring_chain_loaded.sp), whose
-stages take VBP and VBN from ideal sources. Its figures above are from the
-block with VBP and VBN as inputs and were not run again on this block.
+the extracted cells, whose stages take VBP and VBN from ideal sources. In the
+bare chain (benches/ring_chain.sp) each stage is loaded by one icvara_inv_1,
+and four stage delays are timed: an inverter between inverters (24.10 ps),
+the inverter ahead of the NAND2 (24.19 ps), the NAND2 with B held high (33.85
+ps) and the inverter after it, which takes the NAND2's slower edge (28.99 ps).
+Eight of the first and one of each other give a lap T and 1 / (2 T) = 1.787
+GHz. The loaded chain (benches/ring_chain_loaded.sp) times the second of two
+laps of the ring's eleven stages. Each ring net carries a capacitor to ground
+equal to its total capacitance in the extracted block less that of the pins
+of the extracted cells on it, and stage10 also carries the pin A capacitance
+of icvara_inv_2 in the tt code-0 Liberty (6.085 fF). That wiring is 0.42 to
+0.91 fF on ring[0] to ring[8], 1.43 fF on ring[9], which passes the driver,
+and 1.45 fF on ring[10], which runs from stage10 to the NAND2 below it and
+to the driver. The test holds the
+loaded deck with no loads to 1 % of the bare chain and the ring to 5 % of the
+loaded chain with both loads. The figures below are from one run of ``pytest
+-s tests/test_ring_chain.py``, whose ring bench gave 1.4160 GHz, as the table
+above, in 268 s.
+
+.. list-table:: Ring against the chains, tt, code 0
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Chain
+     - GHz
+     - Ring over chain
+   * - bare, 1 / (2 T)
+     - 1.7865
+     - 0.793
+   * - loaded, no loads
+     - 1.7789
+     - 0.796
+   * - loaded, driver pin only
+     - 1.6257
+     - 0.871
+   * - loaded, wiring only
+     - 1.5693
+     - 0.902
+   * - loaded, wiring and driver pin
+     - 1.4491
+     - 0.977
+
+The 2.3 % left with both loads is not explained by the loaded chain, which
+puts all wiring capacitance to ground, including the coupling between
+neighbouring ring nets that switch in opposite directions.
 
 6 Faults
 ========

@@ -26,7 +26,7 @@ def codes_of(case):
 
 
 def step_text(frequency_ghz=1.09, final=(SUPPLY * 29 / 33, SUPPLY * 4 / 33), taus=(1.0, 1.0),
-              ripple=0.006, step_ns=5.0, end_ns=18.0, moves=True, code4=True):
+              ripple=0.006, step_ns=5.0, end_ns=18.0, moves=True, code4=True, runs=True):
     """A step file as the deck writes it: time, CODE[4], CODE[5], VBP, VBN
     and OUT, with VBP and VBN settling exponentially onto final from the
     middle of CODE[4]'s 20 ps rise, a ripple at the ring frequency on both,
@@ -45,7 +45,7 @@ def step_text(frequency_ghz=1.09, final=(SUPPLY * 29 / 33, SUPPLY * 4 / 33), tau
             if time > middle:
                 away *= math.exp(-(time - middle) / tau)
             biases.append(target + sign * away + ripple * phase)
-        out = SUPPLY / 2 * (1 + phase)
+        out = SUPPLY / 2 * (1 + phase) if runs else 0.0
         lines.append(" ".join(f"{value:.9e}" for value in
                               (time * 1e-9, code4_level, code5_level, *biases, out)))
     return "\n".join(lines) + "\n"
@@ -171,6 +171,7 @@ def test_ripple_under_a_quarter_step_is_averaged_out(tmp_path):
     (step_text(moves=False),      "VBP never lies a quarter step from its final mean"),
     (step_text(code4=False),      "CODE[4] never rises"),
     (step_text(step_ns=0.2),      "less than a ring period on either side of the step"),
+    (step_text(runs=False),       "OUT does not oscillate after the step"),
     (None,                        "ring_step.txt does not exist"),
     ("0 0 0 1.2 0 0.6\n0 0 1.2 0\n", "2: 4 values, not the 6"),
     ("1e-12 0 0 1.2 0 0.6\n0 0 0 1.2 0 0.6\n", "2: time 0.0 runs back"),
