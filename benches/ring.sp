@@ -1,42 +1,94 @@
-* ring.sp : bias ring block frequency at every bias code
+* ring.sp : bias ring block frequency and generated bias at every code
 * ============================================================================
 
-* island nBuLay box, start-up ramp
-.param island_l  = 17.12u
-.param island_w  = 14.00u
-.param ramp      = 20p
-.param bias_code = 0
+* island nBuLay box, start-up ramp, code schedule
+.param island_l = 17.12u
+.param island_w = 46.16u
+.param ramp     = 20p
+.param first    = 18n
+.param dwell    = 14n
+
+* KLU factors the extracted block's matrix, which its coupling capacitors
+* make dense, about five times faster than Sparse 1.3 with the same result.
+.option klu
 
 * block and island isolation
-xdut VDD VSS VBP VBN EN OUT icvara_biasring
-xiso VBN VBP VSS isolbox l={island_l} w={island_w}
+* VBP and VBN are inner nets of the block, labelled in its top cell, so the
+* isolbox is joined to them by their instance path.
+xdut VDD VSS EN code7 code6 code5 code4 code3 code2 code1 code0 OUT icvara_biasring
+xiso xdut.vbn xdut.vbp VSS isolbox l={island_l} w={island_w}
 
-* supply and bias
+* supply, enable and code
 * Every source ramps up from 0 V together, EN with them, which starts the
-* ring.  An initial condition on OUT would not pass back through the buffer,
-* and the inner nets of an extracted block may not be reachable.  The code is
-* bias_code, since signoff sets the corner's own code after the deck.
-vsupply VDD 0 pwl(0 0 {ramp} {vdd})
-vground VSS 0 0
-vnwell  VBP 0 pwl(0 0 {ramp} {vdd*(1 - bias_code/33)})
-vpwell  VBN 0 pwl(0 0 {ramp} {vdd*bias_code/33})
-venable EN  0 pwl(0 0 {ramp} {vdd})
+* ring.  The one-hot code then steps from 0 to 7 on CODE[7:0], code 0 for the
+* first span and every other code for one dwell, and the block's own
+* generator drives VBP and VBN.
+vsupply VDD   0 pwl(0 0 {ramp} {vdd})
+vground VSS   0 0
+venable EN    0 pwl(0 0 {ramp} {vdd})
+vcode0  code0 0 pwl(0 0 {ramp} {vdd} {first} {vdd} {first + ramp} 0)
+vcode1  code1 0 pwl(0 0 {first} 0 {first + ramp} {vdd}
++                   {first + dwell} {vdd} {first + dwell + ramp} 0)
+vcode2  code2 0 pwl(0 0 {first + dwell} 0 {first + dwell + ramp} {vdd}
++                   {first + 2*dwell} {vdd} {first + 2*dwell + ramp} 0)
+vcode3  code3 0 pwl(0 0 {first + 2*dwell} 0 {first + 2*dwell + ramp} {vdd}
++                   {first + 3*dwell} {vdd} {first + 3*dwell + ramp} 0)
+vcode4  code4 0 pwl(0 0 {first + 3*dwell} 0 {first + 3*dwell + ramp} {vdd}
++                   {first + 4*dwell} {vdd} {first + 4*dwell + ramp} 0)
+vcode5  code5 0 pwl(0 0 {first + 4*dwell} 0 {first + 4*dwell + ramp} {vdd}
++                   {first + 5*dwell} {vdd} {first + 5*dwell + ramp} 0)
+vcode6  code6 0 pwl(0 0 {first + 5*dwell} 0 {first + 5*dwell + ramp} {vdd}
++                   {first + 6*dwell} {vdd} {first + 6*dwell + ramp} 0)
+vcode7  code7 0 pwl(0 0 {first + 6*dwell} 0 {first + 6*dwell + ramp} {vdd})
 
 .control
 set num_threads=1
-echo > ring_frequencies.txt
+set wr_singlescale
+echo > ring_codes.txt
 
-* five periods after 2 ns of start-up, codes 0 to 7
+* Schedule, given to the sources: code 0 waits 10 ns from power-up, every
+* later code 7 ns from its step, before its five periods, and the rest of a
+* span holds six periods down to 0.86 GHz.  The 3 ps step moved the tt code-0
+* frequency by 0.03 % against 2 ps and takes 40 % less time.
+let first   = 18n
+let dwell   = 14n
+let startup = 10n
+let settle  = 7n
+let stop    = first + 7 * dwell
+alterparam first = $&first
+alterparam dwell = $&dwell
+reset
+tran 3p $&stop
+
+let supply = v(vdd)[length(time) - 1]
+let half   = 0.5 * supply
+echo vdd $&supply >> ring_codes.txt
+
+* five periods at OUT and the mean bias over them, each code
 foreach code 0 1 2 3 4 5 6 7
-  alterparam bias_code=$code
-  reset
-  tran 2p 12n
-  let half = 0.5 * v(vdd)[length(time) - 1]
-  meas tran edge_first when v(out)=$&half rise=1 td=2n
-  meas tran edge_last  when v(out)=$&half rise=6 td=2n
+  let k = $code
+  if k = 0
+    let start = startup
+    let limit = first
+  else
+    let start = first + (k - 1) * dwell + settle
+    let limit = first + k * dwell
+  end
+  meas tran edge_first when v(out)=$&half rise=1 td=$&start
+  meas tran edge_last  when v(out)=$&half rise=6 td=$&start
   let frequency = 5 / (edge_last - edge_first) / 1e9
+  meas tran bias_p avg v(xdut.vbp) from=$&edge_first to=$&edge_last
+  meas tran bias_n avg v(xdut.vbn) from=$&edge_first to=$&edge_last
   echo freq_b{$code}_ghz = $&frequency
-  echo $code $&frequency >> ring_frequencies.txt
+  if edge_last < limit
+    echo $code $&frequency $&bias_p $&bias_n >> ring_codes.txt
+  else
+    echo $code past_dwell >> ring_codes.txt
+  end
 end
+
+* bias waveforms of the run, from which the post script takes the step from
+* code 3 to code 4
+wrdata ring_step.txt v(code4) v(code5) v(xdut.vbp) v(xdut.vbn) v(out)
 .endc
 .end
