@@ -33,12 +33,11 @@ def _tie(script, t, active, contact, x, y, rail):
     return x1, y1, x2, y2
 
 
-def draw(schematic, template=TEMPLATE):
+def ties(script, template, left, right):
+    """The four ties of a tap between left and right: an ntap1 in each NWell
+    half on the VBP rails and a p-tap in each p-well half on the VBN rails."""
     t = template
-    if schematic.devices:
-        raise LayoutError(f"{CELL}: the tap's schematic holds no device")
-    script = frame(CELL, __name__, TITLE, SITES, t, psd_band=False, lef_class="CORE WELLTAP")
-    x = t.width(SITES) / 2
+    x = (left + right) / 2
 
     # ntap1 in each NWell half, on the PMOS row
     script.group("ntap1 to the VBP rails")
@@ -54,6 +53,14 @@ def draw(schematic, template=TEMPLATE):
         # pSD stops half of pSD.b inside each side, so that two taps leave a
         # legal gap and the N+ Activ of icvara_nand2_1, 0.16 um from its side,
         # keeps pSD.d (0.18 um)
-        script.hint("PSD", PSD_SIDE, y1 - PSD_ENCLOSURE, t.width(SITES) - PSD_SIDE,
+        script.hint("PSD", left + PSD_SIDE, y1 - PSD_ENCLOSURE, right - PSD_SIDE,
                     y2 + PSD_ENCLOSURE)
+
+
+def draw(schematic, template=TEMPLATE):
+    t = template
+    if schematic.devices:
+        raise LayoutError(f"{CELL}: the tap's schematic holds no device")
+    script = frame(CELL, __name__, TITLE, SITES, t, psd_band=False, lef_class="CORE WELLTAP")
+    ties(script, t, 0, t.width(SITES))
     return script

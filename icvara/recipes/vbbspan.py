@@ -3,15 +3,21 @@
 # =============================================================================
 
 from ..magic import LayoutError
-from ..template import GRID, TEMPLATE
-from . import ladder
+from ..template import GRID, RULES, TEMPLATE
+from . import ladder, tap
 from .frame import frame
 
 CELL = "icvara_vbbspan_1"
 TITLE = "Vbb ladder span, 17 unit rppd segments in series"
 PORTS = ["T", "B", "VDD", "VSS", "VBP", "VBN"]
-SITES = 40
+SITES = 43
 SEGMENTS = 17
+
+# A tap of its own after the tenth segment keeps every run between taps in a
+# row under the tap pitch (28 sites), as a tap cell there would.
+LEFT = 10                # segments left of the tap
+TAP_SITE = 24            # first site of the tap
+MARGIN = 0.405           # resistor poly to the cell's sides and to the tap
 
 
 def chain(cell, schematic):
@@ -45,30 +51,41 @@ def chain(cell, schematic):
     return order
 
 
+def _columns(start, end, count, width, pitch):
+    """x of count columns centred between start and end, on the grid."""
+    used = (count - 1) * pitch + width
+    if used > end - start - 2 * MARGIN + 1e-9:
+        raise LayoutError(f"{CELL}: {count} columns of {width} um segments take {used:.3f} "
+                          f"um, more than the {end - start:.3f} um between "
+                          f"{start:.3f} and {end:.3f} hold")
+    left = start + round((end - start - used) / 2 / GRID) * GRID
+    return [round(left + index * pitch, 6) for index in range(count)]
+
+
 def draw(schematic, template=TEMPLATE):
     t = template
     chain(CELL, schematic)
     width, length = ladder.unit(CELL, schematic)
     ladder.fits(CELL, length, t)
     cell_width = t.width(SITES)
+    tap_x = (t.width(TAP_SITE), t.width(TAP_SITE + tap.SITES))
 
-    # one column a segment, centred in the cell
     pitch = round(width + ladder.SPACE, 6)
-    used = (SEGMENTS - 1) * pitch + width
-    if used > cell_width - ladder.SPACE + 1e-9:
-        raise LayoutError(f"{CELL}: {SEGMENTS} columns of {width} um segments take {used:.3f} "
-                          f"um, more than {SITES} sites hold")
-    left = round((cell_width - used) / 2 / GRID) * GRID
+    xs = _columns(0, tap_x[0], LEFT, width, pitch) + \
+        _columns(tap_x[1], cell_width, SEGMENTS - LEFT, width, pitch)
 
-    script = frame(CELL, __name__, TITLE, SITES, t)
+    # the tap's own columns carry no pSD band, as a tap cell's do not
+    script = frame(CELL, __name__, TITLE, SITES, t, psd_band=False)
+    for x1, x2 in ((0, tap_x[0]), (tap_x[1], cell_width)):
+        script.hint("PSD", x1, t.psd_band[0], x2, t.psd_band[1])
 
     script.group("segments")
-    segments = [ladder.segment(script, round(left + index * pitch, 6), width, length, t)
-                for index in range(SEGMENTS)]
-    ladder.extblock(script, segments)
+    segments = [ladder.segment(script, x, width, length, t) for x in xs]
+    for row in (segments[:LEFT], segments[LEFT:]):
+        ladder.extblock(script, row)
+        ladder.slot(script, row)
 
-    script.group("nBuLay slot under the bodies")
-    ladder.slot(script, segments)
+    tap.ties(script, t, *tap_x)
 
     # T enters the first segment at its lower end; the chain then alternates
     # between straps above and below the VDD rail
@@ -76,7 +93,25 @@ def draw(schematic, template=TEMPLATE):
     for index, (first, second) in enumerate(zip(segments, segments[1:])):
         end = "top" if index % 2 == 0 else "bottom"
         one, other = getattr(first, end), getattr(second, end)
+        if index == LEFT - 1:
+            continue
         script.rect("m1", one[0], one[1], other[2], one[3])
+
+    # Across the tap the strap runs on Metal2 between the VBP rails, because
+    # on Metal1 it would pass within M1.b of the tap's ntap straps.
+    script.group("strap across the tap")
+    if LEFT % 2 == 1:
+        raise LayoutError(f"{CELL}: the strap across the tap must join lower pads")
+    via = RULES["V1.a"].value
+    box = via / 2 + 0.005
+    side = via / 2 + 0.01
+    reach = via / 2 + RULES["V1.c1"].value
+    first, second = segments[LEFT - 1].bottom, segments[LEFT].bottom
+    y = round((first[1] + first[3]) / 2 / GRID) * GRID
+    centres = [round((pad[0] + pad[2]) / 2 / GRID) * GRID for pad in (first, second)]
+    for x in centres:
+        script.rect("via1", x - box, y - box, x + box, y + box)
+    script.rect("m2", centres[0] - reach, y - side, centres[1] + reach, y + side)
 
     script.group("signal pins")
     script.pin("T", "m1", *segments[0].bottom, "inout", "signal")
