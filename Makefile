@@ -14,7 +14,7 @@ ARRAYS  := icvara_island_array
 BLOCK   := icvara_biasring
 LIBRARY := $(CELLS) $(ARRAYS)
 KIT_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
-RECIPES := icvara/build.py icvara/cdl.py icvara/magic.py icvara/template.py \
+RECIPES := icvara/build.py icvara/cdl.py icvara/magic.py icvara/slot.py icvara/template.py \
            $(wildcard icvara/recipes/*.py)
 
 GDS := $(LIBRARY:%=build/gds/%.gds)
@@ -39,6 +39,7 @@ build/gds/%.gds: build/magic/%.tcl
 	  || { tail -n 20 build/log/$*.magic.log; exit 1; }
 	@test -s $@ && test -s build/lef/$*.lef \
 	  || { echo "magic wrote no GDS or LEF for $*"; tail -n 20 build/log/$*.magic.log; exit 1; }
+	$(PYTHON) -m icvara.slot $@ --cell $*
 	@sed -i '1i # $*.lef : written by Magic from magic/$*.tcl (make views)' build/lef/$*.lef
 
 # arrays read the built GDS of their cells

@@ -30,11 +30,6 @@ proc pin {name layer x1 y1 x2 y2 class use} {
     port use $use
 }
 
-proc cut {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    erase $layer
-}
-
 proc text {name layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     label $name FreeSans 0.1 0 0 0 c $layer
@@ -81,12 +76,6 @@ class CellScript:
         if x2 <= x1 or y2 <= y1:
             raise LayoutError(f"empty {layer} rectangle ({x1}, {y1}) ({x2}, {y2})")
         self._line("rect", layer, _um(x1), _um(y1), _um(x2), _um(y2))
-
-    def cut(self, layer, x1, y1, x2, y2):
-        """Erase a layer from a box drawn earlier in the script."""
-        if x2 <= x1 or y2 <= y1:
-            raise LayoutError(f"empty {layer} cut ({x1}, {y1}) ({x2}, {y2})")
-        self._line("cut", layer, _um(x1), _um(y1), _um(x2), _um(y2))
 
     def pin(self, name, layer, x1, y1, x2, y2, direction="inout", use="signal"):
         if direction not in PIN_CLASSES or use not in PIN_USES:

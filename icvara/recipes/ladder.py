@@ -17,10 +17,10 @@ M1_WIDE_SPACE  = 0.22    # M1.e, a pad and its strap run parallel to the VDD rai
 SPACE          = 0.48    # side by side, as the kit's rppd generator spaces them
 
 # The kit's KLayout LVS deck takes no poly resistor whose body lies over
-# drawn nBuLay (res_derivations.lvs, polyres_exclude), so each body stands in
-# a slot of the cell's nBuLay.  The slot must lie inside the nBuLay that the
-# kit's DRC derives 1.0 um inside the NWell band, so that the derived and
-# drawn layers together leave no notch (NBL.b).
+# drawn nBuLay, so icvara.slot cuts a slot of nBuLay under the bodies in the
+# GDS.  The slot must lie inside the nBuLay that the kit's DRC derives 1.0 um
+# inside the NWell band, so that the derived and drawn layers together leave
+# no notch (NBL.b).
 DERIVED_INSET  = 1.00
 
 
@@ -87,13 +87,14 @@ def fits(cell, length, template=TEMPLATE):
                           f"derives under the NWell band")
 
 
-def slot(script, segments, margin=0.0):
-    """Cut nBuLay from under a row of segment bodies, one slot for all."""
-    x1 = min(segment.body[0] for segment in segments) - margin
-    x2 = max(segment.body[2] for segment in segments) + margin
-    y1 = min(segment.body[1] for segment in segments)
-    y2 = max(segment.body[3] for segment in segments)
-    script.cut("dnwell", x1, y1, x2, y2)
+def clear_of_neighbours(cell, segments, width, template=TEMPLATE):
+    """Refuse a body within reach of a neighbour's nBuLay, which overhangs
+    every cell's sides by nbulay_overhang_x and would cover it in a row."""
+    reach = template.nbulay_overhang_x
+    for segment in segments:
+        if segment.body[0] < reach - 1e-9 or segment.body[2] > width - reach + 1e-9:
+            raise LayoutError(f"{cell}: an rppd body at x = {segment.body[0]:.3f} um lies "
+                              f"within {reach} um of a side, under a neighbour's nBuLay")
 
 
 def extblock(script, segments):
@@ -114,7 +115,7 @@ def extblock(script, segments):
 def segment(script, x, width, length, template=TEMPLATE):
     """Draw one vertical unit segment from x, its body centred on the VDD rail
     so that one end lies in each half of the cell.  The caller draws the
-    EXTBlock and the nBuLay slot for a row of segments."""
+    EXTBlock for a row of segments."""
     t = template
     cont = RULES["Cnt.a"].value
     enclosure = RULES["Cnt.d"].value

@@ -2,6 +2,8 @@
 #  vbbspan.py : icvara_vbbspan_1, the 17 middle segments of the ladder
 # =============================================================================
 
+import math
+
 from ..magic import LayoutError
 from ..template import GRID, RULES, TEMPLATE
 from . import ladder, tap
@@ -10,14 +12,14 @@ from .frame import frame
 CELL = "icvara_vbbspan_1"
 TITLE = "Vbb ladder span, 17 unit rppd segments in series"
 PORTS = ["T", "B", "VDD", "VSS", "VBP", "VBN"]
-SITES = 43
+SITES = 47
 SEGMENTS = 17
 
-# A tap of its own after the tenth segment keeps every run between taps in a
-# row under the tap pitch (28 sites), as a tap cell there would.
+# Ties of a tap after the tenth segment keep every run between taps in a row
+# under the tap pitch (28 sites), as a tap cell there would.
 LEFT = 10                # segments left of the tap
-TAP_SITE = 24            # first site of the tap
-MARGIN = 0.405           # resistor poly to the cell's sides and to the tap
+TAP_SITE = 26            # first site of the tap
+TAP_MARGIN = 0.405       # resistor poly to the tap's sides
 
 
 def chain(cell, schematic):
@@ -52,13 +54,13 @@ def chain(cell, schematic):
 
 
 def _columns(start, end, count, width, pitch):
-    """x of count columns centred between start and end, on the grid."""
+    """x of count columns between start and end, packed against end."""
     used = (count - 1) * pitch + width
-    if used > end - start - 2 * MARGIN + 1e-9:
+    if used > end - start + 1e-9:
         raise LayoutError(f"{CELL}: {count} columns of {width} um segments take {used:.3f} "
                           f"um, more than the {end - start:.3f} um between "
                           f"{start:.3f} and {end:.3f} hold")
-    left = start + round((end - start - used) / 2 / GRID) * GRID
+    left = math.ceil(round((end - used) / GRID, 6)) * GRID
     return [round(left + index * pitch, 6) for index in range(count)]
 
 
@@ -70,9 +72,12 @@ def draw(schematic, template=TEMPLATE):
     cell_width = t.width(SITES)
     tap_x = (t.width(TAP_SITE), t.width(TAP_SITE + tap.SITES))
 
+    # each group packed against the tap, clear of the neighbours' nBuLay
     pitch = round(width + ladder.SPACE, 6)
-    xs = _columns(0, tap_x[0], LEFT, width, pitch) + \
-        _columns(tap_x[1], cell_width, SEGMENTS - LEFT, width, pitch)
+    reach = t.nbulay_overhang_x
+    right = _columns(tap_x[1] + TAP_MARGIN, cell_width - reach, SEGMENTS - LEFT, width, pitch)
+    right = [round(x - (right[0] - tap_x[1] - TAP_MARGIN), 6) for x in right]
+    xs = _columns(reach, tap_x[0] - TAP_MARGIN, LEFT, width, pitch) + right
 
     # the tap's own columns carry no pSD band, as a tap cell's do not
     script = frame(CELL, __name__, TITLE, SITES, t, psd_band=False)
@@ -81,9 +86,9 @@ def draw(schematic, template=TEMPLATE):
 
     script.group("segments")
     segments = [ladder.segment(script, x, width, length, t) for x in xs]
+    ladder.clear_of_neighbours(CELL, segments, cell_width, t)
     for row in (segments[:LEFT], segments[LEFT:]):
         ladder.extblock(script, row)
-        ladder.slot(script, row)
 
     tap.ties(script, t, *tap_x)
 
