@@ -24,14 +24,17 @@ set row_a {
     {fill_a_0     icvara_fill_1     MX}
     {tap_a_1      icvara_tap_1      MX}
     {head         icvara_vbbhead_1  MX}
-    {slice1       icvara_vbbslice_1 MX}
     {tap_a_2      icvara_tap_1      MX}
-    {slice2       icvara_vbbslice_1 MX}
-    {slice3       icvara_vbbslice_1 MX}
+    {slice1       icvara_vbbslice_1 MX}
     {tap_a_3      icvara_tap_1      MX}
-    {slice4       icvara_vbbslice_1 MX}
-    pad
+    {slice2       icvara_vbbslice_1 MX}
     {tap_a_4      icvara_tap_1      MX}
+    {slice3       icvara_vbbslice_1 MX}
+    {tap_a_5      icvara_tap_1      MX}
+    {slice4       icvara_vbbslice_1 MX}
+    {tap_a_6      icvara_tap_1      MX}
+    pad
+    {tap_a_7      icvara_tap_1      MX}
     {end_a_right  icvara_endcap_1   R180}
 }
 set row_b {
@@ -48,11 +51,12 @@ set row_b {
     {span         icvara_vbbspan_1  MY}
     {tap_b_2      icvara_tap_1      R0}
     {slice7       icvara_vbbslice_1 MY}
-    {slice6       icvara_vbbslice_1 MY}
     {tap_b_3      icvara_tap_1      R0}
+    {slice6       icvara_vbbslice_1 MY}
+    {tap_b_4      icvara_tap_1      R0}
     {slice5       icvara_vbbslice_1 MY}
     pad
-    {tap_b_4      icvara_tap_1      R0}
+    {tap_b_5      icvara_tap_1      R0}
     {end_b_right  icvara_endcap_1   MY}
 }
 
@@ -82,22 +86,40 @@ proc row_sites {row} {
     return $sites
 }
 
+# Cells that hold the ties of a tap of their own: its first site from the
+# cell's left side as drawn, and its width (icvara/recipes/vbbspan.py).
+set own_taps {icvara_vbbspan_1 {26 2}}
+
+proc tap_run {run name} {
+    if {$run > $::max_tap_gap} {
+        error "island: $run sites without a tap at $name, more than $::max_tap_gap"
+    }
+}
+
 # Every run of cells between two taps, and between a row end and its tap,
 # is at most max_tap_gap sites.
 proc check_taps {row} {
     set run 0
     foreach entry $row {
-        lassign $entry name master
+        lassign $entry name master orient
         switch -- $master {
             icvara_tap_1 {
                 set run 0
             }
             icvara_endcap_1 {}
             default {
-                incr run [master_sites $master]
-                if {$run > $::max_tap_gap} {
-                    error "island: $run sites without a tap at $name, more than $::max_tap_gap"
+                set sites [master_sites $master]
+                if {![dict exists $::own_taps $master]} {
+                    tap_run [incr run $sites] $name
+                    continue
                 }
+                lassign [dict get $::own_taps $master] first width
+                if {$orient in {MY R180}} {
+                    set first [expr {$sites - $first - $width}]
+                }
+                tap_run [incr run $first] $name
+                set run [expr {$sites - $first - $width}]
+                tap_run $run $name
             }
         }
     }

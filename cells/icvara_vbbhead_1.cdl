@@ -3,7 +3,8 @@
 ************************************************************************
 * The code-0 slice: its P segment starts at the VDD rail and its N
 * segment ends at the VSS rail inside the cell, so the router never has
-* to reach a ladder end on a supply net.  With SEL high it drives VDD
+* to reach a ladder end on a supply net.  Both segments are drawn as in
+* the slice, as columns across the VDD rail.  With SEL high it drives VDD
 * onto VBP and VSS onto VBN.
 
 .SUBCKT icvara_vbbhead_1 SEL PB NT VDD VSS VBP VBN

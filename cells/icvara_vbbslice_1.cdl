@@ -4,7 +4,8 @@
 * Slice k carries the P segment from P tap k (PT) to P tap k+1 (PB) and
 * the N segment from N tap k+1 (NT) to N tap k (NB).  With SEL high it
 * drives P tap k onto VBP and N tap k onto VBN.  Each segment is the
-* library's unit rppd of 350 ohm, drawn over the NWell band.
+* library's unit rppd of 348 ohm at tt, drawn as a column across the VDD
+* rail with its body in a slot of the nBuLay and one end in each half.
 
 .SUBCKT icvara_vbbslice_1 SEL PT PB NT NB VDD VSS VBP VBN
 *.PININFO SEL:I PT:B PB:B NT:B NB:B VDD:B VSS:B VBP:B VBN:B

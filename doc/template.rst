@@ -41,7 +41,8 @@ the kit rules named beside them whenever a recipe runs. All values are in um.
      - y = 1.60 to 5.96, full cell width
      - pSD.c, pSD.j (which also meets pSD.d)
    * - nBuLay
-     - whole cell, 1.00 past each side, 0.84 past top and bottom
+     - whole cell, 1.00 past each side, 0.84 past top and bottom, with a slot
+       under the rppd bodies of the Vbb cells (section 4)
      - nmosi.b, NBL.b
    * - NMOS row
      - y = 0.40 to 1.14 and 6.42 to 7.16
@@ -301,6 +302,17 @@ technology gives. None of them moves a template value.
 - nBuLay is drawn on Magic's dnwell layer. Magic also writes nBuLay under any
   NWell that holds an ntap1, which in icvara_tap_1 lies inside the drawn
   nBuLay.
+- The kit's KLayout LVS deck takes no poly resistor whose body lies over
+  drawn nBuLay, so the body of every rppd segment of the Vbb cells stands in
+  a slot of nBuLay. Each segment crosses the VDD rail with its body under the
+  rail, inside the nBuLay that the kit's DRC derives 1.0 um inside the NWell
+  band, so the derived and drawn layers together leave no hole (NBL.a,
+  NBL.b). Bodies side by side share one slot, because the NWell over nBuLay
+  between two slots would be narrower than nmosi.d allows. The slots are cut
+  in the GDS after Magic has written it (icvara/slot.py, run by make), because
+  Magic writes nBuLay over any NWell that holds an ntap1, as the span's own
+  tap does. A body keeps 1.0 um from the cell's sides, where a neighbour's
+  nBuLay overhang reaches.
 - Magic generates pSD only around P+ diffusion. The pSD band and the pSD
   around the p-taps are therefore given as mask hints (the MASKHINTS_PSD
   property), which Magic adds to its pSD output.

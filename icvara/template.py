@@ -57,6 +57,10 @@ RULES = {rule.name: rule for rule in (
     # (tests/test_template.py compares them with every schematic).
     Rule("row.nmos", 0.74, "room for the widest NMOS the library draws"),
     Rule("row.pmos", 1.12, "room for the widest PMOS the library draws"),
+    # Library limit, not a kit rule: the unit rppd segment of the Vbb ladder
+    # crosses the VDD rail, and its end pads keep M1.e only up to this rail
+    # width (tests/test_template.py checks it against ladder.fits).
+    Rule("rail.vdd", 0.44, "widest VDD rail that the unit ladder segment's pads clear"),
 )}
 
 # sg13g2_stdcell cells: NWell past the cell edge, and N+ Activ nearest to it
@@ -161,6 +165,11 @@ def check(template=TEMPLATE):
         if not _on_grid(value):
             problems.append(f"grid.half: {what} is {value:.4f} um, off the {GRID} um grid "
                             f"({why})")
+
+    if t.rail_width > RULES["rail.vdd"].value + 1e-9:
+        problems.append(f"rail.vdd: supply rail width is {t.rail_width:.3f} um, the unit "
+                        f"ladder segment allows {RULES['rail.vdd'].value:.3f} um "
+                        f"({RULES['rail.vdd'].text})")
 
     # rows in their halves, each with room for the widest device of its kind
     _at_least(problems, "row.nmos", round(nmos_high - nmos_low, 6), "NMOS row height")

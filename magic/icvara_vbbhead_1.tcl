@@ -26,41 +26,41 @@ proc text {name layer x1 y1 x2 y2} {
 drc off
 load icvara_vbbhead_1 -silent
 
-property FIXED_BBOX  "0 0 5.760 7.560"
+property FIXED_BBOX  "0 0 7.200 7.560"
 property LEFclass    "CORE"
 property LEFsite     "icvara_dh"
 property LEFsymmetry "X Y"
-property MASKHINTS_EXTBLOCK "4.220 1.505 5.380 3.540 4.220 4.020 5.380 6.055"
-property MASKHINTS_PSD "0.000 1.600 5.760 5.960"
+property MASKHINTS_EXTBLOCK "3.880 2.880 5.980 4.685"
+property MASKHINTS_PSD "0.000 1.600 7.200 5.960"
 
 # supply rails
-rect m1   0.000 -0.220 5.760 0.220
-pin  VSS  m1   0.000 -0.220 5.760 0.220 inout ground
-rect m1   0.000  3.560 5.760 4.000
-pin  VDD  m1   0.000  3.560 5.760 4.000 inout power
-rect m1   0.000  7.340 5.760 7.780
-pin  VSS  m1   0.000  7.340 5.760 7.780 inout ground
+rect m1   0.000 -0.220 7.200 0.220
+pin  VSS  m1   0.000 -0.220 7.200 0.220 inout ground
+rect m1   0.000  3.560 7.200 4.000
+pin  VDD  m1   0.000  3.560 7.200 4.000 inout power
+rect m1   0.000  7.340 7.200 7.780
+pin  VSS  m1   0.000  7.340 7.200 7.780 inout ground
 
 # wells
-rect dnwell -1.000 -0.840 6.760 8.400
-rect nwell  -0.920  1.530 6.680 6.030
-rect pwell   0.000  0.000 5.760 1.530
-rect pwell   0.000  6.030 5.760 7.560
+rect dnwell -1.000 -0.840 8.200 8.400
+rect nwell  -0.920  1.530 8.120 6.030
+rect pwell   0.000  0.000 7.200 1.530
+rect pwell   0.000  6.030 7.200 7.560
 
 # well labels
-pin  VBP  nwell 2.780 4.805 2.980 5.005 inout power
-text VBN  pwell 2.780 1.235 2.980 1.435
-text VBN  pwell 2.780 6.125 2.980 6.325
+pin  VBP  nwell 3.500 4.805 3.700 5.005 inout power
+text VBN  pwell 3.500 1.235 3.700 1.435
+text VBN  pwell 3.500 6.125 3.700 6.325
 
 # bias rails
-rect m2   0.000 1.160 5.760 1.360
-pin  VBN  m2   0.000 1.160 5.760 1.360 inout ground
-rect m2   0.000 6.200 5.760 6.400
-pin  VBN  m2   0.000 6.200 5.760 6.400 inout ground
-rect m2   0.000 2.680 5.760 2.880
-pin  VBP  m2   0.000 2.680 5.760 2.880 inout power
-rect m2   0.000 4.680 5.760 4.880
-pin  VBP  m2   0.000 4.680 5.760 4.880 inout power
+rect m2   0.000 1.160 7.200 1.360
+pin  VBN  m2   0.000 1.160 7.200 1.360 inout ground
+rect m2   0.000 6.200 7.200 6.400
+pin  VBN  m2   0.000 6.200 7.200 6.400 inout ground
+rect m2   0.000 2.680 7.200 2.880
+pin  VBP  m2   0.000 2.680 7.200 2.880 inout power
+rect m2   0.000 4.680 7.200 4.880
+pin  VBP  m2   0.000 4.680 7.200 4.880 inout power
 
 # select inverter
 rect ndiff 0.300 0.400 1.110 1.140
@@ -87,20 +87,20 @@ rect poly  0.950 2.030 1.250 2.330
 rect poly  1.250 2.115 3.320 2.245
 
 # ladder segments
-rect poly 4.400 1.685 5.200 2.115
-rect pres 4.400 2.115 5.200 2.930
-rect poly 4.400 2.930 5.200 3.360
-rect pc   4.470 1.755 5.130 1.915
-rect m1   4.420 1.705 5.180 1.965
-rect pc   4.470 3.130 5.130 3.290
-rect m1   4.420 3.080 5.180 3.340
-rect poly 4.400 4.200 5.200 4.630
-rect pres 4.400 4.630 5.200 5.445
-rect poly 4.400 5.445 5.200 5.875
-rect pc   4.470 4.270 5.130 4.430
-rect m1   4.420 4.220 5.180 4.480
-rect pc   4.470 5.645 5.130 5.805
-rect m1   4.420 5.595 5.180 5.855
+rect poly 4.060 3.060 4.690 3.490
+rect pres 4.060 3.490 4.690 4.075
+rect poly 4.060 4.075 4.690 4.505
+rect pc   4.130 3.130 4.620 3.290
+rect m1   4.080 3.080 4.670 3.340
+rect pc   4.130 4.275 4.620 4.435
+rect m1   4.080 4.225 4.670 4.485
+rect poly 5.170 3.060 5.800 3.490
+rect pres 5.170 3.490 5.800 4.075
+rect poly 5.170 4.075 5.800 4.505
+rect pc   5.240 3.130 5.730 3.290
+rect m1   5.190 3.080 5.780 3.340
+rect pc   5.240 4.275 5.730 4.435
+rect m1   5.190 4.225 5.780 4.485
 
 # contacts
 rect ndc  0.370 0.470 0.530 1.070
@@ -146,8 +146,8 @@ rect m1   3.405 1.115 3.615 1.405
 rect m1   3.940 0.000 4.100 1.870
 rect m1   4.450 0.470 4.610 1.405
 rect m1   4.425 1.115 4.635 1.405
-rect m1   1.900 1.610 5.180 1.870
-rect m1   4.420 1.610 5.180 1.965
+rect m1   1.900 1.610 5.780 1.870
+rect m1   5.100 1.610 5.780 3.340
 
 # pass PMOS metal1
 rect m1   1.390 2.490 1.550 3.780
@@ -164,13 +164,11 @@ rect m1   2.895 2.635 3.105 2.925
 rect m1   2.895 4.635 3.105 4.925
 rect m1   3.430 2.490 3.590 3.780
 rect m1   3.430 3.780 3.590 5.070
-rect m1   3.430 4.220 4.420 4.480
-rect m1   4.420 3.780 5.180 4.480
+rect m1   3.430 4.225 4.080 4.485
+rect m1   4.080 3.780 4.670 4.485
 
-# NT wire
-rect m1   4.030 2.050 4.240 3.340
-rect m1   4.030 3.080 4.420 3.340
-rect m1   3.660 2.050 4.240 2.310
+# ladder pins
+rect m1   5.100 4.225 5.780 4.485
 
 # vias
 rect via1 1.370 1.160 1.570 1.360
@@ -184,8 +182,8 @@ rect via1 2.900 4.680 3.100 4.880
 
 # signal pins
 pin  SEL  m1   0.300 1.640 0.660 1.900 input signal
-pin  PB   m1   4.420 5.595 5.180 5.855 inout signal
-pin  NT   m1   3.660 2.050 4.240 2.310 inout signal
+pin  PB   m1   4.080 3.080 4.670 3.340 inout signal
+pin  NT   m1   5.100 4.225 5.780 4.485 inout signal
 
 # views
 select top cell

@@ -60,15 +60,20 @@ END, TAP = "end icvara_endcap_1 R0", "tap icvara_tap_1 R0"
 # 32 sites and a pad between two taps, for the row that is not tested
 SHORT = [END, TAP, *[f"c{index} icvara_inv_1 R0" for index in range(8)], TAP, "pad", TAP, END]
 
+# 84 sites and a pad, for the row that is not tested beside a row with the span
+LONG = [END, TAP, *[f"c{index} icvara_inv_1 R0" for index in range(8)], TAP,
+        *[f"d{index} icvara_inv_1 R0" for index in range(8)], TAP,
+        *[f"e{index} icvara_inv_1 R0" for index in range(8)], TAP, "pad", TAP, END]
+
 
 # -----------------------------------------------------------------------------
 #  Widths
 # -----------------------------------------------------------------------------
 
-def test_block_plan_is_92_sites(tmp_path):
+def test_block_plan_is_125_sites(tmp_path):
     code, log = run_plan(tmp_path, "")
     assert code == 0 and "PLAN PASSED" in log, log[-2000:]
-    assert "RESULT 44.16 92" in log
+    assert "RESULT 60.0 125" in log
 
 
 def test_wider_row_sets_the_width(tmp_path):
@@ -105,18 +110,46 @@ def test_tap_gap_at_and_past_28_sites(tmp_path, fills, passes):
         assert code == 1 and "29 sites without a tap at fill1, more than 28" in log, log[-2000:]
 
 
-# the span and a slice make 37 sites, in either order and in either row
-@pytest.mark.parametrize("order", [("span", "slice"), ("slice", "span")])
+# The span's own tap stands 26 sites from its left side as drawn: after it
+# 19 sites and a slice make 34, a slice and the 26 before it make 41.
+@pytest.mark.parametrize("order, says", [(("span", "slice"), "34 sites without a tap at slice"),
+                                         (("slice", "span"), "41 sites without a tap at span")])
 @pytest.mark.parametrize("row", ["a", "b"])
-def test_generator_cells_need_a_tap_between(tmp_path, order, row):
+def test_generator_cells_need_a_tap_between(tmp_path, order, says, row):
     cells = {"span": "span icvara_vbbspan_1 R0", "slice": "slice icvara_vbbslice_1 R0"}
     long_row = [END, TAP, *(cells[name] for name in order), "pad", TAP, END]
-    change = rows(long_row, SHORT) if row == "a" else rows(SHORT, long_row)
+    change = rows(long_row, LONG) if row == "a" else rows(LONG, long_row)
     code, log = run_plan(tmp_path, change)
-    assert code == 1 and f"37 sites without a tap at {order[1]}" in log, log[-2000:]
+    assert code == 1 and says in log, log[-2000:]
+
+
+# Fills beside the span up to 28 sites on the side of its own tap that they
+# join, 26 on the left as drawn and 19 mirrored, pass; one more fails.
+@pytest.mark.parametrize("orient, before, after, says", [
+    ("R0", 2, 0, None), ("R0", 3, 0, "29 sites without a tap at span"),
+    ("R0", 0, 9, None), ("R0", 0, 10, "29 sites without a tap at fill9"),
+    ("MY", 9, 0, None), ("MY", 10, 0, "29 sites without a tap at span"),
+    ("MY", 0, 2, None), ("MY", 0, 3, "29 sites without a tap at fill2"),
+])
+def test_span_own_tap_splits_the_run(tmp_path, orient, before, after, says):
+    head = [f"lead{index} icvara_fill_1 R0" for index in range(before)]
+    tail = [f"fill{index} icvara_fill_1 R0" for index in range(after)]
+    long_row = [END, TAP, *head, f"span icvara_vbbspan_1 {orient}", *tail, TAP, "pad", TAP, END]
+    code, log = run_plan(tmp_path, rows(long_row, LONG))
+    if says is None:
+        assert code == 0 and "PLAN PASSED" in log, log[-2000:]
+    else:
+        assert code == 1 and says in log, log[-2000:]
 
 
 def test_cells_before_the_first_tap_count(tmp_path):
     change = rows([END, *inverters(10, "a"), TAP, "pad", END], SHORT)
     code, log = run_plan(tmp_path, change)
     assert code == 1 and "30 sites without a tap at a9" in log, log[-2000:]
+
+
+# the block script knows where the span's own tap stands
+def test_span_tap_sites_match_the_recipe():
+    from icvara.recipes import tap, vbbspan
+    text = (ROOT / "block" / "island.tcl").read_text()
+    assert f"set own_taps {{{vbbspan.CELL} {{{vbbspan.TAP_SITE} {tap.SITES}}}}}" in text

@@ -7,7 +7,8 @@ import re
 import pytest
 
 from icvara import build, cdl
-from icvara.recipes import RECIPES
+from icvara.magic import LayoutError
+from icvara.recipes import RECIPES, ladder
 from icvara.template import RULES, TEMPLATE, check, checked, replace
 
 from conftest import ROOT
@@ -53,6 +54,7 @@ PAST_A_RULE = [
     ("row.nmos",  {"nmos_row": (0.405, 1.14)}),
     ("row.pmos",  {"pmos_row": (2.405, 3.52)}),
     ("grid.half: half a supply rail", {"rail_width": 0.445}),
+    ("rail.vdd",  {"rail_width": 0.45, "vbp_rails": (2.775, 4.785)}),
     ("grid.half: half a site",        {"site_width": 0.485}),
     ("grid.half: half the ring",      {"ring_width": 1.005}),
     ("grid.half: the VBN label",      {"nmos_row": (0.395, 1.135), "nbulay_overhang_y": 0.845}),
@@ -93,7 +95,7 @@ AT_A_RULE = [
     {"cap_nbulay_overhang": 0.26},
     {"nmos_row": (0.40, 1.14)},
     {"pmos_row": (2.39, 3.51)},
-    {"rail_width": 0.45, "vbp_rails": (2.775, 4.785)},
+    {"rail_width": 0.43, "vbp_rails": (2.785, 4.775)},
     {"bias_rail_width": 0.21, "vbp_rails": (2.775, 4.785)},
     {"bias_rail_width": 0.28, "vbp_rails": (2.74, 4.82)},
     {"site_width": 0.49},
@@ -135,6 +137,16 @@ def test_row_rule_is_the_widest_device_drawn(rule, model):
               for device in cdl.read(ROOT / "cells" / f"{cell}.cdl", cell).devices
               if device.model == model]
     assert max(widths) == RULES[rule].value
+
+
+# rail.vdd is the widest rail whose M1.e room the unit segment's pads keep
+def test_vdd_rail_rule_is_the_widest_the_unit_segment_clears():
+    cell = "icvara_vbbspan_1"
+    _, length = ladder.unit(cell, cdl.read(ROOT / "cells" / f"{cell}.cdl", cell))
+    limit = RULES["rail.vdd"].value
+    ladder.fits(cell, length, replace(TEMPLATE, rail_width=limit))
+    with pytest.raises(LayoutError, match="within M1.e of the VDD rail"):
+        ladder.fits(cell, length, replace(TEMPLATE, rail_width=limit + 0.01))
 
 
 def test_rails_mirror_about_vdd():

@@ -461,10 +461,10 @@ def test_garbled_bench_output_fails(tmp_path):
 
 
 def test_segment_by_hand_against_kit_values(known):
-    # rsh 260 ohm, 0.815 um over 0.812 um, two ends of 35e-6 / 0.8e-6 ohm, 2 K below TNOM_C
+    # rsh 260 ohm, 0.585 um over 0.642 um, two ends of 35e-6 / 0.63e-6 ohm, 2 K below TNOM_C
     rise = 25 - TNOM_C
-    hand = 260 * 0.815 / 0.812 * (1 + 170e-6 * rise + 0.4e-6 * rise ** 2) \
-        + 2 * 43.75 * (1 - 950e-6 * rise)
+    hand = 260 * 0.585 / 0.642 * (1 + 170e-6 * rise + 0.4e-6 * rise ** 2) \
+        + 2 * 35e-6 / 0.63e-6 * (1 - 950e-6 * rise)
     assert segment_ohm(known["tt_b0"]) == pytest.approx(hand, rel=1e-9)
 
 

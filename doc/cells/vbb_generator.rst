@@ -12,9 +12,11 @@ Vbb Generator: icvara_vbbhead_1, icvara_vbbslice_1, icvara_vbbspan_1
 Each island has a Vbb generator of its own. A ladder of 33 equal rppd
 segments runs from VDD to VSS, and code k connects P tap k to the island's
 n-well bias VBP and N tap k to its p-well bias VBN, so VBP sits at
-VDD (1 - k/33) and VBN at VDD k/33. Every segment is the same unit, 0.8 by
-0.815 um of unsalicided p+ poly (350 ohm at tt and 25 C), drawn over the
-NWell band, so the division holds over process and temperature.
+VDD (1 - k/33) and VBN at VDD k/33. Every segment is the same unit, 0.63 by
+0.585 um of unsalicided p+ poly (348 ohm at tt and 25 C), so the division
+holds over process and temperature. Each segment is a column across the VDD
+rail with one end pad in each half, and its body lies in a slot of the
+nBuLay, because the kit's LVS deck takes no poly resistor over drawn nBuLay.
 
 A generator is one icvara_vbbhead_1 (code 0), seven icvara_vbbslice_1 (codes
 1 to 7) and one icvara_vbbspan_1, which holds the 17 middle segments. Slice
@@ -72,11 +74,11 @@ LEF. VDD, VSS, VBP and VBN are the template's rails.
    * - head, slice
      - PB
      - inout
-     - 4.42 to 5.18 by 5.595 to 5.855
+     - 4.08 to 4.67 by 3.08 to 3.34
    * - head, slice
      - NT
      - inout
-     - 3.66 to 4.24 by 2.05 to 2.31
+     - 5.10 to 5.78 by 4.225 to 4.485
    * - slice
      - PT
      - inout
@@ -84,19 +86,19 @@ LEF. VDD, VSS, VBP and VBN are the template's rails.
    * - slice
      - NB
      - inout
-     - 4.42 to 5.18 by 1.61 to 1.965
+     - 5.10 to 5.78 by 1.61 to 3.34
    * - span
      - T
      - inout
-     - 1.78 to 2.54 by 3.08 to 3.34
+     - 0.665 to 1.255 by 3.08 to 3.34
    * - span
      - B
      - inout
-     - 0.50 to 1.26 by 5.595 to 5.855
+     - 18.425 to 19.015 by 4.225 to 4.485
 
-The head and the slice are 12 sites (5.76 by 7.56 um, 43.546 um2) and the
-span is 25 sites (12.00 by 7.56 um, 90.72 um2), so a generator takes 8 head
-and slice cells and one span, 439.1 um2. Their Liberty groups carry the pins
+The head and the slice are 13 sites (6.24 by 7.56 um, 47.174 um2) and the
+span is 41 sites (19.68 by 7.56 um, 148.78 um2), so a generator takes 8 head
+and slice cells and one span, 526.2 um2. Their Liberty groups carry the pins
 and their capacitance and dont_use, and no arcs.
 
 2 Tap Voltages

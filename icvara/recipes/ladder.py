@@ -15,6 +15,7 @@ SALBLOCK_CONT  = 0.20    # Rppd.c, SalBlock to Cont, min and max
 EXTBLOCK_GROW  = 0.18    # EXTBlock past the resistor poly, as Magic's own rule draws it
 M1_WIDE_SPACE  = 0.22    # M1.e, a pad and its strap run parallel to the VDD rail
 SPACE          = 0.48    # side by side, as the kit's rppd generator spaces them
+SALBLOCK_GROW  = 0.20    # SalBlock past the resistor poly's long sides, as Magic draws it
 
 # The kit's KLayout LVS deck takes no poly resistor whose body lies over
 # drawn nBuLay, so icvara.slot cuts a slot of nBuLay under the bodies in the

@@ -14,7 +14,7 @@ from .inv import devices, fit_rows, half
 CELL = "icvara_vbbslice_1"
 TITLE = "Vbb generator slice, codes 1 to 7"
 PORTS = ["SEL", "PT", "PB", "NT", "NB", "VDD", "VSS", "VBP", "VBN"]
-SITES = 12
+SITES = 15
 
 # pass PMOS four fingers a PMOS row on shared gate lines, pass NMOS all in
 # the lower NMOS row
@@ -26,12 +26,7 @@ ACTIVE_SPACE     = 0.21    # Act.b
 POLY_SPACE       = 0.18    # Gat.b
 POLY_TO_ACTIVE   = 0.07    # Gat.d
 PC_TO_ACTIVE     = 0.14    # Cnt.e
-SALBLOCK_SPACE   = 0.42    # Sal.b
 SALBLOCK_TO_GATE = 0.20    # Sal.d, to unrelated Activ or GatPoly
-SALBLOCK_GROW    = 0.20    # SalBlock past the resistor poly, as Magic draws it
-RPPD_PSD         = 0.18    # Rppd.b
-PSD_TO_NGATE     = 0.30    # pSD.j
-M1_LONG_SPACE    = 0.22    # M1.e, Metal1 space along a parallel run over 1.0 um
 
 # Metal1 sizes: a pad as icvara_inv_1's input pad, a wire wide enough for a
 # Via1 and its side enclosure
@@ -161,8 +156,16 @@ def _snap(value):
     return round(round(value / GRID) * GRID, 6)
 
 
-def _snap_down(value):
-    return round(math.floor(value / GRID + 1e-6) * GRID, 6)
+def _snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 6)
+
+
+def _on_site(box, template):
+    """A pin box grown in x to hold the nearest site line with PAD_HALF
+    either side, where the router drops its Via1."""
+    x1, y1, x2, y2 = box
+    line = round((x1 + x2) / 2 / template.site_width) * template.site_width
+    return (min(x1, _snap(line - PAD_HALF)), y1, max(x2, _snap(line + PAD_HALF)), y2)
 
 
 # -----------------------------------------------------------------------------
@@ -170,10 +173,10 @@ def _snap_down(value):
 # -----------------------------------------------------------------------------
 
 def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied=False):
-    """The slice with the P segment over the upper PMOS row and the N segment
-    over the lower one, both in one column at the right.  With tied set the
-    P segment and the pass PMOS start on the VDD rail and the N segment and
-    the pass NMOS end on the VSS rail, so PT and NB have no pin."""
+    """The slice with its P and N segments in two columns across the VDD rail,
+    right of the PMOS rows.  With tied set the P segment and the pass PMOS
+    start on the VDD rail and the N segment and the pass NMOS end on the VSS
+    rail, so PT and NB have no pin."""
     t = template
     parts = _devices(cell, schematic, tied)
     fit_rows(cell, ((parts.pass_n, t.nmos_row), (parts.pass_p, t.pmos_row)))
@@ -205,41 +208,29 @@ def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied
     p_top = contact_strip(p_span) if tied else p_short
     n_strip = contact_strip((n_act[0] + enclosure, n_act[1] - enclosure))
 
-    # Metal1 tracks in the lower channel, from the top: the track of the NT
-    # pad and the SELB contact, as high as the contact may sit under the PMOS
-    # rows, then the NB bar.  The VBN drains take their Via1 on the rail, or
-    # below the NB bar with a Metal2 stub up to a rail that lies higher.
+    # Metal1 tracks in the lower channel, from the top: the track of the
+    # SELB contact, as high as the contact may sit under the PMOS rows, then
+    # the NB bar.  The VBN drains take their Via1 on the rail, or below the
+    # NB bar with a Metal2 stub up to a rail that lies higher.
     lowest = min(p_act[0], inverter.diffusions[1][1][1])
     pc_y = _snap(lowest - max(PC_TO_ACTIVE, POLY_TO_ACTIVE + poly_enc) - cont / 2)
     track = (round(pc_y - PAD / 2, 6), round(pc_y + PAD / 2, 6))
     if track[1] + gap_m1 > min(p_short[0], p_top[0]) + 1e-9:
-        raise LayoutError(f"{cell}: no room for the NT and SELB track under the PMOS row")
+        raise LayoutError(f"{cell}: no room for the SELB track under the PMOS row")
     nb_bar = (round(track[0] - gap_m1 - PAD, 6), round(track[0] - gap_m1, 6))
     if nb_bar[0] < n_strip[1] + gap_m1 - 1e-9:
         raise LayoutError(f"{cell}: no room for the NB bar above the NMOS row")
     vbn_via = min(t.vbn_rails[0], round(nb_bar[0] - gap_m1 - reach, 6))
 
-    # The near pad keeps M1.e (0.22 um) from the VDD rail, not M1.b, because
-    # the pad and the wire joined to it run along the rail for over 1 um.
-    poly_width, poly_length = ladder.footprint(unit_width, unit_length)
-    poly_top = round(t.mid - rail - M1_LONG_SPACE + poly_enc - m1_cap, 6)
-    poly_bottom = round(poly_top - poly_length, 6)
-    floor = max(t.nwell_band[0], n_act[1] + PSD_TO_NGATE + RPPD_PSD)
-    if poly_bottom < floor - 1e-9:
-        raise LayoutError(f"{cell}: a {unit_width}/{unit_length} um segment is "
-                          f"{poly_length} um of poly, more than the "
-                          f"{round(poly_top - floor, 6)} um of a NWell half")
-
-    # segment column, centred on the site grid
-    outer = prow.strips[-1]
-    least = max(prow.active[2] + SALBLOCK_GROW + SALBLOCK_TO_GATE,
-                outer + WIRE / 2 + 2 * gap_m1 + WIRE - (poly_enc - m1_cap))
-    centre = -(-(least + poly_width / 2) // t.site_width) * t.site_width
-    column = _snap_down(centre - poly_width / 2)
-    edge = SALBLOCK_SPACE / 2 + SALBLOCK_GROW
-    if column + poly_width + edge > width + 1e-9:
-        raise LayoutError(f"{cell}: the segments need {round(column + poly_width + edge, 3)} "
-                          f"um, more than the {sites} sites of {width} um")
+    # segment columns across the VDD rail right of the PMOS rows, P then N,
+    # their SalBlock Sal.d clear of the PMOS Activ
+    ladder.fits(cell, unit_length, t)
+    p_column = _snap_up(prow.active[2] + ladder.SALBLOCK_GROW + SALBLOCK_TO_GATE)
+    n_column = round(p_column + unit_width + ladder.SPACE, 6)
+    need = round(n_column + unit_width + t.nbulay_overhang_x, 6)
+    if need > width + 1e-9:
+        raise LayoutError(f"{cell}: the segments need {need:.3f} um, more than the "
+                          f"{sites} sites of {width} um")
 
     script = frame(cell, generator, title, sites, t)
 
@@ -271,8 +262,10 @@ def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied
     script.rect("poly", pc_poly[2], selb_bar[0], prow.gates[-1][1], selb_bar[1])
 
     script.group("ladder segments")
-    n_seg = ladder.segment(script, column, poly_bottom, unit_width, unit_length)
-    p_seg = ladder.segment(script, column, t.mirror(poly_top), unit_width, unit_length)
+    p_seg = ladder.segment(script, p_column, unit_width, unit_length, t)
+    n_seg = ladder.segment(script, n_column, unit_width, unit_length, t)
+    ladder.extblock(script, [p_seg, n_seg])
+    ladder.clear_of_neighbours(cell, [p_seg, n_seg], width, t)
 
     script.group("contacts")
     for layer, box in inverter.contacts:
@@ -309,9 +302,8 @@ def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied
             low = 0 if tied else n_strip[0]
             script.rect("m1", x - half_cont, low, x + half_cont, nb_bar[1])
     sources = nrow.strips[1::2]
-    pad_x = (n_seg.bottom[0], n_seg.bottom[2])
-    script.rect("m1", sources[0] - half_cont, nb_bar[0], pad_x[1], nb_bar[1])
-    nb_box = (pad_x[0], nb_bar[0], pad_x[1], n_seg.bottom[3])
+    nb_box = _on_site((n_seg.bottom[0], nb_bar[0], n_seg.bottom[2], n_seg.bottom[3]), t)
+    script.rect("m1", sources[0] - half_cont, nb_bar[0], nb_box[2], nb_bar[1])
     script.rect("m1", *nb_box)
 
     script.group("pass PMOS metal1")
@@ -338,8 +330,9 @@ def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied
                 script.rect("m1", *box)
             jumpers.append((jumper_vias, m2))
 
-    # P segment's near pad
-    near = p_seg.bottom
+    # P segment's upper pad, on PT or on the VDD rail
+    near = p_seg.top
+    outer = prow.strips[-1]
     script.rect("m1", outer - half_cont, near[1], near[0], near[3])
     if tied:
         script.rect("m1", near[0], t.mid, near[2], near[3])
@@ -354,14 +347,12 @@ def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied
             script.rect("m1", x - half_cont, t.mirror(p_top[1]), x + half_cont, pt_bar[3])
         script.rect("m1", *pt_bar)
 
-    script.group("NT wire")
-    near = n_seg.top
-    wire = (round(near[0] - gap_m1 - WIRE, 6), track[0], round(near[0] - gap_m1, 6), near[3])
-    script.rect("m1", *wire)
-    script.rect("m1", wire[0], near[1], near[0], near[3])
-    grid_x = (wire[0] + wire[2]) / 2 // t.site_width * t.site_width
-    nt_pad = (min(_snap(grid_x - PAD_HALF), wire[0]), track[0], wire[2], track[1])
-    script.rect("m1", *nt_pad)
+    script.group("ladder pins")
+    pb_pad = _on_site(p_seg.bottom, t)
+    nt_pad = _on_site(n_seg.top, t)
+    for box, pad in ((pb_pad, p_seg.bottom), (nt_pad, n_seg.top)):
+        if box != pad:
+            script.rect("m1", *box)
 
     script.group("vias")
     for via in vias:
@@ -373,7 +364,7 @@ def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied
 
     script.group("signal pins")
     script.pin("SEL", "m1", *inverter.input_pad, "input", "signal")
-    script.pin("PB", "m1", *p_seg.top, "inout", "signal")
+    script.pin("PB", "m1", *pb_pad, "inout", "signal")
     script.pin("NT", "m1", *nt_pad, "inout", "signal")
     if not tied:
         script.pin("PT", "m1", *pt_bar, "inout", "signal")

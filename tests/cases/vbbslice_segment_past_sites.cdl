@@ -1,8 +1,8 @@
-* icvara_vbbslice_1 on a unit segment 5 nm wider than its twelve sites hold
+* icvara_vbbslice_1 on a unit segment 5 nm wider than its fifteen sites hold, a side 1 um clear
 .SUBCKT icvara_vbbslice_1 SEL PT PB NT NB VDD VSS VBP VBN
 *.PININFO SEL:I PT:B PB:B NT:B NB:B VDD:B VSS:B VBP:B VBN:B
-XRP PT PB VBP rppd w=1.11u l=0.815u b=0 m=1
-XRN NT NB VBP rppd w=1.11u l=0.815u b=0 m=1
+XRP PT PB VBP rppd w=0.835u l=0.585u b=0 m=1
+XRN NT NB VBP rppd w=0.835u l=0.585u b=0 m=1
 MN0 SELB SEL VSS VBN sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MP0 SELB SEL VDD VBP sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MPP VBP SELB PT VBP sg13_lv_pmos m=8 w=1.12u l=0.13u ng=1
