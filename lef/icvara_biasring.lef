@@ -9,13 +9,13 @@ END UNITS
 MACRO icvara_biasring
   FOREIGN icvara_biasring 0 0 ;
   CLASS BLOCK ;
-  SIZE 50.88 BY 45.36 ;
+  SIZE 66.72 BY 45.36 ;
   PIN CODE[0]
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  18.52 0 18.92 0.4 ;
+        RECT  19.48 0 19.88 0.4 ;
     END
   END CODE[0]
   PIN CODE[1]
@@ -23,7 +23,7 @@ MACRO icvara_biasring
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  24.28 0 24.68 0.4 ;
+        RECT  27.64 0 28.04 0.4 ;
     END
   END CODE[1]
   PIN CODE[2]
@@ -31,7 +31,7 @@ MACRO icvara_biasring
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  31 0 31.4 0.4 ;
+        RECT  35.8 0 36.2 0.4 ;
     END
   END CODE[2]
   PIN CODE[3]
@@ -39,7 +39,7 @@ MACRO icvara_biasring
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  36.76 0 37.16 0.4 ;
+        RECT  43.96 0 44.36 0.4 ;
     END
   END CODE[3]
   PIN CODE[4]
@@ -47,7 +47,7 @@ MACRO icvara_biasring
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  43.48 0 43.88 0.4 ;
+        RECT  52.12 0 52.52 0.4 ;
     END
   END CODE[4]
   PIN CODE[5]
@@ -55,7 +55,7 @@ MACRO icvara_biasring
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  43.96 44.96 44.36 45.36 ;
+        RECT  59.32 44.96 59.72 45.36 ;
     END
   END CODE[5]
   PIN CODE[6]
@@ -63,7 +63,7 @@ MACRO icvara_biasring
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  37.24 44.96 37.64 45.36 ;
+        RECT  51.16 44.96 51.56 45.36 ;
     END
   END CODE[6]
   PIN CODE[7]
@@ -71,7 +71,7 @@ MACRO icvara_biasring
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  31.48 44.96 31.88 45.36 ;
+        RECT  43 44.96 43.4 45.36 ;
     END
   END CODE[7]
   PIN EN
@@ -95,19 +95,19 @@ MACRO icvara_biasring
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT  48.28 3.56 48.68 15.34 ;
+        RECT  64.12 3.56 64.52 15.34 ;
         RECT  2 22.46 2.8 38.02 ;
-        RECT  48.28 22.46 48.68 38.02 ;
+        RECT  64.12 22.46 64.52 38.02 ;
         RECT  2 3.56 2.8 15.34 ;
-        RECT  39.52 45.16 40.32 45.36 ;
-        RECT  39.52 0 40.32 0.2 ;
-        RECT  39.52 0 40.32 45.36 ;
-        RECT  25.12 45.16 25.92 45.36 ;
-        RECT  25.12 0 25.92 0.2 ;
-        RECT  25.12 0 25.92 45.36 ;
-        RECT  10.72 45.16 11.52 45.36 ;
-        RECT  10.72 0 11.52 0.2 ;
-        RECT  10.72 0 11.52 45.36 ;
+        RECT  57.04 45.16 57.84 45.36 ;
+        RECT  57.04 0 57.84 0.2 ;
+        RECT  57.04 0 57.84 45.36 ;
+        RECT  39.28 45.16 40.08 45.36 ;
+        RECT  39.28 0 40.08 0.2 ;
+        RECT  39.28 0 40.08 45.36 ;
+        RECT  21.52 45.16 22.32 45.36 ;
+        RECT  21.52 0 22.32 0.2 ;
+        RECT  21.52 0 22.32 45.36 ;
     END
   END VDD
   PIN VSS
@@ -115,28 +115,28 @@ MACRO icvara_biasring
     USE GROUND ;
     PORT
       LAYER Metal4 ;
-        RECT  37.12 45.16 37.92 45.36 ;
-        RECT  37.12 0 37.92 0.2 ;
-        RECT  37.12 0 37.92 45.36 ;
-        RECT  22.72 45.16 23.52 45.36 ;
-        RECT  22.72 0 23.52 0.2 ;
-        RECT  22.72 0 23.52 45.36 ;
-        RECT  8.32 45.16 9.12 45.36 ;
-        RECT  8.32 0 9.12 0.2 ;
-        RECT  8.32 0 9.12 45.36 ;
+        RECT  54.64 45.16 55.44 45.36 ;
+        RECT  54.64 0 55.44 0.2 ;
+        RECT  54.64 0 55.44 45.36 ;
+        RECT  36.88 45.16 37.68 45.36 ;
+        RECT  36.88 0 37.68 0.2 ;
+        RECT  36.88 0 37.68 45.36 ;
+        RECT  19.12 45.16 19.92 45.36 ;
+        RECT  19.12 0 19.92 0.2 ;
+        RECT  19.12 0 19.92 45.36 ;
     END
   END VSS
   OBS
     LAYER GatPoly ;
-     RECT  0 0 48.96 45.36 ;
+     RECT  0 0 64.8 45.36 ;
     LAYER Metal1 ;
-     RECT  0 0 48.96 45.36 ;
+     RECT  0 0 64.8 45.36 ;
     LAYER Metal2 ;
-     RECT  0 0 48.96 45.36 ;
+     RECT  0 0 64.8 45.36 ;
     LAYER Metal3 ;
-     RECT  0 0 48.96 45.36 ;
+     RECT  0 0 64.8 45.36 ;
     LAYER Metal4 ;
-     RECT  0 0 48.96 45.36 ;
+     RECT  0 0 64.8 45.36 ;
   END
 END icvara_biasring
 END LIBRARY
