@@ -3,7 +3,7 @@
 
 * island nBuLay box, start-up ramp, code schedule
 .param island_l = 17.12u
-.param island_w = 46.16u
+.param island_w = 62.00u
 .param ramp     = 20p
 .param first    = 18n
 .param dwell    = 14n

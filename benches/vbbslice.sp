@@ -3,7 +3,7 @@
 
 * island nBuLay box, load current on each bias net
 .param island_l  = 17.12u
-.param island_w  = 14.00u
+.param island_w  = 62.00u
 .param bias_code = 0
 .param load      = 1u
 

@@ -24,10 +24,10 @@ set_voltage_domain -name CORE -power VDD -ground VSS
 
 # Metal1 followpins on every row, Metal4 straps across the island and the
 # kit rows, clear of the bias straps at the island's ends.  The pitch and
-# offset put every VDD strap at least 2.4 um from the Metal2 of the island's
-# cells (the slices' PT jumpers, the span's strap across its tap, the
-# NAND2's and the driver's jumpers), the widest clearance of any pitch of
-# 10 to 49 sites on today's island.
+# offset put the VDD straps at x = 21.52, 39.28 and 57.04 um (0.80 wide), at
+# least 0.46 um from the Metal2 of the island's cells (the slices' PT
+# jumpers, the span's strap across its tap, the NAND2's and the driver's
+# jumpers); at the earlier pitch of 14.40 um no offset cleared them.
 define_pdn_grid -name core -voltage_domains CORE -pins Metal4
 add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
 add_pdn_stripe -grid core -layer Metal4 -width 0.80 -spacing 1.60 -pitch 17.76 \

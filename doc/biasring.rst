@@ -64,7 +64,7 @@ unknown while CODE is not one-hot.
 2 Floorplan
 ===========
 
-The die is 50.88 by 45.36 um (2307.9 um2, figure icvara_biasring.area_um2 of
+The die is 66.72 by 45.36 um (3026.4 um2, figure icvara_biasring.area_um2 of
 ``signoff run signoff/icvara.toml``). Sites are 0.48 um and rows 3.78 um. The
 rows from the bottom of the core are given below.
 
@@ -84,33 +84,33 @@ rows from the bottom of the core are given below.
    * - 7.56
      - icvara_sh
      - MX
-     - ring row: icvara_corner_1, 90 icvara_wellcap_1, icvara_corner_1
+     - ring row: icvara_corner_1, 123 icvara_wellcap_1, icvara_corner_1
    * - 11.34
      - icvara_dh
      - MX
      - endcap, tap, enable (icvara_nand2_1), stage1 to stage5,
-       icvara_fill_1, tap, head, slice1, tap, slice2, slice3, tap, slice4,
-       icvara_fill_1, tap, endcap
+       icvara_fill_1, tap, head, tap, slice1, tap, slice2, tap, slice3, tap,
+       slice4, tap, 13 icvara_fill_1, tap, endcap
    * - 18.90
      - icvara_dh
      - R0
      - endcap, tap, stage10, driver (icvara_inv_2), stage9 to stage6,
-       icvara_fill_1, tap, span, tap, slice7, slice6, tap, slice5, tap,
+       icvara_fill_1, tap, span, tap, slice7, tap, slice6, tap, slice5, tap,
        endcap
    * - 26.46
      - icvara_sh
      - R0
-     - ring row: icvara_corner_1, 90 icvara_wellcap_1, icvara_corner_1
+     - ring row: icvara_corner_1, 123 icvara_wellcap_1, icvara_corner_1
    * - 30.24 to 41.58
      - CoreSite
      - MX, R0, MX
      - kit rows with the OUT buffer over the driver, the buffers of CODE[5]
        to CODE[7] over their cells, and kit fill cells
 
-The island cells span x = 3.36 to 47.52 um, 92 sites. The head and slices
-are 12 sites wide and the span 25. The endcaps and corners carry the ring
-1.00 um past that box, so the island's nBuLay box is 46.16 by 17.12 um, the
-size that the ring bench gives to the kit's isolbox.
+The island cells span x = 3.36 to 63.36 um, 125 sites. The head and slices
+are 15 sites wide and the span 47. The endcaps and corners carry the ring
+1.00 um past that box, so the island's nBuLay box is 62.00 by 17.12 um, the
+size that the ring and vbbslice benches give to the kit's isolbox.
 
 The ring keeps its place at the left end of both double rows, running right
 in the lower row and back in the upper one, so each stage abuts the next and
@@ -120,25 +120,30 @@ through slice6 and slice7 to the span, so each ladder net joins two
 neighbours. The upper row's generator cells are flipped (MY) so their PB and
 NT pins face the next cell.
 
-Every run of cells between two taps is at most 25 sites, against the tap
-policy's 28 (the span alone between two taps, two slices, or the ring's six
-stages and a fill). block/island.tcl sizes each double row from the cells'
+Every run of cells between two taps is at most 26 sites, against the tap
+policy's 28: a head or slice alone between two taps (15), the span's 26 and
+19 sites on either side of the ties of its own tap, the 13 fills at the end
+of the lower row, or the ring's six stages and a fill (19). The tap-gap
+check of block/island.tcl counts the span's own tap from the span's
+orientation. block/island.tcl sizes each double row from the cells'
 LEF widths, fills its one pad entry with icvara_fill_1 up to the wider row's
 width, and stops on a run longer than 28 sites. Each double row holds at
 least one icvara_fill_1, so that the block uses every row cell of the
 library, as signoff's routed check asks.
 
 The slices carry Metal2 jumpers across their VDD rail on their PT side, the
-span one between its two serpentines, and icvara_nand2_1 and icvara_inv_2 one
-on their outputs. pdngen drops a Via1 to Via3 stack on every VDD rail under a
-Metal4 VDD strap without regard to the cells' obstructions, so the strap
-offset of block/pdn.tcl (6.80 um) puts the VDD straps at x = 10.72, 25.12 and
-39.52 um, at least 0.86 um from every jumper. The placement check of section
+span a Metal2 strap across its own tap, and icvara_nand2_1 and icvara_inv_2
+a jumper on their outputs. pdngen drops a Via1 to Via3 stack on every VDD
+rail under a Metal4 VDD strap without regard to the cells' obstructions, so
+the strap pitch and offset of block/pdn.tcl (17.76 and 17.60 um) put the VDD
+straps at x = 21.52, 39.28 and 57.04 um, at least 0.46 um from the Metal2 of
+every island cell. At the earlier pitch of 14.40 um no offset kept every
+VDD strap off the cells' Metal2. The placement check of section
 3.1 fails any cell whose Metal2 lies under a VDD strap.
 
 The ring overhead, ring cell area over the area that the ring encloses, is
-348.4 um2 over 653.2 um2, 53 %. This follows (W + 2) / (R W) + 2 / W of the
-well study for R = 2 double rows and W = 90 sites between the endcaps.
+468.1 um2 over 892.7 um2, 52 %. This follows (W + 2) / (R W) + 2 / W of the
+well study for R = 2 double rows and W = 123 sites between the endcaps.
 
 3 Flow
 ======
@@ -188,9 +193,9 @@ cell, at the centre of each net's lowest, then leftmost, Metal3 wire in the
 routed DEF (``--label VBP --label VBN``), and fails on a net with no such
 wire.
 
-The run of ``make block`` on this machine took 22.8 s in OpenROAD, 22.3 s of
-it in detailed routing. The detailed router reported 28, 18, 20 and 0
-violations after its iterations 0 to 3.
+In the last run of ``make block`` on this machine the detailed router took
+12.6 s (build/block/openroad.log) and reported 25, 16, 19 and 0 violations
+after its iterations 0 to 3.
 
 3.1 Placement check
 -------------------
@@ -220,7 +225,7 @@ island stage moved out of the island, a stage put off the site grid, a
 wellcap taken out of the island's group, a corner cell or endcap moved one
 site past the island's edge, the kit buffer on a free site inside the island
 (where only the script's own intruder test can see it), the driver under the
-VDD strap at x = 10.72 um, and a check_placement error other than DPL-0033.
+VDD strap at x = 21.52 um, and a check_placement error other than DPL-0033.
 The kit buffer touching the island's edge from outside must pass.
 
 filler_placement also takes the corner cells' icvara_sh sites for free
@@ -278,12 +283,11 @@ runs and their results are listed below.
        with the ladder closed through the span; routed uses every row cell
        of the library
    * - ``make isolation-block``, kit DRC (run_drc.py, no density)
-     - 0 violations, 43 s
+     - 0 violations, 49 s
    * - ``make isolation-block``, kit LVS (run_lvs.py, deep) against
        cells/icvara_biasring.cdl, with the icvara cells written in device by
        device and the kit's CDL for the buffers
-     - fails, netlists do not match, because the deck extracts none of the
-       33 rppd segments (section 5.1)
+     - netlists match, the 33 rppd segments included (section 5.1), 10 s
    * - ``make isolation-block``, bodies
      - 29 NMOS on VBN, 29 PMOS on VBP, the kit buffers' 18 NMOS on VSS and
        18 PMOS on VDD (the deck merges parallel devices)
@@ -293,7 +297,7 @@ rails or the two p-well halves of a double-height cell inside the cell, where
 they meet only at the block level. The isolation check therefore writes each
 icvara cell of the block's CDL into the top circuit device by device
 (``--inline``), and the deck flattens the layout's cells to match. The cells
-call each rppd segment as a subcircuit (XRP PT PB VBP rppd w=0.8u l=0.815u),
+call each rppd segment as a subcircuit (XRP PT PB VBP rppd w=0.63u l=0.585u),
 as ngspice's rppd model is one, and the deck's reader takes a poly resistor
 only as an R element with its body net ahead of the model, so the inlined
 segment is written as RRP with the same nets and parameters.
@@ -301,12 +305,13 @@ segment is written as RRP with the same nets and parameters.
 5.1 Ladder segments in the kit LVS
 ----------------------------------
 
-The kit deck leaves every poly resistor over nBuLay out of its resistor
-layers (its polyres_exclude holds nbulay_drw), and the generator cells draw
-nBuLay under their segments as part of the island.
-The deck then extracts no rppd in the block, and each segment's two ends are
-nets of their own. Three runs of run_lvs.py (deep) show where the difference
-lies:
+The kit deck leaves every poly resistor whose body lies over drawn nBuLay
+out of its resistor layers (its polyres_exclude holds nbulay_drw). The first
+generator cells drew nBuLay under their segments as part of the island, and
+the deck extracted no rppd in the block. The unit segment now crosses the
+VDD rail with its body in a slot of nBuLay (icvara Cell Template, section 4),
+1.0 um or more from its cell's sides, where a neighbour's nBuLay reaches.
+Three runs of run_lvs.py (deep) on this machine show the change:
 
 .. list-table:: Kit LVS runs on the ladder
    :header-rows: 1
@@ -314,19 +319,13 @@ lies:
 
    * - Layout and schematic
      - Result
-   * - icvara_vbbspan_1 as built, its segments inlined as R elements
+   * - the first icvara_vbbspan_1, segments over nBuLay
      - no rppd extracted
-   * - the same with nBuLay deleted from a copy of its GDS
-     - one rppd of w = 0.8 um and l = 13.855 um, the 17 segments in series,
-       matched to the schematic's device and nets
+   * - icvara_vbbspan_1 as built, slots under its bodies
+     - one rppd of w = 0.63 um and l = 9.945 um, the 17 segments in series,
+       body on VBP
    * - the block as built, against its joined CDL with the 33 rppd lines
-       taken out
      - netlists match
-
-Everything of the block but the ladder segments therefore matches in the kit
-deck, and signoff's lvs and routed compare the segments. ``make
-isolation-block`` still fails, because the kit deck's comparison is not full
-while the segments lie over nBuLay. signoff/pending holds the open item.
 
 5.2 Ring
 --------
@@ -341,7 +340,7 @@ the first and last rising edge of those periods. ring_post.py takes the bias
 error as the worst distance of either average from VDD (1 - k/33) and VDD
 k/33 over the codes. The frequencies below are from ``signoff sim
 signoff/icvara.toml ring --corner tt_b0 --out /tmp/ring_tt`` and ``--corner
-ss_b0``, which took 252 s and 263 s on one thread each, run side by side.
+ss_b0``, which took 278 s and 273 s on one thread each, run side by side.
 
 .. list-table:: Ring frequency, GHz
    :header-rows: 1
@@ -357,23 +356,23 @@ ss_b0``, which took 252 s and 263 s on one thread each, run side by side.
      - 6
      - 7
    * - tt_b0
-     - 1.4160
-     - 1.4363
-     - 1.4572
-     - 1.4786
-     - 1.5006
-     - 1.5232
-     - 1.5464
-     - 1.5702
+     - 1.4028
+     - 1.4229
+     - 1.4436
+     - 1.4648
+     - 1.4865
+     - 1.5088
+     - 1.5316
+     - 1.5553
    * - ss_b0
-     - 0.8783
-     - 0.8910
-     - 0.9040
-     - 0.9173
-     - 0.9309
-     - 0.9448
-     - 0.9591
-     - 0.9736
+     - 0.8699
+     - 0.8825
+     - 0.8954
+     - 0.9085
+     - 0.9220
+     - 0.9357
+     - 0.9497
+     - 0.9640
 
 The figures of both runs are given below against the specification.
 
@@ -388,8 +387,8 @@ The figures of both runs are given below against the specification.
      - Unit
    * - ring.speedup_pct
      - 7 or more
-     - 10.90
-     - 10.85
+     - 10.87
+     - 10.81
      - %
    * - ring.least_step_pct
      - 0.5 or more
@@ -398,21 +397,18 @@ The figures of both runs are given below against the specification.
      - %
    * - ring.bias_error_mv
      - 8 or less
-     - 0.79
-     - 0.97
+     - 1.78
+     - 2.18
      - mV
    * - ring.settle_ns
      - none
-     - 2.34
-     - 2.85
+     - 2.95
+     - 3.55
      - ns
 
-The bias error grows with the code, to +0.79 mV on VBP and -0.64 mV on VBN
-at tt code 7 (+0.97 and -0.77 mV at ss), both toward the rails, while codes 0
-to 2 lie within 0.01 mV. The codes' forward-biased well junctions draw their
-current through the ladder taps. The bench reports bias_error_mv as printed
-(as_printed in signoff/icvara.toml), because the figure is well under a
-millivolt.
+The bias error grows with the code, to +1.78 mV on VBP and -1.47 mV on VBN
+at tt code 7 (+2.18 and -1.83 mV at ss), both toward the rails. The codes'
+forward-biased well junctions draw their current through the ladder taps.
 
 ring.settle_ns is the time from the rise of CODE[4] at the step from code 3
 to code 4 until the mean of VBP, and of VBN, over one ring period centred on
@@ -421,6 +417,9 @@ at ss) of the averages that code 4 settles to. The ring puts a ripple of 15
 to 16 mV peak to peak on both nets at its own frequency, which is almost two
 quarter steps, so the one-period mean is taken in place of the instantaneous
 voltage. ring.settle_ns is a datasheet figure and no specification row.
+The island's bias nets settle to a quarter step in 2.95 ns at tt and 3.55 ns
+at ss, against the 8 ns from a register edge to the next launch that the
+loop will allow.
 tests/test_ring_bench.py holds the post script to the closed form of an
 exponential's one-period mean.
 
@@ -493,9 +492,7 @@ of the project before it runs ``make isolation-block``.
    * - block_island_vss_open
      - the Via1 to Via3 stacks that join the island's VSS rails to the VSS
        strap left out
-     - kit LVS mismatch, which stays with the ladder segments taken out of
-       the schematic as in section 5.1
+     - kit LVS mismatch
 
-While the kit LVS fails on the ladder segments (section 5.1), ``make
-isolation-block`` fails without a fault too, so signoff's faults check cannot
-count either fault as caught.
+``make isolation-block`` passes on the block as built, so signoff's faults
+check counts each fault as caught only by its own failure.

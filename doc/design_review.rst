@@ -17,25 +17,26 @@ came with a failing case, and the architecture carries a fix for each.
 
 The library holds the cell template, icvara_inv_1, icvara_inv_2,
 icvara_nand2_1, icvara_tap_1, icvara_endcap_1, icvara_fill_1, the ring cells
-icvara_wellcap_1 and icvara_corner_1, the island test array
-icvara_island_array of the well study, and the bias ring block
-icvara_biasring with its NAND2 enable and X2 driver, placed and routed by
-OpenROAD. ``signoff run signoff/icvara.toml`` passes drc, lvs, pex, lef,
-original, routed, rebuilt, lock, goals and faults on them, logic on every cell
-but the block, and the rows ring_speedup and ring_monotonic of the block. The
-block's logic item is its stated ring bench, which stays open until the Vbb
-generator gives its bias error row a value. signoff's abutment check fails on
-junctions that place ring cells beside logic cells, which an island never
-does, and stands in signoff/pending with a 'tool:' reason. The three logic
+icvara_wellcap_1 and icvara_corner_1, the Vbb generator cells
+icvara_vbbhead_1, icvara_vbbslice_1 and icvara_vbbspan_1, the island test
+array icvara_island_array of the well study, and the bias ring block
+icvara_biasring with its NAND2 enable, X2 driver and its own Vbb generator,
+placed and routed by OpenROAD. ``signoff run signoff/icvara.toml`` passes
+drc, lvs, pex, lef, original, routed, rebuilt, lock, goals and faults on
+them, logic on every cell but the block, and the rows ring_speedup,
+ring_monotonic, ring_bias_error, vbbslice_ron and vbbslice_tap_error. The
+block's logic item is its stated ring bench, which stays open until the
+release-2 divider gives its row ring_divide a value. signoff's abutment check
+fails on junctions that place ring cells beside other cells, which an island
+never does, and stands in signoff/pending with a 'tool:' reason. The logic
 cells have Liberty at all sixteen corners from the project's characteriser,
-and liberty and arcs pass on them. The bias and junction benches meet the rows
-bias_speedup, bias_monotonic and junction_limit at their corners. The spec
-rows without a bench are open in signoff/pending. Seven findings (DR-7, DR-8,
-DR-9, DR-11, DR-13, DR-14 and DR-16) are covered by runs today, and DR-5 and
-DR-10 in part.
-The others concern parts
-that are not built yet, and their rows name the release that builds the part
-and the test planned for it.
+and liberty and arcs pass on them; the Vbb cells have Liberty groups of their
+pins. The bias and junction benches meet the rows bias_speedup,
+bias_monotonic and junction_limit at their corners. Eight findings (DR-7,
+DR-8, DR-9, DR-11, DR-12, DR-13, DR-14 and DR-16) are covered by runs today,
+and DR-1, DR-5 and DR-10 in part. The others concern parts that are not
+built yet, and their rows name the release that builds the part and the test
+planned for it.
 
 The releases build the following parts.
 
@@ -76,9 +77,14 @@ severity is the one the design review gives.
      - The delay line gets a feedback island with its own slices, and the main
        island a second set on the same taps. Segments are 350 ohm and switches
        600 ohm, so 1.5 pF settles to a quarter step in 5.3 ns.
-     - Not built yet. Vbb slice in release 1, islands and block in release 2.
-     - Loop bench with the isolbox capacitance added, and the measured bias
-       net capacitance of the release-2 islands.
+     - Vbb generator built (release 1): segments of 348 ohm at tt and pass
+       devices of 307 ohm at tt and 479 ohm at ss at code 7. On the bias ring
+       block's island, one code step settles to a quarter step in 2.95 ns at
+       tt and 3.55 ns at ss (ring.settle_ns). Feedback island and loop block
+       in release 2.
+     - vbbslice bench (vbbslice.ron_ohm), ring bench (ring.settle_ns); then
+       the loop bench with the isolbox capacitance added, and the measured
+       bias net capacitance of the release-2 islands.
    * - DR-2
      - The release-2 count. The line has 264 MOSFETs and twelve
        register-style bits add 40 to 50 each, about 850 to 950 against 700.
@@ -191,12 +197,12 @@ severity is the one the design review gives.
      - low
      - Every bench that simulates an island adds the kit's isolbox
        subcircuit, sized to its p-well area and perimeter.
-     - Built for the ring bench, which adds isolbox for the island's nBuLay
-       box (14.00 by 17.12 um), and for the bias and junction benches, which
-       add each cell's share of p-well and nBuLay. Vbb slice bench in release
-       1, loop bench in release 2.
-     - Ring bench (benches/ring.sp), bias and junction benches
-       (benches/bias.sp, benches/junction.sp), then the Vbb slice bench and
+     - Built for the ring and vbbslice benches, which add isolbox for the
+       bias ring block's island nBuLay box (62.00 by 17.12 um), and for the
+       bias and junction benches, which add each cell's share of p-well and
+       nBuLay. Loop bench in release 2.
+     - Ring bench (benches/ring.sp), vbbslice bench (benches/vbbslice.sp),
+       bias and junction benches (benches/bias.sp, benches/junction.sp), then
        the loop bench.
    * - DR-11
      - A contacted gate needs about 0.98 um, more than two sites, so
@@ -217,8 +223,13 @@ severity is the one the design review gives.
      - high
      - The code-0 slice icvara_vbbhead_1 ties both ladder ends to the rails
        inside the cell, and icvara_vbbslice_1 serves codes 1 to 7.
-     - Not built yet (Vbb generator, release 1).
-     - lvs and the ring bench of the bias ring block.
+     - Built. icvara_vbbhead_1 starts its P segment at the VDD rail and ends
+       its N segment at the VSS rail inside the cell. The router chains only
+       signal pins, the block's lvs and routed pass with the ladder closed,
+       and the kit LVS of make isolation-block matches the 33 segments.
+     - lvs and routed of icvara_biasring in ``signoff run
+       signoff/icvara.toml``, make isolation-block, and the ring bench, whose
+       ring_bias_error is met (1.78 mV at tt_b0, 2.18 mV at ss_b0).
    * - DR-13
      - signoff runs its logic check on every listed cell, and the ring block's
        output toggles at 1.2 to 1.7 GHz with EN high, so it never settles and

@@ -33,7 +33,7 @@ the kit rules named beside them whenever a recipe runs. All values are in um.
      - shared with the neighbouring rows
    * - VDD rail, Metal1
      - 0.44 wide, centred on y = 3.78
-     -
+     - rail.vdd (0.44), M1.e to the pads of the unit rppd segment
    * - NWell band
      - y = 1.53 to 6.03, 0.92 past each side
      - nmosi.c, Magic's PNP recognition (section 4)
@@ -95,7 +95,9 @@ the 0.74 um NMOS drawn from y = 0.40 keeps nmosi.c. Each row must also be at
 least as tall as the widest device of its kind that the library draws
 (row.nmos and row.pmos, from MN0 and MP0 of icvara_inv_1), so that no recipe
 finds its row too small. Like magic.pnp, these two are library limits, not kit
-rules.
+rules. rail.vdd is a library limit too. The unit rppd segment of the Vbb
+cells crosses the VDD rail, and its end pads keep M1.e (0.22 um) only from a
+rail no wider than 0.44 um.
 
 The recipes draw rails, and some labels, centred on a coordinate. The check
 (grid.half) therefore asks that half of each rail width, the site width and
@@ -185,21 +187,29 @@ The cells below are drawn on the template. Areas are the figures of
        each half, outer gate line across the VDD rail on poly, drains joined
        by a Metal2 jumper
    * - icvara_vbbslice_1
-     - 12
-     - 5.76 x 7.56
-     - 43.546
-     - N and P unit rppd segments in one column over the NWell band, below
-       and above the VDD rail, a select inverter, a pass PMOS of eight
-       1.12/0.13 fingers, four in each PMOS row on shared gate lines with PT
-       joined by Metal2 jumpers, and a pass NMOS of six 0.74/0.13 fingers in
-       the lower NMOS row
+     - 15
+     - 7.20 x 7.56
+     - 54.432
+     - P and N unit rppd segments (0.63/0.585) in two columns across the VDD
+       rail, right of the pass PMOS and 1.0 um clear of the right side, a
+       select inverter, a pass PMOS of eight 1.12/0.13 fingers, four in each
+       PMOS row on shared gate lines with PT joined by Metal2 jumpers, and a
+       pass NMOS of six 0.74/0.13 fingers in the lower NMOS row
    * - icvara_vbbhead_1
-     - 12
-     - 5.76 x 7.56
-     - 43.546
+     - 15
+     - 7.20 x 7.56
+     - 54.432
      - code-0 slice, drawn as icvara_vbbslice_1 with the P segment and the
        pass PMOS on the VDD rail and the N segment and the pass NMOS on the
        VSS rail
+   * - icvara_vbbspan_1
+     - 47
+     - 22.56 x 7.56
+     - 170.554
+     - 17 unit rppd segments (0.63/0.585) in series, one column each across
+       the VDD rail, joined by Metal1 straps above and below it, ten left
+       and seven right of the ties of a tap of its own (sites 26 and 27),
+       which the strap between them crosses on Metal2
    * - icvara_tap_1
      - 2
      - 0.96 x 7.56

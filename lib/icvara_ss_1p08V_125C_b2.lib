@@ -564,7 +564,7 @@ library (icvara_ss_1p08V_125C_b2) {
     }
   }
   cell (icvara_vbbhead_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -590,27 +590,27 @@ library (icvara_ss_1p08V_125C_b2) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00910537;
-      rise_capacitance : 0.00910716;
-      fall_capacitance : 0.00910359;
+      capacitance : 0.00910242;
+      rise_capacitance : 0.0091042;
+      fall_capacitance : 0.00910064;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000313115;
+      capacitance : 0.000342016;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000801879;
+      capacitance : 0.000354121;
     }
   }
   cell (icvara_vbbslice_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -636,41 +636,41 @@ library (icvara_ss_1p08V_125C_b2) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00902323;
-      rise_capacitance : 0.00902505;
-      fall_capacitance : 0.00902142;
+      capacitance : 0.00902029;
+      rise_capacitance : 0.00902211;
+      fall_capacitance : 0.00901847;
     }
     pin (PT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.0087479;
+      capacitance : 0.00856048;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000313098;
+      capacitance : 0.000345666;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000801136;
+      capacitance : 0.00035409;
     }
     pin (NB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00490356;
+      capacitance : 0.00511246;
     }
   }
   cell (icvara_vbbspan_1) {
-    area : 90.72;
+    area : 170.554;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -695,14 +695,14 @@ library (icvara_ss_1p08V_125C_b2) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00414685;
+      capacitance : 0.00422979;
     }
     pin (B) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.0041741;
+      capacitance : 0.00434299;
     }
   }
 }

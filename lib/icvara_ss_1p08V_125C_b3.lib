@@ -564,7 +564,7 @@ library (icvara_ss_1p08V_125C_b3) {
     }
   }
   cell (icvara_vbbhead_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -590,27 +590,27 @@ library (icvara_ss_1p08V_125C_b3) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00908924;
-      rise_capacitance : 0.00909099;
-      fall_capacitance : 0.00908749;
+      capacitance : 0.00908629;
+      rise_capacitance : 0.00908804;
+      fall_capacitance : 0.00908454;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000313116;
+      capacitance : 0.000342016;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000801879;
+      capacitance : 0.000354121;
     }
   }
   cell (icvara_vbbslice_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -636,41 +636,41 @@ library (icvara_ss_1p08V_125C_b3) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00897231;
-      rise_capacitance : 0.00897408;
-      fall_capacitance : 0.00897055;
+      capacitance : 0.00896937;
+      rise_capacitance : 0.00897114;
+      fall_capacitance : 0.0089676;
     }
     pin (PT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00873517;
+      capacitance : 0.00854775;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000313098;
+      capacitance : 0.000345666;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000801136;
+      capacitance : 0.00035409;
     }
     pin (NB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00489829;
+      capacitance : 0.00510718;
     }
   }
   cell (icvara_vbbspan_1) {
-    area : 90.72;
+    area : 170.554;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -695,14 +695,14 @@ library (icvara_ss_1p08V_125C_b3) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00414685;
+      capacitance : 0.00422979;
     }
     pin (B) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.0041741;
+      capacitance : 0.00434299;
     }
   }
 }

@@ -564,7 +564,7 @@ library (icvara_ss_1p08V_125C_b5) {
     }
   }
   cell (icvara_vbbhead_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -590,27 +590,27 @@ library (icvara_ss_1p08V_125C_b5) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00906419;
-      rise_capacitance : 0.00906587;
-      fall_capacitance : 0.00906251;
+      capacitance : 0.00906124;
+      rise_capacitance : 0.00906292;
+      fall_capacitance : 0.00905956;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000313116;
+      capacitance : 0.000342018;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00080188;
+      capacitance : 0.000354122;
     }
   }
   cell (icvara_vbbslice_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -636,41 +636,41 @@ library (icvara_ss_1p08V_125C_b5) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00887278;
-      rise_capacitance : 0.00887444;
-      fall_capacitance : 0.00887111;
+      capacitance : 0.00886983;
+      rise_capacitance : 0.0088715;
+      fall_capacitance : 0.00886817;
     }
     pin (PT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00870921;
+      capacitance : 0.00852179;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000313098;
+      capacitance : 0.000345666;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000801136;
+      capacitance : 0.00035409;
     }
     pin (NB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00488751;
+      capacitance : 0.00509641;
     }
   }
   cell (icvara_vbbspan_1) {
-    area : 90.72;
+    area : 170.554;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -695,14 +695,14 @@ library (icvara_ss_1p08V_125C_b5) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00414685;
+      capacitance : 0.00422979;
     }
     pin (B) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.0041741;
+      capacitance : 0.00434299;
     }
   }
 }

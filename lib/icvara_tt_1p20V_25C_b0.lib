@@ -564,7 +564,7 @@ library (icvara_tt_1p20V_25C_b0) {
     }
   }
   cell (icvara_vbbhead_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -590,27 +590,27 @@ library (icvara_tt_1p20V_25C_b0) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00957863;
-      rise_capacitance : 0.0095805;
-      fall_capacitance : 0.00957675;
+      capacitance : 0.00957571;
+      rise_capacitance : 0.00957758;
+      fall_capacitance : 0.00957383;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000309516;
+      capacitance : 0.000339082;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000798279;
+      capacitance : 0.000351187;
     }
   }
   cell (icvara_vbbslice_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -636,41 +636,41 @@ library (icvara_tt_1p20V_25C_b0) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00956238;
-      rise_capacitance : 0.00956425;
-      fall_capacitance : 0.0095605;
+      capacitance : 0.00955942;
+      rise_capacitance : 0.00956125;
+      fall_capacitance : 0.00955758;
     }
     pin (PT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.0084147;
+      capacitance : 0.00822794;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000309499;
+      capacitance : 0.000342732;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000797536;
+      capacitance : 0.000351156;
     }
     pin (NB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00480338;
+      capacitance : 0.00501294;
     }
   }
   cell (icvara_vbbspan_1) {
-    area : 90.72;
+    area : 170.554;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -695,14 +695,14 @@ library (icvara_tt_1p20V_25C_b0) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00414664;
+      capacitance : 0.00422961;
     }
     pin (B) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00417389;
+      capacitance : 0.00434282;
     }
   }
 }

@@ -564,7 +564,7 @@ library (icvara_tt_1p20V_25C_b1) {
     }
   }
   cell (icvara_vbbhead_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -590,27 +590,27 @@ library (icvara_tt_1p20V_25C_b1) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00955604;
-      rise_capacitance : 0.00955767;
-      fall_capacitance : 0.00955442;
+      capacitance : 0.00955304;
+      rise_capacitance : 0.00955467;
+      fall_capacitance : 0.00955142;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000309516;
+      capacitance : 0.000339082;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000798279;
+      capacitance : 0.000351187;
     }
   }
   cell (icvara_vbbslice_1) {
-    area : 43.5456;
+    area : 54.432;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -636,41 +636,41 @@ library (icvara_tt_1p20V_25C_b1) {
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
       max_transition : 2.5074;
-      capacitance : 0.00950438;
-      rise_capacitance : 0.00950617;
-      fall_capacitance : 0.00950258;
+      capacitance : 0.00950146;
+      rise_capacitance : 0.00950325;
+      fall_capacitance : 0.00949967;
     }
     pin (PT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00839836;
+      capacitance : 0.00821161;
     }
     pin (PB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000309499;
+      capacitance : 0.000342732;
     }
     pin (NT) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.000797536;
+      capacitance : 0.000351156;
     }
     pin (NB) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00479666;
+      capacitance : 0.00500622;
     }
   }
   cell (icvara_vbbspan_1) {
-    area : 90.72;
+    area : 170.554;
     dont_use : true;
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -695,14 +695,14 @@ library (icvara_tt_1p20V_25C_b1) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00414664;
+      capacitance : 0.00422961;
     }
     pin (B) {
       direction : inout;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       related_bias_pin : "VBP VBN";
-      capacitance : 0.00417389;
+      capacitance : 0.00434282;
     }
   }
 }

@@ -132,8 +132,8 @@ def test_cell_outside_the_group_fails(tmp_path):
 # endcap (DPL-0008) and misses the corners.
 @pytest.mark.parametrize("name, x, y", [
     ("ring_above_left",  2880,  26460),
-    ("ring_above_right", 47520, 26460),
-    ("end_a_right",      47520, 11340),
+    ("ring_above_right", 63360, 26460),
+    ("end_a_right",      63360, 11340),
 ])
 def test_member_one_site_past_edge_fails(tmp_path, name, x, y):
     change = f"""
@@ -166,7 +166,7 @@ def test_kit_cell_touching_edge_passes(tmp_path, x, y, inward, orient, fillers):
 
 # No kit row meets the island's left and right edges, so there the buffer
 # fails the row test, and only the intruder message is compared.
-@pytest.mark.parametrize("x, inward", [(1440, 1441), (47520, 47519)])
+@pytest.mark.parametrize("x, inward", [(1440, 1441), (63360, 63359)])
 def test_kit_cell_touching_side_is_no_intruder(tmp_path, x, inward):
     code, log = run_check(tmp_path, buffer_at(x, 26460, "R0"))
     assert "CHECK FAILED: check_placement:" in log and "placement failures" in log
@@ -214,20 +214,20 @@ def test_other_check_placement_error_fails(tmp_path):
     assert "CHECK FAILED: check_placement: DPL-0012" in log
 
 
-# the driver's jumper under the VDD strap at x = 10.72 to 11.52 um, where
+# the driver's jumper under the VDD strap at x = 21.52 to 22.32 um, where
 # pdngen's via stack on the VDD rail would short it
 def test_jumper_under_vdd_strap_fails(tmp_path):
     change = "set inst [$block findInst driver]; $inst setPlacementStatus PLACED; " \
-             "$inst setLocation 10560 18900"
+             "$inst setLocation 21600 18900"
     code, log = run_check(tmp_path, change)
     assert code == 1
     assert "check_placement: driver has Metal2 across its VDD rail under a VDD strap" in log
 
 
-# one site to the left, the jumper (0.855 to 1.065 um in the cell, mirrored)
-# ends at the strap's edge
+# two sites to the left, the jumper (0.855 to 1.065 um in the cell, mirrored)
+# ends 0.295 um short of the strap
 def test_jumper_beside_vdd_strap_passes_that_test(tmp_path):
     change = "set inst [$block findInst driver]; $inst setPlacementStatus PLACED; " \
-             "$inst setLocation 10080 18900"
+             "$inst setLocation 20640 18900"
     code, log = run_check(tmp_path, change)
     assert "driver has Metal2 across its VDD rail" not in log

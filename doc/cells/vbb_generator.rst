@@ -90,16 +90,19 @@ LEF. VDD, VSS, VBP and VBN are the template's rails.
    * - span
      - T
      - inout
-     - 0.665 to 1.255 by 3.08 to 3.34
+     - 1.475 to 2.065 by 3.08 to 3.34
    * - span
      - B
      - inout
-     - 18.425 to 19.015 by 4.225 to 4.485
+     - 20.525 to 21.115 by 4.225 to 4.485
 
-The head and the slice are 13 sites (6.24 by 7.56 um, 47.174 um2) and the
-span is 41 sites (19.68 by 7.56 um, 148.78 um2), so a generator takes 8 head
-and slice cells and one span, 526.2 um2. Their Liberty groups carry the pins
-and their capacitance and dont_use, and no arcs.
+The head and the slice are 15 sites (7.20 by 7.56 um, 54.432 um2) and the
+span is 47 sites (22.56 by 7.56 um, 170.554 um2), so a generator takes 8 head
+and slice cells and one span, 606.0 um2. Each resistor body stands 1.0 um or
+more from its cell's sides, where a neighbour's nBuLay reaches, and the span
+carries the ties of a tap after its tenth segment, so that no run of an
+island row goes more than 28 sites without one. Their Liberty groups carry
+the pins and their capacitance and dont_use, and no arcs.
 
 2 Tap Voltages
 ==============
@@ -127,40 +130,40 @@ specification's limit on the difference from k VDD/33 is 8 mV.
    * - 1
      - 1163.07
      - 35.85
-     - 1046.57
-     - 32.09
+     - 1046.58
+     - 32.10
    * - 2
      - 1126.34
      - 71.85
-     - 1013.46
-     - 64.43
+     - 1013.47
+     - 64.44
    * - 3
      - 1089.62
      - 107.86
-     - 980.34
-     - 96.76
+     - 980.36
+     - 96.78
    * - 4
      - 1052.90
      - 143.86
-     - 947.23
-     - 129.10
+     - 947.25
+     - 129.12
    * - 5
      - 1016.17
      - 179.86
-     - 914.11
-     - 161.42
+     - 914.14
+     - 161.45
    * - 6
-     - 979.44
+     - 979.45
      - 215.86
-     - 880.99
-     - 193.75
+     - 881.02
+     - 193.78
    * - 7
-     - 942.71
-     - 251.85
-     - 847.87
-     - 226.07
+     - 942.72
+     - 251.86
+     - 847.91
+     - 226.11
 
-The worst difference from the ideal level is 2.74 mV at tt and 3.04 mV at
+The worst difference from the ideal level is 2.74 mV at tt and 3.00 mV at
 ss, both at code 7, where the tap lies farthest from either end of the
 ladder and the load current sees the largest source resistance.
 
@@ -194,13 +197,42 @@ falls, and the specification's limit is 600 ohm.
    * - 7
      - 307.0
      - 247.7
-     - 479.6
-     - 410.9
+     - 479.4
+     - 411.1
 
-The ladder draws 105.3 uA from VDD at tt and 88.9 uA at ss, each with the
-two 1 uA loads (vbbslice.supply_ua), against 104.3 and 87.9 uA for VDD over
-33 segments by hand. At code 7 and 125 C the head and the six off slices
+The ladder draws 105.4 uA from VDD at tt and 90.3 uA at ss, each with the
+two 1 uA loads and the isolbox (vbbslice.supply_ua), against 104.4 and
+89.2 uA for VDD over 33 segments by hand (tests/test_vbbslice_figures.py). At code 7 and 125 C the head and the six off slices
 pass 101.8 nA on their bias pins at tt (``--at temp=125``) and 19.0 nA at
 ss. That current is the off pass devices' junction and channel leakage,
 about a tenth of the bench's load at tt. It flows into VBP from the higher
 P taps and out of VBN to the lower N taps.
+
+4 Settling on an Island
+=======================
+
+The bias ring block (icvara Bias Ring Block, section 5.2) carries one
+generator on its island, whose nBuLay box is 62.00 by 17.12 um, with the
+kit's isolbox between the bias nets. Its ring bench steps the one-hot code
+and measures the generated bias, averaged over whole ring periods. The
+figures below are from ``signoff sim signoff/icvara.toml ring --corner
+tt_b0`` and ``--corner ss_b0`` on the extracted block.
+
+.. list-table:: Generator on the bias ring block's island
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt_b0
+     - ss_b0
+     - Unit
+   * - worst difference of VBP or VBN from its ideal level, codes 0 to 7
+       (ring.bias_error_mv, limit 8)
+     - 1.78
+     - 2.18
+     - mV
+   * - code 3 to 4, time to a quarter step of the final averages
+       (ring.settle_ns)
+     - 2.95
+     - 3.55
+     - ns

@@ -14,7 +14,7 @@ Two commands, from the project's root:
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | builds the library: the Magic scripts from the Python recipes, then GDS and LEF from Magic in batch, under build/ |
+| `make`      | builds the library: the Magic scripts from the Python recipes, then GDS and LEF from Magic in batch, under build/, with nBuLay cut from under the ladder's resistor bodies (icvara/slot.py) |
 | `make lib`  | characterises the logic cells at every corner into build/lib, and writes their Verilog models with delays into build/verilog |
 | `make block` | places and routes the bias ring block in OpenROAD and merges it into build/gds/icvara_biasring.gds |
 | `make test` | the tests: a fresh build and characterisation, the block, the own tests (pytest), the isolation check, then `signoff run signoff/icvara.toml` whole |
