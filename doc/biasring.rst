@@ -434,14 +434,14 @@ GHz. The loaded chain (benches/ring_chain_loaded.sp) times the second of two
 laps of the ring's eleven stages. Each ring net carries a capacitor to ground
 equal to its total capacitance in the extracted block less that of the pins
 of the extracted cells on it, and stage10 also carries the pin A capacitance
-of icvara_inv_2 in the tt code-0 Liberty (6.085 fF). That wiring is 0.42 to
-0.91 fF on ring[0] to ring[8], 1.43 fF on ring[9], which passes the driver,
-and 1.45 fF on ring[10], which runs from stage10 to the NAND2 below it and
-to the driver. The test holds the
+of icvara_inv_2 in the tt code-0 Liberty (6.085 fF). That wiring is 0.39 to
+0.67 fF on ring[1] to ring[8], 1.49 fF on ring[0], 0.99 fF on ring[9], which
+passes the driver, and 1.83 fF on ring[10], which runs from stage10 to the
+NAND2 below it and to the driver. The test holds the
 loaded deck with no loads to 1 % of the bare chain and the ring to 5 % of the
 loaded chain with both loads. The figures below are from one run of ``pytest
--s tests/test_ring_chain.py``, whose ring bench gave 1.4160 GHz, as the table
-above, in 268 s.
+-s tests/test_ring_chain.py``, whose ring bench gave 1.4028 GHz, as the table
+above; the three tests took 341 s.
 
 .. list-table:: Ring against the chains, tt, code 0
    :header-rows: 1
@@ -452,21 +452,21 @@ above, in 268 s.
      - Ring over chain
    * - bare, 1 / (2 T)
      - 1.7865
-     - 0.793
+     - 0.785
    * - loaded, no loads
      - 1.7789
-     - 0.796
+     - 0.789
    * - loaded, driver pin only
      - 1.6257
-     - 0.871
+     - 0.863
    * - loaded, wiring only
-     - 1.5693
-     - 0.902
+     - 1.5587
+     - 0.900
    * - loaded, wiring and driver pin
-     - 1.4491
-     - 0.977
+     - 1.4403
+     - 0.974
 
-The 2.3 % left with both loads is not explained by the loaded chain, which
+The 2.6 % left with both loads is not explained by the loaded chain, which
 puts all wiring capacitance to ground, including the coupling between
 neighbouring ring nets that switch in opposite directions.
 

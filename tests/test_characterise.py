@@ -708,8 +708,9 @@ def test_cell_without_cell_fall_fails(tmp_path):
 def test_committed_liberty_is_the_characterisers_output(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
-    # the file holds every logic cell, so each is characterised again
-    cells = list(characterise.FUNCTIONS)
+    # the file holds every logic cell and the Vbb cells, so each is
+    # characterised again
+    cells = [*characterise.FUNCTIONS, *characterise.LADDER_ENDS]
     if not all((NETLIST.parent / f"{cell}.spice").is_file() for cell in cells):
         if shutil.which("signoff") is None:
             pytest.fail(f"a netlist in {NETLIST.parent} is missing and signoff is not on the "

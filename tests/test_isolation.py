@@ -448,8 +448,8 @@ def test_inline_of_the_generator_head():
     cells = isolation.cdl_subckts(path.read_text(), str(path))
     top = ".SUBCKT top\nXhead select[0] ladder_p[1] ladder_n[1] VDD VSS VBP VBN icvara_vbbhead_1\n.ENDS\n"
     lines = isolation.inline(top, cells, "top.cdl").splitlines()
-    assert "Rhead_RP VDD ladder_p[1] VBP rppd w=0.8u l=0.815u b=0 m=1" in lines
-    assert "Rhead_RN ladder_n[1] VSS VBP rppd w=0.8u l=0.815u b=0 m=1" in lines
+    assert "Rhead_RP VDD ladder_p[1] VBP rppd w=0.63u l=0.585u b=0 m=1" in lines
+    assert "Rhead_RN ladder_n[1] VSS VBP rppd w=0.63u l=0.585u b=0 m=1" in lines
     assert "Mhead_PP VBP head_SELB VDD VBP sg13_lv_pmos m=8 w=1.12u l=0.13u ng=1" in lines
     assert len(lines) == 2 + 6
 
