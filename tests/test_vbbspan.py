@@ -8,7 +8,7 @@ from icvara import build, cdl
 from icvara.magic import LayoutError
 from icvara.recipes import ladder, vbbspan
 
-from conftest import CASES, ROOT
+from conftest import ROOT
 
 CELL = "icvara_vbbspan_1"
 
