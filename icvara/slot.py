@@ -2,11 +2,11 @@
 #  slot.py : cuts nBuLay from under a cell's rppd bodies
 # =============================================================================
 """The kit's KLayout LVS deck takes no poly resistor whose body (PolyRes)
-lies over drawn nBuLay.  The recipes cut a slot under each body, but Magic
-writes nBuLay over every NWell that holds an ntap, which closes the slot in
-a cell that carries its own ties.  This step cuts the slots again in the GDS
-that Magic wrote, in the top cell, and refuses a body that a subcell's
-nBuLay still covers."""
+lies over drawn nBuLay.  The recipes draw nBuLay over the whole cell, and
+Magic writes it over every NWell that holds an ntap besides, so a slot could
+not stay open in a Magic script of a cell with its own ties.  This step cuts
+the slots in the GDS that Magic wrote, in the top cell, and refuses a body
+that a subcell's nBuLay still covers."""
 
 import argparse
 import sys
