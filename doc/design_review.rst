@@ -344,9 +344,10 @@ severity is the one the design review gives.
        at half of its ngspice time a point. A stage over its share gets a
        repair issue.
      - Stage times are printed by ``.ci/run``. On a clean clone pinned to two
-       cores (taskset -c 0,1) CI took 2249 s: make lib 1265 s, over its
-       15-minute share, pytest 297 s, the isolation check 101 s and signoff
-       564 s. The characteriser's throughput is listed as
+       cores (taskset -c 0,1) CI took 2784 s with the Vbb generator and its
+       block: make lib 1206 s, over its 15-minute share, pytest 590 s, the
+       isolation check 99 s and signoff 847 s, of which the ring bench takes
+       about 280 s a corner. The characteriser's throughput is listed as
        plan:char:throughput.
      - The stage times of ``.ci/run`` pinned to two cores (taskset -c 0,1),
        measured at each release.
