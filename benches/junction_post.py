@@ -3,11 +3,10 @@
 #  junction_post.py : well junction current per drawn width
 # =============================================================================
 
-import math
 import sys
 from pathlib import Path
 
-from sweep import SweepError, main, rows
+from sweep import SweepError, finite, main, rows
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -44,16 +43,7 @@ def read(path):
         if len(words) != 4:
             raise SweepError(f"{path}:{number}: code {code} state {state} has "
                              f"{len(words) - 2} of two currents; a measure failed")
-        currents = []
-        for word in words[2:]:
-            try:
-                current = float(word)
-            except ValueError:
-                raise SweepError(f"{path}:{number}: code {code} state {state} has '{word}', "
-                                 f"not a current") from None
-            if not math.isfinite(current):
-                raise SweepError(f"{path}:{number}: code {code} state {state} has {current}")
-            currents.append(current)
+        currents = finite(words[2:], f"{path}:{number}: code {code} state {state}", "current")
         if code not in CODES or state not in STATES:
             raise SweepError(f"{path}:{number}: code {code} state {state} is outside codes "
                              f"0 to {CODES[-1]} and states 0 and 1")

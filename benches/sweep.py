@@ -2,6 +2,7 @@
 #  sweep.py : shared command line of the bench post scripts
 # =============================================================================
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,6 +10,21 @@ from pathlib import Path
 
 class SweepError(ValueError):
     pass
+
+
+def finite(words, where, noun):
+    """Words as finite numbers; where names the line and its keys, noun what
+    each word should be."""
+    values = []
+    for word in words:
+        try:
+            value = float(word)
+        except ValueError:
+            raise SweepError(f"{where} has '{word}', not a {noun}") from None
+        if not math.isfinite(value):
+            raise SweepError(f"{where} has {value}")
+        values.append(value)
+    return values
 
 
 def rows(path, wrote):

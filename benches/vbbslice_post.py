@@ -3,11 +3,10 @@
 #  vbbslice_post.py : Vbb ladder tap error, pass resistance, off current
 # =============================================================================
 
-import math
 import sys
 from collections import namedtuple
 
-from sweep import SweepError, main, rows
+from sweep import SweepError, finite, main, rows
 
 CODES = range(8)
 LOADS = (1, 3)                      # uA drawn from each bias net, as the deck steps them
@@ -32,16 +31,7 @@ def read(path):
         if len(words) < size + 2:
             raise SweepError(f"{where}: code {code} load {load} has {len(words) - 2} of "
                              f"{size} values; a measure failed")
-        values = []
-        for word in words[2:]:
-            try:
-                value = float(word)
-            except ValueError:
-                raise SweepError(f"{where}: code {code} load {load} has '{word}', "
-                                 f"not a number") from None
-            if not math.isfinite(value):
-                raise SweepError(f"{where}: code {code} load {load} has {value}")
-            values.append(value)
+        values = finite(words[2:], f"{where}: code {code} load {load}", "number")
         if code not in CODES or load not in LOADS:
             raise SweepError(f"{where}: code {code} load {load} is outside codes 0 to "
                              f"{CODES[-1]} and loads {' and '.join(map(str, LOADS))} uA")
