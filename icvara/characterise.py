@@ -369,10 +369,15 @@ def arc_deck(cell, order, netlist, corner, case):
     return "\n".join(lines) + "\n"
 
 
+def deck_head(title, cell, order, netlist, corner):
+    """Title, models, the cell's netlist, its instance and supplies."""
+    return [f"* {title}", *header(corner), f".include {Path(netlist).resolve()}",
+            instance(cell, order), *supplies(corner)]
+
+
 def leakage_deck(cell, order, netlist, corner, inputs):
     """Static power of every input state, one ngspice process."""
-    lines = [f"* {cell} leakage at {corner.name}", *header(corner),
-             f".include {Path(netlist).resolve()}", instance(cell, order), *supplies(corner)]
+    lines = deck_head(f"{cell} leakage at {corner.name}", cell, order, netlist, corner)
     lines += [f"vin{pin.lower()} {pin} 0 0" for pin in inputs]
     lines += [".control", "set num_threads=1"]
 
@@ -398,8 +403,7 @@ def capacitance_deck(cell, order, netlist, corner, pin, ends):
     t2 = t1 + settle
     stop = t2 + settle
     step = min(max(ramp / 40, 0.5e-3), STEP_NS)
-    lines = [f"* {cell} {pin} capacitance at {corner.name}", *header(corner),
-             f".include {Path(netlist).resolve()}", instance(cell, order), *supplies(corner)]
+    lines = deck_head(f"{cell} {pin} capacitance at {corner.name}", cell, order, netlist, corner)
     lines += [f"vend{end.lower()} {end} 0 {corner.voltages[level]:.6g}"
               for end, level in ends.items()]
     lines += [f"vin {pin} 0 pwl(0 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {vdd:.6g} "
@@ -419,8 +423,8 @@ END_HZ = 1e6                         # well below the ends' RC corner of some 10
 def ends_deck(cell, order, netlist, corner, ends):
     """Small-signal capacitance of each ladder end, the others held at
     their bias levels, from the imaginary part of its source current."""
-    lines = [f"* {cell} ladder end capacitance at {corner.name}", *header(corner),
-             f".include {Path(netlist).resolve()}", instance(cell, order), *supplies(corner)]
+    lines = deck_head(f"{cell} ladder end capacitance at {corner.name}", cell, order, netlist,
+                      corner)
     lines += [f"vend{end.lower()} {end} 0 dc {corner.voltages[level]:.6g} ac 0"
               for end, level in ends.items()]
     lines += [f"vin{pin.lower()} {pin} 0 0" for pin in order
