@@ -96,17 +96,20 @@ def contact_strip(span):
     return low, round(low + length, 3)
 
 
+def via1_halves():
+    """Half sizes about a Via1's centre: the box as Magic paints it, the
+    metals on the long sides and the metals' end caps."""
+    via = RULES["V1.a"].value
+    # Magic's via1 box is 5 nm larger than the cut on each side, and both
+    # metals keep 0.01 um past the cut on the long sides
+    return via / 2 + 0.005, via / 2 + 0.01, via / 2 + RULES["V1.c1"].value
+
+
 def jumper(template, x):
     """Metal2 jumper at x across the VDD rail: the Via1 boxes as Magic paints
     them, their Metal1 landings and the Metal2 strip, lower side first."""
     t = template
-    via = RULES["V1.a"].value
-    cap = RULES["V1.c1"].value
-    # Magic's via1 box is 5 nm larger than the cut on each side, and both
-    # metals keep 0.01 um past the cut on the long sides
-    box = via / 2 + 0.005
-    side = via / 2 + 0.01
-    reach = via / 2 + cap
+    box, side, reach = via1_halves()
     low = t.mid - t.rail_width / 2 - RULES["M1.b"].value - reach
     centres = (low, t.mirror(low))
     vias = [(x - box, y - box, x + box, y + box) for y in centres]

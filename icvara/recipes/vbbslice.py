@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from ..magic import LayoutError
 from ..template import GRID, RULES, TEMPLATE
 from . import ladder
-from .frame import contact_strip, frame, jumper
+from .frame import contact_strip, frame, jumper, via1_halves
 from .inv import devices, fit_rows, half
 
 CELL = "icvara_vbbslice_1"
@@ -146,8 +146,7 @@ def _strip(x, span):
 
 def _landing(x, y):
     """Via1 box as Magic paints it and its Metal1 landing, at (x, y)."""
-    box = RULES["V1.a"].value / 2 + 0.005
-    reach = RULES["V1.a"].value / 2 + RULES["V1.c1"].value
+    box, _, reach = via1_halves()
     return (x - box, y - box, x + box, y + box), (x - WIRE / 2, y - reach, x + WIRE / 2,
                                                   y + reach)
 
@@ -192,7 +191,7 @@ def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied
     m1_cap = RULES["M1.c1"].value
     poly_cap = RULES["Gat.c"].value
     rail = t.rail_width / 2
-    reach = RULES["V1.a"].value / 2 + RULES["V1.c1"].value
+    _, _, reach = via1_halves()
     below_vdd = t.mid - rail - gap_m1
 
     # pass rows beside the inverter

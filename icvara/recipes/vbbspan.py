@@ -5,9 +5,9 @@
 import math
 
 from ..magic import LayoutError
-from ..template import GRID, RULES, TEMPLATE
+from ..template import GRID, TEMPLATE
 from . import ladder, tap
-from .frame import frame
+from .frame import frame, via1_halves
 
 CELL = "icvara_vbbspan_1"
 TITLE = "Vbb ladder span, 17 unit rppd segments in series"
@@ -107,10 +107,7 @@ def draw(schematic, template=TEMPLATE):
     script.group("strap across the tap")
     if LEFT % 2 == 1:
         raise LayoutError(f"{CELL}: the strap across the tap must join lower pads")
-    via = RULES["V1.a"].value
-    box = via / 2 + 0.005
-    side = via / 2 + 0.01
-    reach = via / 2 + RULES["V1.c1"].value
+    box, side, reach = via1_halves()
     first, second = segments[LEFT - 1].bottom, segments[LEFT].bottom
     y = round((first[1] + first[3]) / 2 / GRID) * GRID
     centres = [round((pad[0] + pad[2]) / 2 / GRID) * GRID for pad in (first, second)]
