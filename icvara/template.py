@@ -43,7 +43,13 @@ RULES = {rule.name: rule for rule in (
     Rule("Cnt.c", 0.07, "Activ enclosure of Cont"),
     Rule("Cnt.d", 0.07, "GatPoly enclosure of Cont"),
     Rule("Cnt.f", 0.11, "Cont on Activ space to GatPoly"),
+    Rule("Act.b", 0.21, "Activ space"),
+    Rule("Gat.b", 0.18, "GatPoly space"),
+    Rule("Gat.d", 0.07, "GatPoly space to Activ"),
+    Rule("Cnt.e", 0.14, "Cont on GatPoly space to Activ"),
+    Rule("M1.a", 0.16, "Metal1 width"),
     Rule("V1.a", 0.19, "Via1 size"),
+    Rule("V1.b", 0.22, "Via1 space"),
     Rule("V1.c1", 0.05, "Metal1 and Metal2 end cap enclosure of Via1"),
     # Library rule from M1.b, V1.a, V1.c1 and M2.b: a Via1 with its end caps
     # fits between each VBP rail and the VDD rail, so a Metal2 jumper can join
