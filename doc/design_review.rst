@@ -317,8 +317,11 @@ severity is the one the design review gives.
      - high
      - The area goal of icvara_udreg_1 is 1.7 times sg13g2_dfrbp_1 (24 double
        sites) until the drawn cell sets the final figure.
-     - Not built yet (icvara_udreg_1, release 2). The goal comes with the
-       cell.
+     - The schematic holds 50 MOSFETs, 8 fewer than the finding counts,
+       because the selection is made by transmission gates (18 devices).
+       Its layout is not drawn yet. The column layer's router did not
+       route it at 28 sites, so no area figure exists. The goal comes with
+       the drawn cell.
      - [[goal]] area of icvara_udreg_1 in ``signoff run
        signoff/icvara.toml``.
    * - DR-20

@@ -355,3 +355,30 @@ The magic.pnp limit of icvara/template.py records a behaviour of Magic's IHP
 GDS reader, not a kit rule: P+ diffusion inside NWell over nBuLay narrower
 than 2.28 um is read as the emitter of a vertical PNP. The NWell overhang of
 0.92 um keeps even a one-site cell at 2.32 um.
+
+5 Column Layer
+==============
+
+Cells larger than a device pair are drawn through a column layer
+(icvara/recipes/columns.py) instead of rectangle arithmetic. A diffusion row
+is a sequence of columns: a contact, a gate, a shared diffusion without a
+contact between two gates in series, or a break. Each column's width comes
+from the kit rules of icvara/template.py, and each device is read from the
+cell's hand-written CDL and checked for its model, its width against the
+template row, its gate net and the nets on both sides of its gate. Every
+shape that the layer draws carries its net, and the layer's own check
+reports two nets closer than their rule, shorts and opens before Magic runs.
+The kit's DRC deck remains the judge of everything else (end caps, least
+areas and enclosures of vias).
+
+The layer draws the devices of icvara_inv_1 and icvara_nand2_1 (Activ,
+contacts and gate poly inside each row's band) exactly as their recipes do.
+The differences are wiring, not devices, and tests/test_columns_cells.py
+holds them in its table of expected differences: the input contacts of both
+cells, and in icvara_nand2_1 0.044 um2 of poly where the outer gate jogs to
+its bypass and where the B contact's pad lies above the upper PMOS. The two
+recipes themselves are unchanged, because their Liberty is characterised on
+the layouts they draw.
+
+The layer comes with a maze router on poly, Metal1 and Metal2
+(icvara/recipes/router.py). No cell is routed by it yet.
