@@ -16,8 +16,8 @@ cases. RN low clears Q and SN low sets it at once, whatever CLK does. Its
 PMOS bodies are on the n-well bias VBP and its NMOS bodies on the p-well bias
 VBN.
 
-The function is listed below, with ↑ for a rising edge of CLK and x for any
-level.
+The function is listed below, with ↑ for a rising edge of CLK, x for any
+level, and p and n for the levels of PREV and NEXT.
 
 .. list-table:: Function
    :header-rows: 1
