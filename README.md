@@ -150,7 +150,7 @@ substitute is in use.
 | Path | Contents |
 |------|----------|
 | icvara/template.py | the double-height template and its rule check |
-| icvara/recipes/ | one layout recipe a cell, and the island test array |
+| icvara/recipes/ | one layout recipe a cell, the island test array, and the column layer and its router for larger cells (columns.py, router.py) |
 | icvara/isolation.py | the isolation check of an island array or a block |
 | icvara/blockcdl.py, icvara/blockgds.py | the block's CDL from its Verilog, and its GDS from the routed DEF |
 | icvara/characterise.py, icvara/liberty.py, icvara/verilog.py | the characteriser, its Liberty writer and reader, and the Verilog model writer |
