@@ -127,6 +127,11 @@ TEMPLATE = Template()
 #  Rule check
 # -----------------------------------------------------------------------------
 
+def snap(value):
+    """value on the layout grid"""
+    return round(round(value / GRID) * GRID, 6)
+
+
 def _on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
@@ -261,4 +266,4 @@ def checked(template=TEMPLATE):
 
 
 __all__ = ["GRID", "KIT_NPLUS_MARGIN", "KIT_NWELL_OVERHANG", "RULES", "Rule", "TEMPLATE",
-           "Template", "check", "checked", "replace"]
+           "Template", "check", "checked", "replace", "snap"]

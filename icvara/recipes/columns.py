@@ -10,7 +10,7 @@ import math
 from dataclasses import dataclass, field
 
 from ..magic import LayoutError
-from ..template import GRID, RULES
+from ..template import RULES, snap
 
 def rule(name):
     return RULES[name].value
@@ -77,10 +77,6 @@ def device(schematic, name):
 #  Shapes
 # -----------------------------------------------------------------------------
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 6)
-
-
 @dataclass(frozen=True)
 class Shape:
     layer: str
@@ -118,9 +114,10 @@ def distance(a, b):
     return math.hypot(dx, dy)
 
 
-def _keys(box, size=0.5):
-    for i in range(math.floor((box[0] - 0.3) / size), math.floor((box[2] + 0.3) / size) + 1):
-        for j in range(math.floor((box[1] - 0.3) / size), math.floor((box[3] + 0.3) / size) + 1):
+def bins(box, size=0.5, grow=0.3):
+    """Keys of the square bins of size that box, grown by grow, touches."""
+    for i in range(math.floor((box[0] - grow) / size), math.floor((box[2] + grow) / size) + 1):
+        for j in range(math.floor((box[1] - grow) / size), math.floor((box[3] + grow) / size) + 1):
             yield i, j
 
 
@@ -367,15 +364,15 @@ class Layout:
             return aliases.get(shape.net, shape.net)
 
         problems = []
-        bins = {}
+        table = {}
         for index, shape in enumerate(self.shapes):
-            for key in _keys(shape.box):
-                bins.setdefault(key, []).append(index)
+            for key in bins(shape.box):
+                table.setdefault(key, []).append(index)
 
         def near(shape):
             found = set()
-            for key in _keys(shape.box):
-                found.update(bins.get(key, ()))
+            for key in bins(shape.box):
+                found.update(table.get(key, ()))
             return sorted(found)
 
         # spacing, contacts of every kind against each other

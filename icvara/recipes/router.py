@@ -11,7 +11,7 @@ import math
 from dataclasses import dataclass, field
 
 from ..magic import LayoutError
-from .columns import DIFFUSION, Shape, distance, rule, snap
+from .columns import DIFFUSION, Shape, bins, distance, rule, snap
 
 X_STEP = 0.255
 Y_STEP = 0.07
@@ -36,12 +36,6 @@ class RouteError(LayoutError):
         self.net = net
 
 
-def _keys(box, grow=0.3):
-    for i in range(math.floor((box[0] - grow) / BIN), math.floor((box[2] + grow) / BIN) + 1):
-        for j in range(math.floor((box[1] - grow) / BIN), math.floor((box[3] + grow) / BIN) + 1):
-            yield i, j
-
-
 @dataclass
 class Router:
     layout: object
@@ -57,7 +51,7 @@ class Router:
 
     def __post_init__(self):
         for shape in self.layout.shapes:
-            for key in _keys(shape.box, 0):
+            for key in bins(shape.box, BIN, 0):
                 self.fixed.setdefault(key, []).append(shape)
         self.routed = {}
         self.cache = {}
@@ -69,7 +63,7 @@ class Router:
 
     def _near(self, table, box):
         seen = set()
-        for key in _keys(box):
+        for key in bins(box, BIN):
             for shape in table.get(key, ()):
                 if id(shape) not in seen:
                     seen.add(id(shape))
@@ -216,7 +210,7 @@ class Router:
     def rip(self, net):
         self.moved[net] = self.moved.get(net, 0) + 1
         for shape in self.wires.pop(net, []):
-            for key in _keys(shape.box, 0):
+            for key in bins(shape.box, BIN, 0):
                 self.routed[key].remove(shape)
         self.trees.pop(net, None)
 
@@ -301,7 +295,7 @@ class Router:
             for layer, box in self._boxes(a, b).items():
                 shape = Shape(layer, tuple(snap(v) for v in box), net)
                 self.wires.setdefault(net, []).append(shape)
-                for key in _keys(shape.box, 0):
+                for key in bins(shape.box, BIN, 0):
                     self.routed.setdefault(key, []).append(shape)
 
     def finish(self):

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 
 from ..magic import LayoutError
-from ..template import GRID, RULES, TEMPLATE
+from ..template import GRID, RULES, TEMPLATE, snap
 from . import ladder
 from .frame import contact_strip, frame, jumper, via1_halves
 from .inv import devices, fit_rows, half
@@ -151,10 +151,6 @@ def _landing(x, y):
                                                   y + reach)
 
 
-def _snap(value):
-    return round(round(value / GRID) * GRID, 6)
-
-
 def _snap_up(value):
     return round(math.ceil(value / GRID - 1e-6) * GRID, 6)
 
@@ -164,7 +160,7 @@ def _on_site(box, template):
     either side, where the router drops its Via1."""
     x1, y1, x2, y2 = box
     line = round((x1 + x2) / 2 / template.site_width) * template.site_width
-    return (min(x1, _snap(line - PAD_HALF)), y1, max(x2, _snap(line + PAD_HALF)), y2)
+    return (min(x1, snap(line - PAD_HALF)), y1, max(x2, snap(line + PAD_HALF)), y2)
 
 
 # -----------------------------------------------------------------------------
@@ -212,7 +208,7 @@ def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied
     # the NB bar.  The VBN drains take their Via1 on the rail, or below the
     # NB bar with a Metal2 stub up to a rail that lies higher.
     lowest = min(p_act[0], inverter.diffusions[1][1][1])
-    pc_y = _snap(lowest - max(PC_TO_ACTIVE, POLY_TO_ACTIVE + poly_enc) - cont / 2)
+    pc_y = snap(lowest - max(PC_TO_ACTIVE, POLY_TO_ACTIVE + poly_enc) - cont / 2)
     track = (round(pc_y - PAD / 2, 6), round(pc_y + PAD / 2, 6))
     if track[1] + gap_m1 > min(p_short[0], p_top[0]) + 1e-9:
         raise LayoutError(f"{cell}: no room for the SELB track under the PMOS row")
@@ -251,7 +247,7 @@ def draw_slice(cell, generator, title, sites, schematic, template=TEMPLATE, tied
     script.rect("poly", inverter.gate[0], sel_bar[0], nrow.gates[-1][1], sel_bar[1])
 
     # SELB gates through both PMOS rows, joined below the lower one
-    pc_x = _snap(inverter.gate[2] + POLY_SPACE + poly_enc + cont / 2)
+    pc_x = snap(inverter.gate[2] + POLY_SPACE + poly_enc + cont / 2)
     selb_bar = (round(pc_y - length / 2, 6), round(pc_y + length / 2, 6))
     pc = (pc_x - cont / 2, pc_y - cont / 2, pc_x + cont / 2, pc_y + cont / 2)
     pc_poly = (pc[0] - poly_enc, pc[1] - poly_enc, pc[2] + poly_enc, pc[3] + poly_enc)
