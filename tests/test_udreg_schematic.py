@@ -8,10 +8,11 @@ import subprocess
 
 import pytest
 
-from icvara.characterise import kit
+from icvara.characterise import corners, header
 
 from conftest import CASES, ROOT, run_ngspice
 
+CONFIG    = ROOT / "signoff" / "icvara.toml"
 SCHEMATIC = ROOT / "cells" / "icvara_udreg_1.cdl"
 MODEL     = ROOT / "cells" / "icvara_udreg_1.v"
 VECTORS   = CASES / "udreg_vectors.txt"
@@ -22,12 +23,11 @@ EDGE_PS   = 50
 RAIL      = 0.10                    # an output within 10 % of a rail has settled
 TIMEOUT_S = 300                     # ends a hung run; a walk takes about 10 s
 
-# process, supply and temperature of the tt and ss corners at code 0
-CORNERS = {"tt": (1.20, 25), "ss": (1.08, 125)}
+CORNERS   = ("tt_b0", "ss_b0")
 
 # Clocks above the bias ring block's fastest ring (1.56 GHz at tt and
 # 0.96 GHz at ss, code 7), where the divider runs
-DIVIDER_GHZ = {"tt": 1.7, "ss": 1.06}
+DIVIDER_GHZ = {"tt_b0": 1.7, "ss_b0": 1.06}
 
 
 # -----------------------------------------------------------------------------
@@ -101,21 +101,21 @@ def subcircuit(folder, cut=False):
     return path
 
 
-def head(process, vdd, temp, netlist):
-    models = kit() / "libs.tech" / "ngspice" / "models"
-    return [f".lib {models}/cornerMOSlv.lib mos_{process}", f".include {netlist}",
-            f".temp {temp}", f"vsupply VDD 0 {vdd}", "vground VSS 0 0",
-            f"vnwell  VBP 0 {vdd}", "vpwell  VBN 0 0"]
+def head(corner, netlist):
+    """Models, supplies and bias of a corner of the sign-off configuration."""
+    return [*header(corner), f".include {netlist}", f".temp {corner.temp}",
+            f"vsupply VDD 0 {corner.vdd}", "vground VSS 0 0",
+            f"vnwell  VBP 0 {corner.bias['VBP']}", f"vpwell  VBN 0 {corner.bias['VBN']}"]
 
 
-def walk(steps, process, folder, cut=False):
+def walk(steps, name, folder, cut=False):
     """Q and QN in volts at the end of each step, and VDD."""
-    vdd, temp = CORNERS[process]
+    corner = corners(CONFIG)[name]
+    vdd = corner.vdd
     folder.mkdir(parents=True)
     netlist = subcircuit(folder, cut)
     folder = folder / "run"
-    lines = [f"* icvara_udreg_1 schematic, vector walk at {process}",
-             *head(process, vdd, temp, netlist)]
+    lines = [f"* icvara_udreg_1 schematic, vector walk at {name}", *head(corner, netlist)]
     for pin in INPUTS:
         points, previous = ["0 0"], 0
         for index, levels in enumerate(steps):
@@ -131,19 +131,19 @@ def walk(steps, process, folder, cut=False):
         lines += [f"meas tran q{index} find v(q) at={at}n",
                   f"meas tran qn{index} find v(qn) at={at}n"]
     lines += [".endc", ".end"]
-    log = run_ngspice(lines, "walk.sp", folder, process, TIMEOUT_S)
+    log = run_ngspice(lines, "walk.sp", folder, name, TIMEOUT_S)
     values = {name: float(value) for name, value in
               re.findall(r"^(qn?\d+)\s*=\s*(\S+)", log, re.M)}
     try:
         return [(values[f"q{index}"], values[f"qn{index}"]) for index in range(len(steps))], vdd
     except KeyError as missing:
-        pytest.fail(f"the walk at {process} printed no {missing}; see {folder}")
+        pytest.fail(f"the walk at {name} printed no {missing}; see {folder}")
 
 
-def misses(steps, process, folder, cut=False):
+def misses(steps, name, folder, cut=False):
     """Steps, counted from 1, whose outputs differ from the Verilog model."""
     wanted = expected(steps, folder / "model")
-    found, vdd = walk(steps, process, folder / "walk", cut)
+    found, vdd = walk(steps, name, folder / "walk", cut)
     return [index + 1 for index, ((q, qn), (want_q, want_qn)) in
             enumerate(zip(found, wanted)) if (level(q, vdd), level(qn, vdd)) != (want_q, want_qn)]
 
@@ -152,40 +152,39 @@ def misses(steps, process, folder, cut=False):
 #  Schematic
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("process", sorted(CORNERS))
-def test_schematic_follows_the_model(process, tmp_path):
-    assert misses(read_vectors(VECTORS), process, tmp_path) == []
+@pytest.mark.parametrize("name", CORNERS)
+def test_schematic_follows_the_model(name, tmp_path):
+    assert misses(read_vectors(VECTORS), name, tmp_path) == []
 
 
 # The slave latch loses its feedback: a set with CLK low no longer holds once
 # SN rises (step 14), which the walk must show at both corners.
-@pytest.mark.parametrize("process", sorted(CORNERS))
-def test_storage_cut_fails_the_walk(process, tmp_path):
-    found = misses(read_vectors(VECTORS), process, tmp_path, cut=True)
+@pytest.mark.parametrize("name", CORNERS)
+def test_storage_cut_fails_the_walk(name, tmp_path):
+    found = misses(read_vectors(VECTORS), name, tmp_path, cut=True)
     assert found and found[0] == 14
 
 
-@pytest.mark.parametrize("process", sorted(CORNERS))
-def test_johnson_pair_divides_by_four(process, tmp_path):
-    vdd, temp = CORNERS[process]
-    period = 1 / DIVIDER_GHZ[process]
-    tmp_path.mkdir(exist_ok=True)
+@pytest.mark.parametrize("name", CORNERS)
+def test_johnson_pair_divides_by_four(name, tmp_path):
+    corner = corners(CONFIG)[name]
+    vdd = corner.vdd
+    period = 1 / DIVIDER_GHZ[name]
     netlist = subcircuit(tmp_path)
-    lines = [f"* icvara_udreg_1 schematic, two-bit Johnson counter at {process}",
-             *head(process, vdd, temp, netlist),
-             "vhigh HI 0 {}".format(vdd), "vlow LO 0 0",
+    lines = [f"* icvara_udreg_1 schematic, two-bit Johnson counter at {name}",
+             *head(corner, netlist), f"vhigh HI 0 {vdd}", "vlow LO 0 0",
              f"vclock CLK 0 pulse(0 {vdd} 1n 40p 40p {period / 2 - 0.04}n {period}n)",
-             f"xfirst CLK HI LO q2n LO HI HI q1 q1n VDD VSS VBP VBN icvara_udreg_1",
-             f"xsecond CLK HI LO q1 LO HI HI q2 q2n VDD VSS VBP VBN icvara_udreg_1",
+             "xfirst CLK HI LO q2n LO HI HI q1 q1n VDD VSS VBP VBN icvara_udreg_1",
+             "xsecond CLK HI LO q1 LO HI HI q2 q2n VDD VSS VBP VBN icvara_udreg_1",
              "cfirst q1 0 3f", "csecond q2 0 5f",
              ".control", "set num_threads=1", f"tran 5p {1 + 16 * period}n",
              f"meas tran out_a when v(q2)={vdd / 2} rise=2",
              f"meas tran out_b when v(q2)={vdd / 2} rise=4",
              ".endc", ".end"]
-    log = run_ngspice(lines, "johnson.sp", tmp_path / "run", process, TIMEOUT_S)
+    log = run_ngspice(lines, "johnson.sp", tmp_path / "run", name, TIMEOUT_S)
     found = dict(re.findall(r"^(out_[ab])\s*=\s*(\S+)", log, re.M))
     if len(found) != 2:
-        pytest.fail(f"the counter at {process} printed {sorted(found)}, not both edges")
+        pytest.fail(f"the counter at {name} printed {sorted(found)}, not both edges")
     ratio = (float(found["out_b"]) - float(found["out_a"])) / 2 / (period * 1e-9)
     assert ratio == pytest.approx(4, abs=0.004)
 
