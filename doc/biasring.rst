@@ -38,8 +38,10 @@ The block's ports are listed below.
      - ring enable, high to run, Metal3 on the left die edge
    * - CODE[7:0]
      - input
-     - bias code, one-hot, bit k selects code k; Metal2, bits 0 to 4 on the
-       lower die edge and bits 5 to 7 on the upper one
+     - bias code, exactly one bit high from power-up on, bit k selects code
+       k; with no bit high, VBP and VBN are not driven and float far past the
+       forward bias of code 7. Metal2, bits 0 to 4 on the lower die edge and
+       bits 5 to 7 on the upper one
    * - OUT
      - output
      - ring output through icvara_inv_2 and the kit buffer, Metal3 on the
@@ -406,17 +408,17 @@ The figures of both runs are given below against the specification.
      - 3.55
      - ns
 
-The bias error grows with the code, to +1.78 mV on VBP and -1.47 mV on VBN
-at tt code 7 (+2.18 and -1.83 mV at ss), both toward the rails. The codes'
-forward-biased well junctions draw their current through the ladder taps.
+The bench averages each code from 7 ns after its step, so the bias error is
+the part of the settling still left then, toward the previous code's levels.
+The well junctions' own current moves the taps far less.
 
 ring.settle_ns is the time from the rise of CODE[4] at the step from code 3
 to code 4 until the mean of VBP, and of VBN, over one ring period centred on
 each instant stays within a quarter step (VDD/132, 9.1 mV at tt and 8.2 mV
-at ss) of the averages that code 4 settles to. The ring puts a ripple of 15
-to 16 mV peak to peak on both nets at its own frequency, which is almost two
-quarter steps, so the one-period mean is taken in place of the instantaneous
-voltage. ring.settle_ns is a datasheet figure and no specification row.
+at ss) of the averages that code 4 settles to. The ring puts a ripple on
+both nets at its own frequency, so the one-period mean is taken in place of
+the instantaneous voltage. ring.settle_ns is a datasheet figure and no
+specification row.
 The island's bias nets settle to a quarter step in 2.95 ns at tt and 3.55 ns
 at ss, against the 8 ns from a register edge to the next launch that the
 loop will allow.

@@ -12,7 +12,9 @@ Vbb Generator: icvara_vbbhead_1, icvara_vbbslice_1, icvara_vbbspan_1
 Each island has a Vbb generator of its own. A ladder of 33 equal rppd
 segments runs from VDD to VSS, and code k connects P tap k to the island's
 n-well bias VBP and N tap k to its p-well bias VBN, so VBP sits at
-VDD (1 - k/33) and VBN at VDD k/33. Every segment is the same unit, 0.63 by
+VDD (1 - k/33) and VBN at VDD k/33. Exactly one SEL must be high from
+power-up on. With none high, VBP and VBN are not driven, and they float to a
+forward bias well past that of code 7. Every segment is the same unit, 0.63 by
 0.585 um of unsalicided p+ poly (348 ohm at tt and 25 C), so the division
 holds over process and temperature. Each segment is a column across the VDD
 rail with one end pad in each half, and its body lies in a slot of the
@@ -226,8 +228,8 @@ tt_b0`` and ``--corner ss_b0`` on the extracted block.
      - tt_b0
      - ss_b0
      - Unit
-   * - worst difference of VBP or VBN from its ideal level, codes 0 to 7
-       (ring.bias_error_mv, limit 8)
+   * - worst difference of VBP or VBN from its ideal level, codes 0 to 7,
+       averaged from 7 ns after each code step (ring.bias_error_mv, limit 8)
      - 1.78
      - 2.18
      - mV
